@@ -1,0 +1,30 @@
+* YAMTEP top: instances only. Wire loads are estimates until the core is drawn.
+.subckt yamtep clk_p clk_n en rst_n tm1 tm0 dp dn atest ready vdd vss
+
+* CLOCK RECEIVERS
+xrxp clk_p ckp rx_en vdd vss clkrx
+xrxn clk_n ckn rx_en vdd vss clkrx
+
+* SEQUENCER AND CONTROL
+xseq en rst_n drv_on vdd vss vdrv rx_en rx_ok seq
+xctl ckp en rst_n rx_ok tm1 tm0 drv_en_p drv_en_n drv_on det_en sel_det sel_rep ready vdd vss ctrl
+
+* SWITCH CORE
+xcore ckp ckn drv_en_p drv_en_n dp dn vdrv vdd vss core
+
+* TEST PIN
+xdet dp dn det_en vdet vrep vdd vss envdet
+xmux vdet vrep sel_det sel_rep atest vdd vss atmux
+
+* WIRE LOADS
+xwckp ckp vss cparasitic c=20f
+xwckn ckn vss cparasitic c=20f
+xwdp dp vss cparasitic c=40f
+xwdn dn vss cparasitic c=40f
+xwvdrv vdrv vss cparasitic c=60f
+xwvdet vdet vss cparasitic c=10f
+xwvrep vrep vss cparasitic c=10f
+xwatest atest vss cparasitic c=30f
+xwenp drv_en_p vss cparasitic c=10f
+xwenn drv_en_n vss cparasitic c=10f
+.ends yamtep
