@@ -1,4 +1,6 @@
 * YAMTEP top: instances only. Wire loads are estimates until the core is drawn.
+* The analog leaf cells come from the sign-off configuration; the control is co-simulated.
+.include spice/ctrl.spice
 .subckt yamtep clk_p clk_n en rst_n tm1 tm0 dp dn atest ready vdd vss
 
 * CLOCK RECEIVERS

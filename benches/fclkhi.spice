@@ -1,0 +1,30 @@
+YAMTEP fault case: clock stopped with clk_p high while sending
+.include benches/macro.spice
+
+.param tper={1/f0} tclk_amp=0.4 ten_on=5n tstuck={72.25*tper} tstop=230n
+
+* the sine stops at its crest, so the last edge is a real one
+bckp ckp_s 0 v = time < tstuck ? tclk_amp*sin(w0*time) : tclk_amp
+bckn ckn_s 0 v = time < tstuck ? -tclk_amp*sin(w0*time) : -tclk_amp
+ven en_s 0 pwl(0 0 {ten_on} 0 {ten_on+200p} {vdd})
+vtm1 tm1_s 0 0
+vtm0 tm0_s 0 0
+
+.tran 5p {tstop} 0 5p
+.control
+save dp dn vspa_p#branch vspa_n#branch
+run
+let ivpa = i(vspa_p)+i(vspa_n)
+meas tran vdp_peak max v(dp) from=0 to=230n
+meas tran vdn_peak max v(dn) from=0 to=230n
+meas tran ivpa_peak max ivpa from=0 to=230n
+meas tran ivpa_end avg ivpa from=215n to=230n
+let vd_peak_v = vdp_peak
+if vdn_peak > vdp_peak
+  let vd_peak_v = vdn_peak
+end
+let ivpa_peak_ma = 1000*ivpa_peak
+let ivpa_end_ma = 1000*ivpa_end
+print vd_peak_v ivpa_peak_ma ivpa_end_ma
+.endc
+.end

@@ -1,0 +1,32 @@
+YAMTEP pa bench: one burst on the board, en dropped during conduction
+.include benches/macro.spice
+
+.param tper={1/f0} tclk_amp=0.4 ten_on=5n ten_off={105.25*tper} tstop=300n
+
+vckp ckp_s 0 sin(0 {tclk_amp} {f0})
+vckn ckn_s 0 sin(0 {-tclk_amp} {f0})
+ven en_s 0 pwl(0 0 {ten_on} 0 {ten_on+200p} {vdd} {ten_off} {vdd} {ten_off+200p} 0)
+vtm1 tm1_s 0 0
+vtm0 tm0_s 0 0
+
+.tran 5p {tstop} 0 5p
+.control
+save out vpa_p vpa_n vspa_p#branch vspa_n#branch vsdd#branch vdd_b dp dn en_s xdut.xcore.gp xdut.xcore.gn
+run
+set wr_singlescale
+set wr_vecnames
+let vout = v(out)
+let vpap = v(vpa_p)
+let vpan = v(vpa_n)
+let ipap = i(vspa_p)
+let ipan = i(vspa_n)
+let idd = i(vsdd)
+let vddb = v(vdd_b)
+let vdp = v(dp)
+let vdn = v(dn)
+let ven = v(en_s)
+let gp = v(xdut.xcore.gp)
+let gn = v(xdut.xcore.gn)
+wrdata pa.txt vout vpap vpan ipap ipan idd vddb vdp vdn ven gp gn
+.endc
+.end

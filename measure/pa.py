@@ -1,0 +1,126 @@
+"""Figures of the pa burst: power, efficiency, supply power, drain peak, wake, third harmonic."""
+
+import os
+import sys
+import numpy as np
+
+from measure import waves
+from measure.waves import MeasureError
+
+CARRIER_HZ = 403e6
+LOAD_OHM = 50.0          # benches/board.spice, rload
+STEADY_CYCLES = 40
+BAND_DB = 1.0
+
+
+def sliding_power(time, values, resistance, period, step=10e-12):
+    """Mean power over the period ending at each point of a uniform grid."""
+    grid = np.arange(time[0], time[-1], step)
+    energy = np.concatenate([[0.0], np.cumsum(np.diff(grid) * 0.5 *
+                            (np.interp(grid[:-1], time, values) ** 2 +
+                             np.interp(grid[1:], time, values) ** 2))])
+    span = int(round(period / step))
+    if len(grid) <= span:
+        raise MeasureError("run shorter than one period")
+    power = (energy[span:] - energy[:-span]) / (span * step) / resistance
+    return grid[span:], power
+
+
+def settle_time(times, power, final, band_db, stop):
+    """Time of the last entry into the band around final before stop."""
+    inside = np.abs(10 * np.log10(np.maximum(power, 1e-30) / final)) <= band_db
+    valid = times <= stop
+    if not np.any(valid) or not inside[valid][-1]:
+        raise MeasureError("output is not inside the band at the end of the steady window")
+    outside = np.nonzero(valid & ~inside)[0]
+    if len(outside) == 0:
+        return times[0]
+    return times[outside[-1] + 1]
+
+
+def pulse_widths(time, values, floor=0.2):
+    """Width of each pulse at half its own peak, for pulses that rise above floor."""
+    ups = waves.crossings(time, values, floor, rising=True)
+    downs = waves.crossings(time, values, floor, rising=False)
+    widths = []
+    for start in ups:
+        later = downs[downs > start]
+        if len(later) == 0:
+            break
+        first = max(np.searchsorted(time, start) - 1, 0)
+        last = min(np.searchsorted(time, later[0]) + 1, len(time))
+        span_t, span_v = time[first:last], values[first:last]
+        half = 0.5 * span_v.max()
+        up = waves.crossings(span_t, span_v, half, rising=True)
+        down = waves.crossings(span_t, span_v, half, rising=False)
+        if len(up) and len(down):
+            widths.append(down[-1] - up[0])
+    return np.array(widths)
+
+
+def figures(data):
+    period = 1.0 / CARRIER_HZ
+    time = data["time"]
+    enable = data["ven"]
+    level = 0.5 * enable.max()
+    rises = waves.crossings(time, enable, level, rising=True)
+    falls = waves.crossings(time, enable, level, rising=False)
+    if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
+        raise MeasureError("expected one enable pulse")
+    t_on, t_off = rises[0], falls[0]
+
+    stop = t_off - period
+    start = stop - STEADY_CYCLES * period
+    if start <= t_on:
+        raise MeasureError("burst too short for the steady window")
+
+    pout = waves.mean_over(time, data["vout"] ** 2, start, STEADY_CYCLES, period) / LOAD_OHM
+    pdrain = waves.mean_over(time, data["vpap"] * data["ipap"] + data["vpan"] * data["ipan"],
+                             start, STEADY_CYCLES, period)
+    pvdd = waves.mean_over(time, data["vddb"] * data["idd"], start, STEADY_CYCLES, period)
+    if pdrain <= 0 or pvdd <= 0:
+        raise MeasureError("supply power is not positive: check the sense sources")
+
+    times, power = sliding_power(time, data["vout"], LOAD_OHM, period)
+    wake = settle_time(times[times >= t_on], power[times >= t_on], pout, BAND_DB, stop) - t_on
+    if wake > start - t_on:
+        raise MeasureError("output settles inside the steady window")
+
+    vpa_rest = np.interp(t_on, time, data["vpap"])
+    burst = (time >= t_on) & (time <= t_off)
+    droop = 100 * np.max(np.abs(data["vpap"][burst] - vpa_rest)) / vpa_rest
+
+    awake = time < t_off
+    gates = [pulse_widths(time[awake], data[name][awake]) for name in ("gp", "gn")]
+    if any(len(width) == 0 for width in gates):
+        raise MeasureError("no gate pulses")
+
+    return {
+        "pout_dbm": waves.dbm(pout),
+        "eta_drain_pct": 100 * pout / pdrain,
+        "eta_total_pct": 100 * pout / (pdrain + pvdd),
+        "p_supply_mw": 1e3 * (pdrain + pvdd),
+        "p_drain_mw": 1e3 * pdrain,
+        "p_vdd_mw": 1e3 * pvdd,
+        "vd_peak_v": float(max(data["vdp"].max(), data["vdn"].max())),
+        "wake_ns": 1e9 * wake,
+        "h3_dbc": waves.harmonic_dbc(time, data["vout"], period, start, STEADY_CYCLES, 3),
+        "vpa_droop_pct": droop,
+        "gate_min_ps": 1e12 * min(width.min() for width in gates),
+    }
+
+
+def main(argv):
+    path = argv[1] if len(argv) > 1 else os.path.join(waves.run_dir(), "pa.txt")
+    try:
+        result = figures(waves.load(path))
+    except MeasureError as error:
+        print(f"measure.pa: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

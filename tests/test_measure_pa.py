@@ -1,0 +1,128 @@
+import numpy as np
+import pytest
+
+from measure import pa, waves
+from measure.waves import MeasureError
+
+PERIOD = 1 / pa.CARRIER_HZ
+
+
+def burst(amplitude=1.0, rise_ns=40.0, idrain=10e-3, idd=3e-3, dp_peak=2.5, dn_peak=2.4,
+          t_on=5e-9, t_off=200e-9, t_stop=230e-9, third=0.0):
+    time = np.arange(0, t_stop, 2e-12)
+    on = (time >= t_on) & (time < t_off)
+    envelope = np.where(on, amplitude * (1 - np.exp(-(time - t_on) / (rise_ns * 1e-9))), 0.0)
+    phase = 2 * np.pi * pa.CARRIER_HZ * time
+    gate = np.where(on & (np.sin(phase) > 0), 1.2, 0.0)
+    gaten = np.where(on & (np.sin(phase) < 0), 1.2, 0.0)
+    return {
+        "time": time,
+        "vout": envelope * (np.sin(phase) + third * np.sin(3 * phase)),
+        "vpap": np.full_like(time, 0.8), "vpan": np.full_like(time, 0.8),
+        "ipap": np.where(on, idrain / 2, 0.0), "ipan": np.where(on, idrain / 2, 0.0),
+        "idd": np.where(on, idd, 1e-9), "vddb": np.full_like(time, 1.2),
+        "vdp": dp_peak * np.abs(np.sin(phase / 2)), "vdn": dn_peak * np.abs(np.cos(phase / 2)),
+        "ven": np.where(on, 1.2, 0.0), "gp": gate, "gn": gaten,
+    }
+
+
+def test_power_of_a_known_sine():
+    # 1 V peak into 50 ohm is 10 mW: 10 dBm
+    result = pa.figures(burst(amplitude=1.0, rise_ns=5))
+    assert result["pout_dbm"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_half_amplitude_is_six_db_down():
+    full = pa.figures(burst(amplitude=1.0, rise_ns=5))["pout_dbm"]
+    half = pa.figures(burst(amplitude=0.5, rise_ns=5))["pout_dbm"]
+    assert full - half == pytest.approx(6.02, abs=0.02)
+
+
+def test_efficiencies_and_supply_power():
+    # 10 mW out, 8 mW drain, 3.6 mW vdd
+    result = pa.figures(burst(amplitude=1.0, rise_ns=5, idrain=10e-3, idd=3e-3))
+    assert result["p_drain_mw"] == pytest.approx(8.0, rel=1e-3)
+    assert result["p_vdd_mw"] == pytest.approx(3.6, rel=1e-3)
+    assert result["p_supply_mw"] == pytest.approx(11.6, rel=1e-3)
+    assert result["eta_drain_pct"] == pytest.approx(125.0, rel=2e-3)
+    assert result["eta_total_pct"] == pytest.approx(100 * 10 / 11.6, rel=2e-3)
+
+
+def test_wake_of_an_exponential_envelope():
+    # power within 1 dB once (1 - exp(-t/tau))^2 >= 10^-0.1: t = -tau ln(1 - 10^-0.05)
+    tau = 20.0
+    expected = -tau * np.log(1 - 10 ** -0.05)
+    result = pa.figures(burst(rise_ns=tau))
+    # the sliding one-period power lags the envelope by about half a period
+    assert result["wake_ns"] == pytest.approx(expected + 0.5 * PERIOD * 1e9, abs=0.8)
+
+
+def test_peak_picks_the_worst_side_in_either_order():
+    assert pa.figures(burst(dp_peak=2.5, dn_peak=2.9))["vd_peak_v"] == pytest.approx(2.9, abs=1e-3)
+    assert pa.figures(burst(dp_peak=2.9, dn_peak=2.5))["vd_peak_v"] == pytest.approx(2.9, abs=1e-3)
+
+
+def test_third_harmonic():
+    result = pa.figures(burst(rise_ns=5, third=0.1))
+    assert result["h3_dbc"] == pytest.approx(-20.0, abs=0.05)
+
+
+def test_gate_pulse_width_is_half_a_period():
+    result = pa.figures(burst(rise_ns=5, t_on=2 * PERIOD))
+    assert result["gate_min_ps"] == pytest.approx(0.5 * PERIOD * 1e12, abs=5)
+
+
+def test_runt_at_wake_is_seen():
+    # enabled 0.3 T into the p side's high phase: the first p pulse lasts 0.2 T
+    result = pa.figures(burst(rise_ns=5, t_on=2.3 * PERIOD))
+    assert result["gate_min_ps"] == pytest.approx(0.2 * PERIOD * 1e12, abs=5)
+
+
+def test_reversed_sense_source_fails():
+    data = burst(rise_ns=5)
+    data["ipap"], data["ipan"] = -data["ipap"], -data["ipan"]
+    with pytest.raises(MeasureError):
+        pa.figures(data)
+
+
+def test_burst_too_short_fails():
+    with pytest.raises(MeasureError):
+        pa.figures(burst(t_off=60e-9, t_stop=80e-9, rise_ns=5))
+
+
+def test_output_never_settled_fails():
+    data = burst(rise_ns=5)
+    data["vout"] = data["vout"] * np.where(data["time"] > 190e-9, 0.1, 1.0)
+    with pytest.raises(MeasureError):
+        pa.figures(data)
+
+
+def write(path, text):
+    path.write_text(text)
+    return str(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        waves.load(str(tmp_path / "none.txt"))
+
+
+def test_garbled_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        waves.load(write(tmp_path / "a.txt", "time vout\n0 1\n1e-9 x\n"))
+    with pytest.raises(MeasureError):
+        waves.load(write(tmp_path / "b.txt", "0 1\n1e-9 2\n"))
+    with pytest.raises(MeasureError):
+        waves.load(write(tmp_path / "c.txt", "time vout\n0 1\n0 2\n"))
+
+
+def test_main_fails_without_its_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert pa.main(["pa"]) == 1
+
+
+def test_crossing_directions():
+    time = np.linspace(0, 1, 1001)
+    values = np.sin(2 * np.pi * 2 * time)
+    assert waves.crossings(time, values, 0.0, rising=True)[0] == pytest.approx(0.5, abs=1e-3)
+    assert waves.crossings(time, values, 0.0, rising=False)[0] == pytest.approx(0.25, abs=1e-3)
