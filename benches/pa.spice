@@ -1,7 +1,7 @@
 YAMTEP pa bench: one burst on the board, en dropped during conduction
 .include benches/macro.spice
 
-.param tper={1/f0} tclk_amp=0.4 ten_on=5n ten_off={105.25*tper} tstop=300n
+.param tper={1/f0} tclk_amp=0.4 ten_on=5n ten_off={93.25*tper} tstop=265n
 
 vckp ckp_s 0 sin(0 {tclk_amp} {f0})
 vckn ckn_s 0 sin(0 {-tclk_amp} {f0})

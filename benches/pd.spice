@@ -1,6 +1,7 @@
 YAMTEP pd bench: asleep with the clock running, current from both supplies and from each block
 * The macro is built here from its blocks as in spice/yamtep.spice, with a 0 V sense source in
 * each block's vdd, so the per-block leakage can be printed beside the total.
+.include spice/ctrl.spice
 .include benches/board.spice
 
 .param tper={1/f0} tclk_amp=0.6 tstop=60n

@@ -3,16 +3,16 @@
 .subckt drv in en out vdrv vss
 
 * ON-TIME LIMIT
-* x charges through rlim while in is high and is emptied at once when in is low;
-* nd falls about 0.65 T after a rising edge, so a stuck clock cannot hold the switch on
+* x charges through rlim (34 um, about 18 kohm) while in is high and is emptied at once when in is low;
+* the gate falls 0.54 T (ff_hot) to 1.0 T (ss_cold) after a rising edge, so a stuck clock cannot hold the switch on
 xi0p inb in vdrv vdrv sg13_lv_pmos w=1u l=0.13u
 xi0n inb in vss vss sg13_lv_nmos w=0.5u l=0.13u
 xtp tx inb vdrv vdrv sg13_lv_pmos w=2u l=0.13u
-xrlim tx x vss rppd w=0.5u l=46u
+xrlim tx x vss rppd w=0.5u l=34u
 xtn x inb vss vss sg13_lv_nmos w=2u l=0.13u
 xclim x vss cap_cmim w=8u l=8u
-xi1p nd x vdrv vdrv sg13_lv_pmos w=1u l=0.13u
-xi1n nd x vss vss sg13_lv_nmos w=0.5u l=0.13u
+xi1p nd x vdrv vdrv sg13_lv_pmos w=2u l=0.13u
+xi1n nd x vss vss sg13_lv_nmos w=2u l=0.13u
 
 * ENABLE GATE
 * three stacked nmos, each 3x the unit so the pull-down matches a 1.5 um inverter

@@ -1,0 +1,31 @@
+* CLOCK RECEIVER
+* The feedback resistor sits in clkrx_core between a and its own port f, so the
+* loop bench can open the loop at f without a second copy of the devices.
+.subckt clkrx in out en vdd vss
+xcore in a b b out en vdd vss clkrx_core
+.ends clkrx
+
+.subckt clkrx_core in a b f out en vdd vss
+
+* COUPLING AND SELF-BIAS
+xcc in a cap_cmim w=18u l=18u                          $ 0.49 pF, five times the inverter gate
+xrf a f vss rppd w=0.5u l=96u                          $ 50 kohm: Rf*Cc of 25 ns sets the start; the seq timer uses the same devices
+xcf a f cap_cmim w=3u l=3u                             $ lead zero near 240 MHz lifts the phase margin from 65 to 90 degrees
+
+* BIAS INVERTER
+xhd1 vv1 en_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xn1 b a vss vss sg13_lv_nmos w=3u l=0.5u ng=1          $ long channel: gain near 30, less current spread than at 0.13 um
+xp1 b a vv1 vdd sg13_lv_pmos w=9u l=0.5u ng=3
+
+* SQUARING INVERTER
+xhd2 vv2 en_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xn2 out b vss vss sg13_lv_nmos w=2u l=0.13u ng=1       $ trip below the bias point: b dwells longer near vss, so this evens the duty
+xp2 out b vv2 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+
+* PARKING
+xpka a en_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1     $ empties Cc within the sequencer's minimum low time
+xpko out en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xin en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xip en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+.ends clkrx_core
