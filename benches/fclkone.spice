@@ -14,6 +14,7 @@ vtm0 tm0_s 0 0
 .control
 save dp dn vspa_p#branch vspa_n#branch
 run
+rusage trantime
 let ivpa = i(vspa_p)+i(vspa_n)
 meas tran vdp_peak max v(dp) from=0 to=230n
 meas tran vdn_peak max v(dn) from=0 to=230n

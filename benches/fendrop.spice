@@ -17,6 +17,7 @@ foreach ph 0 0.25 0.5 0.75
   alterparam phase = $ph
   reset
   run
+  rusage trantime
   meas tran pk_p max v(dp)
   meas tran pk_n max v(dn)
   if pk_p > worst

@@ -13,6 +13,7 @@ vtm0 tm0_s 0 0
 .control
 save out dp dn en_s ready
 run
+rusage trantime
 set wr_singlescale
 set wr_vecnames
 let vout = v(out)

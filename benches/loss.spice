@@ -13,6 +13,7 @@ xc inp inn en en dp dn vdrv vdd vss core
 .control
 save out vpa_src vdd_src vspa_p#branch vspa_n#branch vdr#branch rfcp_m dpb fp_m fp_c b1_m b4_m dp_m dp
 run
+rusage trantime
 let t2 = 100n
 let t1 = t2 - 20/403e6
 let pl = v(out)*v(out)/50

@@ -13,6 +13,7 @@ vtm0 tm0_s 0 0
 .control
 save out vpa_p vpa_n vspa_p#branch vspa_n#branch vsdd#branch vdd_b dp dn en_s xdut.xcore.gp xdut.xcore.gn
 run
+rusage trantime
 set wr_singlescale
 set wr_vecnames
 let vout = v(out)

@@ -49,6 +49,7 @@ cready ready 0 50f
 .control
 save vspa_p#branch vspa_n#branch vsdd#branch vsrx#branch vsseq#branch vsctl#branch vscore#branch vsdet#branch vsmux#branch
 run
+rusage trantime
 let t2 = 60n
 let t1 = t2 - 16/403e6
 let itot = i(vspa_p)+i(vspa_n)+i(vsdd)

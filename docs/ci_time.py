@@ -1,0 +1,65 @@
+"""CI-time table from a signoff run: runs, simulated time and transient CPU time per bench.
+
+Reads each run's deck (run.sp, for the .tran stop time and the number of runs in it) and log
+(run.log, for the lines 'Transient analysis time = S' that the decks ask for with rusage).
+"""
+
+import glob
+import os
+import re
+import sys
+
+from measure.waves import MeasureError
+
+
+def seconds(text):
+    return [float(value) for value in re.findall(r"^Transient analysis time = (\S+)", text, re.M)]
+
+
+def stop_ns(deck):
+    match = re.search(r"^\.tran\s+\S+\s+(\S+)", deck, re.M | re.I)
+    if not match:
+        return None
+    value = match.group(1)
+    scale = {"n": 1.0, "u": 1e3, "p": 1e-3}
+    number = re.match(r"([0-9.]+)([npu]?)", value)
+    if not number or not number.group(2):
+        return None
+    return float(number.group(1)) * scale[number.group(2)]
+
+
+def table(root):
+    rows = {}
+    for log in sorted(glob.glob(os.path.join(root, "spec", "*", "*", "run.log"))):
+        folder = os.path.dirname(log)
+        bench = os.path.basename(os.path.dirname(folder))
+        deck = open(os.path.join(folder, "run.sp")).read()
+        times = seconds(open(log).read())
+        row = rows.setdefault(bench, {"runs": 0, "ns": 0.0, "cpu": 0.0, "unknown": 0})
+        stop = stop_ns(deck)
+        if not times:
+            row["unknown"] += 1
+            continue
+        row["runs"] += len(times)
+        row["ns"] += (stop or 0.0) * len(times)
+        row["cpu"] += sum(times)
+    if not rows:
+        raise MeasureError(f"no run logs under {root}")
+    return rows
+
+
+def main(argv):
+    root = argv[1]
+    rows = table(root)
+    print("| bench | runs | simulated ns | transient CPU minutes |")
+    print("|---|---|---|---|")
+    for bench, row in sorted(rows.items(), key=lambda item: -item[1]["cpu"]):
+        note = f" ({row['unknown']} runs without a CPU figure)" if row["unknown"] else ""
+        print(f"| {bench} | {row['runs']}{note} | {row['ns']:.0f} | {row['cpu'] / 60:.1f} |")
+    total = sum(row["cpu"] for row in rows.values())
+    print(f"| all | {sum(row['runs'] for row in rows.values())} | | {total / 60:.1f} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
