@@ -1,7 +1,8 @@
-YAMTEP fault case: en dropped at four phases of one carrier period, drain peak over each burst
+YAMTEP fault case: en dropped at a chosen phase of the carrier period, drain peak over the burst
+* The row sweeps phase (fraction of a period after a p-side rising clock crossing) with its at key.
 .include benches/macro.spice
 
-.param tper={1/f0} tclk_amp=0.4 ten_on=5n phase=0 ten_off={(80+phase)*tper} tstop={ten_off+40n}
+.param tper={1/f0} tclk_amp=0.4 ten_on=5n phase=0 ten_off={(80+phase)*tper}
 
 vckp ckp_s 0 sin(0 {tclk_amp} {f0})
 vckn ckn_s 0 sin(0 {-tclk_amp} {f0})
@@ -12,23 +13,14 @@ vtm0 tm0_s 0 0
 .tran 5p 240n 0 5p
 .control
 save dp dn
-let worst = 0
-foreach ph 0 0.25 0.5 0.75
-  alterparam phase = $ph
-  reset
-  run
-  rusage trantime
-  meas tran pk_p max v(dp)
-  meas tran pk_n max v(dn)
-  if pk_p > worst
-    let worst = pk_p
-  end
-  if pk_n > worst
-    let worst = pk_n
-  end
-  destroy
+run
+rusage trantime
+meas tran vdp_peak max v(dp)
+meas tran vdn_peak max v(dn)
+let vd_peak_v = vdp_peak
+if vdn_peak > vdp_peak
+  let vd_peak_v = vdn_peak
 end
-let vd_peak_v = worst
 print vd_peak_v
 .endc
 .end
