@@ -21,6 +21,12 @@ def stop_ns(deck):
     if not match:
         return None
     value = match.group(1)
+    if value.startswith("{"):
+        name = value.strip("{}")
+        assigned = re.search(rf"\b{re.escape(name)}=(\S+)", deck)
+        if not assigned:
+            return None
+        value = assigned.group(1)
     scale = {"n": 1.0, "u": 1e3, "p": 1e-3}
     number = re.match(r"([0-9.]+)([npu]?)", value)
     if not number or not number.group(2):
