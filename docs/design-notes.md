@@ -68,6 +68,89 @@ charge. The enable gate is a NAND3 whose input is about 11 fF. With gamma near 1
 gives F of about 3.6, and N = ln(2200/11)/ln F is about 4.1, so the chain has four stages
 (the NAND3 and three inverters, an even count, so the switch is on while its clock is high)
 at a taper of about 4.
-The per-pulse on-time limit charges a 96 fF cap_cmim through a 24 kohm rppd while the clock is
-high and empties it at once when the clock is low, so a clock stuck high opens the switch about
-0.65 T after its last rising edge (design review R2).
+The per-pulse on-time limit charges a 96 fF cap_cmim through an 18 kohm rppd while the clock is
+high and empties it at once when the clock is low, so a clock stuck high opens the switch 0.54 T
+(ff_hot) to 1.0 T (ss_cold) after its last rising edge (design review R2).
+
+## Receivers and sequencer
+
+The receiver couples the pad through a 0.49 pF cap_cmim into a long-channel inverter biased at its
+trip point by a 50 kohm rppd, so Rf*Cc is 25 ns and the sequencer's rx_ok timer uses the same
+device types to track it. A 13.5 fF cap_cmim across Rf adds a zero near 240 MHz. The sequencer's
+vdrv header is an hv pmos whose gate is slewed by a threshold-referenced Vgs/R current, with a fast
+precharge to the Miller plateau that a replica comparator stops.
+
+## Envelope detector
+
+A 60 fF over about 230 fF cap_cmim divider from each drain feeds a 120 um lv follower; both followers
+share a 4 pF hold capacitor. The replica runs at 15 uA/um from a divider tap about 67 mV above the
+detector's bias, set at tt for zero intercept, and a 46 ohm rppd in its output copies the hold node's
+droop over corners.
+
+## Design failures
+
+Each failure met while building the first cut, with its cause and fix.
+
+- **Class-E point at 74 ohm and 1 pF gave 9.1 dBm.** The lossless equations ignore the Q = 40
+  passives and the stack. The network was re-solved numerically at the real Pdc and settled on the
+  parallel-circuit class E (11.4 dBm at tt on the loss bench).
+- **On-time limit too slow.** A clock stopped high held the p switch on for 1.1 T at tt; the RFC
+  current reached 72 mA and the drain rang to 4.6 V (fclkhi at tt). The one-shot's resistor was
+  46 um long and its inverter too weak to move the NAND3 quickly. Fix: 34 um and a 2 um/2 um
+  inverter, 0.54 T at ff_hot to 1.0 T at ss_cold.
+- **Receivers run on after a lost clock.** With the clock stopped, the self-biased receivers rest
+  at full gain and the PA's own ground bounce (four 1 nH vss bond wires, 30 mA edges) keeps them
+  switching near 400 MHz, so the PA goes on sending with no clock. The drain stays within
+  3.3 V, but the fault benches then test the free-running loop, not a stopped clock. The fix is a
+  rest offset and hysteresis in the receiver; see the review table for its state.
+- **Receiver duty 45/55.** The bias inverter's output spends longer near vss; a squaring stage with
+  a lower trip point evens it (narrowest pulse 1.15-1.22 ns).
+- **Receiver phase margin 65 degrees at ss_cold.** A second pole near 200 MHz at the bias
+  inverter's output; a lead zero across Rf gives 89-94 degrees.
+- **vdrv ramp spread 3x over corners.** A header gate pulled through a resistor gives
+  (vdd - Vsg)/R, and the hv pmos threshold reaches 0.8 V at ss_cold. A threshold-referenced Vgs/R
+  current now sets the slope: 11.2-17.0 ns.
+- **vdrv turn-on delay of 10-28 ns.** The 10 pF header gate had to reach the Miller plateau first. A
+  strong precharge stopped by a latched comparator on a 1/200 replica cuts it to 1.9-5.1 ns.
+- **Soft stop of 23-33 ns.** With a Miller-controlled pull-down the drivers' current pulled vdrv down
+  faster than the set slope. A constant 2.5 mA sink from the same reference gives 12.3-16.1 ns.
+- **Sequencer sleep current of 1.9 uA at ff_hot.** A comparator node and the pull-down gate floated
+  in sleep; pull-ups while rx_en is low bring it to 0.45 uA.
+- **rx_ok at 62 ns at ss_cold** when tuned to 49 ns at tt, because the RC corner adds 21%; retuned to
+  42.6 ns at tt (54.6 ns at ss_cold).
+- **rx_ok fall delay depended on burst length.** The timer had not finished charging; it is now held
+  at vdd once rx_ok is up.
+- **Replica sink in triode.** With its bias at 0.6 vdd, vrep sat at 0.13 V; the bias is now 0.76 vdd.
+- **atest settled too slowly** (11 ns tail into 20 pF) with 20 um followers at 0.2 mA; now 120 um
+  followers, a 1.1 mA sink and wide transmission gates.
+- **Replica at the peak current density left a 0.12 V intercept.** The followers are strongly
+  inverted at the peak, so vdet rises only about 0.55 V per volt of peak. The replica now runs at
+  15 uA/um from a divider tap set for zero intercept at tt.
+- **Ripple rectified by the mux at ss_cold.** A 1 pF hold capacitor through a nonlinear gate read
+  17 mV low; now 4 pF and 160 um nmos in each gate.
+- **Hold-node droop did not follow the corners** (+0.5 dB at ss_cold). A 46 ohm rppd in the
+  replica's output copies the droop.
+- **Replica read not settled in the macro** (ss_cold error 1.04 dB). det_en rises with the select
+  only about 35 ns before the read, and the bias network took 60 ns. A 5 kohm divider with no
+  decoupling capacitor and a later switch to the detector fixed it.
+- **Floorplan stopped with PDN-0185.** The stock IHP grid needs a core of about 54 um; the core is
+  now 60 um in a 95 um die.
+- **Setup -0.09 ns at slow on outputs from falling-edge flops.** A 0.4 ns output delay on every
+  output was too strict for outputs that feed asynchronous circuits; only drv_en_p and drv_en_n keep
+  the half-period budget.
+- **Yosys re-encoded the wake state machine,** so the unused-code decode would have followed its
+  encoding. The state register carries fsm_encoding "none".
+- **Outputs unknown before the first clock in the logic bench.** Inputs initialised at declaration
+  gave no falling edge for the asynchronous reset; the bench drives them from an initial block.
+- **XSPICE co-simulation does not survive reset.** A deck that swept the en drop phase with
+  alterparam and reset lost its Icarus ports on the second run. The phase is now swept by the row's
+  at key, one run each.
+- **Sleep current read too early after a stop.** The board network rings for about 150 ns after the
+  stop, so a read 90 ns after en fell gave -21 uA; the fstopen bench now reads 190 ns after.
+
+## Estimates and limits of the figures
+
+- The control logic runs in Icarus, so its leakage is not in the pd figure; only the kit
+  standard-cell buffers around it are transistors.
+- A slip that ties the cascode gates to vdd instead of vdrv leaks 6.4 uA at ff_hot (pd bench on a
+  patched copy), under the 10 uA row, so the pd bench alone does not catch it.

@@ -1,0 +1,90 @@
+# YAMTEP
+
+YAMTEP is the transmit macro of an implant telemetry chip in IHP SG13G2: a fully differential
+class-E power amplifier for the 403 MHz implant band that delivers 10 dBm into 50 ohm differential.
+The radio sends short bursts, so the macro powers down hard (about 1 uA asleep) and wakes in under
+100 ns, and a production tester reads its output power from one DC test pin.
+
+```
+clk_p --[clkrx p]--ckp--+--[drv p]--gp--[sw p]--dp--+                +-- vpa (board)
+clk_n --[clkrx n]--ckn--|--[drv n]--gn--[sw n]--dn--+--[RFCs, filters, lattice balun]--> 50 ohm
+                        |   \________ core, on the gated rail vdrv _______/   |
+en rst_n --[seq]-- vdrv, rx_en, rx_ok                                           +--[envdet]--vdet, vrep--[atmux]--> atest
+en rst_n rx_ok tm[1:0] --[pa_ctrl]-- drv_en_p drv_en_n drv_on det_en sel_det sel_rep ready
+```
+
+Each side is a stacked class-E switch (a 1000 um thin-oxide switch under a 2400 um thick-oxide
+cascode whose gate sits on the driver rail) driven by a four-stage tapered chain. The drivers and
+cascode gates run from vdrv, a rail that the sequencer ramps up over about 15 ns once both drivers
+are switching and ramps down over about 15 ns when en falls, so the tank fills and empties softly
+and the thick-oxide cascode blocks the stack in sleep.
+
+## Results
+
+All figures come from the schematic (no layout is drawn yet), from the CI run of
+`signoff run signoff/yamtep.toml` on a clean clone of commit 05373c1, over the corners tt, ss_cold,
+ss_hot and ff_hot. The datasheet (docs/datasheet.md) has them per corner.
+
+| row | limit | result (worst corner) |
+|---|---|---|
+| output power at tt | at least 10 dBm | 11.23 dBm |
+| output power | at least 8.5 dBm | 9.37 dBm (ss_hot) |
+| drain efficiency | at least 55% | 62.7% (ss_hot) |
+| overall efficiency | at least 40% | 53.8% (ss_hot) |
+| drain peak over a burst, ff_hot | at most 3.3 V | 2.78 V |
+| wake to within 1 dB | at most 150 ns | 96.1 ns (ss_hot) |
+| powered-down current, ff_hot | at most 10 uA | 1.05 uA |
+| supply power at tt | at most 36 mW | 22.3 mW |
+| test-pin error | at most 1 dB | 0.31 dB (ss_cold) |
+| test-pin error under mismatch, 20 samples | at most 1 dB | 0.23 dB |
+| third harmonic (stretch) | -25 dBc or lower | -33.3 dBc (ss_cold) |
+| receiver start | at most 60 ns | 28.2 ns (ss_hot) |
+| receiver loop phase margin | at least 60 deg | 88.6 deg (ff_hot) |
+| model against transistors | at most 0.5 dB | not built yet (signoff/pending) |
+
+The control logic's bench and reset test pass with no failure and no unknown output, and the kit's
+OpenROAD flow routes it with no violation and 0.116 ns setup and 0.101 ns hold slack at the slow and
+fast corners. `signoff run` ends SIGNOFF OPEN: the open items are listed in signoff/pending.
+
+## Use
+
+```
+make run     # the pa burst at tt, printing its figures
+make test    # pytest on the measurement code, then signoff run on every configuration in signoff/
+```
+
+`make calibrate` writes the test-pin constant to calib/ from one run at tt.
+
+## Tools
+
+- `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off;
+  SIGNOFF OPEN means that everything still failing is on the list in signoff/pending.
+- The IHP SG13G2 PDK under $PDK_ROOT (device models, standard cells, KLayout PCells).
+- ngspice 45 with XSPICE d_cosim and its Icarus Verilog bridge (ivlng), Icarus Verilog 13.
+- OpenROAD-flow-scripts in $FLOW_HOME for the control logic.
+- Python 3 with numpy, scipy, pytest and matplotlib (installed by .ci/run).
+
+## What sets it apart
+
+- A gated driver rail with slew-limited ramps gives a soft start and a soft stop, so the drain
+  stays under 3.3 V through wake, stop, and a lost clock, and the cascode blocks the stack in sleep.
+- A per-pulse on-time limit in each driver opens the switch within about one period if the clock
+  stops in either state.
+- The class-E network is the parallel-circuit (finite DC feed) form, solved numerically with the
+  Q = 40 passives and the stack's on-resistance.
+- The test pin reads a full-wave peak detector against an identical unpowered replica biased at the
+  same current density, so temperature terms cancel.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| spice/ | one block a file: clkrx, seq, drv, sw, core, envdet, atmux, ctrl (co-simulation wrapper), yamtep |
+| rtl/ | pa_ctrl.sv |
+| benches/ | ngspice decks, the board and the macro-on-board fragment |
+| measure/ | Python measurements called by the decks' post scripts |
+| logic/ | the control logic's self-checking bench, reset test and OpenROAD flow script |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| tests/ | pytest tests, planted faults (tests/faults/) |
+| docs/ | datasheet, design notes, review table, CI-time table, plots |
+| doc/ | design review record |
