@@ -47,15 +47,8 @@ def figures(data):
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(waves.run_dir(), "gap.txt")
-    try:
-        result = figures(waves.load(path))
-    except MeasureError as error:
-        print(f"measure.gap: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return waves.report("measure.gap",
+                        lambda: figures(waves.load(waves.argument_or_run_file(argv, "gap.txt"))))
 
 
 if __name__ == "__main__":

@@ -108,15 +108,8 @@ def figures(data, k):
 
 
 def main(argv, calibration=CALIBRATION):
-    try:
-        path = argv[1] if len(argv) > 1 else os.path.join(waves.run_dir(), "testpin.txt")
-        result = figures(waves.load(path), load_k(calibration))
-    except MeasureError as error:
-        print(f"measure.testpin: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return waves.report("measure.testpin", lambda: figures(
+        waves.load(waves.argument_or_run_file(argv, "testpin.txt")), load_k(calibration)))
 
 
 if __name__ == "__main__":

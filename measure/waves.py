@@ -1,6 +1,7 @@
 """Waveform files written by ngspice's wrdata, and the sums taken over them."""
 
 import os
+import sys
 import numpy as np
 
 
@@ -103,3 +104,20 @@ def dbm(watts):
     if watts <= 0:
         raise MeasureError(f"power {watts} W is not positive")
     return 10 * np.log10(watts / 1e-3)
+
+
+def argument_or_run_file(argv, name):
+    """The waveform file named on the command line, else NAME in the run folder."""
+    return argv[1] if len(argv) > 1 else os.path.join(run_dir(), name)
+
+
+def report(tool, compute):
+    """Print each figure as 'name = value'; a MeasureError prints nothing and gives exit 1."""
+    try:
+        result = compute()
+    except MeasureError as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
