@@ -20,5 +20,5 @@ the CI run of `signoff run signoff/yamtep.toml` on a clean clone of commit 05373
 | R12 | pa bench reads power at 0 V sense sources; tests/test_measure_pa.py | vpa at the RFCs moves 0.19-0.26% through a burst | closed |
 | R13 | docs/ci-time.md | 153 transient CPU-minutes; about 22 minutes on 8 cores | closed |
 | S1 | pa bench vd_peak at ff_hot (soft start through drv_on) | 2.78 V | closed on the schematic |
-| S2 | seq bench rxok_gap_ns (block run, not in CI rows) | 46.3 ns after the second edge against 42.6 ns rise at tt | closed at block level |
+| S2 | seq bench, row rx_ok_after_gap (at least 30 ns, every corner) | 36.5 ns at ff_hot (CI run of commit 46d3919); 46.3 ns against a 42.6 ns normal rise at tt (block run) | closed on the schematic |
 | S3 | fgap bench rows ready_after_gap and ready_fall_after_en at tt and ss_cold; logic bench | ready 41-43 ns after the output is back within 1 dB; falls 0.23-0.33 ns after en | closed on the schematic |
