@@ -31,7 +31,6 @@ catest atest 0 20p
 vsrx vdd vdd_rx 0
 vsseq vdd vdd_seq 0
 vsctl vdd vdd_ctl 0
-vscore vdd vdd_core 0
 vsdet vdd vdd_det 0
 vsmux vdd vdd_mux 0
 
@@ -40,14 +39,14 @@ xrxp clk_p ckp rx_en vdd_rx vss clkrx
 xrxn clk_n ckn rx_en vdd_rx vss clkrx
 xseq en rst_n drv_on vdd_seq vss vdrv rx_en rx_ok seq
 xctl ckp en rst_n rx_ok tm1 tm0 drv_en_p drv_en_n drv_on det_en sel_det sel_rep ready vdd_ctl vss ctrl
-xcore ckp ckn drv_en_p drv_en_n dp dn vdrv vdd_core vss core
+xcore ckp ckn drv_en_p drv_en_n dp dn vdrv vss core
 xdet dp dn det_en vdet vrep vdd_det vss envdet
 xmux vdet vrep sel_det sel_rep atest vdd_mux vss atmux
 cready ready 0 50f
 
 .tran 10p {tstop} 0 10p
 .control
-save vspa_p#branch vspa_n#branch vsdd#branch vsrx#branch vsseq#branch vsctl#branch vscore#branch vsdet#branch vsmux#branch
+save vspa_p#branch vspa_n#branch vsdd#branch vsrx#branch vsseq#branch vsctl#branch vsdet#branch vsmux#branch
 run
 rusage trantime
 let t2 = 60n
@@ -60,7 +59,6 @@ meas tran i_vdd avg i(vsdd) from=t1 to=t2
 meas tran i_rx avg i(vsrx) from=t1 to=t2
 meas tran i_seq avg i(vsseq) from=t1 to=t2
 meas tran i_ctl avg i(vsctl) from=t1 to=t2
-meas tran i_core avg i(vscore) from=t1 to=t2
 meas tran i_det avg i(vsdet) from=t1 to=t2
 meas tran i_mux avg i(vsmux) from=t1 to=t2
 let i_pd_ua = 1e6*i_total
@@ -69,9 +67,8 @@ let i_vdd_ua = 1e6*i_vdd
 let i_rx_ua = 1e6*i_rx
 let i_seq_ua = 1e6*i_seq
 let i_ctrl_ua = 1e6*i_ctl
-let i_core_ua = 1e6*i_core
 let i_det_ua = 1e6*i_det
 let i_mux_ua = 1e6*i_mux
-print i_pd_ua i_vpa_ua i_vdd_ua i_rx_ua i_seq_ua i_ctrl_ua i_core_ua i_det_ua i_mux_ua
+print i_pd_ua i_vpa_ua i_vdd_ua i_rx_ua i_seq_ua i_ctrl_ua i_det_ua i_mux_ua
 .endc
 .end

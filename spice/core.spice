@@ -1,7 +1,7 @@
 * Switch core: both drivers, both stacks, vdrv decoupling
 .include spice/drv.spice
 .include spice/sw.spice
-.subckt core inp inn drv_en_p drv_en_n dp dn vdrv vdd vss
+.subckt core inp inn drv_en_p drv_en_n dp dn vdrv vss
 
 * P SIDE
 xdrvp inp drv_en_p gp vdrv vss drv

@@ -12,7 +12,7 @@ xseq en rst_n drv_on vdd vss vdrv rx_en rx_ok seq
 xctl ckp en rst_n rx_ok tm1 tm0 drv_en_p drv_en_n drv_on det_en sel_det sel_rep ready vdd vss ctrl
 
 * SWITCH CORE
-xcore ckp ckn drv_en_p drv_en_n dp dn vdrv vdd vss core
+xcore ckp ckn drv_en_p drv_en_n dp dn vdrv vss core
 
 * TEST PIN
 xdet dp dn det_en vdet vrep vdd vss envdet
