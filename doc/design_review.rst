@@ -5,7 +5,7 @@ The plan was reviewed twice by reading, before any simulation. The first round w
 through headroom, stability, logic sequences and CPU time, and found thirteen faults (R1 to R13).
 A second round found three more (S1 to S3). Each holds for the plan as it was written; the fixes
 below are in the circuits and the logic. The state of each finding's check, with its latest
-figure, is kept in the review table (docs/review.md).
+figure, is kept in the review table (doc/review.md).
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +80,7 @@ figure, is kept in the review table (docs/review.md).
      - Whole-macro transients at 403 MHz could exceed the CI time.
      - medium
      - Each bench's simulated time bounded; CI-time table kept.
-     - docs/ci-time.md
+     - doc/ci-time.md
    * - S1
      - First full-width pulse at wake into a resting tank: at ff_hot the drain rings to about 3.9-5.3 V.
      - high

@@ -11,6 +11,7 @@ CARRIER_HZ = 403e6
 LOAD_OHM = 50.0          # benches/board.spice, rload
 STEADY_CYCLES = 40
 BAND_DB = 1.0
+RAIL_SETTLED = 0.95    # share of the steady vdrv
 
 
 def sliding_power(time, values, resistance, period, step=10e-12):
@@ -95,6 +96,19 @@ def figures(data):
     if any(len(width) == 0 for width in gates):
         raise MeasureError("no gate pulses")
 
+    # pulses after the driver rail has settled, apart from the soft-start ones
+    if "vdrv" not in data:
+        raise MeasureError("no vdrv column")
+    rail = waves.mean_over(time, data["vdrv"], start, STEADY_CYCLES, period)
+    ready = waves.crossings(time, data["vdrv"], RAIL_SETTLED * rail, rising=True)
+    ready = ready[(ready > t_on - period) & (ready < start)]
+    if len(ready) == 0:
+        raise MeasureError("vdrv does not settle before the steady window")
+    settled = (time >= ready[0]) & awake
+    settled_gates = [pulse_widths(time[settled], data[name][settled]) for name in ("gp", "gn")]
+    if any(len(width) == 0 for width in settled_gates):
+        raise MeasureError("no gate pulses after vdrv has settled")
+
     return {
         "pout_dbm": waves.dbm(pout),
         "eta_drain_pct": 100 * pout / pdrain,
@@ -107,6 +121,7 @@ def figures(data):
         "h3_dbc": waves.harmonic_dbc(time, data["vout"], period, start, STEADY_CYCLES, 3),
         "vpa_droop_pct": droop,
         "gate_min_ps": 1e12 * min(width.min() for width in gates),
+        "gate_min_settled_ps": 1e12 * min(width.min() for width in settled_gates),
     }
 
 

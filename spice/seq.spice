@@ -21,21 +21,7 @@ xcm hdr_g vdrv cap_cmim w=30u l=30u                          $ Miller capacitor:
 xoff hdr_g on vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
 
 * SLOPE REFERENCE
-* The current is Vgs/R of ref_m1, so it follows R and Vth the way the ramps need:
-* they stay within 11-17 ns over the corners, where (vdd - Vgs)/R spread them 2.3x.
-xref_en ref_r rx_en_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xref_rh ref_r ref_h vss rppd w=0.5u l=300u                   $ start-up current, no zero-current state
-xref_hc ref_h rx_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xref_m1 ref_h ref_g vss vss sg13_lv_nmos w=2u l=1u ng=1
-xref_m2 ref_p ref_h ref_g vss sg13_lv_nmos w=4u l=0.5u ng=1
-xref_rg ref_g vss vss rppd w=0.5u l=60u                      $ 10 uA
-xref_p1 ref_p ref_p vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
-xref_po ref_p rx_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xref_cp vdd ref_p cap_cmim w=10u l=10u                       $ holds the mirror gate against switching kicks
-xref_p2 ref_n ref_p vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
-xref_n1 ref_n ref_n vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-xref_nc ref_n rx_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xref_cn ref_n vss cap_cmim w=10u l=10u
+xref rx_en rx_en_b ref_g ref_g ref_p ref_n vdd vss seq_ref
 
 * RAMP UP
 xsink sink ref_n vss vss sg13_lv_nmos w=24u l=0.5u ng=4      $ 120 uA into Cm and Cgd
@@ -129,3 +115,24 @@ xen_n6 rx_en rx_en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xen_p6 rx_en rx_en_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 .ends seq
+
+* SLOPE REFERENCE
+* The loop runs g -> m1 -> h -> m2 -> g. The sequencer ties g to m1's gate gm;
+* the reference bench opens the loop there, where a low impedance drives a gate.
+.subckt seq_ref en en_b g gm p n vdd vss
+* The current is Vgs/R of m1, so it follows R and Vth the way the ramps need:
+* they stay within 11-17 ns over the corners, where (vdd - Vgs)/R spread them 2.3x.
+xen r en_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xrh r h vss rppd w=0.5u l=300u                           $ start-up current, no zero-current state
+xhc h en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm1 h gm vss vss sg13_lv_nmos w=2u l=1u ng=1
+xm2 p h g vss sg13_lv_nmos w=4u l=0.5u ng=1
+xrg g vss vss rppd w=0.5u l=60u                          $ 10 uA
+xp1 p p vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xpo p en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xcp vdd p cap_cmim w=10u l=10u                           $ holds the mirror gate against switching kicks
+xp2 n p vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xn1 n n vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+xnc n en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xcn n vss cap_cmim w=10u l=10u
+.ends seq_ref

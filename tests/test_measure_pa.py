@@ -8,13 +8,15 @@ PERIOD = 1 / pa.CARRIER_HZ
 
 
 def burst(amplitude=1.0, rise_ns=40.0, idrain=10e-3, idd=3e-3, dp_peak=2.5, dn_peak=2.4,
-          t_on=5e-9, t_off=200e-9, t_stop=230e-9, third=0.0):
+          t_on=5e-9, t_off=200e-9, t_stop=230e-9, third=0.0, rail_ns=None):
     time = np.arange(0, t_stop, 2e-12)
     on = (time >= t_on) & (time < t_off)
     envelope = np.where(on, amplitude * (1 - np.exp(-(time - t_on) / (rise_ns * 1e-9))), 0.0)
     phase = 2 * np.pi * pa.CARRIER_HZ * time
-    gate = np.where(on & (np.sin(phase) > 0), 1.2, 0.0)
-    gaten = np.where(on & (np.sin(phase) < 0), 1.2, 0.0)
+    rail = 1.2 * np.clip(0.3 + (time - t_on) / (rail_ns * 1e-9), 0, 1) if rail_ns else np.full_like(time, 1.2)
+    rail = np.where(on, rail, 0.0)
+    gate = np.where(on & (np.sin(phase) > 0), rail, 0.0)
+    gaten = np.where(on & (np.sin(phase) < 0), rail, 0.0)
     return {
         "time": time,
         "vout": envelope * (np.sin(phase) + third * np.sin(3 * phase)),
@@ -22,7 +24,7 @@ def burst(amplitude=1.0, rise_ns=40.0, idrain=10e-3, idd=3e-3, dp_peak=2.5, dn_p
         "ipap": np.where(on, idrain / 2, 0.0), "ipan": np.where(on, idrain / 2, 0.0),
         "idd": np.where(on, idd, 1e-9), "vddb": np.full_like(time, 1.2),
         "vdp": dp_peak * np.abs(np.sin(phase / 2)), "vdn": dn_peak * np.abs(np.cos(phase / 2)),
-        "ven": np.where(on, 1.2, 0.0), "gp": gate, "gn": gaten,
+        "ven": np.where(on, 1.2, 0.0), "gp": gate, "gn": gaten, "vdrv": rail,
     }
 
 
@@ -76,6 +78,20 @@ def test_runt_at_wake_is_seen():
     # enabled 0.3 T into the p side's high phase: the first p pulse lasts 0.2 T
     result = pa.figures(burst(rise_ns=5, t_on=2.3 * PERIOD))
     assert result["gate_min_ps"] == pytest.approx(0.2 * PERIOD * 1e12, abs=5)
+
+
+def test_settled_pulses_leave_out_the_runt():
+    # the 0.2 T runt at wake falls before the rail settles at 15 ns; later pulses are 0.5 T
+    result = pa.figures(burst(rise_ns=5, t_on=2.3 * PERIOD, rail_ns=15))
+    assert result["gate_min_ps"] == pytest.approx(0.2 * PERIOD * 1e12, abs=5)
+    assert result["gate_min_settled_ps"] == pytest.approx(0.5 * PERIOD * 1e12, abs=5)
+
+
+def test_rail_that_never_settles_fails():
+    data = burst(rise_ns=5)
+    data["vdrv"] = np.full_like(data["time"], 1.2)
+    with pytest.raises(MeasureError):
+        pa.figures(data)
 
 
 def test_reversed_sense_source_fails():

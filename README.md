@@ -23,7 +23,7 @@ and the thick-oxide cascode blocks the stack in sleep.
 
 All figures come from the schematic (no layout is drawn yet), from the CI run of
 `signoff run signoff/yamtep.toml` on a clean clone of commit 05373c1, over the corners tt, ss_cold,
-ss_hot and ff_hot. The datasheet (docs/datasheet.md) has them per corner.
+ss_hot and ff_hot. The datasheet (doc/datasheet.md) has them per corner.
 
 | row | limit | result (worst corner) |
 |---|---|---|
@@ -86,5 +86,4 @@ make test    # pytest on the measurement code, then signoff run on every configu
 | logic/ | the control logic's self-checking bench, reset test and OpenROAD flow script |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | pytest tests, planted faults (tests/faults/) |
-| docs/ | datasheet, design notes, review table, CI-time table, plots |
-| doc/ | design review record |
+| doc/ | datasheet, design notes, design review table, CI-time table, plots |

@@ -1,7 +1,7 @@
 # CI time
 
 `.ci/run` on a clean clone took about 22 minutes on 8 cores (the whole-spec check reported 1261 s).
-The table is made by `python3 -m docs.ci_time build/signoff/yamtep` from the run folders of that
+The table is made by `python3 -m doc.ci_time build/signoff/yamtep` from the run folders of that
 `signoff run` (schematic). CPU time is ngspice's transient analysis time, which each deck prints with
 `rusage trantime`; the rx and rxloop decks do not print it yet, and they run in seconds.
 

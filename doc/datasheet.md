@@ -56,7 +56,7 @@ Pout = 20 log10(vdet - vrep) + k, with vrep read first on tm = 10 and vdet secon
 
 ![Burst envelope at tt](plots/pa_burst_tt.png)
 
-The plots are made by docs/plots/plot_pa.py from the pa bench's run at tt (schematic).
+The plots are made by doc/plots/plot_pa.py from the pa bench's run at tt (schematic).
 
 ## Behaviour on faults
 

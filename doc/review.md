@@ -16,9 +16,9 @@ the CI run of `signoff run signoff/yamtep.toml` on a clean clone of commit 05373
 | R8 | rx bench pulse_min_ps after rx_ok; pa bench gate_min_ps | receiver 1153-1219 ps; gate 882-1180 ps (the narrowest during the vdrv ramp at ss_hot) | receivers closed; the gate figure includes soft-start pulses, to be split from runts |
 | R9 | fstopen bench at ff_hot | 1.11 uA read 190 ns after en falls | closed on the schematic |
 | R10 | testpin bench at every corner, testpin_mismatch (20 samples) | 0.31 dB worst (ss_cold); 0.23 dB worst sample | closed on the schematic |
-| R11 | testpin bench time | 185 ns simulated, about 3 CPU-minutes a run | closed; see docs/ci-time.md |
+| R11 | testpin bench time | 185 ns simulated, about 3 CPU-minutes a run | closed; see doc/ci-time.md |
 | R12 | pa bench reads power at 0 V sense sources; tests/test_measure_pa.py | vpa at the RFCs moves 0.19-0.26% through a burst | closed |
-| R13 | docs/ci-time.md | 153 transient CPU-minutes; about 22 minutes on 8 cores | closed |
+| R13 | doc/ci-time.md | 153 transient CPU-minutes; about 22 minutes on 8 cores | closed |
 | S1 | pa bench vd_peak at ff_hot (soft start through drv_on) | 2.78 V | closed on the schematic |
 | S2 | seq bench, row rx_ok_after_gap (at least 30 ns, every corner) | 36.5 ns at ff_hot (CI run of commit 46d3919); 46.3 ns against a 42.6 ns normal rise at tt (block run) | closed on the schematic |
 | S3 | fgap bench rows ready_after_gap and ready_fall_after_en at tt and ss_cold; logic bench | ready 41-43 ns after the output is back within 1 dB; falls 0.23-0.33 ns after en | closed on the schematic |
