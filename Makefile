@@ -3,7 +3,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all run test pytest signoff calibrate clean
+.PHONY: all run test pytest signoff calibrate crossings clean
 
 all: logic
 
@@ -26,6 +26,20 @@ test: all pytest signoff
 calibrate: all
 	$(SIGNOFF) sim signoff/yamtep.toml testpin --corner tt
 	$(PYTHON) -m measure.calibrate build/signoff/yamtep.sim.testpin/spec/testpin/tt
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSING_BENCHES := rx rxloop seq seqref sw det pa
+CROSSING_CORNERS := ss_cold_top ff_hot_low ss_bcs ff_wcs
+
+# one corner a call, so that each row line that signoff prints is that crossing's own
+crossings: all
+	rm -rf build/crossings; mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do \
+	  $(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner \
+	    --samples 0 -j 2 --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 & \
+	done; wait
+	cat $(foreach corner,$(CROSSING_CORNERS),build/crossings/$(corner).log) > build/crossings/sim.log
+	$(PYTHON) -m doc.crossings build/crossings/sim.log > doc/crossings.md
 
 clean:
 	rm -rf build
