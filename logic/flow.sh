@@ -25,6 +25,9 @@ RESULTS=$results SDC=$root/logic/pa_ctrl.sdc \
   openroad -no_init -exit "$root/logic/flow_slack.tcl" > "$work/slack.log" 2>&1
 setup=$(sed -n 's/^SLACK setup \(-\?[0-9.]\+\)$/\1/p' "$work/slack.log")
 hold=$(sed -n 's/^SLACK hold \(-\?[0-9.]\+\)$/\1/p' "$work/slack.log")
+leakage() { awk -v corner="$1" '$1 == "POWER" { here = ($2 == corner) } here && $1 == "Total" && NF >= 5 { print $4; exit }' "$work/slack.log"; }
+leak_fast=$(leakage fast)
+leak_slow=$(leakage slow)
 
 # ROUTE
 violations=$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1]))["detailedroute__route__drc_errors"])' \
@@ -39,3 +42,10 @@ fi
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
 echo "route_violations = $violations"
+
+# Liberty leakage in uA at each library's supply, an estimate beside the pd bench
+python3 - "$leak_fast" "$leak_slow" <<'PY'
+import sys
+for name, watts, volts in (("leak_fast_ua", sys.argv[1], 1.32), ("leak_slow_ua", sys.argv[2], 1.08)):
+    print(f"{name} = {1e6 * float(watts) / volts:.6g}")
+PY

@@ -21,3 +21,10 @@ report_check_types -max_slew -max_capacitance -max_fanout -violators
 
 puts "SLACK setup [format %.4f [sta::worst_slack -max]]"
 puts "SLACK hold [format %.4f [sta::worst_slack -min]]"
+
+# LEAKAGE
+# The logic is co-simulated in the macro, so its leakage comes from Liberty.
+foreach corner {slow fast} {
+  puts "POWER $corner"
+  report_power -corner $corner -digits 9
+}
