@@ -3,9 +3,18 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all run test pytest signoff calibrate clean
+.PHONY: all layout run test pytest signoff calibrate clean
 
-all: logic
+all: logic layout
+
+# SWITCH CORE LAYOUT
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py spice/drv.spice
+	klayout -zz -r layout/core.py
 
 include logic/rules.mk
 

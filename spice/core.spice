@@ -12,9 +12,14 @@ xdrvn inn drv_en_n gn vdrv vss drv
 xswn gn dn vdrv vss sw
 
 * VDRV DECOUPLING
-* 40 pF holds the rail within about 0.1 V over one carrier cycle of driver current
-xdec1 vdrv vss cap_cmim w=80u l=80u
-xdec2 vdrv vss cap_cmim w=80u l=80u
-xdec3 vdrv vss cap_cmim w=80u l=80u
-xdec4 vdrv vss cap_cmim w=80u l=80u
+* 40 pF holds the rail within about 0.1 V over one carrier cycle of driver current;
+* eight 80 x 40 um plates, because the kit's MIM is at most 5625 um2 a device
+xdec1 vdrv vss cap_cmim w=80u l=40u
+xdec2 vdrv vss cap_cmim w=80u l=40u
+xdec3 vdrv vss cap_cmim w=80u l=40u
+xdec4 vdrv vss cap_cmim w=80u l=40u
+xdec5 vdrv vss cap_cmim w=80u l=40u
+xdec6 vdrv vss cap_cmim w=80u l=40u
+xdec7 vdrv vss cap_cmim w=80u l=40u
+xdec8 vdrv vss cap_cmim w=80u l=40u
 .ends core

@@ -1,0 +1,429 @@
+import math
+import os
+import re
+
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "layout", "core.gds")
+
+# STACK
+# The schematic's switch and cascode are split into these repeated instances (spice/sw.spice)
+SWITCH = dict(w=500, l=0.13, ng=100, count=2, gap=1.0)
+CASCODE = dict(w=1200, l=0.45, ng=60, count=2, gap=3.4)
+SHUNT = 53                               # xcs, um a side
+DECAP = (80, 40)                         # xdec1 to xdec8, the kit's MIM stops at 5625 um2
+
+# DRIVER
+# Sizes and nets come from spice/drv.spice, so the one-shot can be resized there alone
+NMOS_ORDER = ["xc3n", "xc2n", "xc1n", "xgn3", "xgn2", "xgn1", "xi0n", "xtn", "xi1n"]
+PMOS_ORDER = ["xc3p", "xc2p", "xc1p", "xgp1", "xgp2", "xgp3", "xi0p", "xtp", "xi1p"]
+TRACKS = [("out", 2.0), ("vdrv", 2.0), ("vss", 2.0), ("s2", 1.0), ("s1", 0.6), ("s0", 0.5),
+          ("g1", 0.5), ("g2", 0.5), ("nd", 0.5), ("x", 0.5), ("tx", 0.5), ("inb", 0.5),
+          ("en", 0.5), ("in", 0.5)]
+BAR = {"xc3p": 1.0, "xc3n": 1.0, "xc2p": 0.5, "xc2n": 0.5}   # drain bar height, um
+
+# FLOORPLAN, um from the axis and from the bottom of the vss spine
+COLUMN = 1.5                             # vss column, each side of the axis
+X_DEV = 4.0
+VSS_TOP = 6.0
+Y_SWITCH = 7.6
+MID_GAP = 1.2                            # row top to the next spine
+SPINE = 4.0
+D_SPINE = 6.0
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0),
+    "M4": (50, 0), "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0),
+}
+PIN = {"M3": (30, 2), "TM1": (126, 2)}
+TEXT = {"M3": (30, 25)}
+METALS = ["M1", "M2", "M3", "M4", "M5", "TM1"]
+CUTS = {"M1": "V1", "M2": "V2", "M3": "V3", "M4": "V4", "M5": "TV1"}
+# cut size, space, enclosure below, enclosure above
+CUT_RULE = {"Cont": (0.16, 0.18, 0.07, 0.05), "V1": (0.19, 0.29, 0.05, 0.05), "V2": (0.19, 0.29, 0.05, 0.05),
+            "V3": (0.19, 0.29, 0.05, 0.05), "V4": (0.19, 0.29, 0.05, 0.05),
+            "TV1": (0.42, 0.42, 0.1, 0.42)}
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(cell, name, x0, y0, x1, y1):
+    cell.shapes(layer[name]).insert(pya.DBox(snap(min(x0, x1)), snap(min(y0, y1)),
+                                             snap(max(x0, x1)), snap(max(y0, y1))))
+
+
+def cut_array(cell, cut, x0, y0, x1, y1, margin, margin_y=None):
+    size, space, _, _ = CUT_RULE[cut]
+    pitch = size + space
+    margin_y = margin if margin_y is None else margin_y
+    columns = int((x1 - x0 - 2 * margin - size) / pitch + 1e-6) + 1
+    rows = int((y1 - y0 - 2 * margin_y - size) / pitch + 1e-6) + 1
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no room for {cut} in {x0:.3f},{y0:.3f} {x1:.3f},{y1:.3f}")
+    left = (x0 + x1 - (columns - 1) * pitch - size) / 2
+    bottom = (y0 + y1 - (rows - 1) * pitch - size) / 2
+    for i in range(columns):
+        for j in range(rows):
+            x = snap(left + i * pitch)
+            y = snap(bottom + j * pitch)
+            rect(cell, cut, x, y, x + size, y + size)
+    return columns * rows
+
+
+def stack(cell, lower, upper, x0, y0, x1, y1):
+    """Metal on every level from lower to upper over one box, with full cut arrays."""
+    levels = METALS[METALS.index(lower):METALS.index(upper) + 1]
+    counts = {}
+    for name in levels:
+        rect(cell, name, x0, y0, x1, y1)
+    for name in levels[:-1]:
+        cut = CUTS[name]
+        _, _, below, above = CUT_RULE[cut]
+        counts[cut] = cut_array(cell, cut, x0, y0, x1, y1, max(below, above))
+    return counts
+
+
+def pcell(name, **params):
+    cell = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+    if cell is None:
+        raise RuntimeError(f"PCell {name} not found")
+    return cell
+
+
+def place(parent, child, x, y):
+    parent.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(snap(x), snap(y))))
+
+
+def boxes(cell, name):
+    region = pya.Region(cell.begin_shapes_rec(layer[name])).merged()
+    return sorted((box.to_dtype(layout.dbu) for box in (p.bbox() for p in region.each())),
+                  key=lambda b: b.left)
+
+
+# SCHEMATIC SIZES
+def driver_devices():
+    text = open(os.path.join(ROOT, "spice", "drv.spice")).read()
+    body = text.split(".subckt drv", 1)[1].split(".ends", 1)[0]
+    devices = {}
+    for line in body.splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("x"):
+            continue
+        params = dict(re.findall(r"(\w+)=([\w.]+)", line))
+        nodes = [w for w in words[1:] if "=" not in w]
+        devices[words[0]] = dict(nodes=nodes[:-1], model=nodes[-1], params=params)
+    return devices
+
+
+def micro(value):
+    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6}
+    return float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value) * 1e6
+
+
+# DRIVER DEVICE
+def small_device(cell, device, x0, y0, bar):
+    """A driver MOS with the gate strap above, the source strip over the channel and the drain bar
+    below. Returns the stubs (net, y0, y1, x_right) that run left to the tracks."""
+    d, g, s = device["nodes"][:3]
+    w = micro(device["params"]["w"])
+    l = micro(device["params"]["l"])
+    ng = int(device["params"].get("ng", "1"))
+    kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}[device["model"]]
+    master = pcell(kind, w=f"{w}u", l=f"{l}u", ng=ng)
+    place(cell, master, x0, y0)
+    finger = w / ng
+    stripes = [b for b in boxes(master, "M1") if b.height() > finger * 0.9]
+    polys = boxes(master, "GatPoly")
+    sources, drains = stripes[0::2], stripes[1::2]
+
+    # gate strap
+    px0, px1 = polys[0].left - 0.1, polys[-1].right + 0.1
+    rect(cell, "GatPoly", x0 + px0, y0 + finger + 0.18, x0 + px1, y0 + finger + 0.54)
+    count = max(1, int((px1 - px0 - 0.14 - 0.16) / 0.34) + 1)
+    left = (px0 + px1 - (count - 1) * 0.34 - 0.16) / 2
+    for i in range(count):
+        cx = x0 + left + i * 0.34
+        rect(cell, "Cont", cx, y0 + finger + 0.28, cx + 0.16, y0 + finger + 0.44)
+    gx0, gx1 = x0 + min(left - 0.05, (px0 + px1) / 2 - 0.2), x0 + max(left + (count - 1) * 0.34 + 0.21,
+                                                                     (px0 + px1) / 2 + 0.2)
+    rect(cell, "M1", gx0, y0 + finger + 0.23, gx1, y0 + finger + 0.49)
+    cut_array(cell, "V1", gx0, y0 + finger + 0.23, gx1, y0 + finger + 0.49, 0.05, 0.035)
+    stubs = [(g, y0 + finger + 0.16, y0 + finger + 0.56, gx1)]
+
+    # source strip
+    top = finger - 0.1
+    for stripe in sources:
+        cx = x0 + stripe.center().x
+        rect(cell, "M1", cx - 0.105, y0 + 0.08, cx + 0.105, y0 + top - 0.03)
+        cut_array(cell, "V1", cx - 0.105, y0 + 0.08, cx + 0.105, y0 + top - 0.03, 0.0, 0.05)
+    sx0, sx1 = x0 + sources[0].center().x - 0.15, x0 + sources[-1].center().x + 0.15
+    rect(cell, "M2", sx0, y0 + 0.05, sx1, y0 + top)
+    stubs.append((s, y0 + 0.05, y0 + top, sx1))
+
+    # drain bar
+    for stripe in drains:
+        rect(cell, "M1", x0 + stripe.left, y0 - 0.25, x0 + stripe.right, y0 + 0.01)
+    bx0 = x0 + min(drains[0].left, drains[0].center().x - 0.2)
+    bx1 = x0 + max(drains[-1].right, drains[-1].center().x + 0.2)
+    rect(cell, "M1", bx0, y0 - 0.25 - bar, bx1, y0 - 0.25)
+    rect(cell, "M2", bx0, y0 - 0.25 - bar, bx1, y0 - 0.25)
+    cut_array(cell, "V1", bx0, y0 - 0.25 - bar, bx1, y0 - 0.25, 0.05)
+    stubs.append((d, y0 - 0.25 - bar, y0 - 0.25, bx1))
+    return stubs, y0 + finger + 0.56, x0 + master.dbbox().right
+
+
+# STACK ROW
+def power_row(cell, kind, spec, y0, lower_net, upper_net, strips):
+    """One row of repeated multi-finger instances. Sources join the spine below and drains the
+    spine above through M2 strips across the fingers and interleaved M3 combs."""
+    finger = spec["w"] / spec["ng"]
+    master = pcell(kind, w=f"{spec['w']}u", l=f"{spec['l']}u", ng=spec["ng"])
+    active = max(boxes(master, "Activ"), key=lambda b: b.width())
+    stripes = [b for b in boxes(master, "M1") if b.height() > finger * 0.9]
+    polys = boxes(master, "GatPoly")
+    origins = [X_DEV + i * (active.width() + spec["gap"]) for i in range(spec["count"])]
+    x_end = origins[-1] + active.width()
+    vias = {"V1": 0, "V2": 0}
+
+    # m2 strips over the channel, sources first
+    height = (finger - 0.2 - (strips - 1) * 0.3) / strips
+    bands = [(y0 + 0.1 + k * (height + 0.3), y0 + 0.1 + k * (height + 0.3) + height)
+             for k in range(strips)]
+    for band in bands:
+        rect(cell, "M2", X_DEV, band[0], x_end, band[1])
+
+    for x in origins:
+        place(cell, master, x, y0)
+
+        # gate straps at both ends of the fingers
+        px0, px1 = x + polys[0].left, x + polys[-1].right
+        for low, high in ((finger + 0.18, finger + 0.54), (-0.54, -0.18)):
+            rect(cell, "GatPoly", px0, y0 + low, px1, y0 + high)
+            count = int((px1 - px0 - 0.14 - 0.16) / 0.34) + 1
+            left = (px0 + px1 - (count - 1) * 0.34 - 0.16) / 2
+            for i in range(count):
+                rect(cell, "Cont", left + i * 0.34, y0 + low + 0.1, left + i * 0.34 + 0.16, y0 + low + 0.26)
+            rect(cell, "M1", left - 0.05, y0 + low + 0.05, left + (count - 1) * 0.34 + 0.21, y0 + low + 0.31)
+            cut_array(cell, "V1", left - 0.05, y0 + low + 0.05, left + (count - 1) * 0.34 + 0.21,
+                      y0 + low + 0.31, 0.05, 0.035)
+
+        # vias from each stripe to its own strips
+        for index, stripe in enumerate(stripes):
+            cx = x + stripe.center().x
+            for band in bands[index % 2::2]:
+                rect(cell, "M1", cx - 0.105, band[0] + 0.03, cx + 0.105, band[1] - 0.03)
+                vias["V1"] += cut_array(cell, "V1", cx - 0.105, band[0] + 0.03, cx + 0.105, band[1] - 0.03,
+                                        0.0, 0.05)
+
+    # m2 gate straps, run on past the row to the driver
+    gate_straps = [(y0 + finger + 0.16, y0 + finger + 0.76), (y0 - 0.76, y0 - 0.16)]
+
+    # m3 combs
+    comb, comb_gap = 1.5, 0.6
+    x = X_DEV
+    k = 0
+    lower_edge = y0 - MID_GAP - 0.5
+    upper_edge = y0 + finger + MID_GAP + 0.5
+    while x + comb <= x_end + 0.3:
+        own = bands[k % 2::2]
+        if k % 2 == 0:
+            rect(cell, "M3", x, lower_edge, x + comb, own[-1][1])
+        else:
+            rect(cell, "M3", x, own[0][0], x + comb, upper_edge)
+        for band in own:
+            vias["V2"] += cut_array(cell, "V2", x, band[0], x + comb, band[1], 0.05)
+        x += comb + comb_gap
+        k += 1
+    return dict(x_end=x_end, gate_straps=gate_straps, top=y0 + finger, vias=vias, combs=k,
+                bands=bands, height=height, finger=finger)
+
+
+# HALF
+half = layout.create_cell("core_half")
+
+# vss spine and bottom tap
+switch_row = power_row(half, "nmos", SWITCH, Y_SWITCH, "vss", "mid", strips=4)
+x_end = switch_row["x_end"]
+mid0 = switch_row["top"] + MID_GAP
+mid1 = mid0 + SPINE
+y_cascode = mid1 + MID_GAP + 0.4
+cascode_row = power_row(half, "nmosHV", CASCODE, y_cascode, "mid", "d", strips=12)
+d0 = cascode_row["top"] + MID_GAP
+d1 = d0 + D_SPINE
+
+stack(half, "M3", "M4", X_DEV - 1.0, mid0, x_end + 0.5, mid1)
+stack(half, "M3", "TM1", X_DEV - 1.0, d0, x_end + 0.5, d1)
+
+# substrate taps under the three spines
+for y in (1.5, mid0 + 1.2, d0 + 1.0):
+    tap = pcell("ptap1", w=f"{snap(x_end - 2.0)}u", l="1u")
+    place(half, tap, 2.0, y)
+    rect(half, "M1", 0.0, y + 0.08, 2.4, y + 0.92)
+rect(half, "M1", 0.0, 0.0, COLUMN, d0 + 2.0)
+for x in range(6, int(x_end) - 4, 8):
+    stack(half, "M1", "M3", x, 1.58, x + 1.5, 2.42)
+
+# driver tracks
+track_x = {}
+x = x_end + 3.0
+for net, width in TRACKS:
+    track_x[net] = (x, x + width)
+    x += width + 0.6
+channel_end = x
+column_x = channel_end + 1.0
+
+# driver devices
+devices = driver_devices()
+stubs = []
+rights = []
+y = Y_SWITCH + 0.6
+for name in NMOS_ORDER:
+    bar = BAR.get(name, 0.35)
+    y += 0.25 + bar
+    more, y, right = small_device(half, devices[name], column_x, y, bar)
+    stubs += more
+    rights.append(right)
+    y += 0.5
+nmos_top = y
+
+# pmos group in one well with its tap on vdrv
+y = nmos_top + 2.5
+well0 = y - 1.0
+for name in PMOS_ORDER:
+    bar = BAR.get(name, 0.35)
+    y += 0.25 + bar
+    more, y, right = small_device(half, devices[name], column_x, y, bar)
+    stubs += more
+    rights.append(right)
+    y += 0.5
+well1 = y + 0.5
+column_right = max(rights) + 1.0
+
+# nmos tap, tied into the vss spine
+tap = pcell("ptap1", w="1u", l=f"{snap(nmos_top - 1.5)}u")
+place(half, tap, column_right + 1.0, 1.5)
+ntap = pcell("ntap1", w="1u", l=f"{snap(well1 - well0 - 2.0)}u")
+place(half, ntap, column_right + 1.0, well0 + 1.0)
+rect(half, "NWell", column_x - 1.0, well0, column_right + 2.5, well1)
+
+# one-shot resistor above the well
+rlim = devices["xrlim"]
+resistor = pcell("rppd", w=rlim["params"]["w"], l=rlim["params"]["l"], b="0")
+y = well1 + 2.0
+place(half, resistor, column_x, y + 0.7)
+pads = boxes(resistor, "M1")
+for pad, net in zip(pads, rlim["nodes"][:2]):
+    box = pad.moved(pya.DVector(column_x, y + 0.7))
+    rect(half, "M2", box.left, box.bottom, box.right, box.top)
+    cut_array(half, "V1", box.left, box.bottom, box.right, box.top, 0.05)
+    stubs.append((net, box.bottom, box.top, box.right))
+y = y + 0.7 + resistor.dbbox().top + 1.0
+
+# one-shot capacitor, plates dropped to the x and vss tracks on metal4
+clim = devices["xclim"]
+size = micro(clim["params"]["w"])
+cap = pcell("cmim", w=clim["params"]["w"], l=clim["params"]["l"])
+cap_x, cap_y = column_x + 0.6, y + 1.0
+place(half, cap, cap_x, cap_y)
+stack(half, "M4", "M5", cap_x, cap_y, cap_x + size, cap_y + 1.0)
+rect(half, "M4", track_x["vss"][0], cap_y, cap_x + size, cap_y + 1.0)
+rect(half, "TM1", cap_x + size - 2.0, cap_y + size - 2.0, cap_x + size + 3.0, cap_y + size)
+stack(half, "M4", "TM1", cap_x + size + 1.0, cap_y + size - 2.0, cap_x + size + 3.0, cap_y + size)
+rect(half, "M4", track_x["x"][0], cap_y + size + 0.6, cap_x + size + 3.0, cap_y + size + 1.6)
+rect(half, "M4", cap_x + size + 1.0, cap_y + size - 2.0, cap_x + size + 3.0, cap_y + size + 1.6)
+track_top = cap_y + size + 2.0
+for net, low, high in (("vss", cap_y, cap_y + 1.0), ("x", cap_y + size + 0.6, cap_y + size + 1.6)):
+    stack(half, "M3", "M4", track_x[net][0], low, track_x[net][1], high)
+
+# stubs to the tracks
+for net, low, high, right in stubs:
+    left = track_x[net][0]
+    rect(half, "M2", left, low, right, high)
+    cut_array(half, "V2", left, low, track_x[net][1], high, 0.05)
+
+# gate straps to the driver and to vdrv
+for low, high in switch_row["gate_straps"]:
+    rect(half, "M2", X_DEV - 0.5, low, track_x["out"][1], high)
+    cut_array(half, "V2", track_x["out"][0], low, track_x["out"][1], high, 0.05)
+for low, high in cascode_row["gate_straps"]:
+    rect(half, "M2", X_DEV - 0.5, low, track_x["vdrv"][1], high)
+    cut_array(half, "V2", track_x["vdrv"][0], low, track_x["vdrv"][1], high, 0.05)
+
+# tracks
+for net, (left, right) in track_x.items():
+    bottom = 0.0 if net == "vss" else VSS_TOP + 0.6
+    rect(half, "M3", left, bottom, right, track_top)
+
+# decoupling, four a side, bottom plates on the vss spine
+decap_w, decap_l = DECAP
+decap = pcell("cmim", w=f"{decap_w}u", l=f"{decap_l}u")
+decap_x = column_right + 5.0
+for k in range(4):
+    place(half, decap, decap_x + 0.6, VSS_TOP + k * (decap_l + 1.2))
+vdrv_bar = (decap_x - 2.4, decap_x - 0.6)
+top = VSS_TOP + 4 * (decap_l + 1.2) - 0.6
+for k in range(4):
+    y0 = VSS_TOP + k * (decap_l + 1.2)
+    rect(half, "TM1", vdrv_bar[0] - 0.4, y0 + 0.22, decap_x + 0.6 + 2.0, y0 + decap_l - 0.22)
+rect(half, "TM1", vdrv_bar[0] - 0.4, VSS_TOP + 1.6, vdrv_bar[1] + 0.4, top + 4.0)
+stack(half, "M4", "TM1", vdrv_bar[0], VSS_TOP + 1.6, vdrv_bar[1], top)
+
+# vdrv feeds on metal4 from the decoupling bar to the vdrv track and the well tap
+feeds = [well0 + 2.0, (well0 + well1) / 2, well1 - 2.0, nmos_top - 10.0, Y_SWITCH + 20.0]
+for y in feeds:
+    rect(half, "M4", track_x["vdrv"][0], y, vdrv_bar[1], y + 1.5)
+    stack(half, "M3", "M4", track_x["vdrv"][0], y, track_x["vdrv"][1], y + 1.5)
+for y in feeds[:3]:
+    stack(half, "M1", "M4", column_right + 1.1, y, column_right + 1.9, y + 1.5)
+
+# vdrv across both halves on top metal 1
+rect(half, "TM1", 0.0, top + 1.0, vdrv_bar[1] + 0.4, top + 4.0)
+
+# vss spine across the whole half, on every level under the stack
+right_edge = decap_x + 0.6 + decap_w + 0.6
+stack(half, "M3", "M5", 0.0, 0.0, right_edge, VSS_TOP)
+stack(half, "M5", "TM1", 0.0, 0.0, x_end + 0.5, VSS_TOP)
+shunt_y = d1 + 1.7
+rect(half, "M5", 0.0, 0.0, COLUMN, shunt_y + SHUNT + 0.6)
+stack(half, "M1", "M3", column_right + 1.1, 1.6, column_right + 1.9, 2.4)
+
+# shunt capacitor above the drain spine, top plate joined to it on top metal 1
+shunt = pcell("cmim", w=f"{SHUNT}u", l=f"{SHUNT}u")
+place(half, shunt, 0.8, shunt_y)
+rect(half, "TM1", 0.8 + 0.22, d0, 0.8 + SHUNT - 0.22, shunt_y + 2.0)
+
+# TOP
+top_cell = layout.create_cell("core")
+top_cell.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(pya.DTrans.R0)))
+top_cell.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(pya.DTrans.M90)))
+
+
+def label(name, metal, x, y, port=True):
+    spec = PIN[metal] if port else TEXT[metal]
+    index = layout.layer(*spec)
+    if port:
+        top_cell.shapes(index).insert(pya.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+    top_cell.shapes(index).insert(pya.DText(name, x, y))
+
+
+label("vss", "M3", 0.0, VSS_TOP / 2)
+label("vdrv", "TM1", 0.0, top + 2.5)
+for side, sign in (("n", 1), ("p", -1)):
+    label(f"d{side}", "M3", sign * (x_end / 2), (d0 + d1) / 2)
+    label(f"in{side}", "M3", sign * sum(track_x["in"]) / 2, VSS_TOP + 1.0)
+    label(f"drv_en_{side}", "M3", sign * sum(track_x["en"]) / 2, VSS_TOP + 1.0)
+    label(f"g{side}", "M3", sign * sum(track_x["out"]) / 2, VSS_TOP + 1.0, port=False)
+
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+layout.write(OUT)
+bbox = top_cell.dbbox()
+print(f"core: {bbox.width():.1f} x {bbox.height():.1f} um, wrote {OUT}")
