@@ -26,9 +26,10 @@ BAR = {"xc3p": 1.0, "xc3n": 1.0, "xc2p": 0.5, "xc2n": 0.5}   # drain bar height,
 # FLOORPLAN, um from the axis and from the bottom of the vss spine
 COLUMN = 1.5                             # vss column, each side of the axis
 X_DEV = 4.0
-VSS_TOP = 6.0
-Y_SWITCH = 7.6
-MID_GAP = 1.2                            # row top to the next spine
+VSS_TOP = 12.0
+MID_GAP = 1.6                            # row top to the next spine
+Y_SWITCH = VSS_TOP + MID_GAP
+GATE_STRAP = 0.8
 SPINE = 4.0
 D_SPINE = 6.0
 
@@ -182,29 +183,25 @@ def small_device(cell, device, x0, y0, bar):
 
 
 # STACK ROW
-def power_row(cell, kind, spec, y0, lower_net, upper_net, strips):
-    """One row of repeated multi-finger instances. Sources join the spine below and drains the
-    spine above through M2 strips across the fingers and interleaved M3 combs."""
+def power_row(cell, kind, spec, y0):
+    """One row of repeated multi-finger instances. Every source and drain stripe carries its own
+    metal2 finger, sources down into the spine below and drains up into the spine above."""
     finger = spec["w"] / spec["ng"]
     master = pcell(kind, w=f"{spec['w']}u", l=f"{spec['l']}u", ng=spec["ng"])
     active = max(boxes(master, "Activ"), key=lambda b: b.width())
     stripes = [b for b in boxes(master, "M1") if b.height() > finger * 0.9]
     polys = boxes(master, "GatPoly")
+    pitch = stripes[1].center().x - stripes[0].center().x
+    metal2 = 0.25 if pitch < 0.6 else 0.55
     origins = [X_DEV + i * (active.width() + spec["gap"]) for i in range(spec["count"])]
     x_end = origins[-1] + active.width()
-    vias = {"V1": 0, "V2": 0}
-
-    # m2 strips over the channel, sources first
-    height = (finger - 0.2 - (strips - 1) * 0.3) / strips
-    bands = [(y0 + 0.1 + k * (height + 0.3), y0 + 0.1 + k * (height + 0.3) + height)
-             for k in range(strips)]
-    for band in bands:
-        rect(cell, "M2", X_DEV, band[0], x_end, band[1])
+    vias = [0, 0]                                  # source side, drain side
+    strap = [(finger + 0.23, finger + 0.23 + GATE_STRAP), (-0.23 - GATE_STRAP, -0.23)]
 
     for x in origins:
         place(cell, master, x, y0)
 
-        # gate straps at both ends of the fingers
+        # poly bars at both ends of the fingers
         px0, px1 = x + polys[0].left, x + polys[-1].right
         for low, high in ((finger + 0.18, finger + 0.54), (-0.54, -0.18)):
             rect(cell, "GatPoly", px0, y0 + low, px1, y0 + high)
@@ -212,56 +209,40 @@ def power_row(cell, kind, spec, y0, lower_net, upper_net, strips):
             left = (px0 + px1 - (count - 1) * 0.34 - 0.16) / 2
             for i in range(count):
                 rect(cell, "Cont", left + i * 0.34, y0 + low + 0.1, left + i * 0.34 + 0.16, y0 + low + 0.26)
-            rect(cell, "M1", left - 0.05, y0 + low + 0.05, left + (count - 1) * 0.34 + 0.21, y0 + low + 0.31)
-            cut_array(cell, "V1", left - 0.05, y0 + low + 0.05, left + (count - 1) * 0.34 + 0.21,
-                      y0 + low + 0.31, 0.05, 0.035)
 
-        # vias from each stripe to its own strips
+        # metal2 fingers
         for index, stripe in enumerate(stripes):
             cx = x + stripe.center().x
-            for band in bands[index % 2::2]:
-                rect(cell, "M1", cx - 0.105, band[0] + 0.03, cx + 0.105, band[1] - 0.03)
-                vias["V1"] += cut_array(cell, "V1", cx - 0.105, band[0] + 0.03, cx + 0.105, band[1] - 0.03,
-                                        0.0, 0.05)
+            rect(cell, "M1", cx - 0.105, y0, cx + 0.105, y0 + finger)
+            vias[index % 2] += cut_array(cell, "V1", cx - 0.105, y0, cx + 0.105, y0 + finger, 0.0, 0.05)
+            stack(cell, "M2", "M3", cx - metal2 / 2, y0, cx + metal2 / 2, y0 + finger)
+            low, high = (y0 - MID_GAP - 0.5, y0) if index % 2 == 0 else (y0 + finger, y0 + finger + MID_GAP + 0.5)
+            for metal in ("M2", "M3"):
+                rect(cell, metal, cx - metal2 / 2, low, cx + metal2 / 2, high)
 
-    # m2 gate straps, run on past the row to the driver
-    gate_straps = [(y0 + finger + 0.16, y0 + finger + 0.76), (y0 - 0.76, y0 - 0.16)]
-
-    # m3 combs
-    comb, comb_gap = 1.5, 0.6
-    x = X_DEV
-    k = 0
-    lower_edge = y0 - MID_GAP - 0.5
-    upper_edge = y0 + finger + MID_GAP + 0.5
-    while x + comb <= x_end + 0.3:
-        own = bands[k % 2::2]
-        if k % 2 == 0:
-            rect(cell, "M3", x, lower_edge, x + comb, own[-1][1])
-        else:
-            rect(cell, "M3", x, own[0][0], x + comb, upper_edge)
-        for band in own:
-            vias["V2"] += cut_array(cell, "V2", x, band[0], x + comb, band[1], 0.05)
-        x += comb + comb_gap
-        k += 1
-    return dict(x_end=x_end, gate_straps=gate_straps, top=y0 + finger, vias=vias, combs=k,
-                bands=bands, height=height, finger=finger)
+    # metal1 gate straps, run on past the row to the driver
+    gate_straps = [(y0 + low, y0 + high) for low, high in strap]
+    for low, high in gate_straps:
+        rect(cell, "M1", X_DEV - 0.5, low, x_end, high)
+    return dict(x_end=x_end, gate_straps=gate_straps, top=y0 + finger, vias=vias,
+                stripes=len(stripes) * spec["count"], metal2=metal2, finger=finger)
 
 
 # HALF
 half = layout.create_cell("core_half")
 
 # vss spine and bottom tap
-switch_row = power_row(half, "nmos", SWITCH, Y_SWITCH, "vss", "mid", strips=4)
+switch_row = power_row(half, "nmos", SWITCH, Y_SWITCH)
 x_end = switch_row["x_end"]
 mid0 = switch_row["top"] + MID_GAP
 mid1 = mid0 + SPINE
 y_cascode = mid1 + MID_GAP + 0.4
-cascode_row = power_row(half, "nmosHV", CASCODE, y_cascode, "mid", "d", strips=12)
+cascode_row = power_row(half, "nmosHV", CASCODE, y_cascode)
 d0 = cascode_row["top"] + MID_GAP
 d1 = d0 + D_SPINE
 
-stack(half, "M3", "M4", X_DEV - 1.0, mid0, x_end + 0.5, mid1)
-stack(half, "M3", "TM1", X_DEV - 1.0, d0, x_end + 0.5, d1)
+stack(half, "M2", "M4", X_DEV - 1.0, mid0, x_end + 0.5, mid1)
+stack(half, "M2", "TM1", X_DEV - 1.0, d0, x_end + 0.5, d1)
 
 # substrate taps under the three spines
 for y in (1.5, mid0 + 1.2, d0 + 1.0):
@@ -270,7 +251,7 @@ for y in (1.5, mid0 + 1.2, d0 + 1.0):
     rect(half, "M1", 0.0, y + 0.08, 2.4, y + 0.92)
 rect(half, "M1", 0.0, 0.0, COLUMN, d0 + 2.0)
 for x in range(6, int(x_end) - 4, 8):
-    stack(half, "M1", "M3", x, 1.58, x + 1.5, 2.42)
+    stack(half, "M1", "M2", x, 1.58, x + 1.5, 2.42)
 
 # driver tracks
 track_x = {}
@@ -351,12 +332,10 @@ for net, low, high, right in stubs:
     cut_array(half, "V2", left, low, track_x[net][1], high, 0.05)
 
 # gate straps to the driver and to vdrv
-for low, high in switch_row["gate_straps"]:
-    rect(half, "M2", X_DEV - 0.5, low, track_x["out"][1], high)
-    cut_array(half, "V2", track_x["out"][0], low, track_x["out"][1], high, 0.05)
-for low, high in cascode_row["gate_straps"]:
-    rect(half, "M2", X_DEV - 0.5, low, track_x["vdrv"][1], high)
-    cut_array(half, "V2", track_x["vdrv"][0], low, track_x["vdrv"][1], high, 0.05)
+for row, net in ((switch_row, "out"), (cascode_row, "vdrv")):
+    for low, high in row["gate_straps"]:
+        rect(half, "M1", x_end, low, track_x[net][1], high)
+        stack(half, "M1", "M3", track_x[net][0], low, track_x[net][1], high)
 
 # tracks
 for net, (left, right) in track_x.items():
@@ -390,16 +369,42 @@ rect(half, "TM1", 0.0, top + 1.0, vdrv_bar[1] + 0.4, top + 4.0)
 
 # vss spine across the whole half, on every level under the stack
 right_edge = decap_x + 0.6 + decap_w + 0.6
-stack(half, "M3", "M5", 0.0, 0.0, right_edge, VSS_TOP)
+stack(half, "M2", "M5", 0.0, 0.0, right_edge, VSS_TOP)
 stack(half, "M5", "TM1", 0.0, 0.0, x_end + 0.5, VSS_TOP)
 shunt_y = d1 + 1.7
 rect(half, "M5", 0.0, 0.0, COLUMN, shunt_y + SHUNT + 0.6)
-stack(half, "M1", "M3", column_right + 1.1, 1.6, column_right + 1.9, 2.4)
+stack(half, "M1", "M2", column_right + 1.1, 1.6, column_right + 1.9, 2.4)
 
 # shunt capacitor above the drain spine, top plate joined to it on top metal 1
 shunt = pcell("cmim", w=f"{SHUNT}u", l=f"{SHUNT}u")
 place(half, shunt, 0.8, shunt_y)
 rect(half, "TM1", 0.8 + 0.22, d0, 0.8 + SHUNT - 0.22, shunt_y + 2.0)
+
+# STRAP RESISTANCE
+# Sheet and via resistances are the kit's typical values (parasitics/itf/sg13g2_typ.itf).
+# Current enters evenly along a finger or a spine and leaves at one end (R/3), or at its
+# middle (R/12). The fingers are metal2 and metal3 in parallel, and the via arrays along them
+# and inside the spines are taken as ideal.
+SPINE_SHEET = 1 / (4 / 0.088 + 1 / 0.018)
+
+
+def finger_path(row, side):
+    metal = 0.044 * (row["finger"] / 3 + MID_GAP) / row["metal2"] / (row["stripes"] / 2)
+    return metal + 9.0 / row["vias"][side]
+
+
+spine_length = x_end - X_DEV
+straps = {
+    "vss spine, to the axis": SPINE_SHEET * spine_length / (3 * VSS_TOP),
+    "switch sources": finger_path(switch_row, 0),
+    "switch drains": finger_path(switch_row, 1),
+    "cascode sources": finger_path(cascode_row, 0),
+    "cascode drains": finger_path(cascode_row, 1),
+    "drain spine, to its middle": SPINE_SHEET * spine_length / (12 * D_SPINE),
+}
+for name, value in straps.items():
+    print(f"strap {name}: {1000 * value:.1f} mohm")
+print(f"strap total: {1000 * sum(straps.values()):.1f} mohm a side")
 
 # TOP
 top_cell = layout.create_cell("core")
