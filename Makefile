@@ -11,10 +11,15 @@ all: logic layout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-layout: build/layout/core.gds
+layout: build/layout/core.spice
 
 build/layout/core.gds: layout/core.py spice/drv.spice
 	klayout -zz -r layout/core.py
+
+# Magic's extraction, with the fingers of each drawn instance merged into one device
+build/layout/core.spice: build/layout/core.gds layout/merge.py spice/core.spice spice/drv.spice spice/sw.spice
+	$(SIGNOFF) extract signoff/core.toml core -D core_netlist=
+	$(PYTHON) layout/merge.py build/extracted/core.spice $@
 
 include logic/rules.mk
 

@@ -11,10 +11,12 @@ xdut inp inn drv_en_p drv_en_n dp dn vdrv 0 core
 .control
 save vdp#branch vdn#branch
 ac lin 1 403e6 403e6
-let cdp_pf = -1e12*imag(i(vdp))/(2*3.14159265*403e6)
+let cp = -1e12*imag(i(vdp))/(2*3.14159265*403e6)
+set cdp = $&cp
 alter vdp ac=0
 alter vdn ac=1
 ac lin 1 403e6 403e6
+let cdp_pf = $cdp
 let cdn_pf = -1e12*imag(i(vdn))/(2*3.14159265*403e6)
 let cd_mismatch_pct = 100*abs(cdp_pf - cdn_pf)/cdn_pf
 print cdp_pf cdn_pf cd_mismatch_pct

@@ -11,7 +11,7 @@ OUT = os.path.join(ROOT, "build", "layout", "core.gds")
 # The schematic's switch and cascode are split into these repeated instances (spice/sw.spice)
 SWITCH = dict(w=500, l=0.13, ng=100, count=2, gap=1.0)
 CASCODE = dict(w=1200, l=0.45, ng=60, count=2, gap=3.4)
-SHUNT = 53                               # xcs, um a side
+SHUNT = 50                               # xcs, um a side
 DECAP = (80, 40)                         # xdec1 to xdec8, the kit's MIM stops at 5625 um2
 
 # DRIVER
@@ -192,7 +192,7 @@ def power_row(cell, kind, spec, y0):
     stripes = [b for b in boxes(master, "M1") if b.height() > finger * 0.9]
     polys = boxes(master, "GatPoly")
     pitch = stripes[1].center().x - stripes[0].center().x
-    metal2 = 0.25 if pitch < 0.6 else 0.55
+    metal2 = 0.25 if pitch < 0.6 else 0.3         # the cascode keeps wide gaps between d and mid
     origins = [X_DEV + i * (active.width() + spec["gap"]) for i in range(spec["count"])]
     x_end = origins[-1] + active.width()
     vias = [0, 0]                                  # source side, drain side
