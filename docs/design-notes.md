@@ -87,6 +87,103 @@ share a 4 pF hold capacitor. The replica runs at 15 uA/um from a divider tap abo
 detector's bias, set at tt for zero intercept, and a 46 ohm rppd in its output copies the hold node's
 droop over corners.
 
+## Switch core layout
+
+The core is drawn by layout/core.py with the kit's PCells (nmos, nmosHV, pmos, cmim, rppd, ptap1,
+ntap1) and built by `make layout` into build/layout/core.gds. The p half is the mirror image of the
+n half about the vertical axis, so dp and dn, gp and gn and the two one-shots see the same wiring.
+Each half holds, from the bottom up:
+
+- the vss spine (12 um tall, Metal2 to TopMetal1) with a substrate tap under it;
+- the switch row: two instances of 500 um, 100 fingers of 5 um;
+- the mid spine (4 um, Metal2 to Metal4) over a second tap;
+- the cascode row: two instances of 1200 um, 60 fingers of 20 um;
+- the drain spine (6 um, Metal2 to TopMetal1) over a third tap, and the shunt capacitor above it.
+
+Every source and drain stripe of the stack carries its own Metal2 and Metal3 finger with vias along
+its whole length. Sources run down into the spine below and drains up into the spine above, so no
+strap crosses the channel. The gates are contacted at both ends of the fingers by Metal1 straps
+that run on to the driver. The driver sits beside the outer end of its own switch row, with its
+devices in one column and its nets on Metal3 tracks between the column and the row. The four
+80 x 40 um vdrv capacitors of each half stand at the outer edge beside the driver and the cascode
+gates, and the two halves' vdrv is joined across the top on TopMetal1. The core is 472.5 x 180.2 um
+(85,137 um2). It passes the kit's KLayout DRC deck with no error and matches the schematic in LVS.
+
+The layout required these changes to the schematic. The circuit is electrically the same.
+
+| device | before | drawn |
+|---|---|---|
+| lv switch (sw) | one 1000 um, 100 fingers | two 500 um, 100 fingers of 5 um each |
+| hv cascode (sw) | one 2400 um, 240 fingers | two 1200 um, 60 fingers of 20 um each |
+| vdrv decoupling (core) | four 80 x 80 um | eight 80 x 40 um, because the kit's MIM is at most 5625 um2 a device |
+| shunt capacitor (sw) | 53 x 53 um, 4.2 pF | 50 x 50 um, 3.75 pF, see below |
+
+### Strap resistance
+
+Only capacitance is extracted, so the resistance of the stack's straps was computed from the drawn
+widths (layout/core.py prints it). We used the kit's typical sheet resistances (0.088 ohm/sq for
+Metal2 to Metal5, 0.018 ohm/sq for TopMetal1) and 9 ohm a via. Current enters a finger or a spine
+evenly and leaves at one end (R/3), or at the middle of the drain spine (R/12). The vss spine is
+taken to the axis, where the two halves meet.
+
+| path, one side | mohm |
+|---|---|
+| vss spine, to the axis | 28.5 |
+| switch source fingers | 14.5 |
+| switch drain fingers | 14.7 |
+| cascode source fingers | 23.3 |
+| cascode drain fingers | 23.4 |
+| drain spine, to its middle | 14.2 |
+| total | 118.7 |
+
+The total is 4.5% of the stack's 2.65 ohm at tt, under our 5% limit. At the switch's RMS current of
+about 15 mA a side it dissipates about 27 uW a side, against 0.60 mW in the on-resistance, so it
+costs about 0.1% of drain efficiency. A first layout with Metal2 strips across the fingers and
+Metal3 combs over them reached 0.27 ohm (10%), mostly in its vias, and was replaced by the fingers
+above.
+
+Each switch finger carries at most 0.3 mA peak (30 mA over 102 fingers) and each cascode finger
+0.5 mA, on Metal2 and Metal3 of 0.25 um and 0.3 um. The spines carry the whole 30 mA peak on at
+least four levels 6 um wide. Both are well inside the kit's average-current limits (2 mA/um on
+Metal2 to Metal5, 0.4 mA a via).
+
+### Extraction
+
+Magic writes one transistor a finger: 790 transistors and 213 capacitors for the core, against 50
+transistors in the schematic. layout/merge.py adds the fingers of each set of parallel devices into
+one device with their summed width, finger count and junction areas, and keeps every capacitor.
+The merged netlist (build/layout/core.spice, made by `make layout`) is the `extracted` netlist of
+both configurations. It matches the schematic and holds all of Magic's capacitance. Its drain
+capacitance differs from the per-finger netlist's by 0.5%.
+
+| pa bench at tt | schematic | extraction, merged |
+|---|---|---|
+| transient CPU time | 284 s | 236 s |
+| pout_dbm | 11.457 | 11.172 |
+| eta_drain_pct | 72.12 | 69.94 |
+| eta_total_pct | 62.23 | 61.13 |
+| vd_peak_v | 2.500 | 2.475 |
+| wake_ns | 77.35 | 74.20 |
+
+Magic's per-finger netlist of the first layout took 1338 s for the same run, 4.7 times the
+schematic, because every finger is a PSP instance of its own. The merged netlist takes 236 s.
+The extraction costs 0.29 dB of output power and 2.2 points of drain efficiency at tt. The drain's
+extra charge to the cascode's source fingers is switched hard each cycle, and the drivers are
+slower into their 113 fF of gate wiring, so the steady gate pulses are 1.17 ns on the extraction
+against 1.24 ns on the schematic. The first gp pulse of a burst is a 0.60 ns runt on the
+extraction (1.20 ns on the schematic), which the pa bench's gate_min_ps reports.
+
+The drawn drain fingers and spine add capacitance to the drain, mostly from the drain fingers of
+the cascode to its source fingers beside them (0.92 pF with 0.55 um fingers on 0.83 um pitch). With
+0.3 um fingers this is 0.52 pF, and the extracted drain capacitance rose from 5.15 pF to 5.62 pF at
+1.6 V. The shunt capacitor was reduced from 53 um to 50 um a side to bring it back to 5.15 pF at tt
+(core bench, `signoff sim signoff/core.toml core --corner tt`). On the schematic alone the drain
+now reads 4.70 pF.
+
+| core bench, extraction | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| drain capacitance at 1.6 V, pF | 5.15 | 5.53 | 4.78 |
+
 ## Design failures
 
 Each failure met while building the first cut, with its cause and fix.
@@ -147,6 +244,19 @@ Each failure met while building the first cut, with its cause and fix.
   at key, one run each.
 - **Sleep current read too early after a stop.** The board network rings for about 150 ns after the
   stop, so a read 90 ns after en fell gave -21 uA; the fstopen bench now reads 190 ns after.
+- **vdrv capacitors over the kit's MIM limit.** The kit's DRC deck allows at most 5625 um2 a MIM
+  device (MIM.g), and the four 80 x 80 um capacitors failed it. They are now eight of 80 x 40 um.
+- **Strap resistance of 10% of Ron.** The first stack layout took the sources and drains up through
+  Metal2 strips across the fingers and Metal3 combs over them. Its vias alone came to about 0.1 ohm
+  a side. Metal2 and Metal3 fingers on every stripe, with vias along their whole length, and a
+  12 um vss spine bring the straps to 0.12 ohm a side (4.5%).
+- **Drain capacitance up by 0.7 pF after extraction.** The cascode's drain and source fingers were
+  0.55 um wide at 0.28 um spacing over 20 um, 0.92 pF from drain to mid a side, and the drain read
+  5.83 pF instead of 5.15 pF. The fingers are now 0.3 um, and the shunt capacitor is 50 um instead
+  of 53 um a side, which brings the extracted drain back to 5.15 pF at tt.
+- **Per-finger extraction 4.7 times slower than the schematic.** Magic writes a transistor for every
+  finger (790 in the core). layout/merge.py merges them into one device a set of parallel fingers,
+  and the pa bench at tt takes 236 s instead of 1338 s.
 
 ## Estimates and limits of the figures
 
