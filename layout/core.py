@@ -1,4 +1,3 @@
-import math
 import os
 import re
 
@@ -43,7 +42,7 @@ TEXT = {"M3": (30, 25)}
 METALS = ["M1", "M2", "M3", "M4", "M5", "TM1"]
 CUTS = {"M1": "V1", "M2": "V2", "M3": "V3", "M4": "V4", "M5": "TV1"}
 # cut size, space, enclosure below, enclosure above
-CUT_RULE = {"Cont": (0.16, 0.18, 0.07, 0.05), "V1": (0.19, 0.29, 0.05, 0.05), "V2": (0.19, 0.29, 0.05, 0.05),
+CUT_RULE = {"V1": (0.19, 0.29, 0.05, 0.05), "V2": (0.19, 0.29, 0.05, 0.05),
             "V3": (0.19, 0.29, 0.05, 0.05), "V4": (0.19, 0.29, 0.05, 0.05),
             "TV1": (0.42, 0.42, 0.1, 0.42)}
 
@@ -154,8 +153,9 @@ def small_device(cell, device, x0, y0, bar):
     for i in range(count):
         cx = x0 + left + i * 0.34
         rect(cell, "Cont", cx, y0 + finger + 0.28, cx + 0.16, y0 + finger + 0.44)
-    gx0, gx1 = x0 + min(left - 0.05, (px0 + px1) / 2 - 0.2), x0 + max(left + (count - 1) * 0.34 + 0.21,
-                                                                     (px0 + px1) / 2 + 0.2)
+    middle = (px0 + px1) / 2
+    gx0 = x0 + min(left - 0.05, middle - 0.2)
+    gx1 = x0 + max(left + (count - 1) * 0.34 + 0.21, middle + 0.2)
     rect(cell, "M1", gx0, y0 + finger + 0.23, gx1, y0 + finger + 0.49)
     cut_array(cell, "V1", gx0, y0 + finger + 0.23, gx1, y0 + finger + 0.49, 0.05, 0.035)
     stubs = [(g, y0 + finger + 0.16, y0 + finger + 0.56, gx1)]
@@ -185,7 +185,7 @@ def small_device(cell, device, x0, y0, bar):
 # STACK ROW
 def power_row(cell, kind, spec, y0):
     """One row of repeated multi-finger instances. Every source and drain stripe carries its own
-    metal2 finger, sources down into the spine below and drains up into the spine above."""
+    metal2 and metal3 finger, sources down into the spine below and drains up into the one above."""
     finger = spec["w"] / spec["ng"]
     master = pcell(kind, w=f"{spec['w']}u", l=f"{spec['l']}u", ng=spec["ng"])
     active = max(boxes(master, "Activ"), key=lambda b: b.width())
@@ -208,15 +208,20 @@ def power_row(cell, kind, spec, y0):
             count = int((px1 - px0 - 0.14 - 0.16) / 0.34) + 1
             left = (px0 + px1 - (count - 1) * 0.34 - 0.16) / 2
             for i in range(count):
-                rect(cell, "Cont", left + i * 0.34, y0 + low + 0.1, left + i * 0.34 + 0.16, y0 + low + 0.26)
+                cx = left + i * 0.34
+                rect(cell, "Cont", cx, y0 + low + 0.1, cx + 0.16, y0 + low + 0.26)
 
-        # metal2 fingers
+        # metal2 and metal3 fingers
         for index, stripe in enumerate(stripes):
             cx = x + stripe.center().x
             rect(cell, "M1", cx - 0.105, y0, cx + 0.105, y0 + finger)
-            vias[index % 2] += cut_array(cell, "V1", cx - 0.105, y0, cx + 0.105, y0 + finger, 0.0, 0.05)
+            vias[index % 2] += cut_array(cell, "V1", cx - 0.105, y0, cx + 0.105, y0 + finger,
+                                         0.0, 0.05)
             stack(cell, "M2", "M3", cx - metal2 / 2, y0, cx + metal2 / 2, y0 + finger)
-            low, high = (y0 - MID_GAP - 0.5, y0) if index % 2 == 0 else (y0 + finger, y0 + finger + MID_GAP + 0.5)
+            if index % 2 == 0:
+                low, high = y0 - MID_GAP - 0.5, y0
+            else:
+                low, high = y0 + finger, y0 + finger + MID_GAP + 0.5
             for metal in ("M2", "M3"):
                 rect(cell, metal, cx - metal2 / 2, low, cx + metal2 / 2, high)
 
@@ -231,7 +236,7 @@ def power_row(cell, kind, spec, y0):
 # HALF
 half = layout.create_cell("core_half")
 
-# vss spine and bottom tap
+# stack rows and spines
 switch_row = power_row(half, "nmos", SWITCH, Y_SWITCH)
 x_end = switch_row["x_end"]
 mid0 = switch_row["top"] + MID_GAP
@@ -383,8 +388,8 @@ rect(half, "TM1", 0.8 + 0.22, d0, 0.8 + SHUNT - 0.22, shunt_y + 2.0)
 # STRAP RESISTANCE
 # Sheet and via resistances are the kit's typical values (parasitics/itf/sg13g2_typ.itf).
 # Current enters evenly along a finger or a spine and leaves at one end (R/3), or at its
-# middle (R/12). The fingers are metal2 and metal3 in parallel, and the via arrays along them
-# and inside the spines are taken as ideal.
+# middle (R/12). The fingers are metal2 and metal3 in parallel; the via2 arrays along them and
+# the arrays inside the spines are taken as ideal.
 SPINE_SHEET = 1 / (4 / 0.088 + 1 / 0.018)
 
 
