@@ -165,6 +165,14 @@ capacitance differs from the per-finger netlist's by 0.5%.
 | vd_peak_v | 2.500 | 2.475 |
 | wake_ns | 77.35 | 74.20 |
 
+At the other corners the extraction holds every pa row (`signoff sim signoff/yamtep.toml pa
+--corner C`, merged extraction):
+
+| corner | pout_dbm | eta_drain_pct | eta_total_pct | vd_peak_v | wake_ns |
+|---|---|---|---|---|---|
+| ss_hot | 9.123 | 63.52 | 54.85 | 1.957 | 94.23 |
+| ff_hot | 11.884 | 68.07 | 58.79 | 2.806 | 63.66 |
+
 Magic's per-finger netlist of the first layout took 1338 s for the same run, 4.7 times the
 schematic, because every finger is a PSP instance of its own. The merged netlist takes 236 s.
 The extraction costs 0.29 dB of output power and 2.2 points of drain efficiency at tt. The drain's
