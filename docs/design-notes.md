@@ -18,7 +18,7 @@ parallel-circuit (finite DC feed) form of class E, where the RFC resonates with 
 |---|---|---|
 | R seen by each drain | about 71 ohm | balun Z0 = 84.5 ohm, balanced port 143 ohm |
 | X_RFC | 51 ohm (L_RFC = 20 nH) | 0.72 R, the parallel-circuit class E value (w L/R = 0.732) |
-| Cs | about 5.2 pF above 0.5 V | 4.2 pF cap_cmim (53 x 53 um) plus 1 pF of stack; 0.685/(w R) = 3.8 pF |
+| Cs | about 5.2 pF above 0.5 V | 3.75 pF cap_cmim (50 x 50 um) plus about 1.4 pF of stack and drawn wiring; 0.685/(w R) = 3.8 pF |
 | series filter | 35 nH with 5.1 pF | a small net inductive reactance at f0, loaded Q about 1.3 |
 | lattice balun | 33.4 nH and 4.67 pF | Z0 = 84.5 ohm, from 143 ohm balanced to the 50 ohm load |
 
