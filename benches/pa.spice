@@ -1,10 +1,11 @@
 YAMTEP pa bench: one burst on the board, en dropped during conduction
 .include benches/macro.spice
 
-.param tper={1/f0} tclk_amp=0.4 ten_on=5n ten_off={93.25*tper} tstop=265n
+.param tper={1/f0} tclk_amp=0.4 ten_on=5n ten_off={93.25*tper} tstop=265n tskew=0
 
-vckp ckp_s 0 sin(0 {tclk_amp} {f0})
-vckn ckn_s 0 sin(0 {-tclk_amp} {f0})
+* tskew delays clk_n (positive) or clk_p (negative) for the skew budget
+vckp ckp_s 0 sin(0 {tclk_amp} {f0} {max(0, -tskew)})
+vckn ckn_s 0 sin(0 {-tclk_amp} {f0} {max(0, tskew)})
 ven en_s 0 pwl(0 0 {ten_on} 0 {ten_on+200p} {vdd} {ten_off} {vdd} {ten_off+200p} 0)
 vtm1 tm1_s 0 0
 vtm0 tm0_s 0 0

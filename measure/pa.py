@@ -90,6 +90,8 @@ def figures(data):
     burst = (time >= t_on) & (time <= t_off)
     droop = 100 * np.max(np.abs(data["vpap"][burst] - vpa_rest)) / vpa_rest
 
+    steady = waves.window(time, start, STEADY_CYCLES, period)
+
     awake = time < t_off
     gates = [pulse_widths(time[awake], data[name][awake]) for name in ("gp", "gn")]
     if any(len(width) == 0 for width in gates):
@@ -103,6 +105,8 @@ def figures(data):
         "p_drain_mw": 1e3 * pdrain,
         "p_vdd_mw": 1e3 * pvdd,
         "vd_peak_v": float(max(data["vdp"].max(), data["vdn"].max())),
+        "vdp_steady_peak_v": float(data["vdp"][steady].max()),
+        "vdn_steady_peak_v": float(data["vdn"][steady].max()),
         "wake_ns": 1e9 * wake,
         "h3_dbc": waves.harmonic_dbc(time, data["vout"], period, start, STEADY_CYCLES, 3),
         "vpa_droop_pct": droop,

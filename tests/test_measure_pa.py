@@ -62,6 +62,15 @@ def test_peak_picks_the_worst_side_in_either_order():
     assert pa.figures(burst(dp_peak=2.9, dn_peak=2.5))["vd_peak_v"] == pytest.approx(2.9, abs=1e-3)
 
 
+def test_steady_peak_of_each_side():
+    higher_p = pa.figures(burst(dp_peak=2.5, dn_peak=2.25, rise_ns=5))
+    higher_n = pa.figures(burst(dp_peak=2.25, dn_peak=2.5, rise_ns=5))
+    assert higher_p["vdp_steady_peak_v"] == pytest.approx(2.5, abs=0.01)
+    assert higher_p["vdn_steady_peak_v"] == pytest.approx(2.25, abs=0.01)
+    assert higher_n["vdp_steady_peak_v"] == pytest.approx(2.25, abs=0.01)
+    assert higher_n["vdn_steady_peak_v"] == pytest.approx(2.5, abs=0.01)
+
+
 def test_third_harmonic():
     result = pa.figures(burst(rise_ns=5, third=0.1))
     assert result["h3_dbc"] == pytest.approx(-20.0, abs=0.05)
