@@ -1,7 +1,7 @@
 YAMTEP driver bench: receivers into the core, on-time limit against the normal pulse, p-to-n skew
 
 .param f0=403e6 w0={2*3.14159265*f0} tper={1/f0} tclk_amp=0.4
-.param tstop={16.25*tper} tend={tstop+10n}
+.param tstop={28.25*tper} tend={tstop+10n}
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -11,7 +11,7 @@ vvpa vpa 0 {vpa}
 
 * CLOCK
 * Each side stops at its own crest after a normal rising edge, clk_n half a period after
-* clk_p, so both on-time limits fire after cycles with settled receivers.
+* clk_p, so both on-time limits fire after settled cycles.
 * Source 50 ohm, 1 nH bond wire with w0 L/40 in series, 100 fF pad.
 bckp ckp_src 0 v = time < tstop ? {tclk_amp}*sin(w0*time) : {tclk_amp}
 bckn ckn_src 0 v = time < tstop+0.5*tper ? -{tclk_amp}*sin(w0*time) : {tclk_amp}
@@ -25,6 +25,8 @@ rbn ckn_l clk_n 0.063
 cpn clk_n 0 100f
 
 * RECEIVERS
+* Enabled from the operating point. Their self-bias still needs about 40 ns (Rf Cc is 25 ns) to
+* reach its large-signal duty, so the clock runs 28 periods before it stops.
 xrxp clk_p ckp vdd vdd 0 clkrx
 xrxn clk_n ckn vdd vdd 0 clkrx
 

@@ -51,6 +51,7 @@ fast corners. `signoff run` ends SIGNOFF OPEN: the open items are listed in sign
 ```
 make run     # the pa burst at tt, printing its figures
 make test    # pytest on the measurement code, then signoff run on every configuration in signoff/
+make mismatch  # five pa samples at tt, outside CI, tabled in doc/mismatch.md
 ```
 
 `make calibrate` writes the test-pin constant to calib/ from one run at tt.

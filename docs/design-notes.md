@@ -72,6 +72,29 @@ The per-pulse on-time limit charges a 96 fF cap_cmim through an 18 kohm rppd whi
 high and empties it at once when the clock is low, so a clock stuck high opens the switch 0.54 T
 (ff_hot) to 1.0 T (ss_cold) after its last rising edge (design review R2).
 
+### On-time margin
+
+The limit must outlast every normal gate pulse, or it would shorten them. The drv bench feeds both
+receivers from a 403 MHz sine through the pad network, drives the core with its real clock loads
+(ckp also carries the control's sg13g2_buf_1) and stops each clock at its crest after 28
+periods, once the receivers' self-bias has settled. vdrv is fed from vdd through 1 ohm, and each
+drain is pulled to vpa through 71 ohm. Both the limit and the normal pulse are timed from the driver input's rising edge to the
+gate's fall, so the chain's own delay is in both. The figure is the limit over the longest of the
+last eight normal pulses, on the worse side (`signoff sim signoff/yamtep.toml drv --corner C`,
+schematic, at 150 and 600 mV a side):
+
+| corner | limit (ps) | longest normal pulse (ps) | ratio |
+|---|---|---|---|
+| tt | 2072-2079 | 1491-1494 | 1.390 |
+| ss_cold | 3023-3047 | 1602-1627 | 1.859 |
+| ss_hot | 2841-2864 | 1573-1600 | 1.775 |
+| ff_hot | 1548-1557 | 1409-1414 | 1.097 |
+
+Under mismatch at tt (20 samples at each amplitude, `--samples 20`) the ratio spans 1.361 to
+1.409 with a sigma of 0.015. The row holds mismatch at tt only, so the same 40 samples were also
+run once at ff_hot (`--corner ff_hot --samples 20`): 1.080 to 1.112 with a sigma of 0.008 to 0.009, so the
+0.097 left there at nominal is more than ten sigma, and the one-shot was kept as it is.
+
 ## Receivers and sequencer
 
 The receiver couples the pad through a 0.49 pF cap_cmim into a long-channel inverter biased at its
@@ -79,6 +102,57 @@ trip point by a 50 kohm rppd, so Rf*Cc is 25 ns and the sequencer's rx_ok timer 
 device types to track it. A 13.5 fF cap_cmim across Rf adds a zero near 240 MHz. The sequencer's
 vdrv header is an hv pmos whose gate is slewed by a threshold-referenced Vgs/R current, with a fast
 precharge to the Miller plateau that a replica comparator stops.
+
+### Skew between the two sides
+
+The pa bench's tskew parameter delays clk_n (positive) or clk_p (negative). At tt it gives:
+
+| added delay (ps) | output power change (dB) | drain efficiency change (points) |
+|---|---|---|
+| -150 | -0.49 | -1.6 |
+| -100 | -0.19 | -0.4 |
+| -50 | -0.03 | +0.2 |
+| +50 | -0.12 | -0.9 |
+| +100 | -0.37 | -2.4 |
+| +200 | -1.16 | -6.9 |
+
+Output power is the tighter budget. Interpolated, it loses 0.2 dB at +66 ps and -101 ps. The best
+point lies near -50 ps, where the two drain peaks are also equal (see the drain imbalance below).
+The receivers' own skew on the drv bench is -5 to -9 ps over the corners, so the row
+rx_skew_mismatch holds the skew of the pulse centres within -100 to +60 ps. Under mismatch it
+spans -17.4 to -0.5 ps at tt and -13.4 to -0.5 ps at ff_hot.
+
+## Drain imbalance
+
+With no mismatch the p drain peaks higher than the n drain (2.41 V against 2.24 V in the steady
+part of the tt burst) while the two drain currents agree within 1%. The cause is on the board, in
+the lattice balun. Seen from the drains through the series filters, the balun is symmetric only
+at the carrier, for a differential drive. At the second harmonic, which the two drains carry in
+common mode, the p side sees its balun inductor towards the load and its capacitor to ground, the
+n side the other way round. With the other drain open and vpa decoupled, the board's element
+values give these impedances at each drain node:
+
+| frequency | from dp (ohm) | from dn (ohm) |
+|---|---|---|
+| f0 | 11.9 + j42.0 | 11.4 + j41.5 |
+| 2 f0 | 1.6 + j46.2 | 10.8 + j58.4 |
+| 3 f0 | 0.9 + j87.9 | 8.9 + j92.9 |
+
+Two runs at tt (`signoff sim signoff/yamtep.toml pa pacross --corner tt`, schematic) separate the
+board from the macro:
+
+| run | board dp node, steady peak (V) | board dn node, steady peak (V) |
+|---|---|---|
+| pa | 2.413 (chip dp) | 2.244 (chip dn) |
+| pacross, drains crossed at the pads | 2.441 (chip dn) | 2.215 (chip dp) |
+
+The higher peak stays with the board's dp node when the chip's sides are swapped, so nothing in
+the macro sets it. The drive was checked as well. ckp carries the control's clock buffer and ckn
+does not, so a run with a matching dummy sg13g2_buf_1 on ckn was made. It moved the gates' skew by
+about 10 ps and left the peaks at 2.427 V and 2.227 V, and the dummy was not kept. A board with
+symmetric harmonic terminations (for example a mirrored second lattice or a second-harmonic trap on
+each side) would balance the peaks. Delaying clk_p by about 50 ps also balances them (2.30 V and
+2.34 V) at no cost in power, but that tunes the macro to one board and is not done.
 
 ## Envelope detector
 
