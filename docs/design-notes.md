@@ -91,9 +91,9 @@ schematic, at 150 and 600 mV a side):
 | ff_hot | 1548-1557 | 1409-1414 | 1.097 |
 
 Under mismatch at tt (20 samples at each amplitude, `--samples 20`) the ratio spans 1.361 to
-1.409 with a sigma of 0.015. The row holds mismatch at tt only, so the same 40 samples were also
-run once at ff_hot (`--corner ff_hot --samples 20`): 1.080 to 1.112 with a sigma of 0.008 to 0.009, so the
-0.097 left there at nominal is more than ten sigma, and the one-shot was kept as it is.
+1.409 with a sigma of 0.015. The row holds mismatch at tt only, so the same 40 samples were
+also run once at ff_hot (`--corner ff_hot --samples 20`): 1.080 to 1.112 with a sigma of 0.008 to
+0.009. The 0.097 left there at nominal is more than ten sigma, and the one-shot was kept as it is.
 
 ## Receivers and sequencer
 
