@@ -1,9 +1,10 @@
 # YAMTEP build, run and test
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+JOBS    ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout run test pytest signoff calibrate crossings clean
+.PHONY: all layout run test pytest signoff calibrate crossings mismatch clean
 
 all: logic layout
 
@@ -54,6 +55,11 @@ crossings: all
 	done; wait
 	cat $(foreach corner,$(CROSSING_CORNERS),build/crossings/$(corner).log) > build/crossings/sim.log
 	$(PYTHON) -m doc.crossings build/crossings/sim.log > doc/crossings.md
+
+# Five pa samples at tt, outside CI; a failed sample is recorded, not fatal
+mismatch: all
+	-$(SIGNOFF) sim signoff/yamtep.toml pa --corner tt --samples 5 -j $(JOBS) --out build/signoff/mismatch
+	$(PYTHON) -m measure.mismatch build/signoff/mismatch doc/mismatch.md
 
 clean:
 	rm -rf build
