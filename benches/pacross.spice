@@ -38,7 +38,7 @@ vtm0 tm0_s 0 0
 
 .tran 5p {tstop} 0 5p
 .control
-save out vpa_p vpa_n vspa_p#branch vspa_n#branch vsdd#branch vdd_b dp dn en_s xdut.xcore.gp xdut.xcore.gn
+save out vpa_p vpa_n vspa_p#branch vspa_n#branch vsdd#branch vdd_b dp dn en_s xdut.xcore.gp xdut.xcore.gn xdut.vdrv
 run
 rusage trantime
 set wr_singlescale
@@ -55,6 +55,7 @@ let vdn = v(dn)
 let ven = v(en_s)
 let gp = v(xdut.xcore.gp)
 let gn = v(xdut.xcore.gn)
-wrdata pa.txt vout vpap vpan ipap ipan idd vddb vdp vdn ven gp gn
+let vdrv = v(xdut.vdrv)
+wrdata pa.txt vout vpap vpan ipap ipan idd vddb vdp vdn ven gp gn vdrv
 .endc
 .end
