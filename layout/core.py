@@ -17,9 +17,12 @@ DECAP = (80, 40)                         # xdec1 to xdec8, the kit's MIM stops a
 # Sizes and nets come from spice/drv.spice, so the one-shot can be resized there alone
 NMOS_ORDER = ["xc3n", "xc2n", "xc1n", "xgn3", "xgn2", "xgn1", "xi0n", "xtn", "xi1n"]
 PMOS_ORDER = ["xc3p", "xc2p", "xc1p", "xgp1", "xgp2", "xgp3", "xi0p", "xtp", "xi1p"]
-TRACKS = [("out", 2.0), ("vdrv", 2.0), ("vss", 2.0), ("s2", 1.0), ("s1", 0.6), ("s0", 0.5),
-          ("g1", 0.5), ("g2", 0.5), ("nd", 0.5), ("x", 0.5), ("tx", 0.5), ("inb", 0.5),
-          ("en", 0.5), ("in", 0.5)]
+TRACKS = [("out", 2.0), ("vdrv", 2.0), ("vss", 2.0), ("x", 0.3), ("en", 0.5), ("s2", 1.0),
+          ("s1", 0.6), ("s0", 0.5), ("g1", 0.5), ("g2", 0.5), ("nd", 0.5), ("tx", 0.5),
+          ("inb", 0.5), ("in", 0.5)]
+# The one-shot node x is timed by its capacitance: a narrow track, kept apart between two
+# quiet nets, so its wiring adds little to the cap_cmim and nothing switches beside it.
+TRACK_SPACE = {"x": 2.0}
 BAR = {"xc3p": 1.0, "xc3n": 1.0, "xc2p": 0.5, "xc2n": 0.5}   # drain bar height, um
 
 # FLOORPLAN, um from the axis and from the bottom of the vss spine
@@ -262,8 +265,9 @@ for x in range(6, int(x_end) - 4, 8):
 track_x = {}
 x = x_end + 3.0
 for net, width in TRACKS:
+    x += TRACK_SPACE.get(net, 0.0)
     track_x[net] = (x, x + width)
-    x += width + 0.6
+    x += width + 0.6 + TRACK_SPACE.get(net, 0.0)
 channel_end = x
 column_x = channel_end + 1.0
 

@@ -4,15 +4,17 @@
 
 * ON-TIME LIMIT
 * x charges through rlim (34 um, about 18 kohm) while in is high and is emptied at once when in is low;
-* the gate falls 0.54 T (ff_hot) to 1.0 T (ss_cold) after a rising edge, so a stuck clock cannot hold the switch on
-xi0p inb in vdrv vdrv sg13_lv_pmos w=1u l=0.13u
-xi0n inb in vss vss sg13_lv_nmos w=0.5u l=0.13u
+* on the extracted core the gate falls 1.7 ns (ff_hot) to 3.5 ns (ss_cold) after in rises, so a stuck
+* clock cannot hold the switch on. The drawn x, inb and nd tracks carry about 35 fF each, so clim is
+* 47 fF where the schematic alone wanted 96 fF, and the two inverters are sized for their tracks.
+xi0p inb in vdrv vdrv sg13_lv_pmos w=3u l=0.13u                 $ drives the 35 fF inb track
+xi0n inb in vss vss sg13_lv_nmos w=1.5u l=0.13u
 xtp tx inb vdrv vdrv sg13_lv_pmos w=2u l=0.13u
 xrlim tx x vss rppd w=0.5u l=34u
 xtn x inb vss vss sg13_lv_nmos w=2u l=0.13u
-xclim x vss cap_cmim w=8u l=8u
-xi1p nd x vdrv vdrv sg13_lv_pmos w=2u l=0.13u
-xi1n nd x vss vss sg13_lv_nmos w=2u l=0.13u
+xclim x vss cap_cmim w=5.6u l=5.6u
+xi1p nd x vdrv vdrv sg13_lv_pmos w=4u l=0.13u                  $ drives the 35 fF nd track
+xi1n nd x vss vss sg13_lv_nmos w=4u l=0.13u
 
 * ENABLE GATE
 * three stacked nmos, each 3x the unit so the pull-down matches a 1.5 um inverter
