@@ -118,6 +118,7 @@ def driver_devices():
     body = text.split(".subckt drv", 1)[1].split(".ends", 1)[0]
     devices = {}
     for line in body.splitlines():
+        line = line.split("$", 1)[0]
         words = line.split()
         if not words or not words[0].startswith("x"):
             continue
