@@ -12,7 +12,7 @@ vtm0 tm0_s 0 0
 
 .tran 5p {tstop} 0 5p
 .control
-save dp dn vspa_p#branch vspa_n#branch
+save dp dn vspa_p#branch vspa_n#branch ckp_s ckn_s xdut.ckp xdut.ckn vdd vss
 run
 rusage trantime
 let ivpa = i(vspa_p)+i(vspa_n)
@@ -27,5 +27,10 @@ end
 let ivpa_peak_ma = 1000*ivpa_peak
 let ivpa_end_ma = 1000*ivpa_end
 print vd_peak_v ivpa_peak_ma ivpa_end_ma
+
+* RECEIVERS AT REST
+set wr_singlescale
+set wr_vecnames
+wrdata rest.txt v(ckp_s) v(ckn_s) v(xdut.ckp) v(xdut.ckn) v(vdd) v(vss)
 .endc
 .end

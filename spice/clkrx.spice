@@ -17,14 +17,25 @@ xhd1 vv1 en_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xn1 b a vss vss sg13_lv_nmos w=3u l=0.5u ng=1          $ long channel: gain near 30, less current spread than at 0.13 um
 xp1 b a vv1 vdd sg13_lv_pmos w=9u l=0.5u ng=3
 
-* SQUARING INVERTER
+* SCHMITT
 xhd2 vv2 en_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xn2 out b vss vss sg13_lv_nmos w=2u l=0.13u ng=1       $ trip below the bias point: b dwells longer near vss, so this evens the duty
-xp2 out b vv2 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xsp1 sp b vv2 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xsp2 s b sp vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xsp3 sp s vss vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xsn1 s b sn vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsn2 sn b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsn3 sn s vv2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* OUTPUT BUFFER
+xbn1 t s vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xbp1 t s vv2 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xbn2 out t vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xbp2 out t vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 
 * PARKING
 xpka a en_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1     $ empties Cc within the sequencer's minimum low time
-xpko out en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpks s en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpkt t en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xin en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xip en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
