@@ -76,9 +76,50 @@ high and empties it at once when the clock is low, so a clock stuck high opens t
 
 The receiver couples the pad through a 0.49 pF cap_cmim into a long-channel inverter biased at its
 trip point by a 50 kohm rppd, so Rf*Cc is 25 ns and the sequencer's rx_ok timer uses the same
-device types to track it. A 13.5 fF cap_cmim across Rf adds a zero near 240 MHz. The sequencer's
+device types to track it. A 13.5 fF cap_cmim across Rf adds a zero near 240 MHz. The bias
+inverter drives a Schmitt trigger whose two thresholds sit about 0.2 V either side of the bias
+point, then a two-inverter buffer with a strong pull-up into the driver and the control. The sequencer's
 vdrv header is an hv pmos whose gate is slewed by a threshold-referenced Vgs/R current, with a fast
 precharge to the Miller plateau that a replica comparator stops.
+
+### Receivers after a lost clock
+
+With no clock the bias inverter rests at its trip point with a gain near 30. The PA's own ground
+bounce (four 1 nH vss bond wires, 30 mA edges) moves the inverter's gate-source voltage by tens of
+millivolts and b by several hundred, so a squarer with one trip point next to the bias point kept
+both receivers switching in phase near 400 MHz after the clock had stopped. The PA went on sending
+on its own bounce, which then grew to about 0.1 V. On the old receiver fclkhi read 3.57 V and
+8.7 mA of vpa current at the end of the run at tt, and 3.28 V at ss_cold.
+
+The squarer is now a Schmitt trigger whose thresholds are set by lv ratios and sit about 0.2 V
+either side of the bias point at every corner. When the clock stops, b relaxes to the bias point
+between the thresholds and the output keeps its last level. With clk_p stopped high, ckp rests high
+and ckn low, and the drivers' on-time limit opens both switches. The thresholds come from the rxhys
+bench (`signoff sim signoff/yamtep.toml rxhys --corner C`, schematic):
+
+| corner | rising threshold | bias point | falling threshold | smaller margin |
+|---|---|---|---|---|
+| tt | 738 mV | 524 mV | 321 mV | 203 mV |
+| ss_cold | 745 mV | 483 mV | 216 mV | 262 mV |
+| ss_hot | 694 mV | 478 mV | 266 mV | 212 mV |
+| ff_hot | 756 mV | 577 mV | 392 mV | 179 mV |
+
+The rows rx_rest and rx_rest_level run on the fclkhi bench, where the macro is sending when the
+clock stops (`signoff sim signoff/yamtep.toml fclkhi --corner C`, schematic). measure/rest.py takes
+the stop as the moment both clock sources settle, and reads each output against the rail it rests
+on, so supply ripple from the emptying tank is not counted as swing. The rest time is 0 where both
+outputs' last edges come before the sources settle.
+
+| corner | drain peak | vpa current, last 15 ns | rx_rest | residual swing |
+|---|---|---|---|---|
+| tt | 2.79 V | 0.015 mA | 0.02 ns | 5.3 mV |
+| ss_cold | 3.07 V | 0.006 mA | 0.28 ns | 14.7 mV |
+| ss_hot | 2.71 V | -0.039 mA | 0.31 ns | 8.5 mV |
+| ff_hot | 2.79 V | -0.088 mA | 0 ns | 3.3 mV |
+
+The Schmitt stacks present about the old squarer's gate load to b, so the loop and the duty are
+nearly unchanged: rx_start is 15.7-26.3 ns, rx_pm 90.4-100.7 degrees, and the narrowest output
+pulse after rx_ok 1183-1231 ps (rx and rxloop benches, every corner).
 
 ## Envelope detector
 
@@ -98,11 +139,17 @@ Each failure met while building the first cut, with its cause and fix.
   current reached 72 mA and the drain rang to 4.6 V (fclkhi at tt). The one-shot's resistor was
   46 um long and its inverter too weak to move the NAND3 quickly. Fix: 34 um and a 2 um/2 um
   inverter, 0.54 T at ff_hot to 1.0 T at ss_cold.
-- **Receivers run on after a lost clock.** With the clock stopped, the self-biased receivers rest
-  at full gain and the PA's own ground bounce (four 1 nH vss bond wires, 30 mA edges) keeps them
-  switching near 400 MHz, so the PA goes on sending with no clock. The drain stays within
-  3.3 V, but the fault benches then test the free-running loop, not a stopped clock. The fix is a
-  rest offset and hysteresis in the receiver; see the review table for its state.
+- **Receivers ran on after a lost clock.** With the clock stopped, the self-biased receivers rested
+  at full gain and the PA's own ground bounce kept them switching near 400 MHz, so the PA went on
+  sending (fclkhi at tt 3.57 V, 8.7 mA of vpa current at the end). Fix: a Schmitt squarer with
+  its thresholds about 0.2 V either side of the bias point (see "Receivers after a lost clock").
+- **A rest level set by an rppd leak.** A 310 kohm rppd from a to vss put b's rest about 0.16 of
+  the bias point higher, past the Schmitt's rising threshold, so that every receiver would rest
+  low. The side whose clock stopped high must then cross that threshold once a has relaxed
+  through Rf*Cc, which took 27 ns at ss_cold (fclkhi). The leak also raised b's mean under a clock
+  and cut the output's high time to 39% at 150 mV (rx bench, tt). Centring the hysteresis on the
+  bias point instead keeps the last level, at rest within 0.3 ns, with the high time at
+  48-50% (rx bench).
 - **Receiver duty 45/55.** The bias inverter's output spends longer near vss; a squaring stage with
   a lower trip point evens it (narrowest pulse 1.15-1.22 ns).
 - **Receiver phase margin 65 degrees at ss_cold.** A second pole near 200 MHz at the bias
