@@ -6,12 +6,13 @@ vsense vdd vdd_rx 0
 
 * CLOCK
 * 150 mV peak a side from 50 ohm, 1 nH bond wire with w0 L/40 in series, 100 fF pad.
-vckp ckp_src 0 sin(0 0.15 403meg)
+.param tclk_amp=0.15
+vckp ckp_src 0 sin(0 {tclk_amp} 403meg)
 rsp ckp_src ckp_s 50
 lbp ckp_s ckp_l 1n
 rbp ckp_l clk_p 0.063
 cpp clk_p 0 100f
-vckn ckn_src 0 sin(0 -0.15 403meg)
+vckn ckn_src 0 sin(0 {-tclk_amp} 403meg)
 rsn ckn_src ckn_s 50
 lbn ckn_s ckn_l 1n
 rbn ckn_l clk_n 0.063
