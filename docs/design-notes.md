@@ -121,6 +121,13 @@ The Schmitt stacks present about the old squarer's gate load to b, so the loop a
 nearly unchanged: rx_start is 15.7-26.3 ns, rx_pm 90.4-100.7 degrees, and the narrowest output
 pulse after rx_ok 1183-1231 ps (rx and rxloop benches, every corner).
 
+The smallest clock at which the receivers start and the pa rows hold at ss_cold is 85 mV peak a
+side from the 50 ohm source, against the interface's 150 mV. At 85 mV the pa bench reads
+9.00 dBm, 63.2% drain and 53.3% overall efficiency and a 97.2 ns wake, and the rx bench a
+33.8 ns start. At 80 mV the receivers do not start (no gate pulses on the pa bench, no rail-to-rail
+output on the rx bench). The runs were `signoff sim signoff/yamtep.toml pa --corner ss_cold --at
+tclk_amp=0.085` (and 0.08), and the same for the rx bench (schematic).
+
 ## Envelope detector
 
 A 60 fF over about 230 fF cap_cmim divider from each drain feeds a 120 um lv follower; both followers
