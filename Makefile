@@ -43,7 +43,7 @@ calibrate: all
 	$(PYTHON) -m measure.calibrate build/signoff/yamtep.sim.testpin/spec/testpin/tt
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI
-CROSSING_BENCHES := rx rxloop seq seqref sw det pa
+CROSSING_BENCHES := rx rxloop seq seqref sw drv det pa
 CROSSING_CORNERS := ss_cold_top ff_hot_low ss_bcs ff_wcs
 
 # one corner a call, so that each row line that signoff prints is that crossing's own
