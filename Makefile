@@ -39,7 +39,7 @@ signoff: all
 test: all pytest signoff
 
 calibrate: all
-	$(SIGNOFF) sim signoff/yamtep.toml testpin --corner tt
+	$(SIGNOFF) sim signoff/yamtep.toml testpin --corner tt --samples 0
 	$(PYTHON) -m measure.calibrate build/signoff/yamtep.sim.testpin/spec/testpin/tt
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI
