@@ -68,9 +68,11 @@ charge. The enable gate is a NAND3 whose input is about 11 fF. With gamma near 1
 gives F of about 3.6, and N = ln(2200/11)/ln F is about 4.1, so the chain has four stages
 (the NAND3 and three inverters, an even count, so the switch is on while its clock is high)
 at a taper of about 4.
-The per-pulse on-time limit charges a 96 fF cap_cmim through an 18 kohm rppd while the clock is
-high and empties it at once when the clock is low, so a clock stuck high opens the switch 0.54 T
-(ff_hot) to 1.0 T (ss_cold) after its last rising edge (design review R2).
+The per-pulse on-time limit charges a 47 fF cap_cmim, with about 35 fF of drawn track, through
+an 18 kohm rppd while the clock is high and empties it at once when the clock is low, so a clock
+stuck high opens the switch 1.7 ns (ff_hot) to 3.5 ns (ss_cold) after its last rising edge on the
+extracted core (design review R2). The clim of the first cut, 96 fF, was set on the schematic;
+see the design failures for the re-centring after extraction.
 
 ### On-time margin
 
@@ -81,7 +83,7 @@ periods, once the receivers' self-bias has settled. vdrv is fed from vdd through
 drain is pulled to vpa through 71 ohm. Both the limit and the normal pulse are timed from the driver input's rising edge to the
 gate's fall, so the chain's own delay is in both. The figure is the limit over the longest of the
 last eight normal pulses, on the worse side (`signoff sim signoff/yamtep.toml drv --corner C`,
-schematic, at 150 and 600 mV a side):
+schematic of the first cut, at 150 and 600 mV a side):
 
 | corner | limit (ps) | longest normal pulse (ps) | ratio |
 |---|---|---|---|
@@ -93,7 +95,9 @@ schematic, at 150 and 600 mV a side):
 Under mismatch at tt (20 samples at each amplitude, `--samples 20`) the ratio spans 1.361 to
 1.409 with a sigma of 0.015. The row holds mismatch at tt only, so the same 40 samples were
 also run once at ff_hot (`--corner ff_hot --samples 20`): 1.080 to 1.112 with a sigma of 0.008 to
-0.009. The 0.097 left there at nominal is more than ten sigma, and the one-shot was kept as it is.
+0.009. The 0.097 left there at nominal is more than ten sigma, so the one-shot was kept as it was
+on the schematic. On the extracted core it was re-centred (see the design failures); the CI run's
+figures are in the results table.
 
 ## Receivers and sequencer
 
@@ -151,6 +155,16 @@ side from the 50 ohm source, against the interface's 150 mV. At 85 mV the pa ben
 output on the rx bench). The runs were `signoff sim signoff/yamtep.toml pa --corner ss_cold --at
 tclk_amp=0.085` (and 0.08), and the same for the rx bench (schematic).
 
+
+### Sequencer slope reference
+
+The slope reference is a self-biased loop (m1 sets Vgs across the rppd, m2 follows), so its
+stability and start-up are rows. The seqref bench opens the loop between m2's source and m1's
+gate, where a low impedance drives a gate, so a series source reads the loop gain directly. It
+also starts a whole sequencer from en and times the mirror gate into a 2% band, against rx_ok,
+after which the ramps that the reference sets can begin. From `signoff sim signoff/yamtep.toml
+seqref` (schematic, every corner) the phase margin is 97.7-104.5 degrees at a unity-gain frequency
+of 136-246 MHz, and the reference settles 24-35 ns after rx_en, 9.5-22 ns before rx_ok.
 
 ### Skew between the two sides
 
@@ -391,6 +405,14 @@ Each failure met while building the first cut, with its cause and fix.
   0.55 um wide at 0.28 um spacing over 20 um, 0.92 pF from drain to mid a side, and the drain read
   5.83 pF instead of 5.15 pF. The fingers are now 0.3 um, and the shunt capacitor is 50 um instead
   of 53 um a side, which brings the extracted drain back to 5.15 pF at tt.
+- **One-shot 60% slower on the extracted core.** The drv bench on the first extraction read a
+  3.36 ns on-time limit at tt against 2.07 ns on the schematic. Every small net of the driver
+  (inb, x, nd, tx) runs up the channel on a vertical track and carries about 35 fF, which the
+  1 um and 2 um inverters of the one-shot drive slowly and which adds to the 96 fF of clim. Moving
+  the x track between quiet nets removed its coupling to nd and tx but not the delay. The inverters
+  that drive inb and nd are now 3 um/1.5 um and 4 um/4 um, and clim is 5.6 x 5.6 um (47 fF). On the
+  extraction the limit is 1.73 ns at ff_hot (1.20 times the longest normal pulse, against 1.10
+  before) and 3.46 ns at ss_cold (drv bench, 0.6 V clock).
 - **Per-finger extraction 4.7 times slower than the schematic.** Magic writes a transistor for every
   finger (790 in the core). layout/merge.py merges them into one device a set of parallel fingers,
   and the pa bench at tt takes 236 s instead of 1338 s.
@@ -398,6 +420,9 @@ Each failure met while building the first cut, with its cause and fix.
 ## Estimates and limits of the figures
 
 - The control logic runs in Icarus, so its leakage is not in the pd figure; only the kit
-  standard-cell buffers around it are transistors.
+  standard-cell buffers around it are transistors. The flow bench prints the routed logic's
+  Liberty leakage at its two library corners (leak_fast_ua at 1.32 V and -40 C, leak_slow_ua at
+  1.08 V and 125 C). Neither library is ff at 85 C, so the datasheet adds the larger of the two to
+  i_pd as an estimate.
 - A slip that ties the cascode gates to vdd instead of vdrv leaks 6.4 uA at ff_hot (pd bench on a
   patched copy), under the 10 uA row, so the pd bench alone does not catch it.
