@@ -41,12 +41,13 @@ def table(root):
         bench = os.path.basename(os.path.dirname(folder))
         deck = open(os.path.join(folder, "run.sp")).read()
         times = seconds(open(log).read())
-        row = rows.setdefault(bench, {"runs": 0, "ns": 0.0, "cpu": 0.0, "unknown": 0})
+        row = rows.setdefault(bench, {"runs": 0, "ns": 0.0, "cpu": 0.0, "unknown": 0, "no_stop": False})
         stop = stop_ns(deck)
         if not times:
             row["unknown"] += 1
             continue
         row["runs"] += len(times)
+        row["no_stop"] |= stop is None
         row["ns"] += (stop or 0.0) * len(times)
         row["cpu"] += sum(times)
     if not rows:
@@ -61,7 +62,8 @@ def main(argv):
     print("|---|---|---|---|")
     for bench, row in sorted(rows.items(), key=lambda item: -item[1]["cpu"]):
         note = f" ({row['unknown']} runs without a CPU figure)" if row["unknown"] else ""
-        print(f"| {bench} | {row['runs']}{note} | {row['ns']:.0f} | {row['cpu'] / 60:.1f} |")
+        simulated = "not read" if row["no_stop"] else f"{row['ns']:.0f}"
+        print(f"| {bench} | {row['runs']}{note} | {simulated} | {row['cpu'] / 60:.1f} |")
     total = sum(row["cpu"] for row in rows.values())
     print(f"| all | {sum(row['runs'] for row in rows.values())} | | {total / 60:.1f} |")
     return 0
