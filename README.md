@@ -21,37 +21,47 @@ and the thick-oxide cascode blocks the stack in sleep.
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet), from the CI run of
-`signoff run signoff/yamtep.toml` on a clean clone of commit 05373c1, over the corners tt, ss_cold,
-ss_hot and ff_hot. The datasheet (doc/datasheet.md) has them per corner.
+Every figure below is from the CI run of commit e057884 on a clean clone (`.ci/run`, which runs
+`signoff run` on signoff/core.toml and signoff/yamtep.toml), over the corners tt, ss_cold, ss_hot
+and ff_hot. The switch core is simulated from its extracted layout in every bench that contains
+it; the other blocks are schematics. doc/results.md has every row per corner, and
+doc/datasheet.md the datasheet.
 
 | row | limit | result (worst corner) |
 |---|---|---|
-| output power at tt | at least 10 dBm | 11.23 dBm |
-| output power | at least 8.5 dBm | 9.37 dBm (ss_hot) |
-| drain efficiency | at least 55% | 62.7% (ss_hot) |
-| overall efficiency | at least 40% | 53.8% (ss_hot) |
-| drain peak over a burst, ff_hot | at most 3.3 V | 2.78 V |
-| wake to within 1 dB | at most 150 ns | 96.1 ns (ss_hot) |
-| powered-down current, ff_hot | at most 10 uA | 1.05 uA |
-| supply power at tt | at most 36 mW | 22.3 mW |
-| test-pin error | at most 1 dB | 0.31 dB (ss_cold) |
-| test-pin error under mismatch, 20 samples | at most 1 dB | 0.23 dB |
-| third harmonic (stretch) | -25 dBc or lower | -33.3 dBc (ss_cold) |
-| receiver start | at most 60 ns | 28.2 ns (ss_hot) |
-| receiver loop phase margin | at least 60 deg | 88.6 deg (ff_hot) |
+| output power at tt | at least 10 dBm | 11.56 dBm |
+| output power | at least 8.5 dBm | 10.09 dBm (ss_hot) |
+| drain efficiency | at least 55% | 64.3% (ss_hot) |
+| overall efficiency | at least 40% | 56.7% (ss_hot) |
+| drain peak over a burst, ff_hot | at most 3.3 V | 2.88 V |
+| wake to within 1 dB | at most 150 ns | 95.4 ns (ss_hot) |
+| powered-down current, ff_hot | at most 10 uA | 1.10 uA |
+| supply power at tt | at most 36 mW | 23.4 mW |
+| test-pin error | at most 1 dB | 0.29 dB (ss_cold) |
+| test-pin error under mismatch, 20 samples | at most 1 dB | 0.18 dB |
+| third harmonic (stretch) | -25 dBc or lower | -36.3 dBc (ss_cold) |
+| receiver start | at most 60 ns | 26.3 ns (ss_hot) |
+| receiver loop phase margin | at least 60 deg | 90.4 deg (ss_cold) |
 | model against transistors | at most 0.5 dB | not built yet (signoff/pending) |
 
-The control logic's bench and reset test pass with no failure and no unknown output, and the kit's
-OpenROAD flow routes it with no violation and 0.116 ns setup and 0.101 ns hold slack at the slow and
-fast corners. `signoff run` ends SIGNOFF OPEN: the open items are listed in signoff/pending.
+The project's own rows hold as well: the drain stays at or under 3.09 V when the clock is lost in
+any of three ways, the receivers are at rest within 0.40 ns of a lost clock, the on-time limit
+outlasts the longest normal gate pulse by at least 1.12 times (1.32 under mismatch), and the
+sequencer's slope reference has at least 97.7 degrees of phase margin. The core layout passes the
+kit's KLayout DRC with no error and matches its schematic (`signoff run signoff/core.toml` ends
+SIGNOFF PASS). The control logic's bench and reset test pass with no failure and no unknown output,
+and the kit's OpenROAD flow routes it with no violation and 0.116 ns setup and 0.101 ns hold slack.
+`signoff run signoff/yamtep.toml` ends SIGNOFF OPEN: the open items, the Verilog-A model and what
+depends on it, are listed in signoff/pending.
 
 ## Use
 
 ```
-make run     # the pa burst at tt, printing its figures
-make test    # pytest on the measurement code, then signoff run on every configuration in signoff/
-make mismatch  # five pa samples at tt, outside CI, tabled in doc/mismatch.md
+make           # the control logic for co-simulation, the core layout and its extraction
+make run       # the pa burst at tt, printing its figures
+make test      # pytest on the measurement code, then signoff run on every configuration in signoff/
+make crossings # each block's shortest bench at the range crossings, outside CI, into doc/crossings.md
+make mismatch  # five pa samples at tt, outside CI, into doc/mismatch.md
 ```
 
 `make calibrate` writes the test-pin constant to calib/ from one run at tt.
@@ -63,14 +73,17 @@ make mismatch  # five pa samples at tt, outside CI, tabled in doc/mismatch.md
 - The IHP SG13G2 PDK under $PDK_ROOT (device models, standard cells, KLayout PCells).
 - ngspice 45 with XSPICE d_cosim and its Icarus Verilog bridge (ivlng), Icarus Verilog 13.
 - OpenROAD-flow-scripts in $FLOW_HOME for the control logic.
+- KLayout (batch mode) for the core layout; `signoff extract` uses Magic and Netgen for its
+  extraction and match.
 - Python 3 with numpy, scipy, pytest and matplotlib (installed by .ci/run).
 
 ## What sets it apart
 
 - A gated driver rail with slew-limited ramps gives a soft start and a soft stop, so the drain
   stays under 3.3 V through wake, stop, and a lost clock, and the cascode blocks the stack in sleep.
-- A per-pulse on-time limit in each driver opens the switch within about one period if the clock
-  stops in either state.
+- A per-pulse on-time limit in each driver opens the switch 1.7 to 3.5 ns after the last rising
+  edge if the clock stops, and Schmitt-squared receivers stop with the clock instead of running on
+  the macro's own ground bounce.
 - The class-E network is the parallel-circuit (finite DC feed) form, solved numerically with the
   Q = 40 passives and the stack's on-resistance.
 - The test pin reads a full-wave peak detector against an identical unpowered replica biased at the
@@ -82,9 +95,10 @@ make mismatch  # five pa samples at tt, outside CI, tabled in doc/mismatch.md
 |---|---|
 | spice/ | one block a file: clkrx, seq, drv, sw, core, envdet, atmux, ctrl (co-simulation wrapper), yamtep |
 | rtl/ | pa_ctrl.sv |
-| benches/ | ngspice decks, the board and the macro-on-board fragment |
+| benches/ | ngspice decks, the board, the macro-on-board fragment, the crossings configuration |
+| layout/ | core.py (the core layout from the kit's PCells) and merge.py (joins the extraction's fingers) |
 | measure/ | Python measurements called by the decks' post scripts |
 | logic/ | the control logic's self-checking bench, reset test and OpenROAD flow script |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| signoff/ | sign-off configurations (yamtep, core), locked limits and the pending list |
 | tests/ | pytest tests, planted faults (tests/faults/) |
-| doc/ | datasheet, design notes, design review table, CI-time table, plots |
+| doc/ | datasheet, design notes, design review, results, crossings, mismatch, CI time, plots |
