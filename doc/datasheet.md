@@ -4,9 +4,9 @@ YAMTEP is a fully differential class-E power amplifier macro for the 403 MHz imp
 (402-405 MHz) in IHP SG13G2. It delivers 10 dBm into 50 ohm differential from a 0.8 V drain supply,
 sleeps at about 1 uA and wakes in under 100 ns. A DC test pin predicts the output power.
 
-Every figure below is from the schematic (no layout is drawn yet), from the CI run of
-`signoff run signoff/yamtep.toml` on a clean clone of commit 05373c1, on the board of
-benches/board.spice (Q = 40 inductors, lattice balun).
+Every figure below is from the CI run of `.ci/run` on a clean clone of commit e057884, with the
+switch core simulated from its extracted layout and the other blocks from their schematics, on the
+board of benches/board.spice (Q = 40 inductors, lattice balun), unless a line names another run.
 
 ## Pins
 
@@ -33,40 +33,107 @@ benches/board.spice (Q = 40 inductors, lattice balun).
 ## Performance
 
 Corners: tt (1.2 V, vpa 0.8 V, 27 C), ss_cold (ss, 1.08 V, 0.76 V, -20 C), ss_hot (ss, 1.08 V,
-0.76 V, 85 C), ff_hot (ff, 1.32 V, 0.84 V, 85 C).
+0.76 V, 85 C), ff_hot (ff, 1.32 V, 0.84 V, 85 C). The margin is that of the worst corner.
 
-| figure | tt | ss_cold | ss_hot | ff_hot | limit |
-|---|---|---|---|---|---|
-| output power (dBm) | 11.23 | 9.70 | 9.37 | 11.88 | at least 10 at tt, 8.5 at every corner |
-| drain efficiency (%) | 68.8 | 66.2 | 62.7 | 66.5 | at least 55 |
-| overall efficiency (%) | 59.4 | 57.0 | 53.8 | 56.5 | at least 40 |
-| supply power (mW) | 22.35 | 16.37 | 16.08 | 27.27 | at most 36 at tt |
-| drain peak over a burst (V) | 2.45 | 2.04 | 1.97 | 2.78 | at most 3.3 at ff_hot |
-| wake, en to within 1 dB (ns) | 77.5 | 95.0 | 96.1 | 63.8 | at most 150 |
-| third harmonic (dBc) | -35.5 | -33.3 | -33.4 | -36.5 | -25 or lower (stretch) |
-| test-pin error (dB) | 0.02 | 0.31 | 0.05 | 0.21 | at most 1 |
-| receiver start (ns) | 18.1 | 25.7 | 28.2 | 15.4 | at most 60 |
-| receiver loop phase margin (deg) | 91.8 | 93.7 | 92.1 | 88.6 | at least 60 |
+| figure | tt | ss_cold | ss_hot | ff_hot | limit | margin |
+|---|---|---|---|---|---|---|
+| output power (dBm) | 11.56 | 10.38 | 10.09 | 12.08 | at least 10 at tt, 8.5 at every corner | 1.56 dB at tt, 1.59 dB |
+| drain efficiency (%) | 69.7 | 67.2 | 64.3 | 68.1 | at least 55 | 9.3 points |
+| overall efficiency (%) | 61.3 | 59.4 | 56.7 | 58.7 | at least 40 | 16.7 points |
+| supply power (mW) | 23.36 | | | | at most 36 at tt | 12.6 mW |
+| drain peak over a burst (V) | | | | 2.88 | at most 3.3 at ff_hot | 0.42 V |
+| wake, en to within 1 dB (ns) | 75.0 | 94.3 | 95.4 | 63.8 | at most 150 | 54.6 ns |
+| third harmonic (dBc) | -38.8 | -36.3 | -36.7 | -37.7 | -25 or lower (stretch) | 11.3 dB |
+| test-pin error (dB) | 0.00 | 0.29 | 0.09 | 0.14 | at most 1 | 0.71 dB |
+| receiver start (ns) | 18.4 | 26.1 | 26.3 | 15.7 | at most 60 | 33.7 ns |
+| receiver loop phase margin (deg) | 100.1 | 90.4 | 92.3 | 100.7 | at least 60 | 30.4 deg |
 
-Powered down at ff_hot the macro draws 1.05 uA from both supplies. Under mismatch (tt, 20 samples)
-the worst test-pin error is 0.23 dB. The test-pin constant is k = 26.23 dB (calib/testpin.toml):
-Pout = 20 log10(vdet - vrep) + k, with vrep read first on tm = 10 and vdet second on tm = 01.
+Under mismatch at tt (20 samples) the worst test-pin error is 0.18 dB, the on-time limit outlasts
+the longest normal gate pulse by at least 1.32 times, and the skew between the two receivers'
+outputs stays within -21 to +13 ps, against a budget of -100 to +60 ps (the skew at which the pa at
+tt loses 0.2 dB). Five pa samples at tt from `make mismatch` (doc/mismatch.md, extracted core) give
+11.54 to 11.57 dBm, 69.5 to 69.8% drain efficiency and 2.53 to 2.56 V of drain peak.
+
+Every block's shortest bench was also run once at four crossings of the operating range (slow and
+cold at the top supplies, fast and hot at the low supplies, and slow devices with best-case
+passives and the reverse), by `make crossings`. No row was missed there (doc/crossings.md). The
+lowest output power in those runs is 11.02 dBm (fast and hot at the low supplies).
+
+Every row per corner is in doc/results.md, generated from the same run.
+
+## Power-down and wake
+
+en rising starts the receivers and the sequencer's slope reference at once. The reference settles
+9.5 to 22 ns before rx_ok, which rises once the receivers' self-bias has settled (42.6 ns at tt).
+The control then counts full-width clocks and enables each side in its low phase, drv_on lets the
+sequencer ramp vdrv over about 15 ns, and the output rings up. After a 30 ns gap in en, ready
+rises again 42 to 44 ns after the output is back within 1 dB, and it falls 0.23 to 0.35 ns after en
+falls (fgap bench, tt and ss_cold).
+When en falls, vdrv ramps down with the clock still running, so the tank empties into the load,
+and the whole stop is asynchronous.
+
+Powered down at ff_hot the macro draws 1.10 uA from both supplies (pd bench): detector 0.54 uA,
+sequencer 0.32 uA, receivers 0.10 uA, control's buffers 0.09 uA, vpa 0.03 uA. The control logic is
+co-simulated, so its own leakage is not in that figure. The flow's Liberty power report gives
+0.043 uA at its fast corner (1.32 V, -40 C) and 0.088 uA at its slow corner (1.08 V, 125 C).
+Neither is ff at 85 C, so we take the larger as an estimate, about 1.19 uA in total.
+
+## Clock input
+
+The receivers start and the pa rows hold at ss_cold down to 85 mV peak a side from the 50 ohm
+source, and do not start at 80 mV. Those runs were made on the schematic core, before the layout
+was merged (`signoff sim signoff/yamtep.toml pa --corner ss_cold --at tclk_amp=0.085`, 9.00 dBm,
+63.2% and 53.3%, wake 97.2 ns).
+
+## Test pin
+
+The tester reads vrep with tm = 10 and then vdet with tm = 01 through the same pin and switch, and
+predicts Pout = 20 log10(vdet - vrep) + k. k = 26.11 dB comes from one run at tt (`make
+calibrate`, calib/testpin.toml, extracted core): vdet - vrep = 0.187 V at 11.57 dBm.
 
 ![Steady-state waveforms at tt](plots/pa_waves_tt.png)
 
 ![Burst envelope at tt](plots/pa_burst_tt.png)
 
-The plots are made by doc/plots/plot_pa.py from the pa bench's run at tt (schematic).
+The plots are made by doc/plots/plot_pa.py from the pa bench's run at tt in the CI run above
+(extracted core).
+
+## Layout
+
+The switch core is 472.5 x 180.2 um (signoff reports 86,507 um2), drawn by layout/core.py with
+the two sides mirrored about the vertical axis. The kit's KLayout DRC deck finds no error, its
+extraction matches the schematic, and the extracted drain capacitance is 4.78 to 5.53 pF over the
+corners with the two sides equal to 0.0001% (`signoff run signoff/core.toml`, same CI run).
+
+![Switch core layout](plots/core_layout.png)
 
 ## Behaviour on faults
 
 | case | worst drain peak | corner |
 |---|---|---|
-| clock stopped with clk_p high | 3.28 V | ss_cold |
-| clock stopped with clk_p low | 3.18 V | ss_cold |
-| clk_p stopped, clk_n running | 3.23 V | ss_cold |
-| en dropped at four phases of a period | 2.78 V | ff_hot |
+| clock stopped with clk_p high | 3.07 V | ss_cold |
+| clock stopped with clk_p low | 3.09 V | ss_cold |
+| clk_p stopped, clk_n running | 3.04 V | ss_cold |
+| en dropped at four phases of a period | 2.89 V | ff_hot |
 
-After the clock stops and en falls, the macro reaches sleep with no clock (1.11 uA at ff_hot). After
-a 30 ns gap in en, ready falls within 0.33 ns and rises again 41-43 ns after the output is back
-within 1 dB.
+With the clock stopped, both receiver outputs are at rest within 0.40 ns and carry at most 12 mV of
+residual swing (fclkhi bench, every corner). After the clock stops and en falls, the macro reaches
+sleep with no clock (0.93 uA at ff_hot).
+
+## Planted faults
+
+| fault | what it is | caught by |
+|---|---|---|
+| drv_en_p_rising_edge | side p enabled on the rising clock edge, in its high phase | logic bench |
+| oneshot_resistor_short | the one-shot resistor entered as 3.4 um in place of 34 um | drv bench row oneshot_margin |
+| gate_strap_spacing | the stack's metal1 gate straps drawn 0.13 um from the stripe ends | the kit's DRC (M1.b), signoff/core.toml |
+
+## Not checked
+
+- The Verilog-A model of the switch and its agreement with the transistors are not built yet.
+- Only the switch core is drawn. The receivers, sequencer, detector and mux are schematics with
+  estimated wire loads, and the nets between blocks keep their estimated loads.
+- Extraction is capacitance only, so the straps' 0.12 ohm a side is computed from the drawn widths
+  (design notes), not simulated.
+- Noise is not simulated (ngspice's devices are silent in transient).
+- DRC density and antenna rules were not run on the core.
