@@ -54,7 +54,7 @@ crossings: all
 	    --samples 0 -j 2 --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 & \
 	done; wait
 	cat $(foreach corner,$(CROSSING_CORNERS),build/crossings/$(corner).log) > build/crossings/sim.log
-	$(PYTHON) -m doc.crossings build/crossings/sim.log > doc/crossings.md
+	$(PYTHON) -m doc.crossings build/crossings/sim.log $$(git rev-parse --short HEAD) > doc/crossings.md
 
 # Five pa samples at tt, outside CI; a failed sample is recorded, not fatal
 mismatch: all
