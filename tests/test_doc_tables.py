@@ -5,7 +5,7 @@ from measure.waves import MeasureError
 
 
 def test_crossings_table_keeps_each_row_and_its_verdict():
-    with open("tests/cases/crossings_sim.log") as handle:
+    with open("tests/cases/crossings_sim.txt") as handle:
         runs, rows = crossings.parse(handle.read())
     assert ("drv", "ss_cold_top") in runs and ("rx", "ss_cold_top") in runs
     lines = crossings.table(runs, rows, {"rx_start": "rx", "oneshot_margin": "drv"})

@@ -1,5 +1,3 @@
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import drv  # noqa: E402
 from measure.waves import MeasureError  # noqa: E402
+from wavefiles import run_main, write  # noqa: E402
 
 VDD = 1.2
 PERIOD = 1 / drv.CARRIER_HZ
@@ -151,22 +150,11 @@ def test_missing_column_fails():
         drv.figures(data)
 
 
-def write(path, data):
-    names = list(data)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        np.savetxt(handle, np.column_stack([data[name] for name in names]))
-
-
-def run_main(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "measure.drv"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
 
 
 def test_main_prints_the_ratio(tmp_path):
     write(tmp_path / "drv.txt", bench())
-    result = run_main(tmp_path)
+    result = run_main("measure.drv", tmp_path)
     assert result.returncode == 0, result.stderr
     lines = dict(line.split(" = ") for line in result.stdout.strip().splitlines())
     expected = (0.6 * PERIOD + 100e-12) / (0.49 * PERIOD + 100e-12)
@@ -174,13 +162,13 @@ def test_main_prints_the_ratio(tmp_path):
 
 
 def test_missing_file_fails(tmp_path):
-    result = run_main(tmp_path)
+    result = run_main("measure.drv", tmp_path)
     assert result.returncode != 0
     assert "oneshot_ratio" not in result.stdout
 
 
 def test_garbled_file_fails(tmp_path):
     (tmp_path / "drv.txt").write_text("time ckp ckn gp gn\n0 0 0 0 0\n1e-9 oops 0 0 0\n")
-    result = run_main(tmp_path)
+    result = run_main("measure.drv", tmp_path)
     assert result.returncode != 0
     assert "oneshot_ratio" not in result.stdout

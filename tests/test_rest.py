@@ -1,5 +1,3 @@
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import rest  # noqa: E402
 from measure.waves import MeasureError  # noqa: E402
+from wavefiles import run_main, write  # noqa: E402
 
 VDD = 1.2
 PERIOD = 1 / 403e6
@@ -107,22 +106,11 @@ def test_clock_that_never_stops_fails():
         rest.figures(data)
 
 
-def write(path, data):
-    names = list(data)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        np.savetxt(handle, np.column_stack([data[name] for name in names]))
-
-
-def run_main(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "measure.rest"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
 
 
 def test_main_prints_both_figures(tmp_path):
     write(tmp_path / "rest.txt", bench(p_ripple=0.02))
-    result = run_main(tmp_path)
+    result = run_main("measure.rest", tmp_path)
     assert result.returncode == 0, result.stderr
     lines = dict(line.split(" = ") for line in result.stdout.strip().splitlines())
     assert float(lines["rx_rest_ns"]) == pytest.approx(8.0, abs=0.1)
@@ -130,14 +118,14 @@ def test_main_prints_both_figures(tmp_path):
 
 
 def test_missing_file_fails(tmp_path):
-    result = run_main(tmp_path)
+    result = run_main("measure.rest", tmp_path)
     assert result.returncode != 0
     assert "rx_rest_ns" not in result.stdout
 
 
 def test_garbled_file_fails(tmp_path):
     (tmp_path / "rest.txt").write_text("time v(ckp_s)\n0 0\n1e-9 oops\n")
-    result = run_main(tmp_path)
+    result = run_main("measure.rest", tmp_path)
     assert result.returncode != 0
     assert "rx_rest_ns" not in result.stdout
 
@@ -146,5 +134,5 @@ def test_missing_column_fails(tmp_path):
     data = bench()
     del data["v(xdut.ckn)"]
     write(tmp_path / "rest.txt", data)
-    result = run_main(tmp_path)
+    result = run_main("measure.rest", tmp_path)
     assert result.returncode != 0

@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import rx  # noqa: E402
 from measure.waves import MeasureError  # noqa: E402
+from wavefiles import run_main, write  # noqa: E402
 
 VDD = 1.2
 PERIOD = 1 / 403e6
@@ -114,22 +115,11 @@ def test_output_that_never_starts_fails():
         rx.figures(data)
 
 
-def write(path, data):
-    names = list(data)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        np.savetxt(handle, np.column_stack([data[name] for name in names]))
-
-
-def run_main(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "measure.rx"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
 
 
 def test_main_prints_both_figures(tmp_path):
     write(tmp_path / "rx.txt", bench(stop=80e-9))
-    result = run_main(tmp_path)
+    result = run_main("measure.rx", tmp_path)
     assert result.returncode == 0, result.stderr
     lines = dict(line.split(" = ") for line in result.stdout.strip().splitlines())
     assert float(lines["start_ns"]) == pytest.approx(17, abs=0.02)
@@ -137,14 +127,14 @@ def test_main_prints_both_figures(tmp_path):
 
 
 def test_missing_file_fails(tmp_path):
-    result = run_main(tmp_path)
+    result = run_main("measure.rx", tmp_path)
     assert result.returncode != 0
     assert "start_ns" not in result.stdout
 
 
 def test_garbled_file_fails(tmp_path):
     (tmp_path / "rx.txt").write_text("time v(en)\n0 0\n1e-9 oops\n")
-    result = run_main(tmp_path)
+    result = run_main("measure.rx", tmp_path)
     assert result.returncode != 0
     assert "start_ns" not in result.stdout
 
@@ -153,7 +143,7 @@ def test_missing_column_fails(tmp_path):
     data = bench(stop=80e-9)
     del data["v(ckn)"]
     write(tmp_path / "rx.txt", data)
-    result = run_main(tmp_path)
+    result = run_main("measure.rx", tmp_path)
     assert result.returncode != 0
 
 
