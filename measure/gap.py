@@ -1,8 +1,6 @@
 """Figures of the en-gap case: ready against the output after a short gap in en."""
 
-import os
 import sys
-import numpy as np
 
 from measure import pa, waves
 from measure.waves import MeasureError

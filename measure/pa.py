@@ -1,6 +1,5 @@
 """Figures of the pa burst: power, efficiency, supply power, drain peak, wake, third harmonic."""
 
-import os
 import sys
 import numpy as np
 
