@@ -276,27 +276,25 @@ column_x = channel_end + 1.0
 devices = driver_devices()
 stubs = []
 rights = []
-y = Y_SWITCH + 0.6
-for name in NMOS_ORDER:
-    bar = BAR.get(name, 0.35)
-    y += 0.25 + bar
-    more, y, right = small_device(half, devices[name], column_x, y, bar)
-    stubs += more
-    rights.append(right)
-    y += 0.5
-nmos_top = y
+
+
+def device_column(names, y):
+    """Stack the named driver devices upwards from y; returns the top."""
+    for name in names:
+        bar = BAR.get(name, 0.35)
+        y += 0.25 + bar
+        more, y, right = small_device(half, devices[name], column_x, y, bar)
+        stubs.extend(more)
+        rights.append(right)
+        y += 0.5
+    return y
+
+
+nmos_top = device_column(NMOS_ORDER, Y_SWITCH + 0.6)
 
 # pmos group in one well with its tap on vdrv
-y = nmos_top + 2.5
-well0 = y - 1.0
-for name in PMOS_ORDER:
-    bar = BAR.get(name, 0.35)
-    y += 0.25 + bar
-    more, y, right = small_device(half, devices[name], column_x, y, bar)
-    stubs += more
-    rights.append(right)
-    y += 0.5
-well1 = y + 0.5
+well0 = nmos_top + 1.5
+well1 = device_column(PMOS_ORDER, nmos_top + 2.5) + 0.5
 column_right = max(rights) + 1.0
 
 # nmos tap, tied into the vss spine
