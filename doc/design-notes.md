@@ -254,6 +254,11 @@ The layout required these changes to the schematic. The circuit is electrically 
 | hv cascode (sw) | one 2400 um, 240 fingers | two 1200 um, 60 fingers of 20 um each |
 | vdrv decoupling (core) | four 80 x 80 um | eight 80 x 40 um, because the kit's MIM is at most 5625 um2 a device |
 | shunt capacitor (sw) | 53 x 53 um, 4.2 pF | 50 x 50 um, 3.75 pF, see below |
+| one-shot (drv) | clim 96 fF, 1 um and 2 um inverters | clim 47 fF, inverters sized for the drawn tracks, see the design failures |
+
+The estimated wire loads in spice/yamtep.spice all sit on nets between blocks (ckp and ckn to the
+control, dp and dn to the detector and the pads, vdrv from the sequencer, drv_en_p and drv_en_n
+from the control, and the test-pin nets), so they stay. No net inside the drawn core had one.
 
 ### Strap resistance
 
