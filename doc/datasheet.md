@@ -100,7 +100,7 @@ The plots are made by doc/plots/plot_pa.py from the pa bench's run at tt in the 
 
 ## Layout
 
-The switch core is 472.5 x 180.2 um (signoff reports 86,507 um2), drawn by layout/core.py with
+The switch core is 480.1 x 180.2 um (86,507 um2), drawn by layout/core.py with
 the two sides mirrored about the vertical axis. The kit's KLayout DRC deck finds no error, its
 extraction matches the schematic, and the extracted drain capacitance is 4.78 to 5.53 pF over the
 corners with the two sides equal to 0.0001% (`signoff run signoff/core.toml`, same CI run).

@@ -243,8 +243,8 @@ strap crosses the channel. The gates are contacted at both ends of the fingers b
 that run on to the driver. The driver sits beside the outer end of its own switch row, with its
 devices in one column and its nets on Metal3 tracks between the column and the row. The four
 80 x 40 um vdrv capacitors of each half stand at the outer edge beside the driver and the cascode
-gates, and the two halves' vdrv is joined across the top on TopMetal1. The core is 472.5 x 180.2 um
-(85,137 um2). It passes the kit's KLayout DRC deck with no error and matches the schematic in LVS.
+gates, and the two halves' vdrv is joined across the top on TopMetal1. The core is 480.1 x 180.2 um
+(86,507 um2, with the one-shot track kept apart). It passes the kit's KLayout DRC deck with no error and matches the schematic in LVS.
 
 The layout required these changes to the schematic. The circuit is electrically the same.
 
