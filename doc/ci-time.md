@@ -1,7 +1,10 @@
 # CI time
 
 `.ci/run` on a clean clone of commit e057884 took 27 minutes on 8 cores (27 m 16 s of wall time,
-198 CPU-minutes), with the switch core simulated from its extracted layout. The whole-spec check of
+198 CPU-minutes), with the switch core simulated from its extracted layout. A second whole run, on
+commit 6b4e708 (documents, tests and a layout-script change that leaves the GDS identical), gave
+the same figures but took 33 m 37 s, with 228 transient CPU-minutes against 187: the same runs
+took about 20% longer on this machine that time, so the 30-minute aim has little margin. The whole-spec check of
 signoff/yamtep.toml took 1470 s and signoff/core.toml about 1.5 minutes (DRC, LVS, the core bench
 and the planted layout fault). The table is made by `python3 -m doc.ci_time build/signoff/yamtep`
 from the run folders of that `signoff run`. CPU time is ngspice's transient analysis time, which
