@@ -2,11 +2,12 @@
 set -euo pipefail
 
 out=build/logic/bench
+rtl=(rtl/clear_sync.sv rtl/pa_ctrl.sv)
 mkdir -p "$out"
 
 # BUILD
-iverilog -g2012 -Wall -o "$out/tb_pa_ctrl.vvp" rtl/pa_ctrl.sv logic/tb_pa_ctrl.sv
-iverilog -g2012 -Wall -o "$out/tb_pa_ctrl_reset.vvp" rtl/pa_ctrl.sv logic/tb_pa_ctrl_reset.sv
+iverilog -g2012 -Wall -o "$out/tb_pa_ctrl.vvp" "${rtl[@]}" logic/tb_pa_ctrl.sv
+iverilog -g2012 -Wall -o "$out/tb_pa_ctrl_reset.vvp" "${rtl[@]}" logic/tb_pa_ctrl_reset.sv
 
 # RUN
 vvp -n "$out/tb_pa_ctrl.vvp" > "$out/tb_pa_ctrl.log"

@@ -1,7 +1,7 @@
 export DESIGN_NAME = pa_ctrl
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(PROJECT_ROOT)/rtl/pa_ctrl.sv
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/clear_sync.sv $(PROJECT_ROOT)/rtl/pa_ctrl.sv
 export SDC_FILE = $(PROJECT_ROOT)/logic/pa_ctrl.sdc
 
 # CORNERS

@@ -30,32 +30,22 @@ module pa_ctrl #(
   localparam logic [2:0] DRIVE = 3'd5;
 
   // RESET SYNCHRONISER
-  logic       async_rst_n;
-  logic [1:0] rst_sync;
-  logic       run_n;
+  logic async_rst_n;
+  logic run_n;
 
   assign async_rst_n = rst_n & rx_ok;
 
-  always_ff @(posedge clk or negedge async_rst_n)
-    if (!async_rst_n) rst_sync <= 2'b00;
-    else rst_sync <= {rst_sync[0], 1'b1};
-
-  assign run_n = rst_sync[1];
+  clear_sync rst_sync (.clk, .clear_n(async_rst_n), .run_n);
 
   // EN SYNCHRONISER
   // en low clears it at once, so that ready drops within a gate delay and a
   // gap shorter than a clock still restarts the ring-up count.
-  logic       async_en_n;
-  logic [1:0] en_sync;
-  logic       ring_run_n;
+  logic async_en_n;
+  logic ring_run_n;
 
   assign async_en_n = en & async_rst_n;
 
-  always_ff @(posedge clk or negedge async_en_n)
-    if (!async_en_n) en_sync <= 2'b00;
-    else en_sync <= {en_sync[0], 1'b1};
-
-  assign ring_run_n = en_sync[1];
+  clear_sync en_sync (.clk, .clear_n(async_en_n), .run_n(ring_run_n));
 
   // WAKE SEQUENCE
   // Kept in this encoding so that synthesis does not recode the unused states.

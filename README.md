@@ -94,7 +94,7 @@ make mismatch  # five pa samples at tt, outside CI, into doc/mismatch.md
 | folder | contents |
 |---|---|
 | spice/ | one block a file: clkrx, seq, drv, sw, core, envdet, atmux, ctrl (co-simulation wrapper), yamtep |
-| rtl/ | pa_ctrl.sv |
+| rtl/ | pa_ctrl.sv and clear_sync.sv (the two-flop clear synchroniser it uses twice) |
 | benches/ | ngspice decks, the board, the macro-on-board fragment, the crossings configuration |
 | layout/ | core.py (the core layout from the kit's PCells) and merge.py (joins the extraction's fingers) |
 | measure/ | Python measurements called by the decks' post scripts |
