@@ -50,7 +50,7 @@ outlasts the longest normal gate pulse by at least 1.12 times (1.32 under mismat
 sequencer's slope reference has at least 97.7 degrees of phase margin. The core layout passes the
 kit's KLayout DRC with no error and matches its schematic (`signoff run signoff/core.toml` ends
 SIGNOFF PASS). The control logic's bench and reset test pass with no failure and no unknown output,
-and the kit's OpenROAD flow routes it with no violation and 0.116 ns setup and 0.101 ns hold slack.
+and the kit's OpenROAD flow routes it with no violation and 0.096 ns setup and 0.106 ns hold slack.
 `signoff run signoff/yamtep.toml` ends SIGNOFF OPEN: the open items, the Verilog-A model and what
 depends on it, are listed in signoff/pending.
 

@@ -75,7 +75,7 @@ and the whole stop is asynchronous.
 Powered down at ff_hot the macro draws 1.10 uA from both supplies (pd bench): detector 0.54 uA,
 sequencer 0.32 uA, receivers 0.10 uA, control's buffers 0.09 uA, vpa 0.03 uA. The control logic is
 co-simulated, so its own leakage is not in that figure. The flow's Liberty power report gives
-0.043 uA at its fast corner (1.32 V, -40 C) and 0.088 uA at its slow corner (1.08 V, 125 C).
+0.044 uA at its fast corner (1.32 V, -40 C) and 0.092 uA at its slow corner (1.08 V, 125 C).
 Neither is ff at 85 C, so we take the larger as an estimate, about 1.19 uA in total.
 
 ## Clock input
