@@ -4,9 +4,16 @@ SIGNOFF ?= signoff
 JOBS    ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout run test pytest signoff calibrate crossings mismatch clean
+.PHONY: all layout model run test pytest signoff calibrate crossings mismatch model-sweeps clean
 
-all: logic layout
+all: logic layout model
+
+# VERILOG-A SWITCH MODEL
+model: build/model/yamtep_sw.osdi
+
+build/model/yamtep_sw.osdi: model/yamtep_sw.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
 
 # SWITCH CORE LAYOUT
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -14,7 +21,7 @@ export KLAYOUT_PATH
 
 layout: build/layout/core.spice
 
-build/layout/core.gds: layout/core.py spice/drv.spice
+build/layout/core.gds: layout/core.py spice/drv.spice spice/sw.spice
 	klayout -zz -r layout/core.py
 
 # Magic's extraction, with the fingers of each drawn instance merged into one device
@@ -60,6 +67,13 @@ crossings: all
 mismatch: all
 	-$(SIGNOFF) sim signoff/yamtep.toml pa --corner tt --samples 5 -j $(JOBS) --out build/signoff/mismatch
 	$(PYTHON) -m measure.mismatch build/signoff/mismatch doc/mismatch.md
+
+# The model at tt against the drain supply and the load, outside CI
+model-sweeps: all
+	$(SIGNOFF) sim signoff/yamtep.toml model --corner tt --out build/model/sweeps
+	$(PYTHON) -m measure.model_sweep build/model/sweeps/spec/model/tt \
+	  "signoff sim of the model bench at tt on commit $$(git rev-parse --short HEAD)" \
+	  doc/model-sweeps.md doc/plots/model_sweeps.png
 
 clean:
 	rm -rf build

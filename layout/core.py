@@ -10,11 +10,11 @@ OUT = os.path.join(ROOT, "build", "layout", "core.gds")
 # The schematic's switch and cascode are split into these repeated instances (spice/sw.spice)
 SWITCH = dict(w=500, l=0.13, ng=100, count=2, gap=1.0)
 CASCODE = dict(w=1200, l=0.45, ng=60, count=2, gap=3.4)
-SHUNT = 50                               # xcs, um a side
 DECAP = (80, 40)                         # xdec1 to xdec8, the kit's MIM stops at 5625 um2
 
 # DRIVER
-# Sizes and nets come from spice/drv.spice, so the one-shot can be resized there alone
+# Sizes and nets come from spice/drv.spice, so the one-shot can be resized there alone;
+# the shunt capacitor's size comes from spice/sw.spice
 NMOS_ORDER = ["xc3n", "xc2n", "xc1n", "xgn3", "xgn2", "xgn1", "xi0n", "xtn", "xi1n"]
 PMOS_ORDER = ["xc3p", "xc2p", "xc1p", "xgp1", "xgp2", "xgp3", "xi0p", "xtp", "xi1p"]
 TRACKS = [("out", 2.0), ("vdrv", 2.0), ("vss", 2.0), ("x", 0.3), ("en", 0.5), ("s2", 1.0),
@@ -113,9 +113,9 @@ def boxes(cell, name):
 
 
 # SCHEMATIC SIZES
-def driver_devices():
-    text = open(os.path.join(ROOT, "spice", "drv.spice")).read()
-    body = text.split(".subckt drv", 1)[1].split(".ends", 1)[0]
+def subckt_devices(name):
+    text = open(os.path.join(ROOT, "spice", f"{name}.spice")).read()
+    body = text.split(f".subckt {name}", 1)[1].split(".ends", 1)[0]
     devices = {}
     for line in body.splitlines():
         line = line.split("$", 1)[0]
@@ -273,7 +273,7 @@ channel_end = x
 column_x = channel_end + 1.0
 
 # driver devices
-devices = driver_devices()
+devices = subckt_devices("drv")
 stubs = []
 rights = []
 
@@ -380,13 +380,14 @@ right_edge = decap_x + 0.6 + decap_w + 0.6
 stack(half, "M2", "M5", 0.0, 0.0, right_edge, VSS_TOP)
 stack(half, "M5", "TM1", 0.0, 0.0, x_end + 0.5, VSS_TOP)
 shunt_y = d1 + 1.7
-rect(half, "M5", 0.0, 0.0, COLUMN, shunt_y + SHUNT + 0.6)
+shunt_w, shunt_l = (micro(subckt_devices("sw")["xcs"]["params"][key]) for key in ("w", "l"))
+rect(half, "M5", 0.0, 0.0, COLUMN, shunt_y + shunt_l + 0.6)
 stack(half, "M1", "M2", column_right + 1.1, 1.6, column_right + 1.9, 2.4)
 
 # shunt capacitor above the drain spine, top plate joined to it on top metal 1
-shunt = pcell("cmim", w=f"{SHUNT}u", l=f"{SHUNT}u")
+shunt = pcell("cmim", w=f"{shunt_w:g}u", l=f"{shunt_l:g}u")
 place(half, shunt, 0.8, shunt_y)
-rect(half, "TM1", 0.8 + 0.22, d0, 0.8 + SHUNT - 0.22, shunt_y + 2.0)
+rect(half, "TM1", 0.8 + 0.22, d0, 0.8 + shunt_w - 0.22, shunt_y + 2.0)
 
 # STRAP RESISTANCE
 # Sheet and via resistances are the kit's typical values (parasitics/itf/sg13g2_typ.itf).

@@ -16,14 +16,14 @@ def run_dir():
     return path
 
 
-def load(path):
+def load(path, scale="time"):
     """Read a wrdata file written with wr_singlescale and wr_vecnames; return {name: array}."""
     if not os.path.isfile(path):
         raise MeasureError(f"no waveform file {path}")
     with open(path) as handle:
         header = handle.readline().split()
-        if len(header) < 2 or header[0] != "time":
-            raise MeasureError(f"{path}: first line is not a vector-name header")
+        if len(header) < 2 or header[0].lower() != scale:
+            raise MeasureError(f"{path}: first line is not a vector-name header starting with {scale}")
         try:
             data = np.loadtxt(handle, ndmin=2)
         except ValueError as error:
@@ -32,9 +32,8 @@ def load(path):
         raise MeasureError(f"{path}: {data.shape[1] if data.size else 0} columns for {len(header)} names")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: data holds nan or inf")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: {scale} does not increase")
     return {name.lower(): data[:, column] for column, name in enumerate(header)}
 
 
