@@ -71,7 +71,7 @@ mismatch: all
 # The model at tt against the drain supply and the load, outside CI
 model-sweeps: all
 	$(SIGNOFF) sim signoff/yamtep.toml model --corner tt --out build/model/sweeps
-	$(PYTHON) -m measure.model_sweep build/model/sweeps/spec/model/tt \
+	$(PYTHON) -m measure.model_sweep build/model/sweeps/spec/model/tt build/model/sweeps/spice \
 	  "signoff sim of the model bench at tt on commit $$(git rev-parse --short HEAD)" \
 	  doc/model-sweeps.md doc/plots/model_sweeps.png
 

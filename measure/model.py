@@ -72,10 +72,10 @@ def simulate(name, params, environment):
 
 
 # FIGURES OF A BOARD RUN
-def board_figures(data, tstop):
+def board_figures(data, tstop, load=LOAD_OHM):
     period = 1.0 / CARRIER_HZ
     stop = tstop - 0.5 * period
-    power, start = switch_fit.steady_power(data["time"], data["vout"], LOAD_OHM, period, STEADY_CYCLES, stop)
+    power, start = switch_fit.steady_power(data["time"], data["vout"], load, period, STEADY_CYCLES, stop)
     drain = waves.mean_over(data["time"], data["vpap"] * data["ipap"] + data["vpan"] * data["ipan"],
                             start, STEADY_CYCLES, period)
     if drain <= 0:

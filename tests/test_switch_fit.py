@@ -3,7 +3,7 @@ import pytest
 
 from measure import model, switch_fit, waves
 from measure.waves import MeasureError
-from tests.wavefiles import run_main, write
+from tests.wavefiles import run_main
 
 PERIOD = 1 / model.CARRIER_HZ
 GATE = dict(ron=2.7, rser=2.1, von=1.2, vt=0.53, vs=0.054)

@@ -1,6 +1,5 @@
 """Datasheet plot from the testpin runs of a sign-off run: the test-pin reading against output power."""
 
-import math
 import os
 import sys
 
