@@ -21,8 +21,11 @@ export KLAYOUT_PATH
 
 layout: build/layout/core.spice
 
+# The kit's PCell library writes a preprocessed module into the temporary folder and removes it,
+# so two builds side by side (planted faults) need a folder each.
 build/layout/core.gds: layout/core.py spice/drv.spice spice/sw.spice
-	klayout -zz -r layout/core.py
+	mkdir -p build/layout/tmp
+	TMPDIR=$(CURDIR)/build/layout/tmp klayout -zz -r layout/core.py
 
 # Magic's extraction, with the fingers of each drawn instance merged into one device
 build/layout/core.spice: build/layout/core.gds layout/merge.py spice/core.spice spice/drv.spice spice/sw.spice
@@ -72,7 +75,7 @@ mismatch: all
 model-sweeps: all
 	$(SIGNOFF) sim signoff/yamtep.toml model --corner tt --out build/model/sweeps
 	$(PYTHON) -m measure.model_sweep build/model/sweeps/spec/model/tt build/model/sweeps/spice \
-	  "signoff sim of the model bench at tt on commit $$(git rev-parse --short HEAD)" \
+	  "run 'signoff sim signoff/yamtep.toml model --corner tt' on commit $$(git rev-parse --short HEAD)" \
 	  doc/model-sweeps.md doc/plots/model_sweeps.png
 
 clean:

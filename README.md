@@ -21,7 +21,7 @@ and the thick-oxide cascode blocks the stack in sleep.
 
 ## Results
 
-Every figure below is from the CI run of commit e057884 on a clean clone (`.ci/run`, which runs
+Every figure below is from the CI run of commit 255b10e on a clean clone (`.ci/run`, which runs
 `signoff run` on signoff/core.toml and signoff/yamtep.toml), over the corners tt, ss_cold, ss_hot
 and ff_hot. The switch core is simulated from its extracted layout in every bench that contains
 it; the other blocks are schematics. doc/results.md has every row per corner, and
@@ -42,7 +42,7 @@ doc/datasheet.md the datasheet.
 | third harmonic (stretch) | -25 dBc or lower | -36.3 dBc (ss_cold) |
 | receiver start | at most 60 ns | 26.3 ns (ss_hot) |
 | receiver loop phase margin | at least 60 deg | 90.4 deg (ss_cold) |
-| model against transistors | at most 0.5 dB | not built yet (signoff/pending) |
+| Verilog-A model against transistors, output power | at most 0.5 dB | 0.41 dB (ss_cold) |
 
 The project's own rows hold as well: the drain stays at or under 3.09 V when the clock is lost in
 any of three ways, the receivers are at rest within 0.40 ns of a lost clock, the on-time limit
@@ -51,17 +51,20 @@ sequencer's slope reference has at least 97.7 degrees of phase margin. The core 
 kit's KLayout DRC with no error and matches its schematic (`signoff run signoff/core.toml` ends
 SIGNOFF PASS). The control logic's bench and reset test pass with no failure and no unknown output,
 and the kit's OpenROAD flow routes it with no violation and 0.096 ns setup and 0.106 ns hold slack.
-`signoff run signoff/yamtep.toml` ends SIGNOFF OPEN: the open items, the Verilog-A model and what
-depends on it, are listed in signoff/pending.
+The Verilog-A switch model (model/yamtep_sw.va) takes its parameters from block runs on the
+extracted core at each corner, and its shunt capacitance is held to the design's 5.2 pF within 10%.
+Both planted circuit faults, the layout fault and the logic fault are caught, and
+`signoff run signoff/yamtep.toml` ends SIGNOFF PASS with nothing left in signoff/pending.
 
 ## Use
 
 ```
-make           # the control logic for co-simulation, the core layout and its extraction
+make           # the control logic for co-simulation, the core layout and its extraction, the switch model
 make run       # the pa burst at tt, printing its figures
 make test      # pytest on the measurement code, then signoff run on every configuration in signoff/
 make crossings # each block's shortest bench at the range crossings, outside CI, into doc/crossings.md
 make mismatch  # five pa samples at tt, outside CI, into doc/mismatch.md
+make model-sweeps  # the switch model at tt against vpa and load, outside CI, into doc/model-sweeps.md
 ```
 
 `make calibrate` writes the test-pin constant to calib/ from one run at tt.
@@ -73,6 +76,7 @@ make mismatch  # five pa samples at tt, outside CI, into doc/mismatch.md
 - The IHP SG13G2 PDK under $PDK_ROOT (device models, standard cells, KLayout PCells).
 - ngspice 45 with XSPICE d_cosim and its Icarus Verilog bridge (ivlng), Icarus Verilog 13.
 - OpenROAD-flow-scripts in $FLOW_HOME for the control logic.
+- OpenVAF for the Verilog-A switch model, loaded by ngspice as OSDI.
 - KLayout (batch mode) for the core layout; `signoff extract` uses Magic and Netgen for its
   extraction and match.
 - Python 3 with numpy, scipy, pytest and matplotlib (installed by .ci/run).
@@ -97,7 +101,8 @@ make mismatch  # five pa samples at tt, outside CI, into doc/mismatch.md
 | rtl/ | pa_ctrl.sv and clear_sync.sv (the two-flop clear synchroniser it uses twice) |
 | benches/ | ngspice decks, the board, the macro-on-board fragment, the crossings configuration |
 | layout/ | core.py (the core layout from the kit's PCells) and merge.py (joins the extraction's fingers) |
-| measure/ | Python measurements called by the decks' post scripts |
+| model/ | yamtep_sw.va, the Verilog-A model of one side of the switch |
+| measure/ | Python measurements called by the decks' post scripts, the model bench and its fit |
 | logic/ | the control logic's self-checking bench, reset test and OpenROAD flow script |
 | signoff/ | sign-off configurations (yamtep, core), locked limits and the pending list |
 | tests/ | pytest tests, planted faults (tests/faults/) |

@@ -4,9 +4,10 @@ YAMTEP is a fully differential class-E power amplifier macro for the 403 MHz imp
 (402-405 MHz) in IHP SG13G2. It delivers 10 dBm into 50 ohm differential from a 0.8 V drain supply,
 sleeps at about 1 uA and wakes in under 100 ns. A DC test pin predicts the output power.
 
-Every figure below is from the CI run of `.ci/run` on a clean clone of commit e057884, with the
+Every figure below is from the CI run of `.ci/run` on a clean clone of commit 255b10e, with the
 switch core simulated from its extracted layout and the other blocks from their schematics, on the
 board of benches/board.spice (Q = 40 inductors, lattice balun), unless a line names another run.
+The figures of the Verilog-A model say so where they appear.
 
 ## Pins
 
@@ -47,6 +48,7 @@ Corners: tt (1.2 V, vpa 0.8 V, 27 C), ss_cold (ss, 1.08 V, 0.76 V, -20 C), ss_ho
 | test-pin error (dB) | 0.00 | 0.29 | 0.09 | 0.14 | at most 1 | 0.71 dB |
 | receiver start (ns) | 18.4 | 26.1 | 26.3 | 15.7 | at most 60 | 33.7 ns |
 | receiver loop phase margin (deg) | 100.1 | 90.4 | 92.3 | 100.7 | at least 60 | 30.4 deg |
+| model against transistors, output power (dB) | 0.20 | 0.41 | 0.39 | 0.11 | at most 0.5 | 0.09 dB |
 
 Under mismatch at tt (20 samples) the worst test-pin error is 0.18 dB, the on-time limit outlasts
 the longest normal gate pulse by at least 1.32 times, and the skew between the two receivers'
@@ -89,14 +91,72 @@ was merged (`signoff sim signoff/yamtep.toml pa --corner ss_cold --at tclk_amp=0
 
 The tester reads vrep with tm = 10 and then vdet with tm = 01 through the same pin and switch, and
 predicts Pout = 20 log10(vdet - vrep) + k. k = 26.11 dB comes from one run at tt (`make
-calibrate`, calib/testpin.toml, extracted core): vdet - vrep = 0.187 V at 11.57 dBm.
+calibrate`, calib/testpin.toml, extracted core): vdet - vrep = 0.187 V at 11.57 dBm. Over the four
+corners the prediction is within 0.29 dB (ss_cold), and over 20 mismatch samples at tt within
+0.18 dB.
+
+![Test-pin reading against output power](plots/testpin_corners.png)
+
+The plot is made by doc/plots/plot_testpin.py from the testpin bench's runs in the CI run above
+(extracted core).
+
+## Waveforms
 
 ![Steady-state waveforms at tt](plots/pa_waves_tt.png)
 
 ![Burst envelope at tt](plots/pa_burst_tt.png)
 
 The plots are made by doc/plots/plot_pa.py from the pa bench's run at tt in the CI run above
-(extracted core).
+(extracted core). en rises at 5 ns and falls during a conduction phase, after which vdrv ramps down
+with the clock still running.
+
+## Switch model
+
+model/yamtep_sw.va models one side of the switch: a gate-controlled channel resistance with a
+saturation current, and the off-state drain charge in two branches (the shunt capacitor with the
+cascode's drain, and the mid-node charge below the cascode's knee), each behind its own series
+resistance. `make` compiles it with OpenVAF. The model bench fits it at every corner from block
+runs on the extracted core (gate sweeps at 10 mV and 1 V of drain, a drain sweep with the gate on,
+and the drain admittance at 403 MHz from 0 V to the drain peak), drives two model switches on the
+same board with trapezoid gates of the transistors' own timing, and compares the output power with
+a 160 ns burst of the transistor macro. The design notes give the equations.
+
+| corner | transistors (dBm) | model (dBm) | error (dB) | drain efficiency, transistors / model (%) | drain peak, transistors / model (V) |
+|---|---|---|---|---|---|
+| tt | 11.56 | 11.77 | 0.20 | 69.7 / 69.1 | 2.50 / 2.54 |
+| ss_cold | 10.38 | 10.79 | 0.41 | 67.2 / 66.8 | 2.17 / 2.26 |
+| ss_hot | 10.09 | 10.48 | 0.39 | 64.3 / 64.6 | 2.11 / 2.20 |
+| ff_hot | 12.08 | 12.18 | 0.11 | 68.1 / 67.5 | 2.71 / 2.72 |
+
+The limit is 0.5 dB at every corner. The model reads high at every corner, most at the slow
+corners, where the stack saturates near the peak switch current and turns on slowly from a drain
+at about 0.5 V (design notes).
+
+| fitted, side p | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| ron (ohm), gate at vdd, 10 mV | 2.56 | 3.64 | 4.53 | 2.31 |
+| rser (ohm) | 2.00 | 2.79 | 3.62 | 1.88 |
+| vt (V), vs (mV) | 0.515, 55.6 | 0.561, 43.8 | 0.510, 50.7 | 0.442, 64.0 |
+| isat (mA), lambda (1/V) | 73.3, 0.23 | 33.2, 0.24 | 32.2, 0.25 | 110.3, 0.26 |
+| c0 (pF), c1 (pF/V), r0 (ohm) | 5.29, -0.092, 1.16 | 5.67, -0.097, 1.08 | 5.67, -0.093, 1.10 | 4.91, -0.091, 1.21 |
+| cx (pF), vk (V), vw (mV), rx (ohm) | 6.08, 0.46, 35.9, 32.5 | 5.87, 0.29, 27.8, 33.8 | 5.87, 0.33, 38.8, 34.4 | 6.26, 0.64, 43.8, 32.2 |
+| shunt capacitance at 1.6 V (pF) | 5.14 | 5.52 | 5.52 | 4.77 |
+
+Side n fits to the same values, because the layout mirrors the two sides. The worst fit errors are
+1.0% of the full conductance for the channel, 3.4% of the top current for the saturation and 0.35%
+of the top charge for the drain charge.
+
+![Model against transistors at tt](plots/model_waves_tt.png)
+
+The plot is made by doc/plots/plot_model.py from the model bench's run at tt in the CI run above.
+
+Output power and drain efficiency against the drain supply and the load come from the model only
+(`make model-sweeps`, doc/model-sweeps.md, fitted on the extracted core at tt). From 0.5 to 0.9 V
+of vpa the model gives 7.5 to 12.8 dBm at 62 to 70% drain efficiency. The lattice balun inverts
+the load, so from 25 to 100 ohm the output rises from 9.5 to 13.5 dBm, with the drain efficiency
+at its best (69%) near 50 to 70 ohm.
+
+![Model sweeps](plots/model_sweeps.png)
 
 ## Layout
 
@@ -127,10 +187,16 @@ sleep with no clock (0.93 uA at ff_hot).
 | drv_en_p_rising_edge | side p enabled on the rising clock edge, in its high phase | logic bench |
 | oneshot_resistor_short | the one-shot resistor entered as 3.4 um in place of 34 um | drv bench row oneshot_margin |
 | gate_strap_spacing | the stack's metal1 gate straps drawn 0.13 um from the stripe ends | the kit's DRC (M1.b), signoff/core.toml |
+| shunt_cap_length | the shunt capacitor drawn 50 x 35 um in place of 50 x 50 um | model bench row model_cs (22.7% against at most 10%) |
+
+The shunt-capacitor slip raises the output power (12.07 dBm at tt), so no output-power row would
+catch it. The model follows it to 0.09 dB.
 
 ## Not checked
 
-- The Verilog-A model of the switch and its agreement with the transistors are not built yet.
+- The model is compared with the transistors on output power at the four corners only. The sweeps
+  against vpa and load are the model's, and above about 0.8 V of vpa its drain charge is extended
+  past the fitted range.
 - Only the switch core is drawn. The receivers, sequencer, detector and mux are schematics with
   estimated wire loads, and the nets between blocks keep their estimated loads.
 - Extraction is capacitance only, so the straps' 0.12 ohm a side is computed from the drawn widths

@@ -334,6 +334,52 @@ now reads 4.70 pF.
 |---|---|---|---|
 | drain capacitance at 1.6 V, pF | 5.15 | 5.53 | 4.78 |
 
+## Switch model
+
+model/yamtep_sw.va is one side of the stacked switch between drain, gate and source, compiled by
+`make` with OpenVAF into build/model/yamtep_sw.osdi. Every parameter is an instance parameter, so
+the two sides of a board can carry their own fits.
+
+- The channel is a gate-controlled resistance R(vg) = rser + (ron - rser) sp((von - vt)/vs) /
+  sp((vg - vt)/vs), where sp is the softplus ln(1 + e^x). rser is the part that the gate does not
+  set (the cascode and the straps).
+- The stack saturates near the class-E peak current at the slow corners, so the current is
+  Is tanh(V / (R Is)) (1 + lambda |V|), with Is(vg) the cascode's limit isat in series with the
+  gated channel's square law kq (wq sp((vg - vq)/wq))^2.
+- The off-state drain charge is split in two branches, each behind its own resistance: the shunt
+  capacitor with the cascode's drain (c0 + c1 V through r0), and the mid-node and channel charge
+  below the cascode's knee (cx / (1 + e^((V - vk)/vw)) through rx, the cascode's channel).
+- Only smooth functions are used: no event, timer or delay, which OpenVAF compiles wrongly.
+
+The model bench (measure/model.py, a command bench of signoff/yamtep.toml) runs at every corner
+on the extracted core and on the corner's own header:
+
+1. benches/model_macro.spice: the whole macro on the board for one 160 ns burst. Its last 16
+   periods give the transistors' output power (the two halves must agree within 0.05 dB), the
+   drain peak and each gate's trapezoid (levels, 50% times, 0-100% edges from the 10-90% times).
+2. benches/model_core.spice: the core alone. The last inverter of each driver is forced at its
+   input, so the gate follows the driver's own transfer curve, once with the drain at 10 mV (R(vg))
+   and once at 1 V (Is(vg)). A drain sweep to 1 V with the gate on gives isat and lambda. The drain
+   admittance at 403 MHz with the gates off, from 0 V to one step above the macro's drain peak,
+   gives the two charge branches (measure/switch_fit.py).
+3. benches/model_board.spice: the same board with two model switches whose gates are pulsed with
+   the transistors' trapezoids. The macro's other drain loads (the 40 fF wire estimate and the
+   detector's divider) are added as fixed capacitors.
+
+The bench prints both output powers, pout_err_db, both drain efficiencies and every fitted
+parameter. The fit is in measure/switch_fit.py, with tests that recover known curves and reject
+sweeps that are missing, garbled or cannot be fitted.
+
+Its shunt capacitance at 1.6 V is also a row (model_cs, within 10% of the 5.2 pF of the design at
+tt). The planted fault tests/faults/shunt_cap_length.patch draws the shunt capacitor 50 x 35 um.
+On a patched copy, the model bench at tt read cs_error_pct = 22.7% (4.02 pF). The output power
+rose to 12.07 dBm, so the pout rows would not catch the slip. The model still matched the
+transistors to 0.09 dB.
+
+`make model-sweeps` runs the model at tt against the drain supply (0.5 to 0.9 V) and the load (25 to
+100 ohm) and writes doc/model-sweeps.md and doc/plots/model_sweeps.png. The lattice balun inverts
+the load, so more load resistance gives more output power.
+
 ## Design failures
 
 Each failure met while building the first cut, with its cause and fix.
@@ -421,6 +467,46 @@ Each failure met while building the first cut, with its cause and fix.
 - **Per-finger extraction 4.7 times slower than the schematic.** Magic writes a transistor for every
   finger (790 in the core). layout/merge.py merges them into one device a set of parallel fingers,
   and the pa bench at tt takes 236 s instead of 1338 s.
+- **A lossless drain charge read 0.40 dB and 5.8 points of drain efficiency high.** The first
+  model had one Q(V) at the drain, fitted to the 403 MHz capacitance (model bench at tt: 11.96 dBm
+  against 11.56 dBm, 75.4% against 69.7%). The switch's off-state admittance has a real part, about
+  0.2 mS above the knee (a 1.1 ohm series resistance) and 6 mS below it, where the mid node charges
+  through the cascode's channel. On the core with ideal clock inputs the transistors' switch took
+  2.02 mW a side against 1.05 mW in the model. The charge now sits in two branches behind r0 and
+  rx, fitted to the complex admittance, and the switch losses agree (2.06 mW against 2.02 mW).
+- **The model read 0.67 dB high at the slow corners.** At ss_hot the stack saturates at 32 mA with
+  the gate on, against a 31 mA peak switch current, and with the gate at 0.5 V and the drain at 1 V
+  it carries 4.1 mA where a fixed limit gave 36 mA. A tanh saturation (isat and lambda from a drain sweep) and the gated channel's
+  square law (from a gate sweep with the drain at 1 V) brought ss_hot from 0.67 to 0.39 dB and tt
+  from 0.24 to 0.20 dB.
+- **The model still reads 0.1 to 0.4 dB high.** With ideal clock inputs (the core alone on the
+  board, gates taken from that run) the model is 0.38 dB high at ss_hot, so the macro's gate shape
+  and supplies account for under 0.1 dB. Driving the model's gates with the transistors' own gate
+  waveform moved the result by 0.005 dB, a 6% change of c0 moves it 0.09 dB, and fitting the charge
+  branches to a large-signal drain swing instead of the admittance moved it 0.002 dB. The output
+  follows isat most closely (0.8 isat gives 10.13 dBm against the transistors' 10.09 dBm). The
+  transistors turn on more slowly with the drain at 0.5 V, because the mid node must fall before the
+  cascode conducts, and a two-terminal channel with a fixed saturation cannot show that. The row
+  is met at every corner, so the model was left at this form. The comparisons in this and the
+  first note were scratch runs in the model bench's run folders at tt and ss_hot (the core alone
+  on the board with ideal clock pulses, and the model board with changed parameters); those decks
+  are not kept.
+- **A shunt-capacitor size in spice/sw.spice did not reach the layout.** layout/core.py had the
+  50 um plate typed in, so the planted shunt_cap_length fault failed its LVS in `make layout`.
+  The script now reads xcs's w and l from spice/sw.spice, and the GDS rule depends on that file.
+  The GDS of the unpatched tree is unchanged (KLayout LayoutDiff).
+- **Two layout builds side by side broke the kit's PCell library.** With two planted faults that
+  rebuild the layout, signoff ran both `make layout` at once, and the kit's PCell library, which
+  writes a preprocessed module into the temporary folder and then removes it, lost its file in one
+  of them (CI run of commit 255b10e: the oneshot_resistor_short build failed, so that fault was
+  not judged). The Makefile now gives KLayout a temporary folder of its own under build/layout.
+- **A synchroniser module changes the flow's mapping, not the logic.** With the two clear
+  synchronisers in their own module (clear_sync), the kit's flow maps the flattened netlist to 61
+  cells instead of 58, with 23 flip-flops as before. Setup slack went from 0.116 to 0.096 ns, hold
+  from 0.101 to 0.106 ns, and Liberty leakage from 0.043 to 0.044 uA (fast) and 0.088 to 0.092 uA
+  (slow). 200,000 random asynchronous input changes gave the same outputs for the old and new RTL
+  in Icarus. The flow repeats its figures from run to run, so the shift is synthesis seeing a
+  different netlist.
 
 ## Estimates and limits of the figures
 
