@@ -9,9 +9,9 @@ import sys
 import numpy as np
 
 from measure import switch_fit, waves
+from measure.switch_fit import CARRIER_HZ
 from measure.waves import MeasureError
 
-CARRIER_HZ = 403e6
 LOAD_OHM = 50.0          # benches/board.spice, rload
 STEADY_CYCLES = 16
 CHARGE_STEP = 0.05       # V, drain steps of the charge sweep
@@ -58,7 +58,11 @@ def simulate(name, params, environment):
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
     deck = "\n".join([f"* {lines[0]}", f".include {environment['header']}", f".include {environment['netlist']}",
                       *body, *(f".param {key}={value:.9g}" for key, value in params.items()), ".end", ""])
-    deck = flat_core_nodes(deck, environment["netlist_text"])
+    return run_deck(folder, name, flat_core_nodes(deck, environment["netlist_text"]))
+
+
+def run_deck(folder, name, deck):
+    """Write NAME.sp in the folder and run it there into NAME.log; any ngspice error raises."""
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(deck)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
@@ -67,7 +71,8 @@ def simulate(name, params, environment):
         handle.write(log)
     found = NGSPICE_ERROR.search(log)
     if done.returncode != 0 or found:
-        raise MeasureError(f"ngspice failed on {name}: {found[0].strip() if found else f'exit {done.returncode}'}")
+        line = log[found.start():].splitlines()[0].strip() if found else f"exit {done.returncode}"
+        raise MeasureError(f"ngspice failed on {name}: {line}")
     return log
 
 

@@ -1,7 +1,6 @@
 """Output power and drain efficiency of the model board against the drain supply and the load."""
 
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -21,18 +20,8 @@ def run_board(folder, deck, overrides, tag):
         body = body[:-4]
     body += "\n" + "\n".join(f".param {key}={value:.9g}" for key, value in overrides.items())
     body = body.replace("wrdata board.txt", f"wrdata board_{tag}.txt") + "\n.end\n"
-    path = os.path.join(folder, f"sweep_{tag}.sp")
-    with open(path, "w") as handle:
-        handle.write(body)
-    done = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    with open(path.replace(".sp", ".log"), "w") as handle:
-        handle.write(log)
-    found = model.NGSPICE_ERROR.search(log)
-    if done.returncode != 0 or found:
-        line = log[found.start():].splitlines()[0].strip() if found else f"exit {done.returncode}"
-        return f"ngspice failed ({line})"
     try:
+        model.run_deck(folder, f"sweep_{tag}", body)
         return model.board_figures(waves.load(os.path.join(folder, f"board_{tag}.txt")), STOP,
                                    overrides.get("rload", model.LOAD_OHM))
     except MeasureError as error:

@@ -119,13 +119,6 @@ def capacitance(params, v):
     return c0 + c1 * v + cx / (1 + np.exp((v - vk) / vw))
 
 
-def charge(params, v):
-    """Q(V) of the model with its branches at rest, zero at 0 V, as the Verilog-A writes it."""
-    c0, c1, cx, vk, vw = (params[key] for key in ("c0", "c1", "cx", "vk", "vw"))
-    return (c0 * v + 0.5 * c1 * v * v
-            + cx * (v - vw * softplus((v - vk) / vw) + vw * softplus(-vk / vw)))
-
-
 def admittance(params, v, hz=CARRIER_HZ):
     """Small-signal drain admittance of the switched-off model at dc drain voltage v."""
     w = 2 * np.pi * hz

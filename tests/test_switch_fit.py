@@ -110,13 +110,6 @@ def test_capacitance_halved_is_seen():
     assert switch_fit.fit_drain(v, c / 2, g / 4)["c0"] == pytest.approx(DRAIN["c0"] / 2, rel=0.01)
 
 
-def test_charge_model_integrates_its_capacitance():
-    v = np.linspace(0, 3, 3001)
-    numeric = np.concatenate([[0], np.cumsum(0.5 * np.diff(v) * (switch_fit.capacitance(CHARGE, v[1:])
-                                                                   + switch_fit.capacitance(CHARGE, v[:-1])))])
-    assert switch_fit.charge(CHARGE, v) == pytest.approx(numeric, rel=1e-5, abs=1e-18)
-
-
 def test_charge_sweep_not_from_zero_fails():
     v, c, g = charge_sweep()
     with pytest.raises(MeasureError):
