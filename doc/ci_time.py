@@ -1,7 +1,8 @@
 """CI-time table from a signoff run: runs, simulated time and transient CPU time per bench.
 
-Reads each run's deck (run.sp, for the .tran stop time and the number of runs in it) and log
-(run.log, for the lines 'Transient analysis time = S' that the decks ask for with rusage).
+Reads each run's decks (run.sp, or a command bench's NAME.sp, for the .tran stop time) and their
+logs (run.log or NAME.log, for the lines 'Transient analysis time = S' that the decks ask for with
+rusage).
 """
 
 import glob
@@ -36,10 +37,12 @@ def stop_ns(deck):
 
 def table(root):
     rows = {}
-    for log in sorted(glob.glob(os.path.join(root, "spec", "*", "*", "run.log"))):
-        folder = os.path.dirname(log)
-        bench = os.path.basename(os.path.dirname(folder))
-        deck = open(os.path.join(folder, "run.sp")).read()
+    for deck_path in sorted(glob.glob(os.path.join(root, "spec", "*", "*", "*.sp"))):
+        log = deck_path[:-3] + ".log"
+        if not os.path.isfile(log):
+            continue
+        bench = os.path.basename(os.path.dirname(os.path.dirname(deck_path)))
+        deck = open(deck_path).read()
         times = seconds(open(log).read())
         row = rows.setdefault(bench, {"runs": 0, "ns": 0.0, "cpu": 0.0, "unknown": 0, "no_stop": False})
         stop = stop_ns(deck)

@@ -21,7 +21,7 @@ and the thick-oxide cascode blocks the stack in sleep.
 
 ## Results
 
-Every figure below is from the CI run of commit 255b10e on a clean clone (`.ci/run`, which runs
+Every figure below is from the CI run of commit 7cd5e5b on a clean clone (`.ci/run`, which runs
 `signoff run` on signoff/core.toml and signoff/yamtep.toml), over the corners tt, ss_cold, ss_hot
 and ff_hot. The switch core is simulated from its extracted layout in every bench that contains
 it; the other blocks are schematics. doc/results.md has every row per corner, and

@@ -4,7 +4,7 @@ YAMTEP is a fully differential class-E power amplifier macro for the 403 MHz imp
 (402-405 MHz) in IHP SG13G2. It delivers 10 dBm into 50 ohm differential from a 0.8 V drain supply,
 sleeps at about 1 uA and wakes in under 100 ns. A DC test pin predicts the output power.
 
-Every figure below is from the CI run of `.ci/run` on a clean clone of commit 255b10e, with the
+Every figure below is from the CI run of `.ci/run` on a clean clone of commit 7cd5e5b, with the
 switch core simulated from its extracted layout and the other blocks from their schematics, on the
 board of benches/board.spice (Q = 40 inductors, lattice balun), unless a line names another run.
 The figures of the Verilog-A model say so where they appear.

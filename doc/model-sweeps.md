@@ -2,7 +2,7 @@
 
 These curves come from the Verilog-A switch model (model/yamtep_sw.va) on the board, not from
 transistors. Its parameters and gate timing are those that the model bench fitted on the
-extracted core at tt, in the run 'signoff sim signoff/yamtep.toml model --corner tt' on commit 255b10e. Only the drain supply (vpa) or the load resistance
+extracted core at tt, in the run 'signoff sim signoff/yamtep.toml model --corner tt' on commit 7cd5e5b. Only the drain supply (vpa) or the load resistance
 of benches/board.spice is changed; the gate pulses and the board network stay as at tt, 0.8 V
 and 50 ohm. The drain charge was fitted from 0 V to just above the drain peak at 0.8 V, so
 above about 0.8 V of supply the model runs on its straight-line extension of Q(V).
