@@ -1,0 +1,61 @@
+"""Gate pulses of both sides when the clock comes back after a gap, against those before the stop."""
+
+import sys
+import numpy as np
+
+from measure import waves
+from measure.pa import pulse_widths
+from measure.waves import MeasureError
+
+CARRIER_HZ = 403e6
+HELD = 1e-4       # the held source stays within this share of its span of one value
+NORMAL = 10       # periods before the stop whose pulses are the normal ones
+
+
+def gap(time, clock):
+    """Start and end of the longest stretch over which the clock source is held."""
+    span = clock.max() - clock.min()
+    if span <= 0:
+        raise MeasureError("clock source never moves")
+    moving = np.abs(np.diff(clock)) > HELD * span
+    best, start = (0.0, 0.0), None
+    for index, move in enumerate(moving):
+        if not move and start is None:
+            start = index
+        elif move and start is not None:
+            if time[index] - time[start] > best[1] - best[0]:
+                best = (time[start], time[index])
+            start = None
+    if best[1] - best[0] < 2 / CARRIER_HZ:
+        raise MeasureError("no gap of two periods or more in the clock source")
+    return best
+
+
+def figures(data):
+    period = 1.0 / CARRIER_HZ
+    time = data["time"]
+    stop, back = gap(time, data["vckp"])
+    if time[-1] - back < 10 * period:
+        raise MeasureError("too little of the run follows the return")
+    before = (time >= stop - NORMAL * period) & (time < stop)
+    after = time >= back
+    result = {}
+    for name in ("gp", "gn"):
+        normal = pulse_widths(time[before], data[name][before])
+        returned = pulse_widths(time[after], data[name][after])
+        if len(normal) == 0 or len(returned) == 0:
+            raise MeasureError(f"no {name} pulses before the stop or after the return")
+        result[f"{name}_normal_ps"] = 1e12 * normal.max()
+        result[f"{name}_return_ps"] = 1e12 * returned.max()
+    result["vd_return_v"] = float(max(data["vdp"][after].max(), data["vdn"][after].max()))
+    result["gap_ns"] = 1e9 * (back - stop)
+    return result
+
+
+def main(argv):
+    return waves.report("measure.restart",
+                        lambda: figures(waves.load(waves.argument_or_run_file(argv, "restart.txt"))))
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,51 @@
+import numpy as np
+import pytest
+
+from measure import restart
+from measure.waves import MeasureError
+
+PERIOD = 1 / restart.CARRIER_HZ
+STOP = 48.25 * PERIOD
+GAP = 18 * PERIOD
+
+
+def gate(time, width, start=0.0):
+    """Square gate pulses of one width a period from start, 1.2 V high."""
+    phase = ((time - start) / PERIOD) % 1.0
+    return np.where(phase < width / PERIOD, 1.2, 0.0)
+
+
+def case(return_width=2.1e-9, gap=GAP):
+    time = np.arange(0, STOP + gap + 40e-9, 5e-12)
+    back = STOP + gap
+    clock = np.where(time < STOP, 0.6 * np.sin(2 * np.pi * time / PERIOD),
+                     np.where(time < back, 0.6, 0.6 * np.sin(2 * np.pi * (time - gap) / PERIOD)))
+    running = (time < STOP) | (time >= back)
+    normal = gate(time, 1.3e-9)
+    late = np.where(time < back + 10 * PERIOD, gate(time, return_width, back), normal)
+    gn = np.where(running, np.where(time < STOP, normal, late), 0.0)
+    return {"time": time, "vckp": clock, "vdp": 2.5 + 0 * time,
+            "vdn": np.where(time > back, 3.4, 2.5), "gp": np.where(running, normal, 0.0), "gn": gn}
+
+
+def test_long_pulses_on_return_are_read():
+    result = restart.figures(case())
+    assert result["gap_ns"] == pytest.approx(1e9 * GAP, abs=0.05)
+    assert result["gn_normal_ps"] == pytest.approx(1300, abs=10)
+    assert result["gn_return_ps"] == pytest.approx(2100, abs=10)
+    assert result["gp_return_ps"] == pytest.approx(1300, abs=10)
+    assert result["vd_return_v"] == pytest.approx(3.4)
+
+
+def test_clock_without_a_gap_fails():
+    data = case()
+    data["vckp"] = 0.6 * np.sin(2 * np.pi * data["time"] / PERIOD)
+    with pytest.raises(MeasureError):
+        restart.figures(data)
+
+
+def test_gate_without_pulses_on_return_fails():
+    data = case()
+    data["gn"] = np.where(data["time"] < STOP, data["gn"], 0.0)
+    with pytest.raises(MeasureError):
+        restart.figures(data)
