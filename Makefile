@@ -4,7 +4,8 @@ SIGNOFF ?= signoff
 JOBS    ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout model run test pytest signoff calibrate crossings mismatch model-sweeps clean
+.PHONY: all layout model run test pytest signoff calibrate crossings crossings-faults crossing-faults-sim \
+        mismatch model-sweeps clean
 
 all: logic layout model
 
@@ -56,15 +57,46 @@ calibrate: all
 CROSSING_BENCHES := rx rxloop seq seqref sw drv det pa
 CROSSING_CORNERS := ss_cold_top ff_hot_low ss_bcs ff_wcs
 
+# The fault benches at the crossings that stress the stack. fclken and frestart run at their worst
+# points only, found at tt and ss_cold_top (doc/crossings.md).
+FAULT_BENCHES := fclkhi fclklo fclkone fstopen fendrop
+FAULT_CORNERS := ss_cold_top ss_cold_low_vdd ff_cold_top
+FCLKEN_AT     := --at level=-1 --at tlead=0
+FRESTART_AT   := --at level=1 --at gap=40 --at phase=0 --at tclk_amp=0.6
+CROSSING_OUT  ?= build/crossings
+CROSSING_LABEL ?=
+
 # one corner a call, so that each row line that signoff prints is that crossing's own
 crossings: all
-	rm -rf build/crossings; mkdir -p build/crossings
+	rm -rf $(CROSSING_OUT); mkdir -p $(CROSSING_OUT)/faults
 	for corner in $(CROSSING_CORNERS); do \
 	  $(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner \
-	    --samples 0 -j 2 --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 & \
+	    --samples 0 -j 2 --out $(CROSSING_OUT)/$$corner > $(CROSSING_OUT)/$$corner.log 2>&1 & \
 	done; wait
-	cat $(foreach corner,$(CROSSING_CORNERS),build/crossings/$(corner).log) > build/crossings/sim.log
-	$(PYTHON) -m doc.crossings build/crossings/sim.log $$(git rev-parse --short HEAD) > doc/crossings.md
+	$(MAKE) --no-print-directory crossing-faults-sim
+	cat $(foreach corner,$(CROSSING_CORNERS),$(CROSSING_OUT)/$(corner).log) \
+	  $(CROSSING_OUT)/faults.log > $(CROSSING_OUT)/sim.log
+	$(PYTHON) -m doc.crossings $(CROSSING_OUT)/sim.log $$(git rev-parse --short HEAD) doc/crossings.md "$(CROSSING_LABEL)"
+
+crossings-faults: all
+	rm -rf $(CROSSING_OUT); mkdir -p $(CROSSING_OUT)/faults
+	$(MAKE) --no-print-directory crossing-faults-sim
+	$(PYTHON) -m doc.crossings $(CROSSING_OUT)/faults.log $$(git rev-parse --short HEAD) doc/crossings.md "$(CROSSING_LABEL)"
+
+# Two cores at most: the plain fault benches with -j 2, then fclken and frestart side by side
+crossing-faults-sim:
+	set -e; for corner in $(FAULT_CORNERS); do \
+	  out=$(CROSSING_OUT)/faults/$$corner; \
+	  $(SIGNOFF) sim benches/crossings.toml $(FAULT_BENCHES) --corner $$corner \
+	    --samples 0 -j 2 --out $$out/plain > $$out.plain.log 2>&1 || true; \
+	  $(SIGNOFF) sim benches/crossings.toml fclken --corner $$corner $(FCLKEN_AT) \
+	    -j 1 --out $$out/fclken > $$out.fclken.log 2>&1 & \
+	  $(SIGNOFF) sim benches/crossings.toml frestart --corner $$corner $(FRESTART_AT) \
+	    -j 1 --out $$out/frestart > $$out.frestart.log 2>&1 & \
+	  wait; \
+	done
+	cat $(foreach corner,$(FAULT_CORNERS),$(addprefix $(CROSSING_OUT)/faults/$(corner).,plain.log fclken.log frestart.log)) \
+	  > $(CROSSING_OUT)/faults.log
 
 # Five pa samples at tt, outside CI; a failed sample is recorded, not fatal
 mismatch: all

@@ -62,7 +62,9 @@ Both planted circuit faults, the layout fault and the logic fault are caught, an
 make           # the control logic for co-simulation, the core layout and its extraction, the switch model
 make run       # the pa burst at tt, printing its figures
 make test      # pytest on the measurement code, then signoff run on every configuration in signoff/
-make crossings # each block's shortest bench at the range crossings, outside CI, into doc/crossings.md
+make crossings # each block's shortest bench at the range crossings and the fault benches at the
+               # stack's stress crossings, outside CI, into doc/crossings.md
+make crossings-faults  # the fault benches alone (CROSSING_LABEL names the design in the heading)
 make mismatch  # five pa samples at tt, outside CI, into doc/mismatch.md
 make model-sweeps  # the switch model at tt against vpa and load, outside CI, into doc/model-sweeps.md
 ```
