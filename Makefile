@@ -61,8 +61,8 @@ CROSSING_CORNERS := ss_cold_top ff_hot_low ss_bcs ff_wcs
 # points only, found at tt and ss_cold_top (doc/crossings.md).
 FAULT_BENCHES := fclkhi fclklo fclkone fstopen fendrop
 FAULT_CORNERS := ss_cold_top ss_cold_low_vdd ff_cold_top
-FCLKEN_AT     := --at level=-1 --at tlead=0
-FRESTART_AT   := --at level=1 --at gap=40 --at phase=0 --at tclk_amp=0.6
+FCLKEN_AT     := --at level=-1 --at tlead=2.5e-9
+FRESTART_AT   := --at level=1 --at gap=8 --at phase=0.5 --at tclk_amp=0.6
 CROSSING_OUT  ?= build/crossings
 CROSSING_LABEL ?=
 
