@@ -79,3 +79,46 @@ From `make crossings` at commit 54ce80a.
 | whole macro | pa | ff_wcs | wake | 81.62 ns | at most 150 | pass |
 | whole macro | pa | ff_wcs | p_supply | 23.6338 mW | at most 36 | pass |
 | whole macro | pa | ff_wcs | h3 | -45.0073 dBc | at most -25 | pass |
+
+## Worst points of fclken and frestart
+
+The two fault benches with parameters run at the crossings at one point each. We chose the points
+from the runs below, made with `signoff sim benches/crossings.toml BENCH --corner C --at ...` on
+the decks of commit 38121a6, with the core extracted. Every figure is the larger drain peak of the
+run. The design is the one landed at 2688643.
+
+fclken stops the clock after 48 periods and drops en tlead later:
+
+| crossing | level | tlead (ns) | drain peak (V) | side |
+|---|---|---|---|---|
+| tt | 1 | 0 | 2.845 | dp |
+| tt | -1 | 0 | 3.078 | dn |
+| ss_cold_top | 1 | 0 | 3.097 | dp |
+| ss_cold_top | -1 | 0 | 3.535 | dn |
+| ss_cold_top | -1 | 2.5 | 3.548 | dn |
+| ss_cold_top | -1 | 10 | 3.548 | dn |
+
+With clk_p stopped low the n gate is held to the on-time limit, and dn peaks within a few ns of
+the stop, before en can act. An en falling with the stop takes only 13 mV off the peak, and any
+later fall none, so the crossings run level -1 with tlead 2.5 ns.
+
+frestart holds the clock for gap periods with en high and brings it back at the same phase (0) or
+the opposite one (0.5):
+
+| crossing | level | gap | phase | tclk_amp (V) | drain peak (V) | longest gn pulse on return (ps) |
+|---|---|---|---|---|---|---|
+| tt | 1 | 18 | 0 | 0.6 | 3.450 | 1954 |
+| ss_cold_top | 1 | 5 | 0 | 0.6 | 3.569 | 1933 |
+| ss_cold_top | 1 | 8 | 0 | 0.6 | 4.246 | 2162 |
+| ss_cold_top | 1 | 18 | 0 | 0.6 | 4.141 | 2165 |
+| ss_cold_top | 1 | 40 | 0 | 0.6 | 4.096 | 2164 |
+| ss_cold_top | 1 | 5 | 0.5 | 0.6 | 3.905 | 1896 |
+| ss_cold_top | 1 | 18 | 0.5 | 0.6 | 4.493 | 2163 |
+| ss_cold_top | -1 | 18 | 0 | 0.6 | 4.079 | 2166 (gp) |
+| ss_cold_top | 1 | 18 | 0 | 0.15 | 3.889 | 2165 |
+
+The normal gate pulses before the stop are 1.36-1.37 ns at ss_cold_top. On return the pulses of
+the side whose clock was held high run up to the on-time limit, about 2.16 ns. The opposite phase
+adds 0.35 V and the full amplitude 0.25 V over 0.15 V. Of the gaps run, 8 periods gives the
+highest peak. The crossings run level 1, gap 8, phase 0.5 and 0.6 V a side, a point first run at
+the crossings below.
