@@ -57,10 +57,11 @@ calibrate: all
 CROSSING_BENCHES := rx rxloop seq seqref sw drv det pa
 CROSSING_CORNERS := ss_cold_top ff_hot_low ss_bcs ff_wcs
 
-# The fault benches at the crossings that stress the stack. fclken and frestart run at their worst
-# points only, found at tt and ss_cold_top (doc/crossings.md).
-FAULT_BENCHES := fclkhi fclklo fclkone fstopen fendrop
+# The fault benches at the crossings that stress the stack. fendrop, fclken and frestart run at
+# their worst points only, found at tt and ss_cold_top (doc/crossings.md).
+FAULT_BENCHES := fclkhi fclklo fclkone fstopen
 FAULT_CORNERS := ss_cold_top ss_cold_low_vdd ff_cold_top
+FENDROP_AT    := --at phase=0.25
 FCLKEN_AT     := --at level=-1 --at tlead=2.5e-9
 FRESTART_AT   := --at level=1 --at gap=8 --at phase=0.5 --at tclk_amp=0.6
 CROSSING_OUT  ?= build/crossings
@@ -83,19 +84,21 @@ crossings-faults: all
 	$(MAKE) --no-print-directory crossing-faults-sim
 	$(PYTHON) -m doc.crossings $(CROSSING_OUT)/faults.log $$(git rev-parse --short HEAD) doc/crossings.md "$(CROSSING_LABEL)"
 
-# Two cores at most: the plain fault benches with -j 2, then fclken and frestart side by side
+# Two cores at most: the plain fault benches with -j 2, then the three with a point side by side
 crossing-faults-sim:
 	set -e; for corner in $(FAULT_CORNERS); do \
 	  out=$(CROSSING_OUT)/faults/$$corner; \
 	  $(SIGNOFF) sim benches/crossings.toml $(FAULT_BENCHES) --corner $$corner \
 	    --samples 0 -j 2 --out $$out/plain > $$out.plain.log 2>&1 || true; \
-	  $(SIGNOFF) sim benches/crossings.toml fclken --corner $$corner $(FCLKEN_AT) \
-	    -j 1 --out $$out/fclken > $$out.fclken.log 2>&1 & \
+	  { $(SIGNOFF) sim benches/crossings.toml fendrop --corner $$corner $(FENDROP_AT) \
+	      -j 1 --out $$out/fendrop > $$out.fendrop.log 2>&1; \
+	    $(SIGNOFF) sim benches/crossings.toml fclken --corner $$corner $(FCLKEN_AT) \
+	      -j 1 --out $$out/fclken > $$out.fclken.log 2>&1; } & \
 	  $(SIGNOFF) sim benches/crossings.toml frestart --corner $$corner $(FRESTART_AT) \
 	    -j 1 --out $$out/frestart > $$out.frestart.log 2>&1 & \
 	  wait; \
 	done
-	cat $(foreach corner,$(FAULT_CORNERS),$(addprefix $(CROSSING_OUT)/faults/$(corner).,plain.log fclken.log frestart.log)) \
+	cat $(foreach corner,$(FAULT_CORNERS),$(addprefix $(CROSSING_OUT)/faults/$(corner).,plain.log fendrop.log fclken.log frestart.log)) \
 	  > $(CROSSING_OUT)/faults.log
 
 # Five pa samples at tt, outside CI; a failed sample is recorded, not fatal

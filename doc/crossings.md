@@ -82,10 +82,14 @@ From `make crossings` at commit 54ce80a.
 
 ## Worst points of fclken and frestart
 
-The two fault benches with parameters run at the crossings at one point each. We chose the points
+The three fault benches with parameters run at the crossings at one point each. We chose the points
 from the runs below, made with `signoff sim benches/crossings.toml BENCH --corner C --at ...` on
 the decks of commit 38121a6, with the core extracted. Every figure is the larger drain peak of the
 run. The design is the one landed at 2688643.
+
+fendrop, whose row holds four phases of the en fall, read 2.588, 2.609, 2.609 and 2.600 V at
+phases 0, 0.25, 0.5 and 0.75 at ss_cold_top (first run of the crossings below). The four runs cost
+more than the other fault benches together, so the crossings run phase 0.25 alone.
 
 fclken stops the clock after 48 periods and drops en tlead later:
 
