@@ -80,7 +80,7 @@ From `make crossings` at commit 54ce80a.
 | whole macro | pa | ff_wcs | p_supply | 23.6338 mW | at most 36 | pass |
 | whole macro | pa | ff_wcs | h3 | -45.0073 dBc | at most -25 | pass |
 
-## Worst points of fclken and frestart
+## Worst points of the fault benches with parameters
 
 The three fault benches with parameters run at the crossings at one point each. We chose the points
 from the runs below, made with `signoff sim benches/crossings.toml BENCH --corner C --at ...` on
@@ -117,12 +117,13 @@ the opposite one (0.5):
 | ss_cold_top | 1 | 18 | 0 | 0.6 | 4.141 | 2165 |
 | ss_cold_top | 1 | 40 | 0 | 0.6 | 4.096 | 2164 |
 | ss_cold_top | 1 | 5 | 0.5 | 0.6 | 3.905 | 1896 |
+| ss_cold_top | 1 | 8 | 0.5 | 0.6 | 4.522 | 2164 |
 | ss_cold_top | 1 | 18 | 0.5 | 0.6 | 4.493 | 2163 |
 | ss_cold_top | -1 | 18 | 0 | 0.6 | 4.079 | 2166 (gp) |
 | ss_cold_top | 1 | 18 | 0 | 0.15 | 3.889 | 2165 |
 
 The normal gate pulses before the stop are 1.36-1.37 ns at ss_cold_top. On return the pulses of
-the side whose clock was held high run up to the on-time limit, about 2.16 ns. The opposite phase
+the side whose clock was held low run up to the on-time limit, about 2.16 ns. The opposite phase
 adds 0.35 V and the full amplitude 0.25 V over 0.15 V. Of the gaps run, 8 periods gives the
-highest peak. The crossings run level 1, gap 8, phase 0.5 and 0.6 V a side, a point first run at
-the crossings below.
+highest peak at the same phase. The crossings run level 1, gap 8, phase 0.5 and 0.6 V a side,
+which gives the highest peak of all (its first run was that of the crossings below).
