@@ -58,7 +58,8 @@ CROSSING_BENCHES := rx rxloop seq seqref sw drv det pa
 CROSSING_CORNERS := ss_cold_top ff_hot_low ss_bcs ff_wcs
 
 # The fault benches at the crossings that stress the stack. fendrop, fclken and frestart run at
-# their worst points only, found at tt and ss_cold_top (doc/crossings.md, "Worst points of the fault benches with parameters").
+# their worst points only, found at tt and ss_cold_top (doc/crossings.md, section "Worst points of
+# the fault benches with parameters").
 FAULT_BENCHES := fclkhi fclklo fclkone fstopen
 FAULT_CORNERS := ss_cold_top ss_cold_low_vdd ff_cold_top
 FENDROP_AT    := --at phase=0.25
