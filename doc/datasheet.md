@@ -60,6 +60,10 @@ Every block's shortest bench was also run once at four crossings of the operatin
 cold at the top supplies, fast and hot at the low supplies, and slow devices with best-case
 passives and the reverse), by `make crossings`. No row was missed there (doc/crossings.md). The
 lowest output power in those runs is 11.02 dBm (fast and hot at the low supplies).
+The fault benches were also run at the three crossings that stress the stack (slow and cold with
+the top drain supply at either driver rail, and fast and cold at the top supplies). On this
+design four of those runs exceed the 3.3 V drain limit: 3.54 V when the clock stops with clk_p low
+at slow and cold, and up to 4.52 V when the clock comes back after a gap (doc/crossings.md).
 
 Every row per corner is in doc/results.md, generated from the same run.
 
