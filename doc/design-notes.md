@@ -99,6 +99,54 @@ also run once at ff_hot (`--corner ff_hot --samples 20`): 1.080 to 1.112 with a 
 on the schematic. On the extracted core it was re-centred (see the design failures); the CI run's
 figures are in the results table.
 
+### Clock stops over the whole range
+
+The fault rows at ss_cold and ff_hot do not reach the stack's worst crossings. `make crossings`
+now runs the fault benches at ss, -20 C with vpa 0.84 V and vdd 1.08 V or 1.32 V, and at ff, -20 C
+with the top supplies (doc/crossings.md). On the landed design, commit 2688643, four cases pass
+3.3 V there:
+
+- the clock stopped with clk_p low at ss, -20 C and the top supplies, 3.54 V, and the same with en
+  falling 0 to 10 ns after the stop, 3.55 V;
+- the clock back after a gap with en high, up to 4.52 V at ss, -20 C and the top supplies (8
+  periods, opposite phase, 600 mV a side), 4.15 V at ff, -20 C and 3.45 V at tt.
+
+With clk_p stopped low the n gate stays on until the on-time limit fires, 2.12 ns against a normal
+1.36 ns, and the vpa current reaches 55.5 mA. The stack is strongest at the top driver rail, so
+the extra on-time builds more RFC current there than at ss_cold, where the limit is longer still
+(3.1 ns) but the stack saturates.
+
+We ran the fclklo deck at ss, -20 C and the top supplies on extractions of the core with a shorter
+rppd in the limit (scratch edits of spice/drv.spice, not kept):
+
+| rppd | stuck on-time | normal pulse | drain peak | vpa current peak |
+|---|---|---|---|---|
+| 34 um (landed) | 2.12 ns | 1.36 ns | 3.54 V | 55.5 mA |
+| 26 um | 1.76 ns | 1.36 ns | 2.94 V | 46.7 mA |
+| 20 um | 1.48 ns | 1.32 ns (cut) | 2.58 V | 37.5 mA |
+
+The peak falls by about 2.2 V per unit of on-time ratio, so about 1.45 times the normal pulse is
+the most the limit may take there. The fast corner sets the other end. On the drv bench the 26 um
+limit fires 1388 ps after the rising edge at ff_hot, while the normal pulse there is 1473 ps long,
+so normal pulses would be cut at ff_hot and at ff, -20 C. The limit's spread from ff to ss_cold at
+the top rail is 1.43 times and the window between the two ends is about 1.41 times, so a re-centre
+alone cannot hold both.
+
+Node timing on the drv bench (landed core) shows where the spread comes from. From inb falling to
+nd falling the one-shot takes 1750 ps at ss, -20 C, 1.32 V and 1240 ps at ff, -20 C, 1.32 V, 1.41
+times, of which the rppd corner (260 ohm/sq by 1.1 at wcs, by 0.9 at bcs) is 1.22. nd then moves
+the NAND3 in 300 ps and 196 ps, against about 130 ps through its clock input, because x ramps
+slowly through i1's threshold. A larger tx, i0 and i1 (6, 6 and 8 um) with a 28 um rppd narrowed
+the spread from 1.43 to 1.40 only.
+
+A shorter limit alone does not mend the restart. At ff, -20 C the longest gate pulse on the
+clock's return is 1.50 ns, within 1.05 times the normal pulse, and the drain still reaches 4.15 V.
+On the return each receiver's input is offset by the level it held while Rf Cc relaxed it, so for
+about 25 ns one side's pulses run long and the other's short while vdrv is at full. The planned
+fix takes a lost clock as a stop, so vdrv soft-stops and ready falls, and re-runs the wake once the
+clock has been back long enough for the receivers to settle. The rows clock_stuck_low_vd_range,
+clock_en_stop_vd, clock_restart_vd and clock_restart_vd_range stand in signoff/pending until then.
+
 ## Receivers and sequencer
 
 The receiver couples the pad through a 0.49 pF cap_cmim into a long-channel inverter biased at its
