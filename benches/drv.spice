@@ -42,7 +42,7 @@ xbclk clk_b ckp vdd 0 sg13g2_buf_1
 xwckp ckp 0 cparasitic c=20f
 xwckn ckn 0 cparasitic c=20f
 
-.tran 5p {tend} 0 5p
+.tran 5p {tend} 0 10p
 .control
 save ckp ckn xcore.gp xcore.gn
 run

@@ -1,7 +1,7 @@
 YAMTEP fault case: clock stopped with clk_p high while sending
 .include benches/macro.spice
 
-.param tper={1/f0} tclk_amp=0.4 ten_on=5n tstuck={72.25*tper} tstop=230n
+.param tper={1/f0} tclk_amp=0.4 ten_on=5n tstuck={60.25*tper} tstop=175n
 
 * the sine stops at its crest, so the last edge is a real one
 bckp ckp_s 0 v = time < tstuck ? tclk_amp*sin(w0*time) : tclk_amp
@@ -10,16 +10,16 @@ ven en_s 0 pwl(0 0 {ten_on} 0 {ten_on+200p} {vdd})
 vtm1 tm1_s 0 0
 vtm0 tm0_s 0 0
 
-.tran 5p {tstop} 0 5p
+.tran 5p {tstop} 0 10p
 .control
 save dp dn vspa_p#branch vspa_n#branch ckp_s ckn_s xdut.ckp xdut.ckn vdd vss
 run
 rusage trantime
 let ivpa = i(vspa_p)+i(vspa_n)
-meas tran vdp_peak max v(dp) from=0 to=230n
-meas tran vdn_peak max v(dn) from=0 to=230n
-meas tran ivpa_peak max ivpa from=0 to=230n
-meas tran ivpa_end avg ivpa from=215n to=230n
+meas tran vdp_peak max v(dp) from=0 to=175n
+meas tran vdn_peak max v(dn) from=0 to=175n
+meas tran ivpa_peak max ivpa from=0 to=175n
+meas tran ivpa_end avg ivpa from=160n to=175n
 let vd_peak_v = vdp_peak
 if vdn_peak > vdp_peak
   let vd_peak_v = vdn_peak

@@ -2,7 +2,7 @@ YAMTEP fault case: en dropped at a chosen phase of the carrier period, drain pea
 * The row sweeps phase (fraction of a period after a p-side rising clock crossing) with its at key.
 .include benches/macro.spice
 
-.param tper={1/f0} tclk_amp=0.4 ten_on=5n phase=0 ten_off={(80+phase)*tper}
+.param tper={1/f0} tclk_amp=0.4 ten_on=5n phase=0 ten_off={(56+phase)*tper}
 
 vckp ckp_s 0 sin(0 {tclk_amp} {f0})
 vckn ckn_s 0 sin(0 {-tclk_amp} {f0})
@@ -10,7 +10,7 @@ ven en_s 0 pwl(0 0 {ten_on} 0 {ten_on+200p} {vdd} {ten_off} {vdd} {ten_off+200p}
 vtm1 tm1_s 0 0
 vtm0 tm0_s 0 0
 
-.tran 5p 240n 0 5p
+.tran 5p 170n 0 10p
 .control
 save dp dn
 run

@@ -9,7 +9,7 @@ ven en_s 0 pwl(0 0 {ten_on} 0 {ten_on+200p} {vdd})
 vtm1 tm1_s 0 0
 vtm0 tm0_s 0 0
 
-.tran 5p {tstop} 0 5p
+.tran 5p {tstop} 0 10p
 .control
 save out dp dn vss vpa_p vpa_n vspa_p#branch vspa_n#branch xdut.xcore.gp xdut.xcore.gn
 run

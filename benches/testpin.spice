@@ -3,7 +3,7 @@ YAMTEP testpin bench: replica then detector read on atest while sending
 
 * tm = 10 (replica) from the start, 01 (detector) from tsw; atest drives the tester's
 * 1 Mohm and 20 pF. The control samples tm through its synchroniser after rx_ok.
-.param tper={1/f0} tclk_amp=0.4 ten_on=5n tsw=125n tstop=185n
+.param tper={1/f0} tclk_amp=0.4 ten_on=5n tsw=120n tstop=162n
 
 vckp ckp_s 0 sin(0 {tclk_amp} {f0})
 vckn ckn_s 0 sin(0 {-tclk_amp} {f0})
@@ -11,7 +11,7 @@ ven en_s 0 pwl(0 0 {ten_on} 0 {ten_on+200p} {vdd})
 vtm1 tm1_s 0 pwl(0 {vdd} {tsw} {vdd} {tsw+200p} 0)
 vtm0 tm0_s 0 pwl(0 0 {tsw} 0 {tsw+200p} {vdd})
 
-.tran 5p {tstop} 0 5p
+.tran 5p {tstop} 0 10p
 .control
 save out atest tm1_s tm0_s
 run
