@@ -37,3 +37,203 @@ The test pin's 20 mismatch samples at tt are still the largest item, about 41% o
 model bench adds 11 CPU-minutes: one 160 ns burst of the transistor macro at each corner (150 to
 185 s each) and a 100 ns run of the model board (under a second). The planted shunt-capacitor
 fault reruns the model bench at tt only, because its row model_cs is judged at tt.
+
+## Simulator options
+
+The macro benches now run with reltol=1e-3 in place of 1e-4, a 10 ps maximum step in place of
+5 ps, and ngspice's default truncation-error tolerance (trtol = 7). The first two are the
+[spice] options of signoff/yamtep.toml and the `.tran` line of each macro deck. The third is
+`set xtrtol=7` in [spice] init. ngspice lowers trtol from 7 to 1 in any circuit that holds an
+XSPICE device and says so in each log ("Reducing trtol to 1 for xspice 'A' devices"). Every deck
+that contains the macro holds the control's d_cosim instance and its bridges, so until now each
+of them ran with a step control seven times tighter than ngspice's default. The drv deck has no
+XSPICE device and is not affected by xtrtol.
+
+We compared four sets of options on each macro bench at the corner where its row is tightest.
+
+| set | reltol | max step | trtol |
+|---|---|---|---|
+| old | 1e-4 | 5 ps | 1 (lowered by ngspice) |
+| A | 1e-3 | 20 ps | 1 (lowered by ngspice) |
+| B | 1e-3 | 20 ps | 7 |
+| C (adopted) | 1e-3 | 10 ps | 7 |
+
+A set is adopted if no compared figure moves by more than 0.02 dB of power or test-pin error,
+0.2 points of efficiency, 10 mV of drain peak, 1 ns of time, 0.02 of oneshot_ratio, 2 ps of
+skew, 0.05 dB of model error or 1 dB of H3. Set B is the cheapest, but it lowers the drain peak by
+12.9 mV on the pa bench at ff_hot and by 13.3 mV on the fendrop bench, most likely because its longer steps
+miss the top of the peak. Set C holds every tolerance and costs less than set A wherever the two
+were compared, except pa at ss_hot (a tie) and drv at ff_hot (below), so it is adopted for every
+bench. No bench failed to converge at the compared corners with any set, so no bench keeps its
+old options.
+
+Every figure in this section is from the extracted core (build/layout/core.spice). The runs are
+`signoff sim signoff/yamtep.toml BENCH --corner CORNER -j 1`, one ngspice thread each, on commit
+2688643, with `--samples 0` where a row has samples and `--samples 2` for the mismatch sample
+(signoff refuses `--samples 1`, so sample 2 was stopped and sample 1 is compared). Sets A, B and C were run on the same
+commit with the deck given a `.option reltol=1e-3` line after its title, its `.tran` maximum step
+changed, and `set xtrtol=7` before `run` (B, C). These have the same effect as the adopted entries
+in signoff/yamtep.toml. CPU is the transient analysis time in seconds. The machine was shared with
+other jobs, so the CPU time of like runs moves by 10 to 20%.
+
+**pa** (`pa --corner ss_hot`, `pa --corner ff_hot`)
+
+| corner | set | CPU s | pout dBm | eta_drain % | eta_total % | vd_peak V | wake ns | H3 dBc |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot | old | 233 | 10.093 | 64.308 | 56.663 | 2.1145 | 95.41 | -36.73 |
+| ss_hot | A | 104 | 10.088 | 64.324 | 56.659 | 2.1102 | 95.41 | -36.82 |
+| ss_hot | B | 82 | 10.087 | 64.268 | 56.610 | 2.1086 | 95.41 | -36.97 |
+| ss_hot | C | 104 | 10.092 | 64.282 | 56.638 | 2.1131 | 95.41 | -36.79 |
+| ff_hot | old | 296 | 12.075 | 68.094 | 58.663 | 2.8822 | 63.81 | -37.72 |
+| ff_hot | A | 141 | 12.072 | 68.113 | 58.659 | 2.8758 | 63.82 | -37.98 |
+| ff_hot | B | 100 | 12.071 | 68.075 | 58.574 | 2.8693 | 63.82 | -38.16 |
+| ff_hot | C | 108 | 12.075 | 68.083 | 58.623 | 2.8802 | 63.82 | -37.83 |
+
+With set C the largest move is 2.0 mV of drain peak at ff_hot (pout within 0.001 dB, efficiency
+within 0.04 points, H3 0.11 dB).
+
+**testpin** (`testpin --corner ss_cold --samples 0`, `testpin --corner tt --samples 2`)
+
+| case | set | CPU s | err_db dB | vrep V | vdet V | pout dBm |
+|---|---|---|---|---|---|---|
+| ss_cold | old | 173 | 0.2887 | 0.20926 | 0.36715 | 10.365 |
+| ss_cold | A | 84 | 0.2944 | 0.20925 | 0.36695 | 10.360 |
+| ss_cold | B | 55 | 0.2993 | 0.20925 | 0.36682 | 10.357 |
+| ss_cold | C | 73 | 0.2917 | 0.20925 | 0.36706 | 10.363 |
+| tt | old | 197 | 0.0000 | 0.32544 | 0.51287 | 11.566 |
+| tt | C | 77 | 0.0027 | 0.32544 | 0.51276 | 11.563 |
+| tt sample 1 | old | 217 | 0.0132 | 0.32644 | 0.51377 | 11.574 |
+| tt sample 1 | C | 72 | 0.0158 | 0.32643 | 0.51366 | 11.572 |
+
+With set C the largest move is 0.003 dB of test-pin error.
+
+**fclklo** (`fclklo --corner ss_cold`)
+
+| set | CPU s | vd_peak V | rx_rest ns | rx_rest mV |
+|---|---|---|---|---|
+| old | 205 | 3.0868 | 0.370 | 13.24 |
+| A | 92 | 3.0846 | 0.359 | 13.16 |
+| B | 69 | 3.0825 | 0.380 | 13.11 |
+| C | 78 | 3.0850 | 0.380 | 13.21 |
+
+**fendrop** (`fendrop --corner ff_hot --at phase=0`)
+
+Phase 0 gives the highest drain peak. Its old figure, 2.8876 V, is the highest of the four
+phases in the CI run of 7cd5e5b (2.888 V), and phase 0 is also the highest of the four in set B
+and in the shortened runs with set C.
+
+| set | CPU s | vd_peak V |
+|---|---|---|
+| old | 253 | 2.8876 |
+| A | 117 | 2.8795 |
+| B | 77 | 2.8743 |
+| C | 104 | 2.8850 |
+
+**drv** (`drv --corner ff_hot --samples 0`, both clock amplitudes)
+
+| tclk_amp | set | CPU s | oneshot_ratio | skew ps | normal_max ps |
+|---|---|---|---|---|---|
+| 0.15 | old | 7.7 | 1.1305 | -1.18 | 1459.5 |
+| 0.15 | A | 7.5 | 1.1305 | -1.18 | 1459.5 |
+| 0.15 | C | 10.5 | 1.1318 | -1.14 | 1457.4 |
+| 0.6 | old | 7.8 | 1.1173 | -1.23 | 1475.4 |
+| 0.6 | A | 8.0 | 1.1173 | -1.23 | 1475.4 |
+| 0.6 | C | 10.8 | 1.1182 | -1.13 | 1473.6 |
+
+At ff_hot the drv deck gains nothing, because its step is not set by reltol there. At tt, where
+44 of the 48 drv runs of a whole run are made, set C took 10 and 11 s against 26 and 21 s
+(`drv --corner tt --samples 0`), with oneshot_ratio within 0.0001 and skew within 0.02 ps.
+
+**model** (`model --corner ss_cold`)
+
+The model bench builds its own decks from benches/model_*.spice and includes $SIGNOFF_HEADER, so
+the [spice] options reach its block runs and board runs, and signoff's start-up file (which
+carries [spice] init) reaches every ngspice it starts. Its transistor burst
+(benches/model_macro.spice) has the 10 ps step.
+
+| set | CPU s (macro burst) | pout_err dB | pout macro dBm | eta_drain macro % | vd_peak macro V | cs_error % |
+|---|---|---|---|---|---|---|
+| old | 148 | 0.4093 | 10.376 | 67.156 | 2.1722 | 6.110 |
+| C | 58 | 0.4088 | 10.375 | 67.129 | 2.1706 | 6.110 |
+
+**Other fault benches with set C**, once at the row's corner, against the CI run of 7cd5e5b
+(old options; its CPU is the average of that run's runs of the bench)
+
+| bench | corner | CPU s old (CI) | CPU s C | figures, CI run | figures, C |
+|---|---|---|---|---|---|
+| fclkhi | ss_cold | 222 | 79 | vd_peak 3.070 V, rx_rest 0.362 ns, 12.17 mV | 3.0683 V, 0.360 ns, 12.16 mV |
+| fclkone | ss_cold | 261 | 96 | vd_peak 3.042 V | 3.0396 V |
+| fstopen | ff_hot | 348 | 137 | i_after 0.927 uA | 0.930 uA |
+| fgap | ss_cold | 339 | 127 | ready_margin 44.08 ns, ready_fall 0.346 ns | 44.08 ns, 0.347 ns |
+
+The short benches that also take the [spice] entries (rx, rxloop, seq, seqref and pd, every row
+and corner, `signoff sim signoff/yamtep.toml rx rxloop seq seqref pd -j 1`) were run on commit
+2688643 and on commit 50710b0, which adopts set C. No figure moved by more than 0.003 ns, the
+phase margins are unchanged, and i_pd moved by 0.0001 uA. The pd run at ff_hot took 19 s against
+26 s. The test-pin bench at ss_cold on commit 50710b0 (new window) gives err_db = 0.2937 dB, the
+same figure as the trial run below, which shows that the adopted entries act as the trial decks
+did.
+
+## Run windows
+
+Several fault benches and the test-pin bench ran well past the point where their figures settle.
+We shortened them as follows, all with set C. The shortened runs were made on commit 2688643 with
+the deck edits that commit 50710b0 contains.
+
+| bench | old window | new window |
+|---|---|---|
+| testpin | replica read to 125 ns, detector read to 185 ns | replica to 120 ns, detector to 162 ns |
+| fendrop | en falls 80 periods (+ phase) after start, run to 240 ns | 56 periods, run to 170 ns |
+| fclkhi, fclkone | clock stops at 72.25 periods, run to 230 ns | 60.25 periods, run to 175 ns |
+| fclklo | clock stops at 72.75 periods, run to 230 ns | 60.75 periods, run to 175 ns |
+| fstopen | unchanged, 400 ns | |
+| fgap | unchanged, 310 ns | |
+
+The test pin is limited by wake at the slow corners. At ss_cold the PA starts at about 93 ns, and
+the load power is steady to 0.01 dB only by about 140 ns. The replica reading on atest is within
+0.1 mV of its later value from about 110 ns, and after tm switches to the detector, atest needs
+the synchroniser's three clocks and about 20 ns to settle. measure/testpin.py asks for 30 ns plus
+four periods (39.9 ns) in each window, so the detector window is 42 ns long. We kept the replica
+read to 120 ns, because its reading drifts by up to 0.17 mV between 110 and 130 ns.
+
+In the fault benches the PA starts at about 60 ns at ff_hot and 90 ns at ss_cold. At the new stop
+times the supply current is within 0.02% of its steady value and the burst's drain peak is within
+1.5 mV of its value at the old stop time (slightly higher, so the new figure is not the lower one).
+The drain peak after a lost clock or a fallen en comes 4 to 10 ns after the stop, and the drain is
+below 1.7 V (clk_n running in fclkone excepted) within 20 ns. measure/rest.py still gets more than
+10 ns of quiet after the receivers rest. In fclkhi, fclklo and fclkone the printed ivpa_end_ma is
+now the mean over the last 15 ns of the shorter run (10 to 25 ns after the stop), so it reads
+the supply still ringing. It gates no row.
+
+fstopen keeps its window. With the clock stopped at 50.25 periods and the current read 190 ns
+after en falls as before, i_after rose from 0.93 to 1.20 uA at ff_hot, so the reading depends on
+how long the PA ran before the stop and not only on the delay after it. fgap keeps its window as
+well. At 255 ns the run at tt ended before ready rose again after the gap (it had risen by 244 ns
+at ss_cold), so the bench voided at tt.
+
+Figures of the shortened benches (set C), against the old options and windows. The old figures
+are from commit 2688643 where a run is named above, else from the CI run of 7cd5e5b.
+
+| bench | case | CPU s old | CPU s C, full window | CPU s C, new window | figure | old | C, full | C, new |
+|---|---|---|---|---|---|---|---|---|
+| testpin | ss_cold | 173 | 73 | 64 | err_db dB | 0.2887 | 0.2917 | 0.2937 |
+| testpin | tt | 197 | 77 | 65 | err_db dB | 0.0000 | 0.0027 | 0.0030 |
+| testpin | tt sample 1 | 217 | 72 | 63 | err_db dB | 0.0132 | 0.0158 | 0.0161 |
+| testpin | ss_hot | | | 57 | err_db dB | 0.0869 (CI) | | 0.0903 |
+| testpin | ff_hot | | | 69 | err_db dB | 0.1357 (CI) | | 0.1346 |
+| fendrop | ff_hot, phase 0 | 253 | 104 | 67 | vd_peak V | 2.8876 | 2.8850 | 2.8854 |
+| fendrop | ff_hot, 4 phases | | | 67 to 72 | vd_peak V | 2.853 to 2.888 (CI) | | 2.8516 to 2.8854 |
+| fclkhi | ss_cold | 222 (CI) | 79 | 64 | vd_peak V | 3.070 (CI) | 3.0683 | 3.0692 |
+| fclkhi | ss_cold | | | | rx_rest ns, mV | 0.362, 12.17 (CI) | 0.360, 12.16 | 0.360, 12.16 |
+| fclkhi | ff_hot | | | 71 | vd_peak V | 2.888 (CI) | | 2.8871 |
+| fclkhi | ff_hot | | | | rx_rest ns, mV | 0, 5.88 (CI) | | 0, 5.87 |
+| fclklo | ss_cold | 205 | 78 | 62 | vd_peak V | 3.0868 | 3.0850 | 3.0855 |
+| fclklo | ss_cold | | | | rx_rest ns, mV | 0.370, 13.24 | 0.380, 13.21 | 0.370, 13.21 |
+| fclkone | ss_cold | 261 (CI) | 96 | 66 | vd_peak V | 3.042 (CI) | 3.0396 | 3.0405 |
+
+The largest move from the old figure is 0.005 dB of test-pin error (ss_cold), 2.5 mV of drain
+peak (fclkone), and 0.01 ns of rest time.
+
+## Whole runs after the change
+
+To be filled from the next whole runs of `.ci/run`.
