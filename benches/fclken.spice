@@ -14,7 +14,7 @@ ven en_s 0 pwl(0 0 {ten_on} 0 {ten_on+200p} {vdd} {ten_off} {vdd} {ten_off+200p}
 vtm1 tm1_s 0 0
 vtm0 tm0_s 0 0
 
-.tran 5p {tstop} 0 5p
+.tran 5p {tstop} 0 10p
 .control
 save dp dn vspa_p#branch vspa_n#branch
 run

@@ -16,7 +16,7 @@ ven en_s 0 pwl(0 0 {ten_on} 0 {ten_on+200p} {vdd})
 vtm1 tm1_s 0 0
 vtm0 tm0_s 0 0
 
-.tran 5p {tstop} 0 5p
+.tran 5p {tstop} 0 10p
 .control
 save dp dn ckp_s xdut.xcore.gp xdut.xcore.gn
 run
