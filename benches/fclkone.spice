@@ -1,11 +1,12 @@
-YAMTEP fault case: clk_p stopped high while clk_n runs
+YAMTEP fault case: one side's clock stopped high while the other runs
+* side = 1 stops clk_p, side = -1 stops clk_n.
 .include benches/macro.spice
 
-.param tper={1/f0} tclk_amp=0.4 ten_on=5n tstuck={60.25*tper} tstop=175n
+.param tper={1/f0} tclk_amp=0.4 ten_on=5n side=1 tstuck={(60.5-0.25*side)*tper} tstop=175n
 
 * the sine stops at its crest, so the last edge is a real one
-bckp ckp_s 0 v = time < tstuck ? tclk_amp*sin(w0*time) : tclk_amp
-vckn ckn_s 0 sin(0 {-tclk_amp} {f0})
+bckp ckp_s 0 v = (side > 0 && time >= tstuck) ? tclk_amp : tclk_amp*sin(w0*time)
+bckn ckn_s 0 v = (side < 0 && time >= tstuck) ? tclk_amp : -tclk_amp*sin(w0*time)
 ven en_s 0 pwl(0 0 {ten_on} 0 {ten_on+200p} {vdd})
 vtm1 tm1_s 0 0
 vtm0 tm0_s 0 0

@@ -6,8 +6,9 @@ YAMTEP fault case: the clock stops while sending and comes back after a gap, en 
 
 .param tper={1/f0} tclk_amp=0.6 ten_on=5n level=1 gap=18 phase=0 tedge=100p
 .param tstuck={(48.5-0.25*level)*tper} tback={tstuck+(gap+phase)*tper}
-* the receivers re-settle through Rf Cc over about 25 ns after the return
-.param tstop={tback+40n}
+* the control reruns the wake about 75 ns after the return, once the receivers have re-settled
+* through Rf Cc, so the run ends after vdrv's ramp and the first cycles at full power
+.param tstop={tback+110n}
 
 bckp ckp_s 0 v = time < {tstuck} ? {tclk_amp}*sin(w0*time) : {level*tclk_amp}
 + + (time < {tback} ? 0 : ({tclk_amp}*sin(w0*time) - {level*tclk_amp})*min(1, (time - {tback})/{tedge}))

@@ -12,7 +12,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # PORTS
-set async_inputs [get_ports {rst_n en rx_ok tm[*]}]
+set async_inputs [get_ports {rst_n en rx_ok lost_p lost_n tm[*]}]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
 set_load 0.015 [all_outputs]
 set_input_delay 0 -clock clk $async_inputs

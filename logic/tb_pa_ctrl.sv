@@ -6,18 +6,23 @@ module tb_pa_ctrl;
   localparam int RING_CYCLES = 24;
   localparam int WAKE_EDGES = 6;  // two synchroniser flops and four wake counts
   localparam int GAP_EDGES = 2 + RING_CYCLES;
+  localparam int SETTLE_CYCLES = 24;
+  localparam int HOLD_CYCLES = 8;
+  localparam int RESTART_EDGES = 2 + SETTLE_CYCLES + 4;  // synchroniser, settle, then the wake counts
 
   logic       clk = 1'b0;
   logic       clk_run = 1'b1;
   logic       rst_n;
   logic       en;
   logic       rx_ok;
+  logic       lost_p = 1'b0;
+  logic       lost_n = 1'b0;
   logic [1:0] tm;
 
   wire drv_en_p, drv_en_n, drv_on, det_en, sel_det, sel_rep, ready;
 
-  pa_ctrl #(.RING_CYCLES(RING_CYCLES)) dut (
-      .clk, .rst_n, .en, .rx_ok, .tm,
+  pa_ctrl #(.RING_CYCLES(RING_CYCLES), .SETTLE_CYCLES(SETTLE_CYCLES), .HOLD_CYCLES(HOLD_CYCLES)) dut (
+      .clk, .rst_n, .en, .rx_ok, .lost_p, .lost_n, .tm,
       .drv_en_p, .drv_en_n, .drv_on, .det_en, .sel_det, .sel_rep, .ready
   );
 
@@ -145,6 +150,36 @@ module tb_pa_ctrl;
     expect_idle("three edges after rx_ok fell");
   endtask
 
+  // The clock stops at some phase, the monitor raises both sides' lost, and the clock comes back
+  // after gap periods: drv_on, ready and both enables must fall with no clock, and the wake must
+  // rerun only after the settling count.
+  task automatic clock_loss(input realtime phase, input int gap);
+    int edges;
+    @(posedge clk);
+    #(phase);
+    check(ready, "ready low before a clock loss");
+    clk_run = 1'b0;
+    #4.5;
+    lost_p = 1'b1;
+    lost_n = 1'b1;
+    #0.1;
+    expect_idle("0.1 ns after both sides were lost");
+    #(gap * 2 * HALF);
+    lost_p = 1'b0;
+    lost_n = 1'b0;
+    clk_run = 1'b1;
+    repeat (2) @(posedge clk);
+    #0.1;
+    expect_idle("two edges after the clock came back");
+    edges_until(P, RESTART_EDGES + 10, edges);
+    check(edges == RESTART_EDGES - 2, $sformatf("restart: drv_en_p %0d edges after the clock came back, not %0d",
+                                             edges + 2, RESTART_EDGES));
+    edges_until(N, 4, edges);
+    check(edges == 1, $sformatf("restart: drv_en_n %0d edges after drv_en_p", edges));
+    edges_until(READY, 40, edges);
+    check(edges == RING_CYCLES, $sformatf("restart: ready after %0d edges, not %0d", edges, RING_CYCLES));
+  endtask
+
   task automatic set_mode(input logic [1:0] mode, input logic det, input logic sdet, input logic srep);
     tm = mode;
     repeat (4) @(posedge clk);
@@ -260,6 +295,76 @@ module tb_pa_ctrl;
     begin
       int edges;
       edges_until(READY, 40, edges);
+    end
+
+    // Clock lost while sending and back after short and long gaps
+    clock_loss(0.3, 5);
+    clock_loss(1.5, 40);
+
+    // One side lost while the other runs: that side's enable falls at once, the other's is held
+    // through the soft stop and falls HOLD_CYCLES edges after the monitor lets go
+    @(posedge clk);
+    #0.6;
+    lost_n = 1'b1;
+    #0.1;
+    check(!drv_en_n && !drv_on && !ready, "drv_en_n, drv_on or ready high 0.1 ns after side n was lost");
+    repeat (12) @(posedge clk);
+    #0.1;
+    check(drv_en_p, "drv_en_p fell while side n was lost");
+    lost_n = 1'b0;
+    begin
+      int held;
+      held = 0;
+      while (drv_en_p && held < 40) begin
+        @(posedge clk);
+        held++;
+      end
+      check(held >= 2 + HOLD_CYCLES, $sformatf("drv_en_p fell %0d edges after side n came back", held));
+      check(!drv_en_n, "drv_en_n back before the wake reran");
+    end
+    begin
+      int edges;
+      edges_until(READY, SETTLE_CYCLES + RING_CYCLES + 20, edges);
+      check(edges > 0, "no ready after side n came back");
+    end
+
+    // A loss shorter than the synchroniser: lost pulses while the clock runs
+    @(posedge clk);
+    #0.6;
+    lost_p = 1'b1;
+    #0.3;
+    lost_p = 1'b0;
+    #0.1;
+    check(!drv_on && !ready, "drv_on or ready high after a short lost pulse");
+    begin
+      int edges;
+      edges_until(READY, RESTART_EDGES + RING_CYCLES + 10, edges);
+      check(edges > 0, "no ready after a short lost pulse");
+    end
+
+    // Reset during a stop: the clock comes back into a fresh wake with no settling count
+    @(posedge clk);
+    #0.5;
+    clk_run = 1'b0;
+    #4.5;
+    lost_p = 1'b1;
+    lost_n = 1'b1;
+    #3;
+    rst_n = 1'b0;
+    #0.1;
+    expect_idle("rst_n fell during a clock loss");
+    #10;
+    lost_p = 1'b0;
+    lost_n = 1'b0;
+    clk_run = 1'b1;
+    #0.3;
+    rst_n = 1'b1;
+    begin
+      int edges;
+      edges_until(P, 20, edges);
+      check(edges == WAKE_EDGES, $sformatf("after rst_n in a stop: drv_en_p after %0d edges, not %0d", edges, WAKE_EDGES));
+      edges_until(READY, 40, edges);
+      check(edges > 0, "after rst_n in a stop: no ready");
     end
 
     // Unused states

@@ -8,13 +8,15 @@ module tb_pa_ctrl_reset;
   logic       rst_n;
   logic       en;
   logic       rx_ok;
+  logic       lost_p;
+  logic       lost_n;
   logic [1:0] tm;
   logic       sampling = 1'b0;
 
   wire [6:0] outputs;
 
   pa_ctrl dut (
-      .clk, .rst_n, .en, .rx_ok, .tm,
+      .clk, .rst_n, .en, .rx_ok, .lost_p, .lost_n, .tm,
       .drv_en_p(outputs[6]), .drv_en_n(outputs[5]), .drv_on(outputs[4]), .det_en(outputs[3]),
       .sel_det(outputs[2]), .sel_rep(outputs[1]), .ready(outputs[0])
   );
@@ -43,6 +45,8 @@ module tb_pa_ctrl_reset;
     rst_n = 1'bx;
     en = 1'bx;
     rx_ok = 1'bx;
+    lost_p = 1'bx;
+    lost_n = 1'bx;
     tm = 2'bxx;
     repeat (4) @(posedge clk);
 
@@ -56,6 +60,8 @@ module tb_pa_ctrl_reset;
     // Inputs settle; rx_ok alone holds the reset
     #0.3;
     en = 1'b0;
+    lost_p = 1'b0;
+    lost_n = 1'b0;
     tm = 2'b00;
     rx_ok = 1'b0;
     #0.5;
@@ -83,6 +89,15 @@ module tb_pa_ctrl_reset;
     #0.6;
     rx_ok = 1'b1;
     repeat (20) @(posedge clk);
+    #0.4;
+    lost_n = 1'b1;
+    repeat (3) @(posedge clk);
+    #0.8;
+    lost_p = 1'b1;
+    #1.1;
+    lost_n = 1'b0;
+    lost_p = 1'b0;
+    repeat (60) @(posedge clk);
     #0.2;
     rst_n = 1'b0;
     repeat (3) @(posedge clk);

@@ -1,23 +1,25 @@
-.subckt ctrl clk en rst_n rx_ok tm1 tm0 drv_en_p drv_en_n drv_on det_en sel_det sel_rep ready vdd vss
+.subckt ctrl clk en rst_n rx_ok lost_p lost_n tm1 tm0 drv_en_p drv_en_n drv_on det_en sel_det sel_rep ready vdd vss
 
 * INPUT BUFFERS
 xbclk clk_b clk vdd vss sg13g2_buf_1
 xben en_b en vdd vss sg13g2_buf_1
 xbrst rst_n_b rst_n vdd vss sg13g2_buf_1
 xbrxok rx_ok_b rx_ok vdd vss sg13g2_buf_1
+xblostp lost_p_b lost_p vdd vss sg13g2_buf_1
+xblostn lost_n_b lost_n vdd vss sg13g2_buf_1
 xbtm1 tm1_b tm1 vdd vss sg13g2_buf_1
 xbtm0 tm0_b tm0 vdd vss sg13g2_buf_1
 
 * TO THE LOGIC
 * One threshold at mid-rail, so that no edge passes through an unknown state:
 * Verilog would take 0-x and x-1 as two rising clock edges.
-aadc [clk_b rst_n_b en_b rx_ok_b tm1_b tm0_b] [d_clk d_rst_n d_en d_rx_ok d_tm1 d_tm0] ctrl_adc
+aadc [clk_b rst_n_b en_b rx_ok_b lost_p_b lost_n_b tm1_b tm0_b] [d_clk d_rst_n d_en d_rx_ok d_lost_p d_lost_n d_tm1 d_tm0] ctrl_adc
 .model ctrl_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=2p fall_delay=2p
 
 * LOGIC
-* Port order of pa_ctrl: inputs clk rst_n en rx_ok tm[1:0], then the outputs.
+* Port order of pa_ctrl: inputs clk rst_n en rx_ok lost_p lost_n tm[1:0], then the outputs.
 * The output delay stands for a flop's clock to output at 403 MHz.
-alogic [d_clk d_rst_n d_en d_rx_ok d_tm1 d_tm0]
+alogic [d_clk d_rst_n d_en d_rx_ok d_lost_p d_lost_n d_tm1 d_tm0]
 + [d_drv_en_p d_drv_en_n d_drv_on d_det_en d_sel_det d_sel_rep d_ready] pa_ctrl_icarus
 .model pa_ctrl_icarus d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/pa_ctrl.vvp"] delay=20p
 

@@ -9,7 +9,10 @@ xrxn clk_n ckn rx_en vdd vss clkrx
 
 * SEQUENCER AND CONTROL
 xseq en rst_n drv_on vdd vss vdrv rx_en rx_ok seq
-xctl ckp en rst_n rx_ok tm1 tm0 drv_en_p drv_en_n drv_on det_en sel_det sel_rep ready vdd vss ctrl
+xctl ckp en rst_n rx_ok lost_p lost_n tm1 tm0 drv_en_p drv_en_n drv_on det_en sel_det sel_rep ready vdd vss ctrl
+
+* CLOCK MONITOR
+xmon ckp ckn rx_en lost_p lost_n vdd vss clkmon
 
 * SWITCH CORE
 xcore ckp ckn drv_en_p drv_en_n dp dn vdrv vss core
@@ -29,4 +32,6 @@ xwvrep vrep vss cparasitic c=10f
 xwatest atest vss cparasitic c=30f
 xwenp drv_en_p vss cparasitic c=10f
 xwenn drv_en_n vss cparasitic c=10f
+xwlostp lost_p vss cparasitic c=10f
+xwlostn lost_n vss cparasitic c=10f
 .ends yamtep
