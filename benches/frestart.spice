@@ -19,7 +19,7 @@ vtm0 tm0_s 0 0
 
 .tran 5p {tstop} 0 10p
 .control
-save dp dn ckp_s xdut.xcore.gp xdut.xcore.gn
+save dp dn ckp_s xdut.xcore.gp xdut.xcore.gn xdut.lost_p xdut.lost_n
 run
 rusage trantime
 meas tran vdp_peak max v(dp)
@@ -38,6 +38,8 @@ let vdp = v(dp)
 let vdn = v(dn)
 let gp = v(xdut.xcore.gp)
 let gn = v(xdut.xcore.gn)
-wrdata restart.txt vckp vdp vdn gp gn
+let lostp = v(xdut.lost_p)
+let lostn = v(xdut.lost_n)
+wrdata restart.txt vckp vdp vdn gp gn lostp lostn
 .endc
 .end

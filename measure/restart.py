@@ -49,7 +49,24 @@ def figures(data):
         result[f"{name}_return_ps"] = 1e12 * returned.max()
     result["vd_return_v"] = float(max(data["vdp"][after].max(), data["vdn"][after].max()))
     result["gap_ns"] = 1e9 * (back - stop)
+    if "lostp" in data or "lostn" in data:
+        result.update(monitor(time, data, stop, back))
     return result
+
+
+def monitor(time, data, stop, back):
+    """Whether the clock monitor flagged the gap, and how long after the stop it did."""
+    if "lostp" not in data or "lostn" not in data:
+        raise MeasureError("restart.txt has one of lostp and lostn without the other")
+    lost = np.maximum(data["lostp"], data["lostn"])
+    high = data["gp"].max()
+    if high <= 0:
+        raise MeasureError("gate never rises, so the logic level is unknown")
+    during = (time >= stop) & (time < back)
+    rises = waves.crossings(time[during], lost[during], 0.5 * high, rising=True)
+    if len(rises) == 0:
+        return {"monitor_flagged": 0}
+    return {"monitor_flagged": 1, "lost_ns": 1e9 * (rises[0] - stop)}
 
 
 def main(argv):

@@ -37,6 +37,39 @@ def test_long_pulses_on_return_are_read():
     assert result["vd_return_v"] == pytest.approx(3.4)
 
 
+def with_monitor(delay):
+    data = case()
+    stop = STOP
+    lost = np.where((data["time"] >= stop + delay) & (data["time"] < STOP + GAP), 1.2, 0.0)
+    data["lostp"] = lost
+    data["lostn"] = 0 * lost
+    return data
+
+
+def test_monitor_delay_is_read_from_the_stop():
+    result = restart.figures(with_monitor(4e-9))
+    assert result["monitor_flagged"] == 1
+    assert result["lost_ns"] == pytest.approx(4.0, abs=0.02)
+    swapped = with_monitor(7e-9)
+    swapped["lostp"], swapped["lostn"] = swapped["lostn"], swapped["lostp"]
+    assert restart.figures(swapped)["lost_ns"] == pytest.approx(7.0, abs=0.02)
+
+
+def test_unflagged_gap_is_reported():
+    data = with_monitor(4e-9)
+    data["lostp"] = 0 * data["lostp"]
+    result = restart.figures(data)
+    assert result["monitor_flagged"] == 0
+    assert "lost_ns" not in result
+
+
+def test_monitor_with_one_side_missing_fails():
+    data = with_monitor(4e-9)
+    del data["lostn"]
+    with pytest.raises(MeasureError):
+        restart.figures(data)
+
+
 def test_clock_without_a_gap_fails():
     data = case()
     data["vckp"] = 0.6 * np.sin(2 * np.pi * data["time"] / PERIOD)
