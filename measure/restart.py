@@ -40,13 +40,18 @@ def figures(data):
     before = (time >= stop - NORMAL * period) & (time < stop)
     after = time >= back
     result = {}
+    first = []
     for name in ("gp", "gn"):
         normal = pulse_widths(time[before], data[name][before])
+        if len(normal):
+            result[f"{name}_normal_ps"] = 1e12 * normal.max()
         returned = pulse_widths(time[after], data[name][after])
-        if len(normal) == 0 or len(returned) == 0:
-            raise MeasureError(f"no {name} pulses before the stop or after the return")
-        result[f"{name}_normal_ps"] = 1e12 * normal.max()
-        result[f"{name}_return_ps"] = 1e12 * returned.max()
+        if len(returned):
+            result[f"{name}_return_ps"] = 1e12 * returned.max()
+            first.append(waves.crossings(time[after], data[name][after], 0.5 * data[name].max(), rising=True)[0])
+    # A drive that has not resumed by the end of the run reads as the whole run after the return,
+    # a lower bound that fails any limit shorter than the run.
+    result["drive_back_ns"] = 1e9 * ((min(first) if first else time[-1]) - back)
     result["vd_return_v"] = float(max(data["vdp"][after].max(), data["vdn"][after].max()))
     result["gap_ns"] = 1e9 * (back - stop)
     if "lostp" in data or "lostn" in data:
@@ -59,9 +64,10 @@ def monitor(time, data, stop, back):
     if "lostp" not in data or "lostn" not in data:
         raise MeasureError("restart.txt has one of lostp and lostn without the other")
     lost = np.maximum(data["lostp"], data["lostn"])
-    high = data["gp"].max()
-    if high <= 0:
-        raise MeasureError("gate never rises, so the logic level is unknown")
+    # The monitor trips at every wake while the receivers start, so its own peak gives the level.
+    high = lost.max()
+    if high < 0.3:
+        raise MeasureError("lostp and lostn never reach a logic level")
     during = (time >= stop) & (time < back)
     rises = waves.crossings(time[during], lost[during], 0.5 * high, rising=True)
     if len(rises) == 0:

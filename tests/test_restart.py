@@ -57,7 +57,7 @@ def test_monitor_delay_is_read_from_the_stop():
 
 def test_unflagged_gap_is_reported():
     data = with_monitor(4e-9)
-    data["lostp"] = 0 * data["lostp"]
+    data["lostp"] = np.where(data["time"] < 20e-9, 1.2, 0.0)
     result = restart.figures(data)
     assert result["monitor_flagged"] == 0
     assert "lost_ns" not in result
@@ -77,8 +77,34 @@ def test_clock_without_a_gap_fails():
         restart.figures(data)
 
 
-def test_gate_without_pulses_on_return_fails():
+def test_drive_back_is_timed_from_the_return():
     data = case()
-    data["gn"] = np.where(data["time"] < STOP, data["gn"], 0.0)
+    late = STOP + GAP + 30e-9
+    for name in ("gp", "gn"):
+        data[name] = np.where((data["time"] < STOP) | (data["time"] >= late), data[name], 0.0)
+    result = restart.figures(data)
+    assert result["drive_back_ns"] == pytest.approx(30.0, abs=1.0)
+
+
+def test_drive_that_never_resumes_reads_the_whole_run():
+    data = case()
+    for name in ("gp", "gn"):
+        data[name] = np.where(data["time"] < STOP, data[name], 0.0)
+    result = restart.figures(data)
+    assert result["drive_back_ns"] == pytest.approx(40.0, abs=0.01)
+    assert "gp_return_ps" not in result
+
+
+def test_gate_without_pulses_before_the_stop_reads_no_normal_width():
+    data = case()
+    data["gp"] = np.where(data["time"] < STOP, 0.0, data["gp"])
+    result = restart.figures(data)
+    assert "gp_normal_ps" not in result
+    assert result["gn_normal_ps"] == pytest.approx(1300, abs=10)
+
+
+def test_monitor_that_never_rises_fails():
+    data = with_monitor(4e-9)
+    data["lostp"] = 0 * data["lostp"]
     with pytest.raises(MeasureError):
         restart.figures(data)

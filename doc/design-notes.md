@@ -134,7 +134,7 @@ alone cannot hold both.
 
 Node timing on the drv bench (landed core) shows where the spread comes from. From inb falling to
 nd falling the one-shot takes 1750 ps at ss, -20 C, 1.32 V and 1240 ps at ff, -20 C, 1.32 V, 1.41
-times, of which the rppd corner (260 ohm/sq by 1.1 at wcs, by 0.9 at bcs) is 1.22. nd then moves
+times, of which the rppd corner (286 ohm/sq at wcs, 234 at bcs) is 1.22. nd then moves
 the NAND3 in 300 ps and 196 ps, against about 130 ps through its clock input, because x ramps
 slowly through i1's threshold. A larger tx, i0 and i1 (6, 6 and 8 um) with a 28 um rppd narrowed
 the spread from 1.43 to 1.40 only.
@@ -142,10 +142,43 @@ the spread from 1.43 to 1.40 only.
 A shorter limit alone does not mend the restart. At ff, -20 C the longest gate pulse on the
 clock's return is 1.50 ns, within 1.05 times the normal pulse, and the drain still reaches 4.15 V.
 On the return each receiver's input is offset by the level it held while Rf Cc relaxed it, so for
-about 25 ns one side's pulses run long and the other's short while vdrv is at full. The planned
-fix takes a lost clock as a stop, so vdrv soft-stops and ready falls, and re-runs the wake once the
-clock has been back long enough for the receivers to settle. The rows clock_stuck_low_vd_range,
-clock_en_stop_vd, clock_restart_vd and clock_restart_vd_range stand in signoff/pending until then.
+about 25 ns one side's pulses run long and the other's short while vdrv is at full. The clock
+monitor below mends the restart. The stuck-low stop and the stop with en behind it still reach
+3.54 and 3.55 V, because their peak comes 2.3 ns after the stuck edge, before any detector can act,
+so the rows clock_stuck_low_vd_range and clock_en_stop_vd stand in signoff/pending. Closing them
+needs an on-time limit that tracks the clock period rather than an RC.
+
+### Clock monitor
+
+clkmon watches the two receiver outputs with four retriggerable timers, one for each level of ckp
+and ckn. Each timer charges a 100 fF cap_cmim through a 43 kohm rppd while its clock holds one
+level and is emptied by an nmos while it holds the other, so it trips about 4 ns after the last
+edge at tt. The longest normal half period is 1.5 ns (ff), well under the trip. lost_p is raised
+by either of ckp's timers and lost_n by ckn's. Both are held low in sleep, where the timers' rppd
+legs are switched off (the pd bench reads 0.05 uA for the monitor at ff_hot). During each wake the
+timers trip while the receivers start and let go once they switch, before rx_ok releases the
+control, so the first wake is not delayed.
+
+pa_ctrl takes lost_p and lost_n as asynchronous inputs:
+
+- Either one clears drv_on, ready and the wake state at once, so vdrv soft-stops with no clock.
+- Each one also clears its own side's enable. That switch is already open through its on-time
+  limit or its low level, and it must stay open when the clock comes back, because the first
+  pulses after a gap are the skewed ones.
+- A side whose clock still runs keeps its enable while the other side is lost and for 8 more
+  clocks after the monitor lets go, so it is not cut at full vdrv (20 ns against a soft stop of
+  12 to 16 ns).
+- Once the clock is back, the wake waits 24 clocks (60 ns, more than twice Rf Cc) for the
+  receivers to settle and then reruns as from en.
+
+With a gap of 8 periods and the clock back at the opposite phase with 600 mV a side, the drain
+peak is now the stop's own (2.84 V at tt, 3.06 V at ss_cold and 3.10 V at ss, -20 C with the top
+supplies), and the returning gate pulses are normal (1.37 to 1.57 ns). Gaps of 2, 3 and 5 periods
+at ss, -20 C with the top supplies gave the same 3.10 V (`signoff sim signoff/yamtep.toml frestart
+--corner ss_cold --at vdd=1.32 --at vpa=0.84 --at gap=2,3,5 ...`, commit 320f29b, extracted core).
+With clk_n stopped while clk_p runs, the p side runs through the soft stop and the drain reaches
+3.18 V at ff_hot (fclkone with side = -1). The wake is unchanged (95.4 ns at ss_hot), and the
+monitor's static current while sending lowers the overall efficiency by about 0.4 points.
 
 ## Receivers and sequencer
 
@@ -435,6 +468,10 @@ Each failure met while building the first cut, with its cause and fix.
 - **Class-E point at 74 ohm and 1 pF gave 9.1 dBm.** The lossless equations ignore the Q = 40
   passives and the stack. The network was re-solved numerically at the real Pdc and settled on the
   parallel-circuit class E (11.4 dBm at tt on the loss bench).
+- **A clock back after a gap overstressed the stack.** With en high, the receivers came back with
+  their duty skewed for about 25 ns while vdrv was at full, and the drain reached 3.45 V at tt and
+  4.52 V at ss, -20 C with the top supplies (frestart). Fix: the clock monitor takes a lost clock
+  as a stop and the control reruns the wake after 24 clocks (see "Clock monitor").
 - **On-time limit too slow.** A clock stopped high held the p switch on for 1.1 T at tt; the RFC
   current reached 72 mA and the drain rang to 4.6 V (fclkhi at tt). The one-shot's resistor was
   46 um long and its inverter too weak to move the NAND3 quickly. Fix: 34 um and a 2 um/2 um
