@@ -4,10 +4,13 @@ Design review
 The plan was reviewed by reading before any simulation, and the first cut was reviewed again from
 its netlists and waveforms. The first round worked cases through headroom, stability, logic
 sequences and CPU time and found thirteen faults (R1 to R13), a second round found three more (S1
-to S3), and the review of the first cut found six (T1 to T6). Each finding is listed with its
-fix, the test or run that covers it, and its latest result. Unless a line says otherwise, the
-latest result is from the CI run of commit 7cd5e5b on a clean clone, in which every bench that
-contains the switch core simulated its extracted layout and every other block its schematic.
+to S3), and the review of the first cut found six (T1 to T6). The drawn core and the model were
+reviewed from a clean-clone CI run and six benches of the reviewer's own (U1 to U4), and the clock
+monitor was reviewed by reading its plan and draft before it was built (V1 to V6). Each finding is
+listed with its fix, the test or run that covers it, and its latest result. Lines R1 to T6 give
+the CI run of commit 7cd5e5b on a clean clone; lines U1 to V6 name their own runs. In every one
+the benches that contain the switch core simulated its extracted layout and every other block its
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -151,3 +154,63 @@ contains the switch core simulated its extracted layout and every other block it
      - The flow bench prints the routed logic's Liberty leakage at its slow and fast corners; the datasheet adds it to i_pd as an estimate.
      - flow bench leak_fast_ua and leak_slow_ua
      - 0.044 uA at fast (-40 C), 0.092 uA at slow (125 C) (CI run of commit 7cd5e5b, extracted core, flow bench)
+   * - U1
+     - Clock stopped while sending at ss, -20 C with the top supplies: the on-time limit holds the n gate 2.12 ns against a normal 1.36 ns and the drain reaches 3.54 V, and 3.55 V with en falling 0 to 10 ns later.
+     - high
+     - Open. The peak comes 2.3 ns after the stuck edge, before the clock monitor or the soft stop acts, so only the on-time limit bears on it. A shorter rppd (26 um, 2.94 V) cuts normal pulses at ff, and larger one-shot devices narrowed the limit's spread from 1.43 to 1.40 times only (design notes, clock stops over the whole range).
+     - rows clock_stuck_low_vd_range and clock_en_stop_vd (in signoff/pending); rows clock_stuck_high_vd_range and clock_one_side_vd_range; make crossings
+     - 3.54 V and 3.55 V, unmet (CI run of commit 103706c)
+   * - U2
+     - Clock back after a gap with en high: the receivers return with their duty skewed for about 25 ns at full vdrv; 3.45 V at tt, 4.52 V at ss, -20 C with the top supplies.
+     - high
+     - Clock monitor (clkmon): a lost clock clears drv_on, ready and its own side's enable, vdrv soft-stops, and the wake reruns 24 clocks after the clock is back.
+     - rows clock_restart_vd (tt), clock_restart_vd_range (ss_cold at the top supplies), clock_restart_drive (tt); logic bench cases; make crossings
+     - 2.85 V at tt and 3.11 V at ss_cold with the top supplies; first gate pulse of the rerun wake 89.1 ns after the return at tt (CI run of commit 103706c)
+   * - U3
+     - The shunt capacitors' shared plate and the switch gate straps carry currents that the capacitance-only extraction never sees.
+     - medium
+     - Not taken up yet.
+     - none yet
+     - open
+   * - U4
+     - Load on the VSWR 2:1 circle at the fast corner: 3.27 V at ff_hot and over 3.3 V at ff, -20 C with the top supplies.
+     - high
+     - Not taken up yet.
+     - none yet
+     - open
+   * - V1
+     - clk_n lost while clk_p runs: the plan's control would drop drv_en_p on the next falling ckp edge with vdrv still at about 85%, a hard stop of the running side.
+     - high
+     - A running side keeps its enable while the other side is lost and for 8 clocks (20 ns) after, longer than the 12-16 ns soft stop.
+     - logic bench (one side lost); row clock_other_side_vd (fclkone with clk_n stopped, ff_hot and ss_cold)
+     - 3.19 V at ff_hot, 2.97 V at ss_cold; logic bench 0 failures (CI run of commit 103706c)
+   * - V2
+     - Clock back within a few periods: the enables fell only on the first edges back, so the stuck side's first, skewed pulse still passed at 3.2-3.95 V.
+     - high
+     - clkmon gives lost_p and lost_n, and each clears its own side's enable at once; that switch is already open.
+     - row clock_restart_vd_range; frestart with gaps of 2, 3 and 5 periods at ss, -20 C with the top supplies
+     - 3.10 V for every gap, the stop's own peak (signoff sim on commit 320f29b)
+   * - V3
+     - The monitor cannot act on the first peak of a stop, so U1 and the stop with en stay open.
+     - high
+     - Agreed; the rows stay in signoff/pending with their figures until the on-time limit tracks the clock period.
+     - rows clock_stuck_low_vd_range and clock_en_stop_vd
+     - unmet, as U1
+   * - V4
+     - The draft's timers tripped 5.8-9.6 ns after the last edge, not 3-6 ns.
+     - medium
+     - Timer rppd shortened from 150 to 83 um.
+     - frestart lost_ns
+     - lost 3.8 ns after the stop at tt, 4.6 ns at ss_cold with the top supplies (CI run of commit 103706c)
+   * - V5
+     - lost was missing from the constraints' asynchronous inputs.
+     - low
+     - lost_p and lost_n added to async_inputs in logic/pa_ctrl.sdc.
+     - flow bench
+     - setup slack 0.080 ns, hold slack 0.097 ns, no route violation (CI run of commit 103706c)
+   * - V6
+     - The restart rows' CPU time was not budgeted.
+     - low
+     - One restart point in CI and at each stress crossing of make crossings (the worst found at ss_cold_top); gaps of 2 to 5 periods were run once by hand (V2); the rerun wake's logic is checked in the logic bench.
+     - doc/ci-time.md
+     - frestart 4.2 transient CPU-minutes for its two runs (CI run of commit 103706c)

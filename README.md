@@ -10,7 +10,8 @@ clk_p --[clkrx p]--ckp--+--[drv p]--gp--[sw p]--dp--+                +-- vpa (bo
 clk_n --[clkrx n]--ckn--|--[drv n]--gn--[sw n]--dn--+--[RFCs, filters, lattice balun]--> 50 ohm
                         |   \________ core, on the gated rail vdrv _______/   |
 en rst_n --[seq]-- vdrv, rx_en, rx_ok                                           +--[envdet]--vdet, vrep--[atmux]--> atest
-en rst_n rx_ok tm[1:0] --[pa_ctrl]-- drv_en_p drv_en_n drv_on det_en sel_det sel_rep ready
+ckp ckn --[clkmon]-- lost_p lost_n
+en rst_n rx_ok lost_p lost_n tm[1:0] --[pa_ctrl]-- drv_en_p drv_en_n drv_on det_en sel_det sel_rep ready
 ```
 
 Each side is a stacked class-E switch (a 1000 um thin-oxide switch under a 2400 um thick-oxide
@@ -21,7 +22,7 @@ and the thick-oxide cascode blocks the stack in sleep.
 
 ## Results
 
-Every figure below is from the CI run of commit 7cd5e5b on a clean clone (`.ci/run`, which runs
+Every figure below is from the CI run of commit 103706c on a clean clone (`.ci/run`, which runs
 `signoff run` on signoff/core.toml and signoff/yamtep.toml), over the corners tt, ss_cold, ss_hot
 and ff_hot. The switch core is simulated from its extracted layout in every bench that contains
 it; the other blocks are schematics. doc/results.md has every row per corner, and
@@ -31,30 +32,37 @@ doc/datasheet.md the datasheet.
 |---|---|---|
 | output power at tt | at least 10 dBm | 11.56 dBm |
 | output power | at least 8.5 dBm | 10.09 dBm (ss_hot) |
-| drain efficiency | at least 55% | 64.3% (ss_hot) |
-| overall efficiency | at least 40% | 56.7% (ss_hot) |
-| drain peak over a burst, ff_hot | at most 3.3 V | 2.88 V |
-| wake to within 1 dB | at most 150 ns | 95.4 ns (ss_hot) |
-| powered-down current, ff_hot | at most 10 uA | 1.10 uA |
-| supply power at tt | at most 36 mW | 23.4 mW |
-| test-pin error | at most 1 dB | 0.29 dB (ss_cold) |
-| test-pin error under mismatch, 20 samples | at most 1 dB | 0.18 dB |
-| third harmonic (stretch) | -25 dBc or lower | -36.3 dBc (ss_cold) |
+| drain efficiency | at least 55% | 64.2% (ss_hot) |
+| overall efficiency | at least 40% | 56.3% (ss_hot) |
+| drain peak over a burst, ff_hot | at most 3.3 V | 2.89 V |
+| wake to within 1 dB | at most 150 ns | 95.5 ns (ss_hot) |
+| powered-down current, ff_hot | at most 10 uA | 1.18 uA |
+| supply power at tt | at most 36 mW | 23.51 mW |
+| test-pin error | at most 1 dB | 0.30 dB (ss_cold) |
+| test-pin error under mismatch, 20 samples | at most 1 dB | 0.15 dB |
+| third harmonic (stretch) | -25 dBc or lower | -36.4 dBc (ss_cold) |
 | receiver start | at most 60 ns | 26.3 ns (ss_hot) |
-| receiver loop phase margin | at least 60 deg | 90.4 deg (ss_cold) |
+| receiver loop phase margin | at least 60 deg | 90.3 deg (ss_cold) |
 | Verilog-A model against transistors, output power | at most 0.5 dB | 0.41 dB (ss_cold) |
 
-The project's own rows hold as well: the drain stays at or under 3.09 V when the clock is lost in
-any of three ways, the receivers are at rest within 0.40 ns of a lost clock, the on-time limit
-outlasts the longest normal gate pulse by at least 1.12 times (1.32 under mismatch), and the
-sequencer's slope reference has at least 97.7 degrees of phase margin. The core layout passes the
-kit's KLayout DRC with no error and matches its schematic (`signoff run signoff/core.toml` ends
-SIGNOFF PASS). The control logic's bench and reset test pass with no failure and no unknown output,
-and the kit's OpenROAD flow routes it with no violation and 0.096 ns setup and 0.106 ns hold slack.
-The Verilog-A switch model (model/yamtep_sw.va) takes its parameters from block runs on the
-extracted core at each corner, and its shunt capacitance is held to the design's 5.2 pF within 10%.
-Both planted circuit faults, the layout fault and the logic fault are caught, and
-`signoff run signoff/yamtep.toml` ends SIGNOFF PASS with nothing left in signoff/pending.
+The project's own rows mostly hold as well. In the other clock-stop rows (either clock held high
+or low, or one side alone, at ss_cold and ff_hot and at the top drain supply) the drain stays at
+or under 3.23 V. It stays at or under 3.11 V
+when the clock comes back after a gap with en high, and the rerun wake's first gate pulse comes
+89.1 ns after the clock's return. Two rows are unmet and stand in signoff/pending: with clk_p
+stopped low at ss, -20 C and the top supplies the drain reaches 3.54 V, and 3.55 V with en falling
+2.5 ns after the stop, because the on-time limit is still too long there (doc/design-notes.md,
+clock stops over the whole range). The receivers are at rest within 0.41 ns of a lost clock, the
+on-time limit outlasts the longest normal gate pulse by at least 1.11 times (1.31 under mismatch),
+and the sequencer's slope reference has at least 97.7 degrees of phase margin. The core layout
+passes the kit's KLayout DRC with no error and matches its schematic (`signoff run
+signoff/core.toml` ends SIGNOFF PASS). The control logic's bench and reset test pass with no
+failure and no unknown output, and the kit's OpenROAD flow routes it with no violation and
+0.080 ns setup and 0.097 ns hold slack. The Verilog-A switch model (model/yamtep_sw.va) takes its
+parameters from block runs on the extracted core at each corner, and its shunt capacitance is held
+to the design's 5.2 pF within 10%. All five planted faults are caught (three in circuits, one in the
+layout, one in the logic). `signoff run signoff/yamtep.toml` ends SIGNOFF OPEN, with the two
+clock-stop rows above in signoff/pending; only SIGNOFF PASS is signed off.
 
 ## Use
 
@@ -90,6 +98,9 @@ make model-sweeps  # the switch model at tt against vpa and load, outside CI, in
 - A per-pulse on-time limit in each driver opens the switch 1.7 to 3.5 ns after the last rising
   edge if the clock stops, and Schmitt-squared receivers stop with the clock instead of running on
   the macro's own ground bounce.
+- A clock monitor takes a clock lost for about 4 ns as a stop: vdrv soft-stops, ready falls, the
+  lost side stays disabled, and the wake reruns once the returning clock has let the receivers
+  settle, so a synthesiser that drops out and comes back cannot overstress the stack.
 - The class-E network is the parallel-circuit (finite DC feed) form, solved numerically with the
   Q = 40 passives and the stack's on-resistance.
 - The test pin reads a full-wave peak detector against an identical unpowered replica biased at the
@@ -99,7 +110,7 @@ make model-sweeps  # the switch model at tt against vpa and load, outside CI, in
 
 | folder | contents |
 |---|---|
-| spice/ | one block a file: clkrx, seq, drv, sw, core, envdet, atmux, ctrl (co-simulation wrapper), yamtep |
+| spice/ | one block a file: clkrx, clkmon, seq, drv, sw, core, envdet, atmux, ctrl (co-simulation wrapper), yamtep |
 | rtl/ | pa_ctrl.sv and clear_sync.sv (the two-flop clear synchroniser it uses twice) |
 | benches/ | ngspice decks, the board, the macro-on-board fragment, the crossings configuration |
 | layout/ | core.py (the core layout from the kit's PCells) and merge.py (joins the extraction's fingers) |

@@ -4,9 +4,11 @@ YAMTEP is a fully differential class-E power amplifier macro for the 403 MHz imp
 (402-405 MHz) in IHP SG13G2. It delivers 10 dBm into 50 ohm differential from a 0.8 V drain supply,
 sleeps at about 1 uA and wakes in under 100 ns. A DC test pin predicts the output power.
 
-Every figure below is from the CI run of `.ci/run` on a clean clone of commit 7cd5e5b, with the
+Every figure below is from the CI run of `.ci/run` on a clean clone of commit 103706c, with the
 switch core simulated from its extracted layout and the other blocks from their schematics, on the
 board of benches/board.spice (Q = 40 inductors, lattice balun), unless a line names another run.
+The switch model, the plots and the layout figures are from the CI run of commit 7cd5e5b, which
+had the same core, board and model.
 The figures of the Verilog-A model say so where they appear.
 
 ## Pins
@@ -38,51 +40,51 @@ Corners: tt (1.2 V, vpa 0.8 V, 27 C), ss_cold (ss, 1.08 V, 0.76 V, -20 C), ss_ho
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit | margin |
 |---|---|---|---|---|---|---|
-| output power (dBm) | 11.56 | 10.38 | 10.09 | 12.08 | at least 10 at tt, 8.5 at every corner | 1.56 dB at tt, 1.59 dB |
-| drain efficiency (%) | 69.7 | 67.2 | 64.3 | 68.1 | at least 55 | 9.3 points |
-| overall efficiency (%) | 61.3 | 59.4 | 56.7 | 58.7 | at least 40 | 16.7 points |
-| supply power (mW) | 23.36 | | | | at most 36 at tt | 12.6 mW |
-| drain peak over a burst (V) | | | | 2.88 | at most 3.3 at ff_hot | 0.42 V |
-| wake, en to within 1 dB (ns) | 75.0 | 94.3 | 95.4 | 63.8 | at most 150 | 54.6 ns |
-| third harmonic (dBc) | -38.8 | -36.3 | -36.7 | -37.7 | -25 or lower (stretch) | 11.3 dB |
-| test-pin error (dB) | 0.00 | 0.29 | 0.09 | 0.14 | at most 1 | 0.71 dB |
-| receiver start (ns) | 18.4 | 26.1 | 26.3 | 15.7 | at most 60 | 33.7 ns |
-| receiver loop phase margin (deg) | 100.1 | 90.4 | 92.3 | 100.7 | at least 60 | 30.4 deg |
-| model against transistors, output power (dB) | 0.20 | 0.41 | 0.39 | 0.11 | at most 0.5 | 0.09 dB |
+| output power (dBm) | 11.56 | 10.37 | 10.09 | 12.07 | at least 10 at tt, 8.5 at every corner | 1.56 dB at tt, 1.59 dB |
+| drain efficiency (%) | 69.6 | 67.1 | 64.2 | 68.0 | at least 55 | 9.2 points |
+| overall efficiency (%) | 60.9 | 59.0 | 56.3 | 58.2 | at least 40 | 16.3 points |
+| supply power (mW) | 23.51 | | | | at most 36 at tt | 12.49 mW |
+| drain peak over a burst (V) | | | | 2.89 | at most 3.3 at ff_hot | 0.41 V |
+| wake, en to within 1 dB (ns) | 75.0 | 94.4 | 95.5 | 63.9 | at most 150 | 54.5 ns |
+| third harmonic (dBc) | -38.9 | -36.4 | -36.8 | -37.8 | -25 or lower (stretch) | 11.4 dB |
+| test-pin error (dB) | 0.01 | 0.30 | 0.09 | 0.14 | at most 1 | 0.70 dB |
+| receiver start (ns) | 18.5 | 26.2 | 26.3 | 15.8 | at most 60 | 33.7 ns |
+| receiver loop phase margin (deg) | 100.1 | 90.3 | 92.2 | 100.6 | at least 60 | 30.3 deg |
+| model against transistors, output power (dB) | 0.21 | 0.41 | 0.39 | 0.11 | at most 0.5 | 0.09 dB |
 
-Under mismatch at tt (20 samples) the worst test-pin error is 0.18 dB, the on-time limit outlasts
-the longest normal gate pulse by at least 1.32 times, and the skew between the two receivers'
-outputs stays within -21 to +13 ps, against a budget of -100 to +60 ps (the skew at which the pa at
-tt loses 0.2 dB). Five pa samples at tt from `make mismatch` (doc/mismatch.md, extracted core) give
+Under mismatch at tt (20 samples) the worst test-pin error is 0.15 dB, the on-time limit outlasts
+the longest normal gate pulse by at least 1.31 times, and the skew between the two receivers'
+outputs stays within -21.2 to +13.6 ps, against a budget of -100 to +60 ps (the skew at which the pa at
+tt loses 0.2 dB). Five pa samples at tt from `make mismatch` on commit e057884 (doc/mismatch.md, extracted core) give
 11.54 to 11.57 dBm, 69.5 to 69.8% drain efficiency and 2.53 to 2.56 V of drain peak.
 
 Every block's shortest bench was also run once at four crossings of the operating range (slow and
 cold at the top supplies, fast and hot at the low supplies, and slow devices with best-case
-passives and the reverse), by `make crossings`. No row was missed there (doc/crossings.md). The
-lowest output power in those runs is 11.02 dBm (fast and hot at the low supplies).
-The fault benches were also run at the three crossings that stress the stack (slow and cold with
-the top drain supply at either driver rail, and fast and cold at the top supplies). On this
-design four of those runs exceed the 3.3 V drain limit: 3.54 V when the clock stops with clk_p low
-at slow and cold, and up to 4.52 V when the clock comes back after a gap (doc/crossings.md).
+passives and the reverse), by `make crossings` on commit 54ce80a. No row was missed there
+(doc/crossings.md). The lowest output power in those runs is 11.02 dBm (fast and hot at the low
+supplies). The fault benches run at the three crossings that stress the stack (slow and cold with
+the top drain supply at either driver rail, and fast and cold at the top supplies), see
+"Behaviour on faults".
 
 Every row per corner is in doc/results.md, generated from the same run.
 
 ## Power-down and wake
 
 en rising starts the receivers and the sequencer's slope reference at once. The reference settles
-9.5 to 22 ns before rx_ok, which rises once the receivers' self-bias has settled (42.6 ns at tt).
+9.4 to 22.3 ns before rx_ok, which rises once the receivers' self-bias has settled (42.6 ns at tt).
 The control then counts full-width clocks and enables each side in its low phase, drv_on lets the
 sequencer ramp vdrv over about 15 ns, and the output rings up. After a 30 ns gap in en, ready
-rises again 42 to 44 ns after the output is back within 1 dB, and it falls 0.23 to 0.35 ns after en
-falls (fgap bench, tt and ss_cold).
+rises again 42.0 to 44.1 ns after the output is back within 1 dB, and it falls 0.23 to 0.36 ns
+after en falls (fgap bench, tt and ss_cold).
 When en falls, vdrv ramps down with the clock still running, so the tank empties into the load,
 and the whole stop is asynchronous.
 
-Powered down at ff_hot the macro draws 1.10 uA from both supplies (pd bench): detector 0.54 uA,
-sequencer 0.32 uA, receivers 0.10 uA, control's buffers 0.09 uA, vpa 0.03 uA. The control logic is
-co-simulated, so its own leakage is not in that figure. The flow's Liberty power report gives
-0.044 uA at its fast corner (1.32 V, -40 C) and 0.092 uA at its slow corner (1.08 V, 125 C).
-Neither is ff at 85 C, so we take the larger as an estimate, about 1.19 uA in total.
+Powered down at ff_hot the macro draws 1.18 uA from both supplies (pd bench): detector 0.55 uA,
+sequencer 0.32 uA, receivers 0.11 uA, control's buffers 0.11 uA, clock monitor 0.06 uA, vpa
+0.03 uA. The control logic is co-simulated, so its own leakage is not in that figure. The flow's
+Liberty power report gives 0.063 uA at its fast corner (1.32 V, -40 C) and 0.130 uA at its slow
+corner (1.08 V, 125 C). Neither is ff at 85 C, so we take the larger as an estimate, about
+1.31 uA in total.
 
 ## Clock input
 
@@ -96,12 +98,12 @@ was merged (`signoff sim signoff/yamtep.toml pa --corner ss_cold --at tclk_amp=0
 The tester reads vrep with tm = 10 and then vdet with tm = 01 through the same pin and switch, and
 predicts Pout = 20 log10(vdet - vrep) + k. k = 26.11 dB comes from one run at tt (`make
 calibrate`, calib/testpin.toml, extracted core): vdet - vrep = 0.187 V at 11.57 dBm. Over the four
-corners the prediction is within 0.29 dB (ss_cold), and over 20 mismatch samples at tt within
-0.18 dB.
+corners the prediction is within 0.30 dB (ss_cold), and over 20 mismatch samples at tt within
+0.15 dB.
 
 ![Test-pin reading against output power](plots/testpin_corners.png)
 
-The plot is made by doc/plots/plot_testpin.py from the testpin bench's runs in the CI run above
+The plot is made by doc/plots/plot_testpin.py from the testpin bench's runs in the CI run of 7cd5e5b
 (extracted core).
 
 ## Waveforms
@@ -110,7 +112,7 @@ The plot is made by doc/plots/plot_testpin.py from the testpin bench's runs in t
 
 ![Burst envelope at tt](plots/pa_burst_tt.png)
 
-The plots are made by doc/plots/plot_pa.py from the pa bench's run at tt in the CI run above
+The plots are made by doc/plots/plot_pa.py from the pa bench's run at tt in the CI run of 7cd5e5b
 (extracted core). en rises at 5 ns and falls during a conduction phase, after which vdrv ramps down
 with the clock still running.
 
@@ -152,7 +154,7 @@ of the top charge for the drain charge.
 
 ![Model against transistors at tt](plots/model_waves_tt.png)
 
-The plot is made by doc/plots/plot_model.py from the model bench's run at tt in the CI run above.
+The plot is made by doc/plots/plot_model.py from the model bench's run at tt in the CI run of 7cd5e5b.
 
 Output power and drain efficiency against the drain supply and the load come from the model only
 (`make model-sweeps`, doc/model-sweeps.md, fitted on the extracted core at tt). From 0.5 to 0.9 V
@@ -166,23 +168,49 @@ at its best (69%) near 50 to 70 ohm.
 
 The switch core is 480.1 x 180.2 um (86,507 um2), drawn by layout/core.py with
 the two sides mirrored about the vertical axis. The kit's KLayout DRC deck finds no error, its
-extraction matches the schematic, and the extracted drain capacitance is 4.78 to 5.53 pF over the
-corners with the two sides equal to 0.0001% (`signoff run signoff/core.toml`, same CI run).
+extraction matches the schematic, and the extracted drain capacitance is 4.77 to 5.53 pF over the
+corners with the two sides equal to 0.0001% (`signoff run signoff/core.toml`, CI run of 103706c).
 
 ![Switch core layout](plots/core_layout.png)
 
 ## Behaviour on faults
 
-| case | worst drain peak | corner |
-|---|---|---|
-| clock stopped with clk_p high | 3.07 V | ss_cold |
-| clock stopped with clk_p low | 3.09 V | ss_cold |
-| clk_p stopped, clk_n running | 3.04 V | ss_cold |
-| en dropped at four phases of a period | 2.89 V | ff_hot |
+The drain limit of 3.3 V holds for every clock fault below except a clock that stops with clk_p
+low at slow devices, -20 C and the top supplies (two rows, open in signoff/pending).
 
-With the clock stopped, both receiver outputs are at rest within 0.40 ns and carry at most 12 mV of
+| case | corner and supplies | drain peak |
+|---|---|---|
+| clock stopped with clk_p high | ss_cold / ff_hot | 3.07 V / 2.89 V |
+| the same, slow and cold with vpa 0.84 V | ss_cold, vdd 1.08 V | 3.23 V |
+| clock stopped with clk_p low | ss_cold / ff_hot | 3.09 V / 2.75 V |
+| the same, slow and cold with the top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 3.54 V, over the limit |
+| clock stopped with clk_p low, en falling 2.5 ns later, top supplies | ss_cold / ff_hot | 3.55 V, over the limit / 2.75 V |
+| clk_p stopped, clk_n running | ss_cold / ff_hot | 3.04 V / 2.95 V |
+| the same, slow and cold with vpa 0.84 V | ss_cold, vdd 1.08 V | 3.18 V |
+| clk_n stopped, clk_p running | ss_cold / ff_hot | 2.97 V / 3.19 V |
+| clock back after 8 periods at the opposite phase, 600 mV a side, en high | tt | 2.85 V |
+| the same, slow and cold with the top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 3.11 V |
+| en dropped at four phases of a period | ff_hot | 2.89 V |
+
+With the clock stopped, both receiver outputs are at rest within 0.41 ns and carry at most 12 mV of
 residual swing (fclkhi bench, every corner). After the clock stops and en falls, the macro reaches
-sleep with no clock (0.93 uA at ff_hot).
+sleep with no clock (1.01 uA at ff_hot).
+
+The clock monitor flags a receiver output that has held one level for about 4 ns (3.8 ns at tt
+and 4.6 ns at slow, cold and the top supplies in the restart runs). The macro then soft-stops as
+at the end of a burst and ready falls. When the
+clock comes back, the macro waits 24 clocks for the receivers to settle and wakes again by itself:
+the first gate pulse comes 89.1 ns after the clock's return at tt, and ready rises after the
+ring-up count as after en.
+
+What the radio must do around a clock stop:
+
+- Keep the clock running while en falls and for the soft stop after it (about 20 ns). A burst
+  ended that way stays at or under 2.89 V at ff_hot (pa and fendrop benches). Stopping the
+  synthesiser together with en is the stuck-clock case above and reaches 3.55 V at slow, cold and
+  the top supplies.
+- After any interruption of the clock with en high, wait for ready before sending data. The
+  macro restarts by itself, about 90 ns plus the ring-up after the clock is back.
 
 ## Planted faults
 
@@ -192,6 +220,7 @@ sleep with no clock (0.93 uA at ff_hot).
 | oneshot_resistor_short | the one-shot resistor entered as 3.4 um in place of 34 um | drv bench row oneshot_margin |
 | gate_strap_spacing | the stack's metal1 gate straps drawn 0.13 um from the stripe ends | the kit's DRC (M1.b), signoff/core.toml |
 | shunt_cap_length | the shunt capacitor drawn 50 x 35 um in place of 50 x 50 um | model bench row model_cs (22.7% against at most 10%) |
+| clkmon_timer_resistor | the clock monitor's ckp-high timer resistor entered as 8.3 um in place of 83 um | frestart row clock_restart_drive: the timer trips every clock, the wake never reruns (110 ns against at most 100) |
 
 The shunt-capacitor slip raises the output power (12.07 dBm at tt), so no output-power row would
 catch it. The model follows it to 0.09 dB.
