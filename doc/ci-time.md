@@ -236,4 +236,68 @@ peak (fclkone), and 0.01 ns of rest time.
 
 ## Whole runs after the change
 
-To be filled from the next whole runs of `.ci/run`.
+The CPU time of one run moves a lot with the load on the machine, so the two trees were timed side
+by side in one session, each on four cores of its own (`taskset`), at the same time. The tree
+before the change (commit 2688643) ran `signoff run signoff/yamtep.toml --only spec`, and a clean
+clone of commit 103706c ran the whole `.ci/run`. The later tree also holds the rows added since:
+the clock stops at the top drain supply, the clock stop with en, the clock restart and the clk_n
+side stop (frestart, fclken and the extra fclkhi, fclklo and fclkone runs).
+
+| tree | transient CPU minutes |
+|---|---|
+| 2688643, before the change | 216.2 |
+| 103706c, with the new rows | 101.9 |
+
+The later tree takes 47% of the earlier one's CPU time. The same clean-clone `.ci/run` of 103706c
+took 32 minutes of wall time on its four cores (118 CPU-minutes of user time in all, with the
+flow, the layout checks and the four planted faults of signoff/yamtep.toml). Two earlier whole runs
+on all eight cores, with other simulations beside them, read 105.3 CPU-minutes (commit caa531f,
+before the clock monitor) and 119.4 (commit c284f16), which shows the spread of this figure.
+
+Before, commit 2688643:
+
+| bench | runs | simulated ns | transient CPU minutes |
+|---|---|---|---|
+| testpin | 24 | 4440 | 80.6 |
+| fendrop | 4 | 960 | 23.5 |
+| drv | 48 | not read | 23.0 |
+| pa | 4 | 1060 | 18.6 |
+| fclkhi | 4 | 920 | 17.0 |
+| fgap | 2 | 620 | 14.4 |
+| model | 8 (4 runs without a CPU figure) | 1040 | 13.0 |
+| fclkone | 2 | 460 | 10.6 |
+| fclklo | 2 | 460 | 8.5 |
+| fstopen | 1 | 400 | 6.8 |
+| pd | 1 | 60 | 0.3 |
+| rx | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| rxloop | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| seq | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| seqref | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| all | 100 | | 216.2 |
+
+After, commit 103706c:
+
+| bench | runs | simulated ns | transient CPU minutes |
+|---|---|---|---|
+| testpin | 24 | 3888 | 32.5 |
+| drv | 48 | not read | 16.0 |
+| pa | 4 | 1060 | 8.4 |
+| fclkone | 5 | 875 | 7.3 |
+| fclkhi | 5 | 875 | 7.3 |
+| fendrop | 4 | 680 | 5.7 |
+| fgap | 2 | 620 | 5.4 |
+| model | 8 (4 runs without a CPU figure) | 1040 | 4.8 |
+| fclklo | 3 | 525 | 4.3 |
+| frestart | 2 | not read | 4.2 |
+| fstopen | 1 | 400 | 2.8 |
+| fclken | 2 | not read | 2.6 |
+| pd | 1 | 60 | 0.5 |
+| rx | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| rxloop | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| seq | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| seqref | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| all | 109 | | 101.9 |
+
+The drv bench gains least (23.0 to 16.0 CPU-minutes); at ff_hot its runs took no less time with
+the new options (see the simulator options above). The test pin's 20 mismatch samples are still the
+largest item, about a third of the total.

@@ -131,6 +131,44 @@ adds 0.35 V and the full amplitude 0.25 V over 0.15 V. Of the gaps run, 8 period
 highest peak at the same phase. The crossings run level 1, gap 8, phase 0.5 and 0.6 V a side,
 which gives the highest peak of all (its first run was that of the crossings below).
 
+## Fault cases on commit 103706c, with the clock monitor; ss_cold_top and ss_cold_low_vdd only, frestart at ss_cold_low_vdd and the ff_cold_top crossing not run after the fix
+
+From `make crossings-faults` at commit 103706c. The drain peak of every run is held to the
+specification's 3.3 V, also where no row judges it. The benches:
+
+- fclkhi: the clock stops with clk_p high while sending
+- fclklo: the clock stops with clk_p low while sending
+- fclkone: clk_p stops high while clk_n runs
+- fstopen: the clock stops while sending, then en falls
+- fendrop: en falls at a chosen phase of the period (phase, in periods)
+- fclken: the clock stops (level 1 with clk_p high, -1 low) and en falls tlead later
+- frestart: the clock stops for gap periods with en high and comes back at phase (0 the same, 0.5 the opposite), tclk_amp a side
+
+| bench | crossing | point | drain peak | limit | result | other figures |
+|---|---|---|---|---|---|---|
+| fclkhi | ss_cold_top |  | 3.098 V | at most 3.3 V | pass | ivpa_peak_ma 56.113, ivpa_end_ma -0.29041, rx_rest 0.07 ns (at most 20, pass), rx_rest_level 8.42507 mV (at most 100, pass) |
+| fclkhi | ss_cold_top | vpa=0.84 | 3.098 V | at most 3.3 V | pass | ivpa_peak_ma 56.113, ivpa_end_ma -0.29041, rx_rest 0.07 ns (at most 20, pass), rx_rest_level 8.42507 mV (at most 100, pass) |
+| fclkhi | ss_cold_low_vdd |  | 3.220 V | at most 3.3 V | pass | ivpa_peak_ma 46.346, ivpa_end_ma -0.12328, rx_rest 0.38 ns (at most 20, pass), rx_rest_level 11.9835 mV (at most 100, pass) |
+| fclkhi | ss_cold_low_vdd | vpa=0.84 | 3.220 V | at most 3.3 V | pass | ivpa_peak_ma 46.346, ivpa_end_ma -0.12328, rx_rest 0.38 ns (at most 20, pass), rx_rest_level 11.9835 mV (at most 100, pass) |
+| fclklo | ss_cold_top |  | 3.537 V | at most 3.3 V | miss | ivpa_peak_ma 55.494, ivpa_end_ma 0.23892, rx_rest_ns 0.08, rx_rest_mv 7.0699 |
+| fclklo | ss_cold_top | vdd=1.32 vpa=0.84 | 3.537 V | at most 3.3 V | miss | ivpa_peak_ma 55.494, ivpa_end_ma 0.23892, rx_rest_ns 0.08, rx_rest_mv 7.0699 |
+| fclklo | ss_cold_low_vdd |  | 3.231 V | at most 3.3 V | pass | ivpa_peak_ma 45.191, ivpa_end_ma -0.14151, rx_rest_ns 0.38, rx_rest_mv 13.767 |
+| fclklo | ss_cold_low_vdd | vdd=1.32 vpa=0.84 | 3.537 V | at most 3.3 V | miss | ivpa_peak_ma 55.494, ivpa_end_ma 0.23892, rx_rest_ns 0.08, rx_rest_mv 7.0699 |
+| fclkone | ss_cold_top |  | 3.060 V | at most 3.3 V | pass | ivpa_peak_ma 82.512, ivpa_end_ma 2.355 |
+| fclkone | ss_cold_top | vpa=0.84 | 3.060 V | at most 3.3 V | pass | ivpa_peak_ma 82.512, ivpa_end_ma 2.355 |
+| fclkone | ss_cold_top | side=-1 | 3.504 V | at most 3.3 V | miss | ivpa_peak_ma 82.29, ivpa_end_ma 2.6949 |
+| fclkone | ss_cold_low_vdd |  | 3.177 V | at most 3.3 V | pass | ivpa_peak_ma 79.293, ivpa_end_ma 2.8447 |
+| fclkone | ss_cold_low_vdd | vpa=0.84 | 3.177 V | at most 3.3 V | pass | ivpa_peak_ma 79.293, ivpa_end_ma 2.8447 |
+| fclkone | ss_cold_low_vdd | side=-1 | 3.245 V | at most 3.3 V | pass | ivpa_peak_ma 78.278, ivpa_end_ma 1.0886 |
+| fstopen | ss_cold_top |  | 3.097 V | at most 3.3 V | pass | ivpa_peak_ma 56.086, stop_without_clock_current 0.2607571 uA (at most 10, pass) |
+| fstopen | ss_cold_low_vdd |  | 3.220 V | at most 3.3 V | pass | ivpa_peak_ma 46.333, stop_without_clock_current 0.06892616 uA (at most 10, pass) |
+| fendrop | ss_cold_top | phase=0.25 | 2.609 V | at most 3.3 V | pass |  |
+| fendrop | ss_cold_low_vdd | phase=0.25 | 2.388 V | at most 3.3 V | pass |  |
+| fclken | ss_cold_top | level=-1 tlead=2.5e-09 vdd=1.32 vpa=0.84 | 3.544 V | at most 3.3 V | miss | ivpa_peak_ma 55.58 |
+| fclken | ss_cold_low_vdd | level=-1 tlead=2.5e-09 vdd=1.32 vpa=0.84 | 3.544 V | at most 3.3 V | miss | ivpa_peak_ma 55.58 |
+| frestart | ss_cold_top | gap=8 level=1 phase=0.5 tclk_amp=0.6 | 3.100 V | at most 3.3 V | pass | gp_normal_ps 1365.3, gp_return_ps 1572, gn_normal_ps 1369.3, gn_return_ps 1378.1, vd_return_v 2.69, gap_ns 21.088, lost_ns 4.5341, clock_restart_drive 93.7839 ns (at most 100, pass) |
+| frestart | ss_cold_top | gap=8 level=1 phase=0.5 tclk_amp=0.6 vdd=1.32 vpa=0.84 | 3.100 V | at most 3.3 V | pass | gp_normal_ps 1365.3, gp_return_ps 1572, gn_normal_ps 1369.3, gn_return_ps 1378.1, vd_return_v 2.69, gap_ns 21.088, lost_ns 4.5341, clock_restart_drive 93.7839 ns (at most 100, pass) |
+
 ## Fault cases on commit 0686c1b, circuit and layout as landed at 2688643, before the stack fix
 
 The benches, decks and circuit are those of commit 0686c1b. Only ss_cold_top ran through `make

@@ -176,7 +176,9 @@ corners with the two sides equal to 0.0001% (`signoff run signoff/core.toml`, CI
 ## Behaviour on faults
 
 The drain limit of 3.3 V holds for every clock fault below except a clock that stops with clk_p
-low at slow devices, -20 C and the top supplies (two rows, open in signoff/pending).
+low at slow devices, -20 C and the top supplies (two rows, open in signoff/pending). At the same
+crossing, clk_n stopped high while clk_p runs reads 3.50 V (`make crossings-faults`,
+doc/crossings.md), for the same reason; no row runs it there yet.
 
 | case | corner and supplies | drain peak |
 |---|---|---|

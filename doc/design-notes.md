@@ -145,7 +145,10 @@ On the return each receiver's input is offset by the level it held while Rf Cc r
 about 25 ns one side's pulses run long and the other's short while vdrv is at full. The clock
 monitor below mends the restart. The stuck-low stop and the stop with en behind it still reach
 3.54 and 3.55 V, because their peak comes 2.3 ns after the stuck edge, before any detector can act,
-so the rows clock_stuck_low_vd_range and clock_en_stop_vd stand in signoff/pending. Closing them
+so the rows clock_stuck_low_vd_range and clock_en_stop_vd stand in signoff/pending. The
+crossings after the fix found the same at the n side: clk_n stopped high while clk_p runs reads
+3.50 V at ss, -20 C with the top supplies (doc/crossings.md), which is listed in signoff/pending
+as well. Closing them
 needs an on-time limit that tracks the clock period rather than an RC.
 
 ### Clock monitor
