@@ -1,7 +1,7 @@
 YAMTEP driver bench: receivers into the core, on-time limit against the normal pulse, p-to-n skew
 
 .param f0=403e6 w0={2*3.14159265*f0} tper={1/f0} tclk_amp=0.4
-.param tstop={28.25*tper} tend={tstop+10n}
+.param tstop={28.25*tper} tend={tstop+10n} ton_drv={15*tper+0.3n}
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -30,9 +30,19 @@ cpn clk_n 0 100f
 xrxp clk_p ckp vdd vdd 0 clkrx
 xrxn clk_n ckn vdd vdd 0 clkrx
 
+* ON-TIME LIMIT
+* Enabled just after the operating point, in its fast mode until drv_on rises; its
+* bias comes from the sequencer's slope reference, as in the macro.
+vdrvon drv_on 0 pwl(0 0 {ton_drv} 0 {ton_drv+200p} {vdd})
+xseq vdd vdd 0 vdd 0 vdrv_seq rx_en rx_ok bias seq
+vonten ont_en 0 pwl(0 0 0.5n 0 0.7n {vdd})
+xont ckp ckn ont_en drv_on bias lim_p lim_n vdd 0 ontime
+xwlimp lim_p 0 cparasitic c=15f
+xwlimn lim_n 0 cparasitic c=15f
+
 * CORE
 * Both drivers enabled; each drain is pulled to vpa through about the class-E load.
-xcore ckp ckn vdd vdd dp dn vdrv 0 core
+xcore ckp ckn vdd vdd lim_p lim_n dp dn vdrv 0 core
 rdp vpa dp 71
 rdn vpa dn 71
 
@@ -47,7 +57,7 @@ xwckn ckn 0 cparasitic c=20f
 
 .tran 5p {tend} 0 10p
 .control
-save ckp ckn xcore.gp xcore.gn
+save ckp ckn xcore.gp xcore.gn xont.r xont.xtp.x xont.xtn.x lim_p lim_n
 run
 rusage trantime
 set wr_singlescale

@@ -6,9 +6,11 @@ its netlists and waveforms. The first round worked cases through headroom, stabi
 sequences and CPU time and found thirteen faults (R1 to R13), a second round found three more (S1
 to S3), and the review of the first cut found six (T1 to T6). The drawn core and the model were
 reviewed from a clean-clone CI run and six benches of the reviewer's own (U1 to U4), and the clock
-monitor was reviewed by reading its plan and draft before it was built (V1 to V6). Each finding is
-listed with its fix, the test or run that covers it, and its latest result. Lines R1 to T6 give
-the CI run of commit 7cd5e5b on a clean clone; lines U1 to V6 name their own runs. In every one
+monitor was reviewed by reading its plan and draft before it was built (V1 to V6). The review of
+the clock monitor's landing found W1 to W3, and the plan of a limit timed by the clock was reviewed
+by reading before its first trial (X1 to X6). Each finding is listed with its fix, the test or run
+that covers it, and its latest result. Lines R1 to T6 give the CI run of commit 7cd5e5b on a clean
+clone; lines U1 to X6 name their own runs. In every one
 the benches that contain the switch core simulated its extracted layout and every other block its
 schematic.
 
@@ -214,3 +216,57 @@ schematic.
      - One restart point in CI and at each stress crossing of make crossings (the worst found at ss_cold_top); gaps of 2 to 5 periods were run once by hand (V2); the rerun wake's logic is checked in the logic bench.
      - doc/ci-time.md
      - frestart 4.2 transient CPU-minutes for its two runs (CI run of commit 103706c)
+   * - W1
+     - The RC on-time limit cannot close U1: the stuck gate must end by about 1.95 ns at ss, -20 C with the top supplies while the longest normal gate pulse is 1.47 ns at ff_hot, a window of about 1.33 times, and rppd alone moves 1.22 times over its corners.
+     - high
+     - Open. A limit timed by the clock period was planned (X1 to X6) and tried on the drv bench; its comparator and bias are not yet good enough to build into the macro (design notes, a limit timed by the clock).
+     - rows clock_stuck_low_vd_range and clock_en_stop_vd (in signoff/pending); oneshot_margin and oneshot_margin_mismatch; make crossings
+     - RC limit unchanged, 3.54 V and 3.55 V (CI run of commit 103706c); trial limit 1.76 ns at ss, -20 C with the top supplies but 3.16 ns on one side, or none, at ff (scratch drv runs on commit 42ae4d5, schematic core)
+   * - W2
+     - clk_n stopped high while clk_p runs reads 3.50 V at ss, -20 C with the top supplies, and no row runs that crossing.
+     - high
+     - Open with W1; the row is to come with the new limit, and the case stays listed in signoff/pending.
+     - fclkone with side = -1 at ss_cold with vdd 1.32 V and vpa 0.84 V (planned row)
+     - 3.50 V, unmet (make crossings on commit 103706c)
+   * - W3
+     - The drain's steady peak at the fast corner leaves little headroom for a transient of the tank.
+     - medium
+     - Not taken up yet; it belongs to the load-mismatch work.
+     - none yet
+     - open
+   * - X1
+     - The comparator of the planned limit (x against r, mirror load, about 10 uA) decides about 0.9 ns after the crossing at ss, -20 C with the top supplies, so the limit ends near 2.45 ns there.
+     - high
+     - Confirmed by the trial: 0.9 ns with the mirror load and 0.6 to 0.7 ns with a pmos source load at tt. A regenerative load or a second gain stage and a Vgs/R bias are needed.
+     - drv bench, limit and normal pulse per side
+     - 2.32 and 2.47 ns against a normal 1.54 ns at tt with ct 243 fF (scratch drv run on commit 42ae4d5, schematic core)
+   * - X2
+     - Mismatch of the 1 um mirror units and of the pair against a small vdd - r leaves no window at 3 sigma, and no row bounds the long side under mismatch.
+     - high
+     - Units of 2 x 2 um in the trial; 8 um2 and a row on the limit's length under mismatch are planned.
+     - oneshot_margin_mismatch; a row on the limit's length (planned)
+     - not run on the trial
+   * - X3
+     - The hand-over to the slow mode at drv_on kicks r, and the fast and slow modes settle to different levels.
+     - medium
+     - The bank is switched by one pmos gated from its own phase and the mode, and a latch changes the mode only at the end of a transfer.
+     - drv bench, r across drv_on
+     - no step of r at drv_on at tt (scratch drv run on commit 42ae4d5)
+   * - X4
+     - The drv bench started r at its floor and kept drv_on fixed, so it could not judge the limit.
+     - medium
+     - drv_on held low for 15 periods and raised just after a rising edge in the trial's bench.
+     - drv bench
+     - used for every trial run above
+   * - X5
+     - The 1 um precharge of x leaves about 9% of the swing at ss with 1.08 V.
+     - low
+     - 4 um in the trial.
+     - drv bench
+     - x back at vdd before each rising edge at tt (scratch drv run)
+   * - X6
+     - No wire loads on x, top, r, lim_p and lim_n, the nodes that set the ratio.
+     - medium
+     - Open: estimates to be added with the next trial, or the timers drawn in the core.
+     - none yet
+     - open

@@ -151,6 +151,71 @@ crossings after the fix found the same at the n side: clk_n stopped high while c
 as well. Closing them
 needs an on-time limit that tracks the clock period rather than an RC.
 
+### A limit timed by the clock: first trial
+
+The RC limit cannot be re-centred, so the next limit is timed against the clock period. We
+planned it as a block of its own on vdd (ontime, fed by ckp, ckn, rx_en and drv_on), whose lim_p
+and lim_n would replace the RC one-shot as the third input of each driver's NAND3. The plan was
+reviewed by reading before it was built (doc/design_review.rst, X1 to X6). We then built a trial
+of it and ran it on the drv bench against the schematic core. None of it is in the macro yet, and
+the RC one-shot is unchanged.
+
+The trial had three parts:
+
+- A period-to-voltage converter shared by both sides. A 60 fF cap_cmim moves csc (vdd - r) into
+  a 1.2 pF node r once a period, from NAND non-overlapping phases on ckp, and a mirror sink takes
+  I out, so vdd - r settles at I T / csc. A bank of 15 csc and a sink of 15 I join until drv_on,
+  so r settles within about nine periods of the clock starting. A latch transparent while ckp is
+  low hands over to the slow mode only at the end of a transfer, where r stands at its settled
+  level.
+- A timer a side. x is precharged to vdd while the clock is low and discharged by 8 I into ct
+  while it is high, so x passes r after (ct / 8 csc) T whatever I, vdd or the cap_cmim corner.
+- A comparator a side, x against r, with a feedback nmos that pulls x down once it trips.
+
+What the drv bench showed (scratch runs of `signoff sim signoff/yamtep.toml drv --schematic` on
+commit 42ae4d5 with the trial edits, and of benches/crossings.toml at ss_cold_top and
+ff_cold_top):
+
+| case | limit p / n | longest normal pulse | what went wrong |
+|---|---|---|---|
+| tt, 600 mV, ct 243 fF, mirror-load comparator | 2.80 / 3.22 ns | 1.54 ns | comparator about 0.9 ns late; n side slower still |
+| tt, 600 mV, ct 243 fF, pmos-source load | 2.32 / 2.47 ns | 1.54 ns | comparator 0.6 to 0.7 ns late |
+| tt, 600 mV, ct 160 fF | 1.86 / 1.88 ns | 1.54 ns | |
+| tt, 150 mV, ct 160 fF | 2.21 / 2.42 ns | 1.52 ns | |
+| ss, -20 C, top supplies, 600 mV, ct 160 fF | 1.76 / 1.74 ns | 1.53 ns | inside the window |
+| ff_hot, 600 mV, ct 160 fF | 2.10 / 3.16 ns | 1.45 ns | x passed r inside normal pulses |
+| ff_hot and ff, -20 C, top supplies, 150 mV | no limit | | the gate never fell |
+
+The failures and their causes:
+
+- **The comparator is slow.** The ramp crosses r at 0.2 to 0.4 V/ns. With a mirror load the
+  diode node recovers slowly once the x device turns off, so o followed x with a gain near one.
+  A pmos source of half the tail was faster but still took 0.6 to 0.7 ns, because its gain is
+  about 7 and o carries the load's drain and the buffer. That delay does not scale with the
+  period and is half of the ramp itself, so it spreads the limit as the RC did. The reviewer's
+  estimate for the first draft (X1) was 0.9 ns at ss, -20 C and the top supplies.
+- **The two sides are coupled through the bias.** Each timer's sink leaves saturation when its x
+  falls to zero and draws gate charge from vbn, and with a 0.9 pF decoupling cap vbn takes about
+  4 ns to recover. When the p side fires, vbn drops 20 to 35 mV and the n side's ramp slows by
+  up to 30%, which is the long n-side limit in the table. Each sink's gate needs its own
+  filter from vbn, or sinks that never leave saturation.
+- **vdd - r spreads too far.** The (vdd - Vgs)/R bias gives vdd - r of about 0.3 V at ss with
+  1.08 V and 0.72 V at ff_hot. At ff_hot r is then 0.60 V, the pair runs near the bottom of its
+  range, and x passes r inside normal pulses. A Vgs/R bias, as the sequencer's slope reference
+  uses, spreads about 1.5 times instead (X1, X2).
+- **The fast mode's transfers were incomplete.** The bank first reached r through two pmos in
+  series, each with its body 0.4 V above its source, so it settled to a different level from the
+  slow mode and r stepped by 0.1 V at drv_on. One 16 um switch gated by a NOR of its phase and
+  the mode, and the latch above, removed the step (X3).
+- **The sinks first kicked vbn by 25 mV at every rising edge.** With the switch below the sink,
+  the sink's source floated up while off. The switch was moved to the drain side.
+
+The next trial needs a comparator that decides within about 0.3 ns at 0.2 V/ns of ramp with
+about 50 uA while the clock is high (a regenerative load or a second gain stage, X1), a Vgs/R bias,
+per-side filtering of the sink gates, units of at least 8 um2 for the mirrors that set the ratio
+(X2), and wire loads on x, top, r and lim (X6). Until then the pending rows keep the RC limit's
+figures, and this trial does not count as an attempt on them: it never reached a fault bench.
+
 ### Clock monitor
 
 clkmon watches the two receiver outputs with four retriggerable timers, one for each level of ckp
