@@ -37,35 +37,39 @@ xphp inp inb ph1_b ph2_b ph1 vdd vss ontime_phases
 * about nine periods. drv_on rises just after a rising edge of inp, in the middle of a transfer,
 * so it is latched while inp is high: the mode changes at the end of that transfer, when r
 * stands at its settled level. The bank's phases pass the same NOR and inverter, so they stay apart.
-xla_p1 la1 drv_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xla_p2 fast la1 inp vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xla_n2 fast inb la2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xla_n1 la2 drv_on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xlk_n slow fast vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xlk_p slow fast vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlf_p1 lf1 slow vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xlf_p2 fast inb lf1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xlf_n2 fast inp lf2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xla_p1 la1 drv_on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xla_p2 q la1 inp vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xla_n2 q inb la2 vss sg13_lv_nmos w=1u l=0.13u ng=1
+xla_n1 la2 drv_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xlk_n slow q vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xlk_p slow q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlf_p1 lf1 slow vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1          $ weak keeper
+xlf_p2 q inb lf1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xlf_n2 q inp lf2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xlf_n1 lf2 slow vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xlr fast en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1            $ fast from every wake
+xlr q en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1               $ fast from every wake
+xfs_n fast slow vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xfs_p fast slow vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 xcscf topf vdd cap_cmim w=24.44u l=24.44u                       $ 900 fF, 15 csc
-xs1f topf f1_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xs2f topf f2_b r vdd sg13_lv_pmos w=16u l=0.13u ng=8
+xs1f topf f1_b vdd vdd sg13_lv_pmos w=32u l=0.13u ng=16          $ the bank back to vdd within a tenth of a phase
+xs2f topf f2_b r vdd sg13_lv_pmos w=24u l=0.13u ng=12
 xg1a f1 ph1_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xg1b f1 slow vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xg1c f1 ph1_b g1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xg1d g1 slow vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xg1e f1_b f1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xg1f f1_b f1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xg1e f1_b f1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xg1f f1_b f1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xg2a f2 ph2_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xg2b f2 slow vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xg2c f2 ph2_b g2 vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xg2d g2 slow vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xg2e f2_b f2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xg2f f2_b f2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xrsf r vbn nf vss sg13_lv_nmos w=30u l=2u ng=15                 $ 15 units
-xrsfw nf fast vss vss sg13_lv_nmos w=7.5u l=0.13u ng=15
+xg2e f2_b f2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+xg2f f2_b f2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
+* The switch sits on r's side: below it the sink's large gate would hold the source node, and
+* r would drain through it for a period after the hand-over.
+xrsfw r fast nf vss sg13_lv_nmos w=7u l=0.13u ng=14
+xrsf nf vbn vss vss sg13_lv_nmos w=28u l=2u ng=14                 $ 14 units: r droops during the bank's transfer and ends it at its slow level
 
 * WIRE LOADS
 * Estimates until the block is drawn: top and x set the ratio with csc and ct.
@@ -111,7 +115,8 @@ xd2b_p d2 e2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xrb vbn vbs vss rppd w=0.5u l=100u                               $ 50 kohm
 xcb vbs vss cap_cmim w=13u l=13u                                $ 0.25 pF, against the side's own kick at each rising edge
 xrbs vbn fast vbs vss sg13_lv_nmos w=1u l=0.13u ng=1              $ filter bypassed until drv_on
-xpre x in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+* The precharge waits for ph1, after a has left x, so a carries only the ramp's end back to r.
+xpre x ph1_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xsw x in m vss sg13_lv_nmos w=4u l=0.13u ng=8                   $ on the drain side of the sink
 xsink m vbs vss vss sg13_lv_nmos w=16u l=2u ng=8                $ eight units
 xcl vdd r x vss sg13_lv_nmos w=1u l=0.13u ng=1                   $ holds x above r - Vt, so the sink never leaves saturation
@@ -121,9 +126,10 @@ xwx x vss cparasitic c=10f
 * COMPARATOR
 * An inverter zeroed at its own threshold against r while the clock is low, then switched to x:
 * it turns exactly where x passes r, at an inverter's speed, and draws current only while zeroed.
-xsr a ph1_b r vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xsx a ph2_b x vdd sg13_lv_pmos w=4u l=0.13u ng=2               $ a follows x within about 50 ps
-xcc a g cap_cmim w=7.2u l=7.2u                                  $ 80 fF
+* a carries its charge from x back to r once a period, so cc is kept small against csc.
+xsr a ph1_b r vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xsx a ph2_b x vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xcc a g cap_cmim w=2.5u l=2.5u                                  $ 10 fF, twice g's own
 xaz g ph1 c1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xv1_n c1 g vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xv1_p c1 g vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
