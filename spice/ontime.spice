@@ -9,10 +9,10 @@ xen_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xen_p en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * BIAS
-* The sequencer's Vgs/R reference, 40 uA into a diode of four units. Its value cancels in the limit;
-* it sets vdd - r, about 0.4 V at every corner, which keeps the comparator's inputs in range. The
-* current is set by how fast the mirror gates must charge after rx_en, about 2 pF.
-xbm vbn bias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+* The sequencer's Vgs/R reference, 30 uA into a diode of four units. Its value cancels in the limit;
+* it sets vdd - r, about 0.28 V at every corner, so that r stays high enough at 1.08 V for the pmos
+* switches that reach it. The current is set by how fast the mirror gates must charge after rx_en.
+xbm vbn bias vdd vdd sg13_lv_pmos w=12u l=0.5u ng=3
 xbd vbn vbn vss vss sg13_lv_nmos w=8u l=2u ng=4
 xbo vbn en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1          $ mirrors off in sleep
 xbc vbn vss cap_cmim w=8u l=8u                                  $ 0.1 pF
@@ -26,7 +26,7 @@ xcf r vdd cap_cmim w=28.25u l=28.25u                            $ 1.2 pF
 xrh r en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1               $ r held at vdd in sleep
 xcsc top vdd cap_cmim w=6.28u l=6.28u                           $ 60 fF
 xs1 top ph1_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xs2 top ph2_b r vdd sg13_lv_pmos w=2u l=0.13u ng=1              $ body effect near r
+xs2 top ph2_b r vdd sg13_lv_pmos w=4u l=0.13u ng=2              $ body effect near r
 
 * NON-OVERLAPPING PHASES
 * ph1_b low (top to vdd) with inp low, ph2_b low (top to r) with inp high, never both
@@ -119,6 +119,7 @@ xrbs vbn fast vbs vss sg13_lv_nmos w=1u l=0.13u ng=1              $ filter bypas
 xpre x ph1_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xsw x in m vss sg13_lv_nmos w=4u l=0.13u ng=8                   $ on the drain side of the sink
 xsink m vbs vss vss sg13_lv_nmos w=16u l=2u ng=8                $ eight units
+xmk m ph1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1              $ m held while the clock is low
 xcl vdd r x vss sg13_lv_nmos w=1u l=0.13u ng=1                   $ holds x above r - Vt, so the sink never leaves saturation
 xct x vdd cap_cmim w=15.22u l=15.22u                            $ 350 fF
 xwx x vss cparasitic c=10f
@@ -127,14 +128,15 @@ xwx x vss cparasitic c=10f
 * An inverter zeroed at its own threshold against r while the clock is low, then switched to x:
 * it turns exactly where x passes r, at an inverter's speed, and draws current only while zeroed.
 * a carries its charge from x back to r once a period, so cc is kept small against csc.
-xsr a ph1_b r vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xsx a ph2_b x vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xsr a ph1_b r vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xsx a ph2_b x vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xcc a g cap_cmim w=2.5u l=2.5u                                  $ 10 fF, twice g's own
-xaz g ph1 c1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xaz g ph1 c1 vss sg13_lv_nmos w=1u l=0.13u ng=1                 $ a pair: g sits mid-rail, where one device alone is weak at 1.08 V
+xazp g ph1_b c1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xv1_n c1 g vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xv1_p c1 g vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xv2_n c2 c1 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1            $ trips high, so c2 stays up while c1 is zeroed
-xv2_p c2 c1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xv2_n c2 c1 vss vss sg13_lv_nmos w=0.3u l=1u ng=1              $ trips high, so c2 stays up while c1 is zeroed
+xv2_p c2 c1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xv3_n c3 c2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xv3_p c3 c2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
