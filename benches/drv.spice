@@ -1,7 +1,7 @@
 YAMTEP driver bench: receivers into the core, on-time limit against the normal pulse, p-to-n skew
 
 .param f0=403e6 w0={2*3.14159265*f0} tper={1/f0} tclk_amp=0.4
-.param tstop={36.25*tper} tend={tstop+10n} ton_drv={22*tper+1.1n}
+.param tstop={28.25*tper} tend={tstop+10n}
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -24,26 +24,15 @@ lbn ckn_s ckn_l 1n
 rbn ckn_l clk_n 0.063
 cpn clk_n 0 100f
 
-* WAKE
-* The sequencer wakes the receivers and the on-time limit as in the macro. The receivers' self-bias
-* needs about 40 ns (Rf Cc is 25 ns) to reach its large-signal duty, and drv_on rises 54 ns after
-* en, just after a rising edge of ckp as the control makes it; the clock stops 14 periods later.
-vseqen seq_en 0 pwl(0 0 0.5n 0 0.7n {vdd})
-xseq seq_en vdd 0 vdd 0 vdrv_seq rx_en rx_ok bias seq
-vdrvon drv_on 0 pwl(0 0 {ton_drv} 0 {ton_drv+200p} {vdd})
-
 * RECEIVERS
-xrxp clk_p ckp rx_en vdd 0 clkrx
-xrxn clk_n ckn rx_en vdd 0 clkrx
-
-* ON-TIME LIMIT
-xont ckp ckn rx_en drv_on bias lim_p lim_n vdd 0 ontime
-xwlimp lim_p 0 cparasitic c=15f
-xwlimn lim_n 0 cparasitic c=15f
+* Enabled from the operating point. Their self-bias still needs about 40 ns (Rf Cc is 25 ns) to
+* reach its large-signal duty, so the clock runs 28 periods before it stops.
+xrxp clk_p ckp vdd vdd 0 clkrx
+xrxn clk_n ckn vdd vdd 0 clkrx
 
 * CORE
 * Both drivers enabled; each drain is pulled to vpa through about the class-E load.
-xcore ckp ckn vdd vdd lim_p lim_n dp dn vdrv 0 core
+xcore ckp ckn vdd vdd dp dn vdrv 0 core
 rdp vpa dp 71
 rdn vpa dn 71
 
@@ -58,7 +47,7 @@ xwckn ckn 0 cparasitic c=20f
 
 .tran 5p {tend} 0 10p
 .control
-save ckp ckn xcore.gp xcore.gn xont.r xont.xtp.x xont.xtn.x lim_p lim_n
+save ckp ckn xcore.gp xcore.gn
 run
 rusage trantime
 set wr_singlescale

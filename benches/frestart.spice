@@ -19,7 +19,7 @@ vtm0 tm0_s 0 0
 
 .tran 5p {tstop} 0 10p
 .control
-save dp dn ckp_s xdut.xcore.gp xdut.xcore.gn xdut.lost_p xdut.lost_n xdut.xont.r xdut.drv_on vdd
+save dp dn ckp_s xdut.xcore.gp xdut.xcore.gn xdut.lost_p xdut.lost_n
 run
 rusage trantime
 meas tran vdp_peak max v(dp)
@@ -40,9 +40,6 @@ let gp = v(xdut.xcore.gp)
 let gn = v(xdut.xcore.gn)
 let lostp = v(xdut.lost_p)
 let lostn = v(xdut.lost_n)
-let rref = v(xdut.xont.r)
-let drvon = v(xdut.drv_on)
-let vddc = v(vdd)
-wrdata restart.txt vckp vdp vdn gp gn lostp lostn rref drvon vddc
+wrdata restart.txt vckp vdp vdn gp gn lostp lostn
 .endc
 .end

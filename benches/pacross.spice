@@ -38,7 +38,7 @@ vtm0 tm0_s 0 0
 
 .tran 5p {tstop} 0 5p
 .control
-save out vpa_p vpa_n vspa_p#branch vspa_n#branch vsdd#branch vdd_b dp dn en_s xdut.xcore.gp xdut.xcore.gn xdut.vdrv xdut.xont.r xdut.drv_on vdd
+save out vpa_p vpa_n vspa_p#branch vspa_n#branch vsdd#branch vdd_b dp dn en_s xdut.xcore.gp xdut.xcore.gn xdut.vdrv
 run
 rusage trantime
 set wr_singlescale
@@ -56,9 +56,6 @@ let ven = v(en_s)
 let gp = v(xdut.xcore.gp)
 let gn = v(xdut.xcore.gn)
 let vdrv = v(xdut.vdrv)
-let rref = v(xdut.xont.r)
-let drvon = v(xdut.drv_on)
-let vddc = v(vdd)
-wrdata pa.txt vout vpap vpan ipap ipan idd vddb vdp vdn ven gp gn vdrv rref drvon vddc
+wrdata pa.txt vout vpap vpan ipap ipan idd vddb vdp vdn ven gp gn vdrv
 .endc
 .end

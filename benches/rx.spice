@@ -28,7 +28,7 @@ rrst rst_src rst_n 100
 * drv_on stays low: the driver rail is not part of this run.
 xrxp clk_p ckp rx_en vdd_rx 0 clkrx
 xrxn clk_n ckn rx_en vdd_rx 0 clkrx
-xseq en rst_n 0 vdd 0 vdrv rx_en rx_ok bias seq
+xseq en rst_n 0 vdd 0 vdrv rx_en rx_ok seq
 
 * LOADS
 xdec vdrv 0 cap_cmim w=163.3u l=163.3u

@@ -27,8 +27,8 @@ xret2 en2_b arm rx_ok2_b pulse2 vddl 0 sg13g2_a21oi_1
 xret3 en2 en2_b vddl 0 sg13g2_inv_1
 
 * DEVICES UNDER TEST
-xseq1 en1 rst_n drv_on1 vdd1 0 vdrv1 rx_en1 rx_ok1 bias1 seq
-xseq2 en2 rst_n drv_on2 vdd2 0 vdrv2 rx_en2 rx_ok2 bias2 seq
+xseq1 en1 rst_n drv_on1 vdd1 0 vdrv1 rx_en1 rx_ok1 seq
+xseq2 en2 rst_n drv_on2 vdd2 0 vdrv2 rx_en2 rx_ok2 seq
 
 * LOADS
 * Core decoupling and the drivers' 4 mA as a resistor; two receiver enables; control input.

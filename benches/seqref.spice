@@ -11,7 +11,7 @@ rrst rst_src rst_n 100
 
 * START-UP IN THE SEQUENCER
 * drv_on stays low, so only the reference and the rx_ok timer move after rx_en.
-xseq en rst_n 0 vdd 0 vdrv rx_en rx_ok bias seq
+xseq en rst_n 0 vdd 0 vdrv rx_en rx_ok seq
 xdec vdrv 0 cap_cmim w=163.3u l=163.3u
 xwen rx_en 0 cparasitic c=20f
 xwok rx_ok 0 cparasitic c=10f

@@ -8,7 +8,7 @@ to S3), and the review of the first cut found six (T1 to T6). The drawn core and
 reviewed from a clean-clone CI run and six benches of the reviewer's own (U1 to U4), and the clock
 monitor was reviewed by reading its plan and draft before it was built (V1 to V6). The review of
 the clock monitor's landing found W1 to W3, and the plan of a limit timed by the clock was reviewed
-by reading before its first trial (X1 to X6). Each finding is listed with its fix, the test or run
+by reading before its trials (X1 to X6). Each finding is listed with its fix, the test or run
 that covers it, and its latest result. Lines R1 to T6 give the CI run of commit 7cd5e5b on a clean
 clone; lines U1 to X6 name their own runs. In every one
 the benches that contain the switch core simulated its extracted layout and every other block its
@@ -219,9 +219,9 @@ schematic.
    * - W1
      - The RC on-time limit cannot close U1: the stuck gate must end by about 1.95 ns at ss, -20 C with the top supplies while the longest normal gate pulse is 1.47 ns at ff_hot, a window of about 1.33 times, and rppd alone moves 1.22 times over its corners.
      - high
-     - Open. A limit timed by the clock period was planned (X1 to X6) and tried on the drv bench; its comparator and bias are not yet good enough to build into the macro (design notes, a limit timed by the clock).
+     - Open. A limit timed by the clock period was planned (X1 to X6) and tried in the macro; it holds every stop at ss, -20 C with the top supplies but fails at ss with 1.08 V, and its reference is not settled before drv_on (design notes, a limit timed by the clock: trials).
      - rows clock_stuck_low_vd_range and clock_en_stop_vd (in signoff/pending); oneshot_margin and oneshot_margin_mismatch; make crossings
-     - RC limit unchanged, 3.54 V and 3.55 V (CI run of commit 103706c); trial limit 1.76 ns at ss, -20 C with the top supplies but 3.16 ns on one side, or none, at ff (scratch drv runs on commit 42ae4d5, schematic core)
+     - RC limit unchanged, 3.54 V and 3.55 V (CI run of commit 103706c); the trial gave 2.78 to 3.03 V for those stops and 2.77 V for W2's, but cut every pulse or ran to 3.1 ns at ss with 1.08 V (scratch runs on commits 9d19881 to 33cb283, extracted core)
    * - W2
      - clk_n stopped high while clk_p runs reads 3.50 V at ss, -20 C with the top supplies, and no row runs that crossing.
      - high
@@ -237,9 +237,9 @@ schematic.
    * - X1
      - The comparator of the planned limit (x against r, mirror load, about 10 uA) decides about 0.9 ns after the crossing at ss, -20 C with the top supplies, so the limit ends near 2.45 ns there.
      - high
-     - Confirmed by the trial: 0.9 ns with the mirror load and 0.6 to 0.7 ns with a pmos source load at tt. A regenerative load or a second gain stage and a Vgs/R bias are needed.
+     - Confirmed by the trials: 0.9 ns with the mirror load and 0.5 to 0.8 ns with a pmos source load. An inverter zeroed against r through 10 fF decides in about 0.15 ns, and the bias mirrors the slope reference.
      - drv bench, limit and normal pulse per side
-     - 2.32 and 2.47 ns against a normal 1.54 ns at tt with ct 243 fF (scratch drv run on commit 42ae4d5, schematic core)
+     - zeroed inverter: 1.76 to 2.38 ns over tt, ff_hot, ff and ss at -20 C with the top supplies, but it fails at ss with 1.08 V (scratch drv runs on commit 33cb283, extracted core)
    * - X2
      - Mismatch of the 1 um mirror units and of the pair against a small vdd - r leaves no window at 3 sigma, and no row bounds the long side under mismatch.
      - high
@@ -267,6 +267,6 @@ schematic.
    * - X6
      - No wire loads on x, top, r, lim_p and lim_n, the nodes that set the ratio.
      - medium
-     - Open: estimates to be added with the next trial, or the timers drawn in the core.
+     - Estimates on x, top, topf and r in the trial (commit 33cb283); open until the block is drawn.
      - none yet
      - open

@@ -3,7 +3,7 @@
 import sys
 import numpy as np
 
-from measure import ontime, waves
+from measure import waves
 from measure.pa import pulse_widths
 from measure.waves import MeasureError
 
@@ -56,22 +56,7 @@ def figures(data):
     result["gap_ns"] = 1e9 * (back - stop)
     if "lostp" in data or "lostn" in data:
         result.update(monitor(time, data, stop, back))
-    if "rref" in data or "drvon" in data or "vddc" in data:
-        result.update(reference(time, data, back))
     return result
-
-
-def reference(time, data, back):
-    """The on-time limit's reference against the rerun wake's drv_on."""
-    missing = [name for name in ("rref", "drvon", "vddc") if name not in data]
-    if missing:
-        raise MeasureError(f"restart.txt lacks {', '.join(missing)}")
-    period = 1.0 / CARRIER_HZ
-    end = back + period * np.floor((time[-1] - back) / period)
-    vdd = float(np.mean(data["vddc"][time >= end - 8 * period]))
-    ready, headroom = ontime.ready_margin(time, data["rref"], data["drvon"], vdd, period, back, end,
-                                          edge="last")
-    return {"ontime_ready_rerun_ns": 1e9 * ready, "ontime_ref_rerun_mv": 1e3 * headroom}
 
 
 def monitor(time, data, stop, back):

@@ -1,5 +1,5 @@
 * SEQUENCER
-.subckt seq en rst_n drv_on vdd vss vdrv rx_en rx_ok ref_p
+.subckt seq en rst_n drv_on vdd vss vdrv rx_en rx_ok
 
 * RUN AND ON
 xa1 run_b en na1 vss sg13_lv_nmos w=1u l=0.13u ng=1

@@ -151,70 +151,76 @@ crossings after the fix found the same at the n side: clk_n stopped high while c
 as well. Closing them
 needs an on-time limit that tracks the clock period rather than an RC.
 
-### A limit timed by the clock: first trial
+### A limit timed by the clock: trials
 
-The RC limit cannot be re-centred, so the next limit is timed against the clock period. We
-planned it as a block of its own on vdd (ontime, fed by ckp, ckn, rx_en and drv_on), whose lim_p
-and lim_n would replace the RC one-shot as the third input of each driver's NAND3. The plan was
-reviewed by reading before it was built (doc/design_review.rst, X1 to X6). We then built a trial
-of it and ran it on the drv bench against the schematic core. None of it is in the macro yet, and
-the RC one-shot is unchanged.
+The RC limit cannot be re-centred, so the next limit is timed against the clock period. It is
+planned as a block of its own on vdd (ontime, fed by ckp, ckn, rx_en, drv_on and the sequencer's
+slope reference), whose lim_p and lim_n replace the RC one-shot as the third input of each
+driver's NAND3. The plan was reviewed by reading before it was built (doc/design_review.rst, X1 to
+X6). The trials below were built and run on the drv bench and in the macro, but none of it is on
+main's tree: the macro still has the RC one-shot, and the trial's netlist, benches, measurement,
+rows, redrawn core and planted fault are kept in commit 33cb283, the parent of the commit that
+took them out again.
 
-The trial had three parts:
+The trial's limit has three parts:
 
 - A period-to-voltage converter shared by both sides. A 60 fF cap_cmim moves csc (vdd - r) into
-  a 1.2 pF node r once a period, from NAND non-overlapping phases on ckp, and a mirror sink takes
-  I out, so vdd - r settles at I T / csc. A bank of 15 csc and a sink of 15 I join until drv_on,
-  so r settles within about nine periods of the clock starting. A latch transparent while ckp is
-  low hands over to the slow mode only at the end of a transfer, where r stands at its settled
-  level.
-- A timer a side. x is precharged to vdd while the clock is low and discharged by 8 I into ct
+  a 1.2 pF node r once a period, from non-overlapping phases on ckp, and a mirror sink takes I out,
+  so vdd - r settles at I T / csc. A bank of 15 csc and a sink of 14 I join until drv_on, so r
+  settles within about nine periods of the clock starting; a latch transparent while ckp is low
+  hands over at the end of a transfer.
+- A timer a side. x is precharged to vdd while the clock is low and discharged by 8 I into 350 fF
   while it is high, so x passes r after (ct / 8 csc) T whatever I, vdd or the cap_cmim corner.
-- A comparator a side, x against r, with a feedback nmos that pulls x down once it trips.
+- A comparator a side: an inverter zeroed at its own threshold against r while the clock is low,
+  then coupled to x through 10 fF.
 
-What the drv bench showed (scratch runs of `signoff sim signoff/yamtep.toml drv --schematic` on
-commit 42ae4d5 with the trial edits, and of benches/crossings.toml at ss_cold_top and
-ff_cold_top):
+What it gave (scratch runs of `signoff sim` on the drv, pa and fault benches, commits 9d19881 to
+33cb283, extracted core, other blocks schematic):
 
-| case | limit p / n | longest normal pulse | what went wrong |
-|---|---|---|---|
-| tt, 600 mV, ct 243 fF, mirror-load comparator | 2.80 / 3.22 ns | 1.54 ns | comparator about 0.9 ns late; n side slower still |
-| tt, 600 mV, ct 243 fF, pmos-source load | 2.32 / 2.47 ns | 1.54 ns | comparator 0.6 to 0.7 ns late |
-| tt, 600 mV, ct 160 fF | 1.86 / 1.88 ns | 1.54 ns | |
-| tt, 150 mV, ct 160 fF | 2.21 / 2.42 ns | 1.52 ns | |
-| ss, -20 C, top supplies, 600 mV, ct 160 fF | 1.76 / 1.74 ns | 1.53 ns | inside the window |
-| ff_hot, 600 mV, ct 160 fF | 2.10 / 3.16 ns | 1.45 ns | x passed r inside normal pulses |
-| ff_hot and ff, -20 C, top supplies, 150 mV | no limit | | the gate never fell |
+- The drain peak of every clock stop at ss, -20 C with the top supplies fell from 3.54 V to 2.78
+  to 3.03 V: clk_p stopped low 2.78 V and 3.00 V, the same with en falling 2.5 ns later 2.91 V and
+  3.03 V, clk_n stopped high while clk_p runs 2.77 V (two versions of the trial).
+- At tt the pa bench gave 11.54 dBm, 69.8% and 60.9% (against 11.56 dBm, 69.6% and 60.95% with
+  the RC limit), so the limit costs under 0.1 points of overall efficiency there.
+- The limit, from the driver input's rise to the gate's fall, spread from 1.76 to 2.38 ns over tt,
+  ff_hot, ff, -20 C and ss, -20 C at the top supplies, 1.2 to 1.5 times the longest normal pulse.
 
-The failures and their causes:
+Why it is not landed:
 
-- **The comparator is slow.** The ramp crosses r at 0.2 to 0.4 V/ns. With a mirror load the
-  diode node recovers slowly once the x device turns off, so o followed x with a gain near one.
-  A pmos source of half the tail was faster but still took 0.6 to 0.7 ns, because its gain is
-  about 7 and o carries the load's drain and the buffer. That delay does not scale with the
-  period and is half of the ramp itself, so it spreads the limit as the RC did. The reviewer's
-  estimate for the first draft (X1) was 0.9 ns at ss, -20 C and the top supplies.
-- **The two sides are coupled through the bias.** Each timer's sink leaves saturation when its x
-  falls to zero and draws gate charge from vbn, and with a 0.9 pF decoupling cap vbn takes about
-  4 ns to recover. When the p side fires, vbn drops 20 to 35 mV and the n side's ramp slows by
-  up to 30%, which is the long n-side limit in the table. Each sink's gate needs its own
-  filter from vbn, or sinks that never leave saturation.
-- **vdd - r spreads too far.** The (vdd - Vgs)/R bias gives vdd - r of about 0.3 V at ss with
-  1.08 V and 0.72 V at ff_hot. At ff_hot r is then 0.60 V, the pair runs near the bottom of its
-  range, and x passes r inside normal pulses. A Vgs/R bias, as the sequencer's slope reference
-  uses, spreads about 1.5 times instead (X1, X2).
-- **The fast mode's transfers were incomplete.** The bank first reached r through two pmos in
-  series, each with its body 0.4 V above its source, so it settled to a different level from the
-  slow mode and r stepped by 0.1 V at drv_on. One 16 um switch gated by a NOR of its phase and
-  the mode, and the latch above, removed the step (X3).
-- **The sinks first kicked vbn by 25 mV at every rising edge.** With the switch below the sink,
-  the sink's source floated up while off. The switch was moved to the drain side.
+- **At 1.08 V and ss the limit fails.** At ss_cold the limit cut every pulse (0.8 to 1.0 ns) until
+  the zeroing switch was made a pmos-nmos pair; then the drv bench's operating point no longer
+  converged at ss_cold, and at ss_hot the limit grew to 3.1 ns. Every switch that reaches r or the
+  comparator's input sits 0.2 to 0.5 V under vdd, where a single device is barely on at ss and
+  1.08 V.
+- **The reference is not settled before drv_on.** The row planned for it read -70 ns at tt,
+  -50 ns at ff_hot and -12 ns on the rerun wake at ff_hot. The bias from the slope reference needs
+  about 25 ns after rx_en to charge some 2 pF of mirror gates, and each hand-over left r 2 to 10%
+  away from its slow level, which the slow mode corrects only with a 50 ns time constant.
 
-The next trial needs a comparator that decides within about 0.3 ns at 0.2 V/ns of ramp with
-about 50 uA while the clock is high (a regenerative load or a second gain stage, X1), a Vgs/R bias,
-per-side filtering of the sink gates, units of at least 8 um2 for the mirrors that set the ratio
-(X2), and wire loads on x, top, r and lim (X6). Until then the pending rows keep the RC limit's
-figures, and this trial does not count as an attempt on them: it never reached a fault bench.
+The failures met on the way, with their causes and fixes:
+
+- **A continuous comparator was too slow.** The ramp crosses r at 0.2 to 0.4 V/ns. With a mirror
+  load the diode node recovers slowly, and with a pmos source of half the tail the pair's source
+  follows x, so the decision took 0.5 to 0.9 ns and spread by 0.3 ns over the corners. An
+  inverter zeroed against r decides within about 0.15 ns.
+- **The comparator pumped r.** Its coupling node carried its charge from x back to r once a period:
+  with 80 fF that moved vdd - r by about 25%, and the precharge of x, started before the node had
+  left x, made it worse. The coupling cap is now 10 fF and the precharge waits for the zeroing
+  phase.
+- **The fast mode settled to another level.** The bank's reset switch (8 um) left 5 to 20% of the
+  bank's charge, and the fast sink's switch below its 56 um2 gate let r drain for a period after the
+  hand-over. The reset switch is now 32 um, the switch sits on r's side, and the fast sink has 14
+  units, so that r ends the last fast transfer at its slow level.
+- **Kicks on the mirror gates coupled the two sides.** A sink that leaves saturation draws gate
+  charge from vbn. Each side now takes vbn through its own rppd and 0.25 pF, bypassed until drv_on,
+  and a clamp holds x above r - Vt.
+- **vdd - r spread too far with a (vdd - Vgs)/R bias** (0.3 to 0.72 V), so the bias now mirrors the
+  sequencer's Vgs/R reference.
+
+The next step is to keep every switch that reaches r away from mid-rail at 1.08 V (r nearer vdd,
+with vdd - r about 0.2 V and a comparator that resolves it, or switches with a gate drive above
+vdd), and to start the bias ahead of the receivers. Until the limit works at every corner the
+pending rows keep the RC limit's figures, and the trials do not count as attempts on them.
 
 ### Clock monitor
 
