@@ -239,7 +239,7 @@ schematic.
      - high
      - Confirmed by the trials: 0.9 ns with the mirror load and 0.5 to 0.8 ns with a pmos source load. An inverter zeroed against r through 10 fF decides in about 0.15 ns, and the bias mirrors the slope reference.
      - drv bench, limit and normal pulse per side
-     - zeroed inverter: 1.76 to 2.38 ns over tt, ff_hot, ff and ss at -20 C with the top supplies, but it fails at ss with 1.08 V (scratch drv runs on commit 33cb283, extracted core)
+     - zeroed inverter: 1.76 to 2.38 ns over tt, ff_hot, ff and ss at -20 C with the top supplies, but it fails at ss with 1.08 V (scratch drv runs on commits 56f88d0 to 33cb283, extracted core)
    * - X2
      - Mismatch of the 1 um mirror units and of the pair against a small vdd - r leaves no window at 3 sigma, and no row bounds the long side under mismatch.
      - high
@@ -249,21 +249,21 @@ schematic.
    * - X3
      - The hand-over to the slow mode at drv_on kicks r, and the fast and slow modes settle to different levels.
      - medium
-     - The bank is switched by one pmos gated from its own phase and the mode, and a latch changes the mode only at the end of a transfer.
-     - drv bench, r across drv_on
-     - no step of r at drv_on at tt (scratch drv run on commit 42ae4d5)
+     - The bank is switched by pmos gated from its own phase and the mode, its reset switch is 32 um, the fast sink's switch sits on r's side, and a latch changes the mode only at the end of a transfer.
+     - drv bench, r across drv_on; the planned row ontime_ready
+     - still open: r within 2% of its slow level at tt in the drv bench, but the row read -70 ns at tt and -50 ns at ff_hot in the pa bench (scratch runs on commits 56f88d0 and 33cb283, extracted core)
    * - X4
      - The drv bench started r at its floor and kept drv_on fixed, so it could not judge the limit.
      - medium
-     - drv_on held low for 15 periods and raised just after a rising edge in the trial's bench.
+     - In the trial's bench the sequencer wakes the receivers and the limit, drv_on rises 22 periods later just after a rising edge of ckp, and the clock stops 14 periods after that.
      - drv bench
-     - used for every trial run above
+     - used for the runs on commit 33cb283
    * - X5
      - The 1 um precharge of x leaves about 9% of the swing at ss with 1.08 V.
      - low
-     - 4 um in the trial.
+     - 8 um in the trial, started with the zeroing phase.
      - drv bench
-     - x back at vdd before each rising edge at tt (scratch drv run)
+     - not measured separately
    * - X6
      - No wire loads on x, top, r, lim_p and lim_n, the nodes that set the ratio.
      - medium
