@@ -7,7 +7,7 @@ venp drv_en_p 0 0
 venn drv_en_n 0 0
 vdp dp 0 dc 1.6 ac 1
 vdn dn 0 dc 1.6 ac 0
-xdut inp inn drv_en_p drv_en_n dp dn vdrv 0 core
+xdut inp inn drv_en_p drv_en_n drv_en_p drv_en_n dp dn vdrv 0 core
 .control
 save vdp#branch vdn#branch
 ac lin 1 403e6 403e6

@@ -30,9 +30,15 @@ cpn clk_n 0 100f
 xrxp clk_p ckp vdd vdd 0 clkrx
 xrxn clk_n ckn vdd vdd 0 clkrx
 
+* ON-TIME LIMIT
+* Enabled from the operating point too; it is ready a few periods after the clock starts.
+xont ckp ckn vdd lim_p lim_n vdd 0 ontime
+xwlimp lim_p 0 cparasitic c=15f
+xwlimn lim_n 0 cparasitic c=15f
+
 * CORE
 * Both drivers enabled; each drain is pulled to vpa through about the class-E load.
-xcore ckp ckn vdd vdd dp dn vdrv 0 core
+xcore ckp ckn vdd vdd lim_p lim_n dp dn vdrv 0 core
 rdp vpa dp 71
 rdn vpa dn 71
 

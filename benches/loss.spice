@@ -8,7 +8,7 @@ rgn inn_s inn 50
 ven en 0 {vdd}
 vdr vdrv_s 0 {vdd}
 rdr vdrv_s vdrv 1
-xc inp inn en en dp dn vdrv vss core
+xc inp inn en en en en dp dn vdrv vss core
 .tran 5p 100n 0 5p
 .control
 save out vpa_src vdd_src vspa_p#branch vspa_n#branch vdr#branch rfcp_m dpb fp_m fp_c b1_m b4_m dp_m dp

@@ -18,7 +18,7 @@ vs2p s2 xcore.xdrvp.s2 0
 vs2n s2 xcore.xdrvn.s2 0
 vdp dp 0 dc {vdsense} ac 1
 vdn dn 0 dc {vdsense} ac 1
-xcore inp inn drv_en_p drv_en_n dp dn vdrv 0 core
+xcore inp inn drv_en_p drv_en_n drv_en_p drv_en_n dp dn vdrv 0 core
 
 .control
 set wr_singlescale

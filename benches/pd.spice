@@ -34,6 +34,7 @@ vsctl vdd vdd_ctl 0
 vsdet vdd vdd_det 0
 vsmux vdd vdd_mux 0
 vsmon vdd vdd_mon 0
+vsont vdd vdd_ont 0
 
 * THE MACRO
 xrxp clk_p ckp rx_en vdd_rx vss clkrx
@@ -41,14 +42,15 @@ xrxn clk_n ckn rx_en vdd_rx vss clkrx
 xseq en rst_n drv_on vdd_seq vss vdrv rx_en rx_ok seq
 xmon ckp ckn rx_en lost_p lost_n vdd_mon vss clkmon
 xctl ckp en rst_n rx_ok lost_p lost_n tm1 tm0 drv_en_p drv_en_n drv_on det_en sel_det sel_rep ready vdd_ctl vss ctrl
-xcore ckp ckn drv_en_p drv_en_n dp dn vdrv vss core
+xont ckp ckn rx_en lim_p lim_n vdd_ont vss ontime
+xcore ckp ckn drv_en_p drv_en_n lim_p lim_n dp dn vdrv vss core
 xdet dp dn det_en vdet vrep vdd_det vss envdet
 xmux vdet vrep sel_det sel_rep atest vdd_mux vss atmux
 cready ready 0 50f
 
 .tran 10p {tstop} 0 10p
 .control
-save vspa_p#branch vspa_n#branch vsdd#branch vsrx#branch vsseq#branch vsctl#branch vsdet#branch vsmux#branch vsmon#branch
+save vspa_p#branch vspa_n#branch vsdd#branch vsrx#branch vsseq#branch vsctl#branch vsdet#branch vsmux#branch vsmon#branch vsont#branch
 run
 rusage trantime
 let t2 = 60n
@@ -64,6 +66,7 @@ meas tran i_ctl avg i(vsctl) from=t1 to=t2
 meas tran i_det avg i(vsdet) from=t1 to=t2
 meas tran i_mux avg i(vsmux) from=t1 to=t2
 meas tran i_mon avg i(vsmon) from=t1 to=t2
+meas tran i_ont avg i(vsont) from=t1 to=t2
 let i_pd_ua = 1e6*i_total
 let i_vpa_ua = 1e6*i_vpa
 let i_vdd_ua = 1e6*i_vdd
@@ -73,6 +76,7 @@ let i_ctrl_ua = 1e6*i_ctl
 let i_det_ua = 1e6*i_det
 let i_mux_ua = 1e6*i_mux
 let i_mon_ua = 1e6*i_mon
-print i_pd_ua i_vpa_ua i_vdd_ua i_rx_ua i_seq_ua i_ctrl_ua i_det_ua i_mux_ua i_mon_ua
+let i_ont_ua = 1e6*i_ont
+print i_pd_ua i_vpa_ua i_vdd_ua i_rx_ua i_seq_ua i_ctrl_ua i_det_ua i_mux_ua i_mon_ua i_ont_ua
 .endc
 .end

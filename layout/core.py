@@ -13,16 +13,12 @@ CASCODE = dict(w=1200, l=0.45, ng=60, count=2, gap=3.4)
 DECAP = (80, 40)                         # xdec1 to xdec8, the kit's MIM stops at 5625 um2
 
 # DRIVER
-# Sizes and nets come from spice/drv.spice, so the one-shot can be resized there alone;
-# the shunt capacitor's size comes from spice/sw.spice
-NMOS_ORDER = ["xc3n", "xc2n", "xc1n", "xgn3", "xgn2", "xgn1", "xi0n", "xtn", "xi1n"]
-PMOS_ORDER = ["xc3p", "xc2p", "xc1p", "xgp1", "xgp2", "xgp3", "xi0p", "xtp", "xi1p"]
-TRACKS = [("out", 2.0), ("vdrv", 2.0), ("vss", 2.0), ("x", 0.3), ("en", 0.5), ("s2", 1.0),
-          ("s1", 0.6), ("s0", 0.5), ("g1", 0.5), ("g2", 0.5), ("nd", 0.5), ("tx", 0.5),
-          ("inb", 0.5), ("in", 0.5)]
-# The one-shot node x is timed by its capacitance: a narrow track, kept apart between two
-# quiet nets, so its wiring adds little to the cap_cmim and nothing switches beside it.
-TRACK_SPACE = {"x": 2.0}
+# Sizes and nets come from spice/drv.spice; the shunt capacitor's size comes from spice/sw.spice.
+# The on-time limit is outside the core: its output enters on the lim track, the NAND3's third input.
+NMOS_ORDER = ["xc3n", "xc2n", "xc1n", "xgn3", "xgn2", "xgn1"]
+PMOS_ORDER = ["xc3p", "xc2p", "xc1p", "xgp1", "xgp2", "xgp3"]
+TRACKS = [("out", 2.0), ("vdrv", 2.0), ("vss", 2.0), ("en", 0.5), ("s2", 1.0), ("s1", 0.6),
+          ("s0", 0.5), ("g1", 0.5), ("g2", 0.5), ("lim", 0.5), ("in", 0.5)]
 BAR = {"xc3p": 1.0, "xc3n": 1.0, "xc2p": 0.5, "xc2n": 0.5}   # drain bar height, um
 
 # FLOORPLAN, um from the axis and from the bottom of the vss spine
@@ -266,9 +262,8 @@ for x in range(6, int(x_end) - 4, 8):
 track_x = {}
 x = x_end + 3.0
 for net, width in TRACKS:
-    x += TRACK_SPACE.get(net, 0.0)
     track_x[net] = (x, x + width)
-    x += width + 0.6 + TRACK_SPACE.get(net, 0.0)
+    x += width + 0.6
 channel_end = x
 column_x = channel_end + 1.0
 
@@ -304,35 +299,6 @@ ntap = pcell("ntap1", w="1u", l=f"{snap(well1 - well0 - 2.0)}u")
 place(half, ntap, column_right + 1.0, well0 + 1.0)
 rect(half, "NWell", column_x - 1.0, well0, column_right + 2.5, well1)
 
-# one-shot resistor above the well
-rlim = devices["xrlim"]
-resistor = pcell("rppd", w=rlim["params"]["w"], l=rlim["params"]["l"], b="0")
-y = well1 + 2.0
-place(half, resistor, column_x, y + 0.7)
-pads = boxes(resistor, "M1")
-for pad, net in zip(pads, rlim["nodes"][:2]):
-    box = pad.moved(pya.DVector(column_x, y + 0.7))
-    rect(half, "M2", box.left, box.bottom, box.right, box.top)
-    cut_array(half, "V1", box.left, box.bottom, box.right, box.top, 0.05)
-    stubs.append((net, box.bottom, box.top, box.right))
-y = y + 0.7 + resistor.dbbox().top + 1.0
-
-# one-shot capacitor, plates dropped to the x and vss tracks on metal4
-clim = devices["xclim"]
-size = micro(clim["params"]["w"])
-cap = pcell("cmim", w=clim["params"]["w"], l=clim["params"]["l"])
-cap_x, cap_y = column_x + 0.6, y + 1.0
-place(half, cap, cap_x, cap_y)
-stack(half, "M4", "M5", cap_x, cap_y, cap_x + size, cap_y + 1.0)
-rect(half, "M4", track_x["vss"][0], cap_y, cap_x + size, cap_y + 1.0)
-rect(half, "TM1", cap_x + size - 2.0, cap_y + size - 2.0, cap_x + size + 3.0, cap_y + size)
-stack(half, "M4", "TM1", cap_x + size + 1.0, cap_y + size - 2.0, cap_x + size + 3.0, cap_y + size)
-rect(half, "M4", track_x["x"][0], cap_y + size + 0.6, cap_x + size + 3.0, cap_y + size + 1.6)
-rect(half, "M4", cap_x + size + 1.0, cap_y + size - 2.0, cap_x + size + 3.0, cap_y + size + 1.6)
-track_top = cap_y + size + 2.0
-for net, low, high in (("vss", cap_y, cap_y + 1.0), ("x", cap_y + size + 0.6, cap_y + size + 1.6)):
-    stack(half, "M3", "M4", track_x[net][0], low, track_x[net][1], high)
-
 # stubs to the tracks
 for net, low, high, right in stubs:
     left = track_x[net][0]
@@ -348,7 +314,7 @@ for row, net in ((switch_row, "out"), (cascode_row, "vdrv")):
 # tracks
 for net, (left, right) in track_x.items():
     bottom = 0.0 if net == "vss" else VSS_TOP + 0.6
-    rect(half, "M3", left, bottom, right, track_top)
+    rect(half, "M3", left, bottom, right, well1)
 
 # decoupling, four a side, bottom plates on the vss spine
 decap_w, decap_l = DECAP
@@ -435,6 +401,7 @@ for side, sign in (("n", 1), ("p", -1)):
     label(f"d{side}", "M3", sign * (x_end / 2), (d0 + d1) / 2)
     label(f"in{side}", "M3", sign * sum(track_x["in"]) / 2, VSS_TOP + 1.0)
     label(f"drv_en_{side}", "M3", sign * sum(track_x["en"]) / 2, VSS_TOP + 1.0)
+    label(f"lim_{side}", "M3", sign * sum(track_x["lim"]) / 2, VSS_TOP + 1.0)
     label(f"g{side}", "M3", sign * sum(track_x["out"]) / 2, VSS_TOP + 1.0, port=False)
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)

@@ -3,7 +3,7 @@
 import sys
 import numpy as np
 
-from measure import waves
+from measure import ontime, waves
 from measure.waves import MeasureError
 
 CARRIER_HZ = 403e6
@@ -110,6 +110,13 @@ def figures(data):
     if any(len(width) == 0 for width in settled_gates):
         raise MeasureError("no gate pulses after vdrv has settled")
 
+    for name in ("drvon", "vddc"):
+        if name not in data:
+            raise MeasureError(f"pa.txt lacks {name}")
+    vdd = waves.mean_over(time, data["vddc"], start, STEADY_CYCLES, period)
+    nodes = ontime.limit_nodes(data, "pa.txt")
+    ready, _ = ontime.ready_margin(time, nodes, data["drvon"], vdd, period, t_on, stop)
+
     return {
         "pout_dbm": waves.dbm(pout),
         "eta_drain_pct": 100 * pout / pdrain,
@@ -125,6 +132,7 @@ def figures(data):
         "vpa_droop_pct": droop,
         "gate_min_ps": 1e12 * min(width.min() for width in gates),
         "gate_min_settled_ps": 1e12 * min(width.min() for width in settled_gates),
+        "ontime_ready_ns": 1e9 * ready,
     }
 
 

@@ -3,7 +3,7 @@
 import sys
 import numpy as np
 
-from measure import waves
+from measure import ontime, waves
 from measure.pa import pulse_widths
 from measure.waves import MeasureError
 
@@ -56,7 +56,22 @@ def figures(data):
     result["gap_ns"] = 1e9 * (back - stop)
     if "lostp" in data or "lostn" in data:
         result.update(monitor(time, data, stop, back))
+    if "drvon" in data or any(name in data for name in ontime.NODES):
+        result.update(limit_ready(time, data, back))
     return result
+
+
+def limit_ready(time, data, back):
+    """The on-time limit against the rerun wake's drv_on."""
+    missing = [name for name in ("drvon", "vddc") if name not in data]
+    if missing:
+        raise MeasureError(f"restart.txt lacks {', '.join(missing)}")
+    period = 1.0 / CARRIER_HZ
+    end = back + period * np.floor((time[-1] - back) / period)
+    vdd = float(np.mean(data["vddc"][time >= end - 8 * period]))
+    nodes = ontime.limit_nodes(data, "restart.txt")
+    ready, _ = ontime.ready_margin(time, nodes, data["drvon"], vdd, period, back, end, edge="last")
+    return {"ontime_ready_rerun_ns": 1e9 * ready}
 
 
 def monitor(time, data, stop, back):

@@ -1,14 +1,14 @@
 * Switch core: both drivers, both stacks, vdrv decoupling
 .include spice/drv.spice
 .include spice/sw.spice
-.subckt core inp inn drv_en_p drv_en_n dp dn vdrv vss
+.subckt core inp inn drv_en_p drv_en_n lim_p lim_n dp dn vdrv vss
 
 * P SIDE
-xdrvp inp drv_en_p gp vdrv vss drv
+xdrvp inp drv_en_p lim_p gp vdrv vss drv
 xswp gp dp vdrv vss sw
 
 * N SIDE
-xdrvn inn drv_en_n gn vdrv vss drv
+xdrvn inn drv_en_n lim_n gn vdrv vss drv
 xswn gn dn vdrv vss sw
 
 * VDRV DECOUPLING

@@ -14,8 +14,11 @@ xctl ckp en rst_n rx_ok lost_p lost_n tm1 tm0 drv_en_p drv_en_n drv_on det_en se
 * CLOCK MONITOR
 xmon ckp ckn rx_en lost_p lost_n vdd vss clkmon
 
+* ON-TIME LIMIT
+xont ckp ckn rx_en lim_p lim_n vdd vss ontime
+
 * SWITCH CORE
-xcore ckp ckn drv_en_p drv_en_n dp dn vdrv vss core
+xcore ckp ckn drv_en_p drv_en_n lim_p lim_n dp dn vdrv vss core
 
 * TEST PIN
 xdet dp dn det_en vdet vrep vdd vss envdet
@@ -34,4 +37,6 @@ xwenp drv_en_p vss cparasitic c=10f
 xwenn drv_en_n vss cparasitic c=10f
 xwlostp lost_p vss cparasitic c=10f
 xwlostn lost_n vss cparasitic c=10f
+xwlimp lim_p vss cparasitic c=15f
+xwlimn lim_n vss cparasitic c=15f
 .ends yamtep

@@ -8,7 +8,7 @@ PERIOD = 1 / pa.CARRIER_HZ
 
 
 def burst(amplitude=1.0, rise_ns=40.0, idrain=10e-3, idd=3e-3, dp_peak=2.5, dn_peak=2.4,
-          t_on=5e-9, t_off=200e-9, t_stop=230e-9, third=0.0, rail_ns=None):
+          t_on=5e-9, t_off=200e-9, t_stop=230e-9, third=0.0, rail_ns=None, ref_ns=20.0, drv_on_ns=60.0):
     time = np.arange(0, t_stop, 2e-12)
     on = (time >= t_on) & (time < t_off)
     envelope = np.where(on, amplitude * (1 - np.exp(-(time - t_on) / (rise_ns * 1e-9))), 0.0)
@@ -25,6 +25,9 @@ def burst(amplitude=1.0, rise_ns=40.0, idrain=10e-3, idd=3e-3, dp_peak=2.5, dn_p
         "idd": np.where(on, idd, 1e-9), "vddb": np.full_like(time, 1.2),
         "vdp": dp_peak * np.abs(np.sin(phase / 2)), "vdn": dn_peak * np.abs(np.cos(phase / 2)),
         "ven": np.where(on, 1.2, 0.0), "gp": gate, "gn": gaten, "vdrv": rail,
+        "rref": np.where(time < t_on + ref_ns * 1e-9, 1.2, 0.8),
+        "drvon": np.where(on & (time >= t_on + drv_on_ns * 1e-9), 1.2, 0.0),
+        "vddc": np.full_like(time, 1.2),
     }
 
 
@@ -151,3 +154,22 @@ def test_crossing_directions():
     values = np.sin(2 * np.pi * 2 * time)
     assert waves.crossings(time, values, 0.0, rising=True)[0] == pytest.approx(0.5, abs=1e-3)
     assert waves.crossings(time, values, 0.0, rising=False)[0] == pytest.approx(0.25, abs=1e-3)
+
+
+def test_reference_ready_before_drv_on():
+    # the reference settles 20 ns after en, within a period, and drv_on rises 40 ns later
+    result = pa.figures(burst(rise_ns=5, ref_ns=20.0, drv_on_ns=60.0))
+    assert result["ontime_ready_ns"] == pytest.approx(40.0, abs=1e9 * PERIOD)
+    assert result["ontime_ref_mv"] == pytest.approx(400.0, abs=1.0)
+
+
+def test_reference_late_for_drv_on_is_negative():
+    result = pa.figures(burst(rise_ns=5, ref_ns=70.0, drv_on_ns=60.0))
+    assert result["ontime_ready_ns"] < -9.0
+
+
+def test_missing_reference_fails():
+    data = burst(rise_ns=5)
+    del data["rref"]
+    with pytest.raises(MeasureError, match="rref"):
+        pa.figures(data)
