@@ -19,7 +19,7 @@ vtm0 tm0_s 0 0
 
 .tran 5p {tstop} 0 10p
 .control
-save dp dn ckp_s xdut.xcore.gp xdut.xcore.gn xdut.lost_p xdut.lost_n xdut.xont.vbn xdut.xont.xsp.xka.g xdut.xont.xsp.xkb.g xdut.xont.xsn.xka.g xdut.xont.xsn.xkb.g xdut.drv_on vdd
+save dp dn ckp_s xdut.xcore.gp xdut.xcore.gn xdut.lost_p xdut.lost_n xdut.xont.vbp xdut.xont.vbn xdut.xont.vr xdut.drv_on vdd
 run
 rusage trantime
 meas tran vdp_peak max v(dp)
@@ -40,13 +40,11 @@ let gp = v(xdut.xcore.gp)
 let gn = v(xdut.xcore.gn)
 let lostp = v(xdut.lost_p)
 let lostn = v(xdut.lost_n)
+let ontvbp = v(xdut.xont.vbp)
 let ontvbn = v(xdut.xont.vbn)
-let ontg1 = v(xdut.xont.xsp.xka.g)
-let ontg2 = v(xdut.xont.xsp.xkb.g)
-let ontg3 = v(xdut.xont.xsn.xka.g)
-let ontg4 = v(xdut.xont.xsn.xkb.g)
+let ontvr = v(xdut.xont.vr)
 let drvon = v(xdut.drv_on)
 let vddc = v(vdd)
-wrdata restart.txt vckp vdp vdn gp gn lostp lostn drvon vddc ontvbn ontg1 ontg2 ontg3 ontg4
+wrdata restart.txt vckp vdp vdn gp gn lostp lostn drvon vddc ontvbp ontvbn ontvr
 .endc
 .end

@@ -38,7 +38,7 @@ vtm0 tm0_s 0 0
 
 .tran 5p {tstop} 0 5p
 .control
-save out vpa_p vpa_n vspa_p#branch vspa_n#branch vsdd#branch vdd_b dp dn en_s xdut.xcore.gp xdut.xcore.gn xdut.vdrv xdut.xont.vbn xdut.xont.xsp.xka.g xdut.xont.xsp.xkb.g xdut.xont.xsn.xka.g xdut.xont.xsn.xkb.g xdut.drv_on vdd
+save out vpa_p vpa_n vspa_p#branch vspa_n#branch vsdd#branch vdd_b dp dn en_s xdut.xcore.gp xdut.xcore.gn xdut.vdrv xdut.xont.vbp xdut.xont.vbn xdut.xont.vr xdut.drv_on vdd
 run
 rusage trantime
 set wr_singlescale
@@ -56,13 +56,11 @@ let ven = v(en_s)
 let gp = v(xdut.xcore.gp)
 let gn = v(xdut.xcore.gn)
 let vdrv = v(xdut.vdrv)
+let ontvbp = v(xdut.xont.vbp)
 let ontvbn = v(xdut.xont.vbn)
-let ontg1 = v(xdut.xont.xsp.xka.g)
-let ontg2 = v(xdut.xont.xsp.xkb.g)
-let ontg3 = v(xdut.xont.xsn.xka.g)
-let ontg4 = v(xdut.xont.xsn.xkb.g)
+let ontvr = v(xdut.xont.vr)
 let drvon = v(xdut.drv_on)
 let vddc = v(vdd)
-wrdata pa.txt vout vpap vpan ipap ipan idd vddb vdp vdn ven gp gn vdrv drvon vddc ontvbn ontg1 ontg2 ontg3 ontg4
+wrdata pa.txt vout vpap vpan ipap ipan idd vddb vdp vdn ven gp gn vdrv drvon vddc ontvbp ontvbn ontvr
 .endc
 .end

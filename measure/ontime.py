@@ -1,9 +1,9 @@
 """Whether the on-time limit has settled before drv_on lets the drivers run.
 
-The limit is ready once its bias mirror and the zero of each of its four comparators have
-settled. Each node is judged by its mean over each pair of periods, since a comparator is zeroed
-every other period; it counts as settled once every later mean up to final_end stays within its
-band of the final value, the mean of the last FINAL_WINDOWS windows before final_end.
+The limit is ready once its bias and its reset level have settled. Each node is judged by its mean
+over each window of WINDOW_PERIODS periods; it counts as settled once every later mean up to
+final_end stays within its band of the final value, the mean of the last FINAL_WINDOWS windows
+before final_end.
 """
 
 import numpy as np
@@ -11,7 +11,7 @@ import numpy as np
 from measure import waves
 from measure.waves import MeasureError
 
-WINDOW_PERIODS = 2   # a comparator is zeroed every other period
+WINDOW_PERIODS = 2   # two periods smooth the resets' ripple on vr
 FINAL_WINDOWS = 4    # windows whose means give the final value
 
 
@@ -64,9 +64,9 @@ def ready_margin(time, nodes, drv_on, vdd, period, start, final_end, edge="first
     return on - settles[last], last
 
 
-# Bands: the sinks' gate within 5 mV (about 2% of their current at tt), and each comparator's
-# zero within 10 mV, 50 ps of the ramp at tt.
-NODES = {"ontvbn": 0.005, "ontg1": 0.010, "ontg2": 0.010, "ontg3": 0.010, "ontg4": 0.010}
+# Bands: the mirrors' gates within 5 mV, about 2% of their current at tt, and the reset level
+# within 10 mV, 40 ps of the ramp at tt.
+NODES = {"ontvbp": 0.005, "ontvbn": 0.005, "ontvr": 0.010}
 
 
 def limit_nodes(data, source):

@@ -1,7 +1,7 @@
 * ON-TIME LIMIT
-* lim_p or lim_n falls, ending that side's gate pulse, once the clock has stayed high 5/3 times as
+* lim_p or lim_n falls, ending that side's gate pulse, once the clock has stayed high 1.4 times as
 * long as it stayed low just before. A capacitor a side is reset at each falling edge of the
-* clock, integrates five units of current while the clock is low, and is emptied by three units
+* clock, integrates 4.2 units of current while the clock is low, and is emptied by three units
 * while it is high. The comparator trips when the capacitor is back at its reset level, so the
 * limit is a ratio of two mirror currents on one capacitor and follows the clock's own period at
 * every corner. It is ready one period after the clock starts.
@@ -11,9 +11,9 @@
 xen en_b en vdd vss sg13g2_inv_1
 
 * BIAS
-* I = (vdd - Vsg) / 117 kohm, about 6 uA at tt. Its value cancels in the limit and sets the swing,
-* about 0.35 V at tt.
-xbp vbp vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1                 $ two pmos units of 1u/2u, 3 uA each
+* I = (vdd - Vsg) / 117 kohm, about 6 uA at tt. Its value cancels in the limit and sets the
+* swing, about 0.3 V at tt.
+xbp vbp vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1                 $ two pmos units of 1u/2u
 xr1 vbp rb vss rppd w=0.5u l=225u                               $ 117 kohm
 xbs rb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1                $ no current in sleep
 xbu vbp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1             $ mirrors off in sleep
@@ -22,8 +22,9 @@ xbn vbn vbn vss vss sg13_lv_nmos w=2u l=2u ng=1                 $ two nmos units
 xbnd vbn en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * RESET LEVEL
-* vr is the threshold of a replica of the comparators' inverters, so a capacitor reset to vr
-* trips its comparator exactly when it comes back to vr, whatever the inverters' threshold.
+* vr is the threshold of a replica of the comparators' inverters, a third of their width, so a
+* capacitor reset to vr trips its comparator exactly when it comes back to vr, whatever the
+* inverters' threshold.
 xrn vr vr rs vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrp vr vr vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xrs rs en vss vss sg13_lv_nmos w=4u l=0.13u ng=1                $ wide, so it barely moves the threshold
@@ -58,7 +59,7 @@ xintb int_b int vdd vss sg13g2_inv_1
 * The source and the sink run all the time and are steered into the capacitor or to a rail, so
 * they stay in saturation and their gates see no kick. l = 2 um: their currents barely move with
 * their drains, which sweep the swing while their diodes' stay put.
-xsrc mp vbp vdd vdd sg13_lv_pmos w=5u l=2u ng=1                 $ five units, the ratio's numerator
+xsrc mp vbp vdd vdd sg13_lv_pmos w=4.2u l=2u ng=1               $ 4.2 units, the ratio's numerator
 xspa c int_b mp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xspd vss int mp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1                $ dumped to vss: vr must carry no current
 xsnk mn vbn vss vss sg13_lv_nmos w=3u l=2u ng=1                 $ three units, its denominator
@@ -66,17 +67,17 @@ xsna c ind mn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsnd vdd inb mn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * CAPACITOR
-* With the switches, the comparator's gate and the wiring the node holds about 25 fF, so 8 uA
-* over the 1.05 ns of integration gives 0.35 V at tt.
+* With the switches, the comparator's gate and the wiring the node holds about 30 fF, so 13 uA
+* over the 1.05 ns of integration gives 0.3 V at tt.
 xc c vss cap_cmim w=3.2u l=3.2u                                 $ 15 fF
-xrn c rst vr vss sg13_lv_nmos w=1u l=0.13u ng=1
-xrp c rst_b vr vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xrn c rst vr vss sg13_lv_nmos w=2u l=0.13u ng=1                 $ wide: c sits near mid-rail, where both halves are weak at ss
+xrp c rst_b vr vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xco c en_b vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1            $ held low in sleep
 xwc c vss cparasitic c=3f
 
 * COMPARATOR
 * The replica's inverter; lim falls when it rises with in high
-xcn cmp c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xcp cmp c vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xlim lim cmp ind vdd vss sg13g2_nand2_1
+xcn cmp c vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1               $ three replicas: at the threshold it only has their current
+xcp cmp c vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1
+xlim lim cmp ind vdd vss sg13g2_nand2_2
 .ends ontime_side

@@ -25,7 +25,10 @@ def burst(amplitude=1.0, rise_ns=40.0, idrain=10e-3, idd=3e-3, dp_peak=2.5, dn_p
         "idd": np.where(on, idd, 1e-9), "vddb": np.full_like(time, 1.2),
         "vdp": dp_peak * np.abs(np.sin(phase / 2)), "vdn": dn_peak * np.abs(np.cos(phase / 2)),
         "ven": np.where(on, 1.2, 0.0), "gp": gate, "gn": gaten, "vdrv": rail,
-        "rref": np.where(time < t_on + ref_ns * 1e-9, 1.2, 0.8),
+        # the limit's nodes: the bias and the reset level step to their final values at ref_ns
+        "ontvbp": np.where(time < t_on + ref_ns * 1e-9, 1.2, 0.6),
+        "ontvbn": np.where(time < t_on + ref_ns * 1e-9, 0.0, 0.4),
+        "ontvr": np.where(time < t_on + ref_ns * 1e-9, 1.2, 0.55),
         "drvon": np.where(on & (time >= t_on + drv_on_ns * 1e-9), 1.2, 0.0),
         "vddc": np.full_like(time, 1.2),
     }
@@ -156,20 +159,19 @@ def test_crossing_directions():
     assert waves.crossings(time, values, 0.0, rising=False)[0] == pytest.approx(0.25, abs=1e-3)
 
 
-def test_reference_ready_before_drv_on():
-    # the reference settles 20 ns after en, within a period, and drv_on rises 40 ns later
+def test_limit_ready_before_drv_on():
+    # the limit settles 20 ns after en and drv_on rises 40 ns later; windows are two periods long
     result = pa.figures(burst(rise_ns=5, ref_ns=20.0, drv_on_ns=60.0))
-    assert result["ontime_ready_ns"] == pytest.approx(40.0, abs=1e9 * PERIOD)
-    assert result["ontime_ref_mv"] == pytest.approx(400.0, abs=1.0)
+    assert result["ontime_ready_ns"] == pytest.approx(40.0, abs=2e9 * PERIOD)
 
 
-def test_reference_late_for_drv_on_is_negative():
+def test_limit_late_for_drv_on_is_negative():
     result = pa.figures(burst(rise_ns=5, ref_ns=70.0, drv_on_ns=60.0))
     assert result["ontime_ready_ns"] < -9.0
 
 
-def test_missing_reference_fails():
+def test_missing_limit_node_fails():
     data = burst(rise_ns=5)
-    del data["rref"]
-    with pytest.raises(MeasureError, match="rref"):
+    del data["ontvr"]
+    with pytest.raises(MeasureError, match="ontvr"):
         pa.figures(data)

@@ -110,29 +110,31 @@ def test_monitor_that_never_rises_fails():
         restart.figures(data)
 
 
-def with_reference(settle_ns, drv_on_ns):
+def with_limit(settle_ns, drv_on_ns):
     data = case()
     time = data["time"]
     back = STOP + GAP
-    data["rref"] = np.where(time < back + settle_ns * 1e-9, 1.2, 0.8)
+    late = time < back + settle_ns * 1e-9
+    data["ontvbp"] = np.where(late, 1.2, 0.6)
+    data["ontvbn"] = np.where(late, 0.0, 0.4)
+    data["ontvr"] = np.where(late, 1.2, 0.55)
     data["drvon"] = np.where((time < STOP + 5e-9) | (time >= back + drv_on_ns * 1e-9), 1.2, 0.0)
     data["vddc"] = np.full_like(time, 1.2)
     return data
 
 
-def test_reference_is_judged_against_the_rerun_wake():
-    result = restart.figures(with_reference(10.0, 30.0))
-    assert result["ontime_ready_rerun_ns"] == pytest.approx(20.0, abs=1e9 * PERIOD)
-    assert result["ontime_ref_rerun_mv"] == pytest.approx(400.0, abs=1.0)
+def test_limit_is_judged_against_the_rerun_wake():
+    result = restart.figures(with_limit(10.0, 30.0))
+    assert result["ontime_ready_rerun_ns"] == pytest.approx(20.0, abs=2e9 * PERIOD)
 
 
-def test_reference_after_the_rerun_wake_is_negative():
-    result = restart.figures(with_reference(35.0, 20.0))
+def test_limit_after_the_rerun_wake_is_negative():
+    result = restart.figures(with_limit(35.0, 20.0))
     assert result["ontime_ready_rerun_ns"] < -12.0
 
 
-def test_reference_without_drv_on_fails():
-    data = with_reference(10.0, 30.0)
+def test_limit_without_drv_on_fails():
+    data = with_limit(10.0, 30.0)
     del data["drvon"]
     with pytest.raises(MeasureError, match="drvon"):
         restart.figures(data)
