@@ -1,7 +1,7 @@
 * ON-TIME LIMIT
-* lim_p or lim_n falls, ending that side's gate pulse, once the clock has stayed high 1.4 times as
+* lim_p or lim_n falls, ending that side's gate pulse, once the clock has stayed high 1.3 times as
 * long as it stayed low just before. A capacitor a side is reset at each falling edge of the
-* clock, integrates 4.2 units of current while the clock is low, and is emptied by three units
+* clock, integrates 3.9 units of current while the clock is low, and is emptied by three units
 * while it is high. The comparator trips when the capacitor is back at its reset level, so the
 * limit is a ratio of two mirror currents on one capacitor and follows the clock's own period at
 * every corner. It is ready one period after the clock starts.
@@ -59,7 +59,7 @@ xintb int_b int vdd vss sg13g2_inv_1
 * The source and the sink run all the time and are steered into the capacitor or to a rail, so
 * they stay in saturation and their gates see no kick. l = 2 um: their currents barely move with
 * their drains, which sweep the swing while their diodes' stay put.
-xsrc mp vbp vdd vdd sg13_lv_pmos w=4.2u l=2u ng=1               $ 4.2 units, the ratio's numerator
+xsrc mp vbp vdd vdd sg13_lv_pmos w=3.9u l=2u ng=1               $ 3.9 units, the ratio's numerator
 xspa c int_b mp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xspd vss int mp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1                $ dumped to vss: vr must carry no current
 xsnk mn vbn vss vss sg13_lv_nmos w=3u l=2u ng=1                 $ three units, its denominator
@@ -67,7 +67,7 @@ xsna c ind mn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsnd vdd inb mn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * CAPACITOR
-* With the switches, the comparator's gate and the wiring the node holds about 30 fF, so 13 uA
+* With the switches, the comparator's gate and the wiring the node holds about 30 fF, so 12 uA
 * over the 1.05 ns of integration gives 0.3 V at tt.
 xc c vss cap_cmim w=3.2u l=3.2u                                 $ 15 fF
 xrn c rst vr vss sg13_lv_nmos w=2u l=0.13u ng=1                 $ wide: c sits near mid-rail, where both halves are weak at ss

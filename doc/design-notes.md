@@ -68,11 +68,10 @@ charge. The enable gate is a NAND3 whose input is about 11 fF. With gamma near 1
 gives F of about 3.6, and N = ln(2200/11)/ln F is about 4.1, so the chain has four stages
 (the NAND3 and three inverters, an even count, so the switch is on while its clock is high)
 at a taper of about 4.
-The per-pulse on-time limit charges a 47 fF cap_cmim, with about 35 fF of drawn track, through
-an 18 kohm rppd while the clock is high and empties it at once when the clock is low, so a clock
-stuck high opens the switch 1.7 ns (ff_hot) to 3.5 ns (ss_cold) after its last rising edge on the
-extracted core (design review R2). The clim of the first cut, 96 fF, was set on the schematic;
-see the design failures for the re-centring after extraction.
+The NAND3's third input is lim from the on-time limit (see "On-time limit" below), which opens
+the switch when its clock stays high too long. Until the limit below, the drivers held an RC
+one-shot of their own for this (design review R2); the sections that follow keep its figures where
+they explain why it was replaced.
 
 ### On-time margin
 
