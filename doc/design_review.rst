@@ -8,7 +8,10 @@ to S3), and the review of the first cut found six (T1 to T6). The drawn core and
 reviewed from a clean-clone CI run and six benches of the reviewer's own (U1 to U4), and the clock
 monitor was reviewed by reading its plan and draft before it was built (V1 to V6). The review of
 the clock monitor's landing found W1 to W3, and the plan of a limit timed by the clock was reviewed
-by reading before its trials (X1 to X6). Each finding is listed with its fix, the test or run
+by reading before its trials (X1 to X6). The second trial of that limit, with two capacitors a side,
+was reviewed by reading after its first runs on the block alone (Y1 to Y12); the landed limit,
+with one capacitor a side, was not reviewed again, and its lines give how each finding stands on
+it. Each finding is listed with its fix, the test or run
 that covers it, and its latest result. Lines R1 to T6 give the CI run of commit 7cd5e5b on a clean
 clone; lines U1 to X6 name their own runs. In every one
 the benches that contain the switch core simulated its extracted layout and every other block its
@@ -268,5 +271,77 @@ schematic.
      - No wire loads on x, top, r, lim_p and lim_n, the nodes that set the ratio.
      - medium
      - Estimates on x, top, topf and r in the trial (commit 33cb283); open until the block is drawn.
+     - none yet
+     - open
+   * - Y1
+     - No margin at ss, -20 C with the top supplies: the two-capacitor limit ran 1.89 ns there on the block alone, about 2.0 ns for the macro's 1.36 ns pulse, where W1 allows about 1.95 ns.
+     - high
+     - The landed limit is one capacitor a side at a ratio of 1.3, and its comparator is three replicas wide; 1.56 ns on the block alone at ss, -20 C and 1.32 V.
+     - rows clock_stuck_low_vd_range, clock_en_stop_vd and clock_other_side_vd_range; make crossings
+     - {Y1}
+   * - Y2
+     - The mirror units (1 x 2 um) leave about 9% of the ratio at 3 sigma, and no row bounds the limit's length under mismatch at the slow end.
+     - high
+     - Not taken: the landed limit keeps 1 x 2 um units, because larger gates held the bias 20 ns from settling in the second trial. Mismatch is run at tt only.
+     - oneshot_margin_mismatch at tt
+     - {Y2}
+   * - Y3
+     - The ratio is lost on the source's side: its drain follows the capacitor and is dumped away, and its nmos switch clips the ramp near 0.35 V at ss with 1.08 V.
+     - high
+     - The source's switches are pmos, and the capacitor now swings from vr, about 0.55 V, upwards, so nothing clips it; the drain's share is a fixed part of the ratio.
+     - block alone at six corners (design notes, on-time limit)
+     - the capacitor is back at vr 1.16 to 1.25 ns after the rising edge at every corner, within 8% (scratch deck of commit 1e7caaf, schematic)
+   * - Y4
+     - The zeroing switch sits at mid-rail, where both halves are near threshold at ss, -20 C with 1.08 V, and it opens before the reset.
+     - high
+     - The landed limit has no zeroing: vr is the threshold of a replica inverter, and the reset is a 2 um pair driven by a full-swing pulse.
+     - block alone at ss, -20 C, 1.08 V
+     - the reset ends 15 to 48 mV under vr over the corners, by the pair's own charge, which lengthens the limit by a fixed amount; limit 2.33 ns at ss, -20 C, 1.08 V, where the RC one-shot held 3.1 to 3.5 ns (scratch deck of commit 1e7caaf, schematic)
+   * - Y5
+     - The bias (vdd - Vsg)/R falls about 2.5 times at ss with 1.08 V, which slows the comparator and leaves the sink in triode.
+     - medium
+     - Bias kept. vr is now about 0.53 V there, so the sink stays in saturation; the comparator's delay at ss with 1.08 V is the largest term of the spread and is accepted, because the stack is weakest there.
+     - oneshot_margin at ss_cold and ss_hot; fault rows at ss_cold with 1.08 V
+     - {Y5}
+   * - Y6
+     - A stuck side's sink falls into triode after the trip and kicks the shared vbn, moving the running side's current while V1 keeps it sending.
+     - medium
+     - Not changed: the landed sink still follows its capacitor down after the trip. The running side's pulses stay normal in the one-side cases.
+     - rows clock_one_side_vd, clock_other_side_vd and their range rows
+     - {Y6}
+   * - Y7
+     - The memory keeps any phase: a long phase unseen by the monitor clips the capacitor, and the next limit becomes an absolute one.
+     - medium
+     - Accepted. The landed limit keeps the low phase, so after a gap with the clock low the first pulse has a limit of about 2 ns set by the swing's ceiling; that pulse is a normal one.
+     - frestart rows clock_restart_vd and clock_restart_vd_range
+     - {Y7}
+   * - Y8
+     - Sleep leaks: vr rests at vdd across switches into nodes held low.
+     - medium
+     - vr rests at vdd through the resistor and the replica, both open at the bottom; the leak is measured.
+     - pd bench, i_ont at ff_hot
+     - 0.15 uA for the limit, 1.32 uA for the macro at ff_hot (scratch pd run of commit 0bba0e3, schematic)
+   * - Y9
+     - Power while sending is about 100 uA, at the budget.
+     - medium
+     - The landed limit holds about 80 transistors and draws about 40 uA.
+     - pa bench at tt, overall efficiency against the RC limit
+     - {Y9}
+   * - Y10
+     - Edge hazards: lim rises for a few hundred ps when rx_en falls during a stuck pulse, and the source's dump closes a gate before its switch opens.
+     - low
+     - Both harmless, vdrv being down in the first; the landed limit has no toggle, and its reset and integration take in directly.
+     - logic of the block, read
+     - not simulated separately
+   * - Y11
+     - Leftovers of the first trial: the planted fault no longer applied, and the ready row and the notes described the old limit.
+     - medium
+     - The fault now swaps the widths of the source and the sink; the ready rows judge the bias and vr; the design notes describe the landed limit.
+     - .ci/run fault stage; rows ontime_ready and ontime_ready_rerun
+     - {Y11}
+   * - Y12
+     - No wire loads on the nodes that set the ratio.
+     - low
+     - 3 fF on each capacitor; the rest is open until the block is drawn.
      - none yet
      - open

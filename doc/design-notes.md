@@ -150,18 +150,79 @@ crossings after the fix found the same at the n side: clk_n stopped high while c
 as well. Closing them
 needs an on-time limit that tracks the clock period rather than an RC.
 
-### A limit timed by the clock: trials
+### On-time limit
 
-The RC limit cannot be re-centred, so the next limit is timed against the clock period. It is
-planned as a block of its own on vdd (ontime, fed by ckp, ckn, rx_en, drv_on and the sequencer's
-slope reference), whose lim_p and lim_n replace the RC one-shot as the third input of each
-driver's NAND3. The plan was reviewed by reading before it was built (doc/design_review.rst, X1 to
-X6). The trials below were built and run on the drv bench and in the macro, but none of it is on
-main's tree: the macro still has the RC one-shot, and the trial's netlist, benches, measurement,
-rows, redrawn core and planted fault are kept in commit 33cb283, the parent of the commit that
-took them out again.
+The on-time limit (spice/ontime.spice) is a block of its own on vdd, woken by rx_en together with
+the receivers. Its outputs lim_p and lim_n are the third input of each driver's NAND3. lim falls,
+ending that side's gate pulse, once the side's clock has stayed high 1.3 times as long as it
+stayed low just before, plus the comparator's and the gates' delay. A clock stuck high therefore
+opens its switch a fixed share of the clock's own period after its last rising edge. No RC sets
+the limit, which is what the RC one-shot could not do (design review W1).
 
-The trial's limit has three parts:
+Each side holds one capacitor, 15 fF of cap_cmim and about 30 fF with its switches, the
+comparator's gate and the wiring estimate:
+
+- A pulse of five gate delays after each falling edge of the clock resets it to vr.
+- For the rest of the low phase it integrates 3.9 units of a mirror current.
+- While the clock is high three units empty it, and the comparator rises when it is back at vr.
+
+The source and the sink run all the time and are steered into the capacitor or to a rail, so
+their gates see no kick and a stuck side does not move the running side's currents. They are
+2 um long, so their currents barely follow their drains. The comparator is an inverter, and vr is
+the threshold of a replica inverter of a third of its width, so the capacitor trips where it
+started whatever the inverters' threshold. The bias is (vdd - Vsg)/117 kohm, about 6 uA at tt. Its
+value cancels in the ratio and only sets the swing, 0.15 to 0.4 V over the corners. In sleep the
+bias, the replica and the resets are off and each capacitor is held at vss.
+
+The limit measured from the clock's rising edge on the block alone (ideal 50% clock stopped high
+after ten periods, scratch deck of the final netlist, schematic):
+
+| corner | limit | capacitor back at vr | comparator and gate |
+|---|---|---|---|
+| tt | 1.56 ns | 1.21 ns | 0.35 ns |
+| ff, 85 C, 1.32 V | 1.44 ns | 1.21 ns | 0.24 ns |
+| ff, -20 C, 1.32 V | 1.35 ns | 1.16 ns | 0.19 ns |
+| ss, -20 C, 1.32 V | 1.56 ns | 1.20 ns | 0.36 ns |
+| ss, -20 C, 1.08 V | 2.33 ns | 1.19 ns | 1.14 ns |
+| ss, 85 C, 1.08 V | 2.14 ns | 1.25 ns | 0.88 ns |
+
+The ratio part holds within 8% over every corner. The rest is the comparator, which is slow at ss
+with 1.08 V, where the inverter's threshold sits near both devices' Vt. There the stack is weakest
+and the RC one-shot held 3.1 to 3.5 ns without a row failing, so the longer limit costs nothing.
+At the top supplies the spread from ff, -20 C to ss, -20 C is 1.16 times, against 1.43 times for
+the RC one-shot.
+
+The two ends that set the ratio, from the macro benches (extracted core, every other block its
+schematic):
+
+- Normal pulses: the limit outlasts the longest normal gate pulse by 1.075 times at ff, -20 C
+  with the top supplies (drv bench at the crossing ff_cold_top, 600 mV a side; 1.084 at
+  150 mV), the smallest margin of any corner. A ratio of 1.4 gave 1.11 there and 1.17 at 85 mV a
+  side and 402 or 405 MHz.
+- Stuck gates: with clk_p stopped low at ss, -20 C and the top supplies the drain reaches 2.57 V
+  (fclklo at ss_cold_top, commit 1e7caaf), against 3.54 V with the RC one-shot. At ff_hot, where
+  clk_n stops high while clk_p runs on for 20 ns, the running side's drain reaches 3.17 V. A ratio
+  of 1.4 gave 3.32 V there, because the stuck n gate stayed on 1.66 ns where the RC one-shot had
+  held it 1.47 ns, and that set the ratio at 1.3.
+
+The margin that each crossing leaves is in doc/crossings.md (`make crossings`). The limit draws
+about 40 uA from vdd while the clock runs and 0.15 uA in sleep at ff_hot (pd bench). It is ready,
+its bias and vr within 5 and 10 mV of their final values, well before drv_on on every wake (rows
+ontime_ready and ontime_ready_rerun). It holds no loop and no self-biased reference: the bias is
+a resistor and a diode, and vr a replica inverter tied as a diode, so neither needs a start-up
+row.
+
+### Trials of a clock-timed limit
+
+Three limits timed by the clock were built before this one landed. None of the trials counts as an
+attempt on a pending row.
+
+#### A switched-capacitor period reference
+
+The first trial timed the limit against the clock period. It was planned as a block on vdd fed by
+ckp, ckn, rx_en, drv_on and the sequencer's slope reference, and reviewed by reading before it was
+built (doc/design_review.rst, X1 to X6). Its netlist, benches and rows are kept in commit 33cb283.
+It has three parts:
 
 - A period-to-voltage converter shared by both sides. A 60 fF cap_cmim moves csc (vdd - r) into
   a 1.2 pF node r once a period, from non-overlapping phases on ckp, and a mirror sink takes I out,
@@ -184,7 +245,7 @@ What it gave (scratch runs of `signoff sim` on the drv, pa and fault benches, co
 - The limit, from the driver input's rise to the gate's fall, spread from 1.76 to 2.38 ns over tt,
   ff_hot, ff, -20 C and ss, -20 C at the top supplies, 1.2 to 1.5 times the longest normal pulse.
 
-Why it is not landed:
+Why it was not landed:
 
 - **At 1.08 V and ss the limit fails.** At ss_cold the limit cut every pulse (0.8 to 1.0 ns) until
   the zeroing switch was made a pmos-nmos pair; then the drv bench's operating point no longer
@@ -216,10 +277,40 @@ The failures met on the way, with their causes and fixes:
 - **vdd - r spread too far with a (vdd - Vgs)/R bias** (0.3 to 0.72 V), so the bias now mirrors the
   sequencer's Vgs/R reference.
 
-The next step is to keep every switch that reaches r away from mid-rail at 1.08 V (r nearer vdd,
-with vdd - r about 0.2 V and a comparator that resolves it, or switches with a gate drive above
-vdd), and to start the bias ahead of the receivers. Until the limit works at every corner the
-pending rows keep the RC limit's figures, and the trials do not count as attempts on them.
+#### Two capacitors a side
+
+The second trial (commit 2eae008) kept the previous high phase instead of the period. Each side had
+two capacitors that took turns, toggled by a flip-flop at each falling edge: one integrated over
+the present high phase while the other, filled in the high phase before, was emptied at 3/4 of the
+current and tripped an inverter comparator zeroed against it. It was reviewed by reading after its
+first standalone runs (doc/design_review.rst, Y1 to Y12). It was dropped because:
+
+- **It tripled the simulation time.** With two flip-flops, four comparators and their zeroing
+  logic it held about 220 transistors, as many as the rest of the macro. The drv bench took 95 s
+  at tt against 33 s, with the same number of time points, and the pa bench 1.7 times longer.
+- **The zeroed comparators were slow at ss with 1.08 V.** The first inverter sat at its threshold
+  with little current, so c1 took 0.3 to 0.7 ns to cross mid-rail, and the limit spread from
+  1.45 ns (ff, 85 C) to 2.2 ns (ss, -20 C, 1.08 V).
+- **Its bias took 20 ns to settle.** Mirror gates of 2 x 4 um units on a few microamps charged
+  slowly, so the ready row read -15 ns at tt.
+
+#### Failures met on the landed limit
+
+- **A runt reset pulse.** Three gate delays from a nor3_1 gave a pulse that reached 0.75 V for
+  80 ps, and the capacitor was not reset. A strong nor of two inputs over five gate delays reaches
+  the rail.
+- **Dump currents moved vr.** With the source and the sink dumped into vr, 3 to 8 uA flowed into
+  the replica, whose impedance is tens of kilohm at ss, -20 C, and vr moved 0.1 to 0.25 V off the
+  comparator's threshold. They are now dumped to the rails.
+- **A starved comparator.** An inverter of 0.5 um and 0.3 um at its threshold has only the
+  replica's current to drive its load, so it lagged the capacitor by 0.55 ns at ss, -20 C and the
+  top supplies. The comparator is now three times the replica's width.
+- **Too long a limit at the slow corner.** With a ratio of 5/3 the stuck gate at ss, -20 C and the
+  top supplies reached 3.82 V (fclklo at ss_cold_top), more than the RC one-shot's 3.54 V. The
+  ratio is now 1.3.
+- **Loading the receivers' outputs.** Moving the reset's and the integrator's inputs from in to a
+  delayed copy of it, to lighten ckp, lengthened the limit by two gate delays and raised the drain
+  in the case with clk_n stopped at ff_hot from 3.32 V to 3.34 V. It was taken back.
 
 ### Clock monitor
 
