@@ -324,7 +324,7 @@ schematic.
    * - Y9
      - Power while sending is about 100 uA, at the budget.
      - medium
-     - The landed limit holds about 80 transistors and draws about 40 uA.
+     - The landed limit holds about 80 transistors and draws 122 uA at tt (block alone); the RC one-shots it replaces drew their own switching current from vdrv.
      - pa bench at tt, overall efficiency against the RC limit
      - {Y9}
    * - Y10

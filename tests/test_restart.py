@@ -138,3 +138,11 @@ def test_limit_without_drv_on_fails():
     del data["drvon"]
     with pytest.raises(MeasureError, match="drvon"):
         restart.figures(data)
+
+
+def test_no_rerun_wake_leaves_the_ready_figure_out():
+    data = with_limit(10.0, 30.0)
+    data["drvon"] = np.where(data["time"] < STOP + 5e-9, 1.2, 0.0)
+    result = restart.figures(data)
+    assert "ontime_ready_rerun_ns" not in result
+    assert "drive_back_ns" in result

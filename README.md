@@ -11,6 +11,7 @@ clk_n --[clkrx n]--ckn--|--[drv n]--gn--[sw n]--dn--+--[RFCs, filters, lattice b
                         |   \________ core, on the gated rail vdrv _______/   |
 en rst_n --[seq]-- vdrv, rx_en, rx_ok                                           +--[envdet]--vdet, vrep--[atmux]--> atest
 ckp ckn --[clkmon]-- lost_p lost_n
+ckp ckn rx_en --[ontime]-- lim_p lim_n (into drv p, drv n)
 en rst_n rx_ok lost_p lost_n tm[1:0] --[pa_ctrl]-- drv_en_p drv_en_n drv_on det_en sel_det sel_rep ready
 ```
 
@@ -95,9 +96,10 @@ make model-sweeps  # the switch model at tt against vpa and load, outside CI, in
 
 - A gated driver rail with slew-limited ramps gives a soft start and a soft stop, so the drain
   stays under 3.3 V through wake, stop, and a lost clock, and the cascode blocks the stack in sleep.
-- A per-pulse on-time limit in each driver opens the switch 1.7 to 3.5 ns after the last rising
-  edge if the clock stops, and Schmitt-squared receivers stop with the clock instead of running on
-  the macro's own ground bounce.
+- An on-time limit timed by the clock itself opens a switch whose clock stays high 1.3 times as
+  long as it was low just before, so a stopped clock cannot hold the stack on at any corner, and
+  Schmitt-squared receivers stop with the clock instead of running on the macro's own ground
+  bounce.
 - A clock monitor takes a clock lost for about 4 ns as a stop: vdrv soft-stops, ready falls, the
   lost side stays disabled, and the wake reruns once the returning clock has let the receivers
   settle, so a synthesiser that drops out and comes back cannot overstress the stack.
@@ -110,7 +112,7 @@ make model-sweeps  # the switch model at tt against vpa and load, outside CI, in
 
 | folder | contents |
 |---|---|
-| spice/ | one block a file: clkrx, clkmon, seq, drv, sw, core, envdet, atmux, ctrl (co-simulation wrapper), yamtep |
+| spice/ | one block a file: clkrx, clkmon, ontime, seq, drv, sw, core, envdet, atmux, ctrl (co-simulation wrapper), yamtep |
 | rtl/ | pa_ctrl.sv and clear_sync.sv (the two-flop clear synchroniser it uses twice) |
 | benches/ | ngspice decks, the board, the macro-on-board fragment, the crossings configuration |
 | layout/ | core.py (the core layout from the kit's PCells) and merge.py (joins the extraction's fingers) |

@@ -166,7 +166,7 @@ at its best (69%) near 50 to 70 ohm.
 
 ## Layout
 
-The switch core is 480.1 x 180.2 um (86,507 um2), drawn by layout/core.py with
+The switch core is 465.9 x 180.2 um (83,948 um2), drawn by layout/core.py with
 the two sides mirrored about the vertical axis. The kit's KLayout DRC deck finds no error, its
 extraction matches the schematic, and the extracted drain capacitance is 4.77 to 5.53 pF over the
 corners with the two sides equal to 0.0001% (`signoff run signoff/core.toml`, CI run of 103706c).
@@ -219,7 +219,7 @@ What the radio must do around a clock stop:
 | fault | what it is | caught by |
 |---|---|---|
 | drv_en_p_rising_edge | side p enabled on the rising clock edge, in its high phase | logic bench |
-| oneshot_resistor_short | the one-shot resistor entered as 3.4 um in place of 34 um | drv bench row oneshot_margin |
+| ontime_sink_units | the on-time limit's source and sink drawn with each other's widths, so each capacitor empties faster than it fills | drv bench row oneshot_margin |
 | gate_strap_spacing | the stack's metal1 gate straps drawn 0.13 um from the stripe ends | the kit's DRC (M1.b), signoff/core.toml |
 | shunt_cap_length | the shunt capacitor drawn 50 x 35 um in place of 50 x 50 um | model bench row model_cs (22.7% against at most 10%) |
 | clkmon_timer_resistor | the clock monitor's ckp-high timer resistor entered as 8.3 um in place of 83 um | frestart row clock_restart_drive: the timer trips every clock, the wake never reruns (110 ns against at most 100) |

@@ -205,8 +205,10 @@ schematic):
   of 1.4 gave 3.32 V there, because the stuck n gate stayed on 1.66 ns where the RC one-shot had
   held it 1.47 ns, and that set the ratio at 1.3.
 
-The margin that each crossing leaves is in doc/crossings.md (`make crossings`). The limit draws
-about 40 uA from vdd while the clock runs and 0.15 uA in sleep at ff_hot (pd bench). It is ready,
+The margin that each crossing leaves is in doc/crossings.md (`make crossings`). While the clock
+runs the limit draws 122 uA from vdd at tt and 201 uA at ff, 85 C and 1.32 V (block alone, scratch
+deck of commit 1e7caaf), most of it to switch its gates at 403 MHz and to hold the replica at its
+threshold, and 0.15 uA in sleep at ff_hot (pd bench). It is ready,
 its bias and vr within 5 and 10 mV of their final values, well before drv_on on every wake (rows
 ontime_ready and ontime_ready_rerun). It holds no loop and no self-biased reference: the bias is
 a resistor and a diode, and vr a replica inverter tied as a diode, so neither needs a start-up
@@ -473,7 +475,7 @@ droop over corners.
 
 The core is drawn by layout/core.py with the kit's PCells (nmos, nmosHV, pmos, cmim, rppd, ptap1,
 ntap1) and built by `make layout` into build/layout/core.gds. The p half is the mirror image of the
-n half about the vertical axis, so dp and dn, gp and gn and the two one-shots see the same wiring.
+n half about the vertical axis, so dp and dn, gp and gn and the two lim inputs see the same wiring.
 Each half holds, from the bottom up:
 
 - the vss spine (12 um tall, Metal2 to TopMetal1) with a substrate tap under it;
@@ -488,8 +490,10 @@ strap crosses the channel. The gates are contacted at both ends of the fingers b
 that run on to the driver. The driver sits beside the outer end of its own switch row, with its
 devices in one column and its nets on Metal3 tracks between the column and the row. The four
 80 x 40 um vdrv capacitors of each half stand at the outer edge beside the driver and the cascode
-gates, and the two halves' vdrv is joined across the top on TopMetal1. The core is 480.1 x 180.2 um
-(86,507 um2, with the one-shot track kept apart). It passes the kit's KLayout DRC deck with no error and matches the schematic in LVS.
+gates, and the two halves' vdrv is joined across the top on TopMetal1. The on-time limit sits
+outside the core, and each driver takes its lim on a Metal3 track of its own. The core is
+465.9 x 180.2 um (83,948 um2). It passes the kit's KLayout DRC deck with no error and matches the
+schematic in LVS (signoff/core.toml, SIGNOFF PASS).
 
 The layout required these changes to the schematic. The circuit is electrically the same.
 
@@ -499,7 +503,6 @@ The layout required these changes to the schematic. The circuit is electrically 
 | hv cascode (sw) | one 2400 um, 240 fingers | two 1200 um, 60 fingers of 20 um each |
 | vdrv decoupling (core) | four 80 x 80 um | eight 80 x 40 um, because the kit's MIM is at most 5625 um2 a device |
 | shunt capacitor (sw) | 53 x 53 um, 4.2 pF | 50 x 50 um, 3.75 pF, see below |
-| one-shot (drv) | clim 96 fF, 1 um and 2 um inverters | clim 47 fF, inverters sized for the drawn tracks, see the design failures |
 
 The estimated wire loads in spice/yamtep.spice all sit on nets between blocks (ckp and ckn to the
 control, dp and dn to the detector and the pads, vdrv from the sequencer, drv_en_p and drv_en_n
