@@ -162,9 +162,9 @@ schematic.
    * - U1
      - Clock stopped while sending at ss, -20 C with the top supplies: the on-time limit holds the n gate 2.12 ns against a normal 1.36 ns and the drain reaches 3.54 V, and 3.55 V with en falling 0 to 10 ns later.
      - high
-     - Open. The peak comes 2.3 ns after the stuck edge, before the clock monitor or the soft stop acts, so only the on-time limit bears on it. A shorter rppd (26 um, 2.94 V) cuts normal pulses at ff, and larger one-shot devices narrowed the limit's spread from 1.43 to 1.40 times only (design notes, clock stops over the whole range).
-     - rows clock_stuck_low_vd_range and clock_en_stop_vd (in signoff/pending); rows clock_stuck_high_vd_range and clock_one_side_vd_range; make crossings
-     - 3.54 V and 3.55 V, unmet (CI run of commit 103706c)
+     - The on-time limit is now timed by the clock (design notes, on-time limit): lim falls once a clock has stayed high 1.3 times as long as it was low before.
+     - rows clock_stuck_low_vd_range and clock_en_stop_vd; rows clock_stuck_high_vd_range and clock_one_side_vd_range
+     - 2.57 V and 2.56 V (CI run of commit 4eb68d4, extracted core)
    * - U2
      - Clock back after a gap with en high: the receivers return with their duty skewed for about 25 ns at full vdrv; 3.45 V at tt, 4.52 V at ss, -20 C with the top supplies.
      - high
@@ -198,9 +198,9 @@ schematic.
    * - V3
      - The monitor cannot act on the first peak of a stop, so U1 and the stop with en stay open.
      - high
-     - Agreed; the rows stay in signoff/pending with their figures until the on-time limit tracks the clock period.
+     - Agreed; the on-time limit timed by the clock bounds the first peak.
      - rows clock_stuck_low_vd_range and clock_en_stop_vd
-     - unmet, as U1
+     - met, as U1
    * - V4
      - The draft's timers tripped 5.8-9.6 ns after the last edge, not 3-6 ns.
      - medium
@@ -222,15 +222,15 @@ schematic.
    * - W1
      - The RC on-time limit cannot close U1: the stuck gate must end by about 1.95 ns at ss, -20 C with the top supplies while the longest normal gate pulse is 1.47 ns at ff_hot, a window of about 1.33 times, and rppd alone moves 1.22 times over its corners.
      - high
-     - Open. A limit timed by the clock period was planned (X1 to X6) and tried in the macro; it holds every stop at ss, -20 C with the top supplies but fails at ss with 1.08 V, and its reference is not settled before drv_on (design notes, a limit timed by the clock: trials).
-     - rows clock_stuck_low_vd_range and clock_en_stop_vd (in signoff/pending); oneshot_margin and oneshot_margin_mismatch; make crossings
-     - RC limit unchanged, 3.54 V and 3.55 V (CI run of commit 103706c); the trial gave 2.78 to 3.03 V for those stops and 2.77 V for W2's, but cut every pulse or ran to 3.1 ns at ss with 1.08 V (scratch runs on commits 9d19881 to 33cb283, extracted core)
+     - A pulse-width memory (design notes, on-time limit), after two trials (design notes, trials of a clock-timed limit): one capacitor a side filled over the low phase and emptied at 1/1.3 of that rate while the clock is high. Its spread over ff and ss at -20 C with the top supplies is 1.16 times on the block alone, against 1.43 times for the RC.
+     - rows clock_stuck_low_vd_range and clock_en_stop_vd; oneshot_margin and oneshot_margin_mismatch; drv bench at ff_cold_top; make crossings (stopped, not complete)
+     - 2.57 V and 2.56 V; oneshot_margin 1.09 to 1.35, 1.10 under mismatch at tt (CI run of commit 4eb68d4, extracted core); 1.075 at ff, -20 C with the top supplies (scratch drv run of commit 1e7caaf); open at ss_cold, where the limit is not ready in time (Y5)
    * - W2
      - clk_n stopped high while clk_p runs reads 3.50 V at ss, -20 C with the top supplies, and no row runs that crossing.
      - high
-     - Open with W1; the row is to come with the new limit, and the case stays listed in signoff/pending.
-     - fclkone with side = -1 at ss_cold with vdd 1.32 V and vpa 0.84 V (planned row)
-     - 3.50 V, unmet (make crossings on commit 103706c)
+     - Row clock_other_side_vd_range added with the limit timed by the clock.
+     - row clock_other_side_vd_range (fclkone with side = -1 at ss_cold with vdd 1.32 V and vpa 0.84 V)
+     - 2.83 V (CI run of commit 4eb68d4, extracted core)
    * - W3
      - The drain's steady peak at the fast corner leaves little headroom for a transient of the tank.
      - medium
@@ -278,13 +278,13 @@ schematic.
      - high
      - The landed limit is one capacitor a side at a ratio of 1.3, and its comparator is three replicas wide; 1.56 ns on the block alone at ss, -20 C and 1.32 V.
      - rows clock_stuck_low_vd_range, clock_en_stop_vd and clock_other_side_vd_range; make crossings
-     - {Y1}
+     - 2.57 V with clk_p stopped low, 2.56 V with en falling 2.5 ns later and 2.83 V with clk_n stopped high, all at ss, -20 C with the top supplies (CI run of commit 4eb68d4, extracted core)
    * - Y2
      - The mirror units (1 x 2 um) leave about 9% of the ratio at 3 sigma, and no row bounds the limit's length under mismatch at the slow end.
      - high
      - Not taken: the landed limit keeps 1 x 2 um units, because larger gates held the bias 20 ns from settling in the second trial. Mismatch is run at tt only.
      - oneshot_margin_mismatch at tt
-     - {Y2}
+     - 1.10 to 1.22 over 40 samples at tt, against 1.13 at nominal (CI run of commit 4eb68d4, extracted core); not run at the slow or the fast end
    * - Y3
      - The ratio is lost on the source's side: its drain follows the capacitor and is dumped away, and its nmos switch clips the ramp near 0.35 V at ss with 1.08 V.
      - high
@@ -302,19 +302,19 @@ schematic.
      - medium
      - Bias kept. vr is now about 0.53 V there, so the sink stays in saturation; the comparator's delay at ss with 1.08 V is the largest term of the spread and is accepted, because the stack is weakest there.
      - oneshot_margin at ss_cold and ss_hot; fault rows at ss_cold with 1.08 V
-     - {Y5}
+     - oneshot_margin 1.09 at ss_cold and 1.20 at ss_hot; clock_stuck_high_vd_range 2.41 V and clock_one_side_vd_range 2.71 V at ss_cold with 1.08 V; but the limit is not ready in time at ss_cold (ontime_ready -27.6 ns, in signoff/pending) and cuts pulses there in the pa bench (CI run of commit 4eb68d4, extracted core); a replica three times wider settles vr within 40 ns of the clock's start on the block alone, not landed
    * - Y6
      - A stuck side's sink falls into triode after the trip and kicks the shared vbn, moving the running side's current while V1 keeps it sending.
      - medium
      - Not changed: the landed sink still follows its capacitor down after the trip. The running side's pulses stay normal in the one-side cases.
      - rows clock_one_side_vd, clock_other_side_vd and their range rows
-     - {Y6}
+     - clock_one_side_vd 2.98 V at ff_hot, clock_other_side_vd 3.17 V at ff_hot, 0.13 V under the limit (CI run of commit 4eb68d4, extracted core)
    * - Y7
      - The memory keeps any phase: a long phase unseen by the monitor clips the capacitor, and the next limit becomes an absolute one.
      - medium
      - Accepted. The landed limit keeps the low phase, so after a gap with the clock low the first pulse has a limit of about 2 ns set by the swing's ceiling; that pulse is a normal one.
      - frestart rows clock_restart_vd and clock_restart_vd_range
-     - {Y7}
+     - clock_restart_vd 2.65 V at tt and clock_restart_vd_range 2.66 V at ss_cold with the top supplies (CI run of commit 4eb68d4, extracted core)
    * - Y8
      - Sleep leaks: vr rests at vdd across switches into nodes held low.
      - medium
@@ -326,7 +326,7 @@ schematic.
      - medium
      - The landed limit holds about 80 transistors and draws 122 uA at tt (block alone); the RC one-shots it replaces drew their own switching current from vdrv.
      - pa bench at tt, overall efficiency against the RC limit
-     - {Y9}
+     - overall efficiency 61.27% at tt against 60.95% with the RC one-shots in the run of commit 8060285 beside it (CI run of commit 4eb68d4, extracted core)
    * - Y10
      - Edge hazards: lim rises for a few hundred ps when rx_en falls during a stuck pulse, and the source's dump closes a gate before its switch opens.
      - low
@@ -338,7 +338,7 @@ schematic.
      - medium
      - The fault now swaps the widths of the source and the sink; the ready rows judge the bias and vr; the design notes describe the landed limit.
      - .ci/run fault stage; rows ontime_ready and ontime_ready_rerun
-     - {Y11}
+     - faults: the first run failed to apply the patch made before the ratio's last change, and the restart measure stopped the clock-monitor fault's run; both mended in commit f52d84c, whose CI run is in doc/ci-time.md
    * - Y12
      - No wire loads on the nodes that set the ratio.
      - low

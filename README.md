@@ -23,7 +23,7 @@ and the thick-oxide cascode blocks the stack in sleep.
 
 ## Results
 
-Every figure below is from the CI run of commit 103706c on a clean clone (`.ci/run`, which runs
+Every figure below is from the CI run of commit 4eb68d4 on a clean clone (`.ci/run`, which runs
 `signoff run` on signoff/core.toml and signoff/yamtep.toml), over the corners tt, ss_cold, ss_hot
 and ff_hot. The switch core is simulated from its extracted layout in every bench that contains
 it; the other blocks are schematics. doc/results.md has every row per corner, and
@@ -31,39 +31,38 @@ doc/datasheet.md the datasheet.
 
 | row | limit | result (worst corner) |
 |---|---|---|
-| output power at tt | at least 10 dBm | 11.56 dBm |
-| output power | at least 8.5 dBm | 10.09 dBm (ss_hot) |
-| drain efficiency | at least 55% | 64.2% (ss_hot) |
-| overall efficiency | at least 40% | 56.3% (ss_hot) |
-| drain peak over a burst, ff_hot | at most 3.3 V | 2.89 V |
-| wake to within 1 dB | at most 150 ns | 95.5 ns (ss_hot) |
-| powered-down current, ff_hot | at most 10 uA | 1.18 uA |
-| supply power at tt | at most 36 mW | 23.51 mW |
-| test-pin error | at most 1 dB | 0.30 dB (ss_cold) |
-| test-pin error under mismatch, 20 samples | at most 1 dB | 0.15 dB |
-| third harmonic (stretch) | -25 dBc or lower | -36.4 dBc (ss_cold) |
+| output power at tt | at least 10 dBm | 11.49 dBm |
+| output power | at least 8.5 dBm | 9.98 dBm (ss_cold) |
+| drain efficiency | at least 55% | 64.7% (ss_hot) |
+| overall efficiency | at least 40% | 56.8% (ss_hot) |
+| drain peak over a burst, ff_hot | at most 3.3 V | 2.84 V |
+| wake to within 1 dB | at most 150 ns | 95.3 ns (ss_hot) |
+| powered-down current, ff_hot | at most 10 uA | 1.32 uA |
+| supply power at tt | at most 36 mW | 22.99 mW |
+| test-pin error | at most 1 dB | 0.37 dB (ss_cold) |
+| test-pin error under mismatch, 20 samples | at most 1 dB | 0.18 dB |
+| third harmonic (stretch) | -25 dBc or lower | -33.4 dBc (ss_cold) |
 | receiver start | at most 60 ns | 26.3 ns (ss_hot) |
-| receiver loop phase margin | at least 60 deg | 90.3 deg (ss_cold) |
-| Verilog-A model against transistors, output power | at most 0.5 dB | 0.41 dB (ss_cold) |
+| receiver loop phase margin | at least 60 deg | 90.4 deg (ss_cold) |
+| Verilog-A model against transistors, output power | at most 0.5 dB | 0.47 dB (ss_cold) |
 
-The project's own rows mostly hold as well. In the other clock-stop rows (either clock held high
-or low, or one side alone, at ss_cold and ff_hot and at the top drain supply) the drain stays at
-or under 3.23 V. It stays at or under 3.11 V
-when the clock comes back after a gap with en high, and the rerun wake's first gate pulse comes
-89.1 ns after the clock's return. Two rows are unmet and stand in signoff/pending: with clk_p
-stopped low at ss, -20 C and the top supplies the drain reaches 3.54 V, and 3.55 V with en falling
-2.5 ns after the stop, because the on-time limit is still too long there (doc/design-notes.md,
-clock stops over the whole range). The receivers are at rest within 0.41 ns of a lost clock, the
-on-time limit outlasts the longest normal gate pulse by at least 1.11 times (1.31 under mismatch),
-and the sequencer's slope reference has at least 97.7 degrees of phase margin. The core layout
-passes the kit's KLayout DRC with no error and matches its schematic (`signoff run
-signoff/core.toml` ends SIGNOFF PASS). The control logic's bench and reset test pass with no
-failure and no unknown output, and the kit's OpenROAD flow routes it with no violation and
-0.080 ns setup and 0.097 ns hold slack. The Verilog-A switch model (model/yamtep_sw.va) takes its
-parameters from block runs on the extracted core at each corner, and its shunt capacitance is held
-to the design's 5.2 pF within 10%. All five planted faults are caught (three in circuits, one in the
-layout, one in the logic). `signoff run signoff/yamtep.toml` ends SIGNOFF OPEN, with the two
-clock-stop rows above in signoff/pending; only SIGNOFF PASS is signed off.
+The project's own rows mostly hold as well. An on-time limit timed by the clock (spice/ontime.spice)
+now bounds every clock stop: the drain stays at or under 3.17 V in every clock-stop row, at
+ss_cold and ff_hot and at the top supplies, 2.57 V where the RC one-shot before it let it reach
+3.54 V. It stays at or under 2.66 V when the clock comes back after a gap with en high, and the
+rerun wake's first gate pulse comes 87.3 ns after the clock's return. The limit outlasts the
+longest normal gate pulse by at least 1.09 times (1.10 under mismatch at tt). It is not settled
+in time at ss_cold, where it cuts some pulses during the burst and costs about 0.4 dB of output
+power; that row (ontime_ready) stands in signoff/pending, as does the CI time, which grew 21% with
+the limit. The receivers are at rest within 0.37 ns of a lost clock, and the sequencer's slope
+reference has at least 97.7 degrees of phase margin. The core layout passes the kit's KLayout DRC
+with no error and matches its schematic (`signoff run signoff/core.toml` ends SIGNOFF PASS). The
+control logic's bench and reset test pass with no failure and no unknown output, and the kit's
+OpenROAD flow routes it with no violation and 0.080 ns setup and 0.098 ns hold slack. The
+Verilog-A switch model (model/yamtep_sw.va) takes its parameters from block runs on the extracted
+core at each corner, and its shunt capacitance is held to the design's 5.2 pF within 10%. The
+planted faults are listed in the datasheet. `signoff run signoff/yamtep.toml` ends SIGNOFF OPEN,
+with the row above in signoff/pending; only SIGNOFF PASS is signed off.
 
 ## Use
 

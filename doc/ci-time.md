@@ -1,5 +1,72 @@
 # CI time
 
+The on-time limit timed by the clock adds about 80 transistors beside the macro's 250 or so, and
+every macro bench carries it. Side by side in one session, a clean clone of commit 8060285 (the
+RC one-shot) and one of commit 4eb68d4 (the limit timed by the clock) ran the whole `.ci/run` at
+the same time on this machine's 8 cores, with `make crossings` running beside them for the first
+hour, so each run had a fraction of a core per simulation and both CPU times are several times
+their figures on an idle machine (104 transient CPU-minutes for commit 42ae4d5 in an earlier
+session). The ratio between the two holds; the absolute minutes do not.
+
+| tree | transient CPU minutes | wall time |
+|---|---|---|
+| 8060285, RC one-shot | 520.5 | 82 min |
+| 4eb68d4, limit timed by the clock | 631.8 | 96 min |
+
+The whole run grows by 21%, against the 10% allowed for new rows, so this budget is missed and
+stands in signoff/pending. The new rows themselves are cheap: clock_other_side_vd_range is one
+fclkone run and ontime_ready_rerun rides on the frestart runs that were there. The growth is the
+block in every macro deck: pa, fclkone and testpin take 46%, 40% and 31% more. The drv bench,
+which lost the core's two RC one-shots and holds no sequencer, detector or control, moved from
+58.9 to 55.1 CPU-minutes, within this machine's spread under load. The second trial of the
+limit, with about 220 transistors, was dropped partly for this (design notes, trials of a
+clock-timed limit). The planted faults' runs are not in the table. The first run of 4eb68d4
+failed two fault checks (doc/design_review.rst, Y11); the same tree with both mended, commit
+f52d84c, ran `.ci/run` alone afterwards (below).
+
+Per bench, commit 8060285:
+
+| bench | runs | simulated ns | transient CPU minutes |
+|---|---|---|---|
+| testpin | 24 | 3888 | 186.4 |
+| drv | 48 | not read | 58.9 |
+| pa | 4 | 1060 | 47.0 |
+| fclkone | 5 | 875 | 38.3 |
+| fclkhi | 5 | 875 | 35.0 |
+| model | 8 (4 runs without a CPU figure) | 1040 | 29.3 |
+| fendrop | 4 | 680 | 27.5 |
+| fgap | 2 | 620 | 24.1 |
+| fclklo | 3 | 525 | 22.9 |
+| frestart | 2 | not read | 21.4 |
+| fclken | 2 | not read | 14.6 |
+| fstopen | 1 | 400 | 12.9 |
+| pd | 1 | 60 | 2.3 |
+| all | 109 | | 520.5 |
+
+Per bench, commit 4eb68d4:
+
+| bench | runs | simulated ns | transient CPU minutes |
+|---|---|---|---|
+| testpin | 24 | 3888 | 244.8 |
+| pa | 4 | 1060 | 68.6 |
+| drv | 48 | not read | 55.1 |
+| fclkone | 6 | 1050 | 53.5 |
+| fclkhi | 5 | 875 | 40.0 |
+| model | 8 (4 runs without a CPU figure) | 1040 | 37.7 |
+| frestart | 3 | not read | 29.8 |
+| fclklo | 3 | 525 | 26.3 |
+| fendrop | 4 | 680 | 26.1 |
+| fgap | 2 | 620 | 18.7 |
+| fclken | 2 | not read | 16.1 |
+| fstopen | 1 | 400 | 11.7 |
+| pd | 1 | 60 | 3.6 |
+| all | 111 | | 631.8 |
+
+The rx, rxloop, seq and seqref decks print no CPU figure, as before. The tables are from `python3
+-m doc.ci_time build/signoff/yamtep` in each clone.
+
+## Earlier runs
+
 `.ci/run` on a clean clone of commit 7cd5e5b took 31 minutes on 8 cores (30 m 49 s of wall time,
 212 CPU-minutes), with the switch core simulated from its extracted layout. The whole-spec check of
 signoff/yamtep.toml took 1548 s, its three planted faults 212 s, and signoff/core.toml about 1.5

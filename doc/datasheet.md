@@ -40,21 +40,27 @@ Corners: tt (1.2 V, vpa 0.8 V, 27 C), ss_cold (ss, 1.08 V, 0.76 V, -20 C), ss_ho
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit | margin |
 |---|---|---|---|---|---|---|
-| output power (dBm) | 11.56 | 10.37 | 10.09 | 12.07 | at least 10 at tt, 8.5 at every corner | 1.56 dB at tt, 1.59 dB |
-| drain efficiency (%) | 69.6 | 67.1 | 64.2 | 68.0 | at least 55 | 9.2 points |
-| overall efficiency (%) | 60.9 | 59.0 | 56.3 | 58.2 | at least 40 | 16.3 points |
-| supply power (mW) | 23.51 | | | | at most 36 at tt | 12.49 mW |
-| drain peak over a burst (V) | | | | 2.89 | at most 3.3 at ff_hot | 0.41 V |
-| wake, en to within 1 dB (ns) | 75.0 | 94.4 | 95.5 | 63.9 | at most 150 | 54.5 ns |
-| third harmonic (dBc) | -38.9 | -36.4 | -36.8 | -37.8 | -25 or lower (stretch) | 11.4 dB |
-| test-pin error (dB) | 0.01 | 0.30 | 0.09 | 0.14 | at most 1 | 0.70 dB |
-| receiver start (ns) | 18.5 | 26.2 | 26.3 | 15.8 | at most 60 | 33.7 ns |
-| receiver loop phase margin (deg) | 100.1 | 90.3 | 92.2 | 100.6 | at least 60 | 30.3 deg |
-| model against transistors, output power (dB) | 0.21 | 0.41 | 0.39 | 0.11 | at most 0.5 | 0.09 dB |
+| output power (dBm) | 11.49 | 9.98 | 10.03 | 12.08 | at least 10 at tt, 8.5 at every corner | 1.48 dB at tt, 1.47 dB |
+| drain efficiency (%) | 69.9 | 67.9 | 64.7 | 68.0 | at least 55 | 9.7 points |
+| overall efficiency (%) | 61.3 | 59.1 | 56.8 | 58.7 | at least 40 | 16.8 points |
+| supply power (mW) | 22.99 | | | | at most 36 at tt | 13.01 mW |
+| drain peak over a burst (V) | | | | 2.84 | at most 3.3 at ff_hot | 0.46 V |
+| wake, en to within 1 dB (ns) | 75.0 | 94.2 | 95.3 | 63.9 | at most 150 | 54.7 ns |
+| third harmonic (dBc) | -37.8 | -33.4 | -35.8 | -38.0 | -25 or lower (stretch) | 8.4 dB |
+| test-pin error (dB) | 0.03 | 0.37 | 0.11 | 0.13 | at most 1 | 0.63 dB |
+| receiver start (ns) | 18.4 | 26.1 | 26.3 | 15.7 | at most 60 | 33.7 ns |
+| receiver loop phase margin (deg) | 100.1 | 90.4 | 92.3 | 100.7 | at least 60 | 30.4 deg |
+| model against transistors, output power (dB) | 0.19 | 0.47 | 0.38 | 0.11 | at most 0.5 | 0.03 dB |
 
-Under mismatch at tt (20 samples) the worst test-pin error is 0.15 dB, the on-time limit outlasts
-the longest normal gate pulse by at least 1.31 times, and the skew between the two receivers'
-outputs stays within -21.2 to +13.6 ps, against a budget of -100 to +60 ps (the skew at which the pa at
+Every figure in the table is from the CI run of commit 4eb68d4 on a clean clone (extracted core,
+every other block its schematic). At ss_cold the on-time limit is not settled when the drivers
+start and cuts some gate pulses during the burst (design notes, on-time limit), which takes about
+0.4 dB of output power there (10.38 dBm with the RC one-shot in the run of commit 8060285) and
+widens the model's error to 0.47 dB. That corner's ready row is open in signoff/pending.
+
+Under mismatch at tt (20 samples) the worst test-pin error is 0.18 dB, the on-time limit outlasts
+the longest normal gate pulse by at least 1.10 times, and the skew between the two receivers'
+outputs stays within -21.4 to +13.7 ps, against a budget of -100 to +60 ps (the skew at which the pa at
 tt loses 0.2 dB). Five pa samples at tt from `make mismatch` on commit e057884 (doc/mismatch.md, extracted core) give
 11.54 to 11.57 dBm, 69.5 to 69.8% drain efficiency and 2.53 to 2.56 V of drain peak.
 
@@ -79,12 +85,12 @@ after en falls (fgap bench, tt and ss_cold).
 When en falls, vdrv ramps down with the clock still running, so the tank empties into the load,
 and the whole stop is asynchronous.
 
-Powered down at ff_hot the macro draws 1.18 uA from both supplies (pd bench): detector 0.55 uA,
-sequencer 0.32 uA, receivers 0.11 uA, control's buffers 0.11 uA, clock monitor 0.06 uA, vpa
-0.03 uA. The control logic is co-simulated, so its own leakage is not in that figure. The flow's
-Liberty power report gives 0.063 uA at its fast corner (1.32 V, -40 C) and 0.130 uA at its slow
-corner (1.08 V, 125 C). Neither is ff at 85 C, so we take the larger as an estimate, about
-1.31 uA in total.
+Powered down at ff_hot the macro draws 1.32 uA from both supplies (pd bench, CI run of commit
+4eb68d4): detector 0.54 uA, sequencer 0.32 uA, on-time limit 0.15 uA, receivers 0.10 uA,
+control's buffers 0.10 uA, clock monitor 0.06 uA, vpa 0.03 uA. The control logic is co-simulated,
+so its own leakage is not in that figure. The flow's Liberty power report gives 0.063 uA at its
+fast corner (1.32 V, -40 C) and 0.130 uA at its slow corner (1.08 V, 125 C). Neither is ff at
+85 C, so we take the larger as an estimate, about 1.45 uA in total.
 
 ## Clock input
 
@@ -175,28 +181,32 @@ corners with the two sides equal to 0.0001% (`signoff run signoff/core.toml`, CI
 
 ## Behaviour on faults
 
-The drain limit of 3.3 V holds for every clock fault below except a clock that stops with clk_p
-low at slow devices, -20 C and the top supplies (two rows, open in signoff/pending). At the same
-crossing, clk_n stopped high while clk_p runs reads 3.50 V (`make crossings-faults`,
-doc/crossings.md), for the same reason; no row runs it there yet.
+The drain limit of 3.3 V holds for every clock fault below (CI run of commit 4eb68d4). An on-time
+limit timed by the clock ends a gate pulse whose clock stays high 1.3 times as long as it stayed
+low just before. Measured from the driver input's rising edge to the gate's fall, a stuck gate is
+opened after 1.54 to 1.59 ns at ff, -20 C with the top supplies, 1.67 to 1.74 ns at ff_hot, 1.76
+to 1.82 ns at tt, 1.84 to 2.08 ns at ss_cold and 2.04 ns at ss_hot, against longest normal
+pulses of 1.43 to 1.71 ns (drv bench at 150 and 600 mV a side; ff, -20 C from a scratch run of
+commit 1e7caaf).
 
 | case | corner and supplies | drain peak |
 |---|---|---|
-| clock stopped with clk_p high | ss_cold / ff_hot | 3.07 V / 2.89 V |
-| the same, slow and cold with vpa 0.84 V | ss_cold, vdd 1.08 V | 3.23 V |
-| clock stopped with clk_p low | ss_cold / ff_hot | 3.09 V / 2.75 V |
-| the same, slow and cold with the top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 3.54 V, over the limit |
-| clock stopped with clk_p low, en falling 2.5 ns later, top supplies | ss_cold / ff_hot | 3.55 V, over the limit / 2.75 V |
-| clk_p stopped, clk_n running | ss_cold / ff_hot | 3.04 V / 2.95 V |
-| the same, slow and cold with vpa 0.84 V | ss_cold, vdd 1.08 V | 3.18 V |
-| clk_n stopped, clk_p running | ss_cold / ff_hot | 2.97 V / 3.19 V |
-| clock back after 8 periods at the opposite phase, 600 mV a side, en high | tt | 2.85 V |
-| the same, slow and cold with the top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 3.11 V |
-| en dropped at four phases of a period | ff_hot | 2.89 V |
+| clock stopped with clk_p high | ss_cold / ff_hot | 2.21 V / 2.94 V |
+| the same, slow and cold with vpa 0.84 V | ss_cold, vdd 1.08 V | 2.41 V |
+| clock stopped with clk_p low | ss_cold / ff_hot | 2.11 V / 2.86 V |
+| the same, slow and cold with the top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 2.57 V |
+| clock stopped with clk_p low, en falling 2.5 ns later, top supplies | ss_cold / ff_hot | 2.56 V / 2.86 V |
+| clk_p stopped, clk_n running | ss_cold / ff_hot | 2.44 V / 2.98 V |
+| the same, slow and cold with vpa 0.84 V | ss_cold, vdd 1.08 V | 2.71 V |
+| clk_n stopped, clk_p running | ss_cold / ff_hot | 2.54 V / 3.17 V |
+| the same, slow and cold with the top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 2.83 V |
+| clock back after 8 periods at the opposite phase, 600 mV a side, en high | tt | 2.65 V |
+| the same, slow and cold with the top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 2.66 V |
+| en dropped at four phases of a period | ff_hot | 2.84 V |
 
-With the clock stopped, both receiver outputs are at rest within 0.41 ns and carry at most 12 mV of
+With the clock stopped, both receiver outputs are at rest within 0.37 ns and carry at most 9 mV of
 residual swing (fclkhi bench, every corner). After the clock stops and en falls, the macro reaches
-sleep with no clock (1.01 uA at ff_hot).
+sleep with no clock (1.22 uA at ff_hot).
 
 The clock monitor flags a receiver output that has held one level for about 4 ns (3.8 ns at tt
 and 4.6 ns at slow, cold and the top supplies in the restart runs). The macro then soft-stops as
@@ -208,9 +218,12 @@ ring-up count as after en.
 What the radio must do around a clock stop:
 
 - Keep the clock running while en falls and for the soft stop after it (about 20 ns). A burst
-  ended that way stays at or under 2.89 V at ff_hot (pa and fendrop benches). Stopping the
-  synthesiser together with en is the stuck-clock case above and reaches 3.55 V at slow, cold and
-  the top supplies.
+  ended that way stays at or under 2.84 V at ff_hot (pa and fendrop benches). Stopping the
+  synthesiser together with en is the stuck-clock case above, and the on-time limit holds it at
+  2.86 V or under; a stop that leaves the clock high for longer than the limit is always ended by
+  the limit, but the tank then rings down from a hard stop instead of a soft one.
+- Keep the clock's duty near 50%. The limit is set by the low phase before each high phase, so a
+  clock whose high phase is much longer than its low phase has its pulses cut.
 - After any interruption of the clock with en high, wait for ready before sending data. The
   macro restarts by itself, about 90 ns plus the ring-up after the clock is back.
 

@@ -175,7 +175,7 @@ value cancels in the ratio and only sets the swing, 0.15 to 0.4 V over the corne
 bias, the replica and the resets are off and each capacitor is held at vss.
 
 The limit measured from the clock's rising edge on the block alone (ideal 50% clock stopped high
-after ten periods, scratch deck of the final netlist, schematic):
+after ten periods, scratch deck of commit 1e7caaf, schematic):
 
 | corner | limit | capacitor back at vr | comparator and gate |
 |---|---|---|---|
@@ -187,8 +187,8 @@ after ten periods, scratch deck of the final netlist, schematic):
 | ss, 85 C, 1.08 V | 2.14 ns | 1.25 ns | 0.88 ns |
 
 The ratio part holds within 8% over every corner. The rest is the comparator, which is slow at ss
-with 1.08 V, where the inverter's threshold sits near both devices' Vt. There the stack is weakest
-and the RC one-shot held 3.1 to 3.5 ns without a row failing, so the longer limit costs nothing.
+with 1.08 V, where the inverter's threshold sits near both devices' Vt. There the stack is weakest,
+and the RC one-shot held 3.1 to 3.5 ns without a row failing.
 At the top supplies the spread from ff, -20 C to ss, -20 C is 1.16 times, against 1.43 times for
 the RC one-shot.
 
@@ -205,14 +205,48 @@ schematic):
   of 1.4 gave 3.32 V there, because the stuck n gate stayed on 1.66 ns where the RC one-shot had
   held it 1.47 ns, and that set the ratio at 1.3.
 
-The margin that each crossing leaves is in doc/crossings.md (`make crossings`). While the clock
-runs the limit draws 122 uA from vdd at tt and 201 uA at ff, 85 C and 1.32 V (block alone, scratch
+In the CI run of commit 4eb68d4 (clean clone, extracted core) every clock stop stays at or under
+3.17 V, the one-shot rows hold at 1.09 to 1.35 (1.10 to 1.22 over 40 mismatch samples at tt),
+and the pa bench at tt gives 11.49 dBm and 61.27% overall efficiency, against 11.56 dBm and
+60.95% with the RC one-shot in the CI run of commit 8060285 made beside it, so the limit costs no
+overall efficiency at tt; the output power is 0.07 dB lower.
+
+| case | corner and supplies | drain peak, RC one-shot (8060285) | drain peak, this limit (4eb68d4) |
+|---|---|---|---|
+| clock stopped with clk_p high | ss_cold / ff_hot | 3.07 / 2.89 V | 2.21 / 2.94 V |
+| the same, vpa 0.84 V | ss_cold, vdd 1.08 V | 3.22 V | 2.41 V |
+| clock stopped with clk_p low | ss_cold / ff_hot | 3.09 / 2.75 V | 2.11 / 2.86 V |
+| the same, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 3.54 V | 2.57 V |
+| the same with en falling 2.5 ns later | ss_cold, top supplies / ff_hot | 3.54 / 2.75 V | 2.56 / 2.86 V |
+| clk_p stopped, clk_n running | ss_cold / ff_hot | 3.04 / 2.94 V | 2.44 / 2.98 V |
+| the same, vpa 0.84 V | ss_cold, vdd 1.08 V | 3.18 V | 2.71 V |
+| clk_n stopped, clk_p running | ss_cold / ff_hot | 2.97 / 3.18 V | 2.54 / 3.17 V |
+| the same, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 3.50 V (make crossings on 103706c) | 2.83 V |
+| clock back after 8 periods, en high | tt / ss_cold, top supplies | 2.84 / 3.10 V | 2.65 / 2.66 V |
+
+The limit is not yet ready in time at ss_cold. There the replica that holds vr carries only a
+few microamps at its threshold, against the resets' charge on its 0.2 pF, so vr still drifts by
+about 2.5 mV/ns when drv_on rises, and the row ontime_ready reads -27.6 ns (in signoff/pending).
+While vr is off the comparator's threshold the limit is short: in the pa bench at ss_cold the
+shortest gate pulse after vdrv has settled is 1.22 ns against 1.40 ns with the RC one-shot, and
+the output power is 9.98 dBm against 10.38 dBm. The drv bench, which starts settled, does not see
+it. A replica as wide as the comparator, three times the current at the same threshold, is the
+first change to try. On the block alone at ss, -20 C and 1.08 V, with the clock started 4 ns
+after en, it holds vr within 5 mV of 0.505 V from about 40 ns after the clock starts, where the
+present replica is still drifting at 75 ns and ends 30 mV lower (scratch decks of commit f52d84c,
+schematic). It is not on the tree, because no whole CI run could be made on it in this session.
+
+`make crossings` was started on commit 1e7caaf and stopped before its fault benches had run at
+every crossing, to leave the machine to CI, so doc/crossings.md still holds the earlier run and
+the margin of each crossing for this limit is not stated yet.
+
+While the clock runs the limit draws 122 uA from vdd at tt and 201 uA at ff, 85 C and 1.32 V (block alone, scratch
 deck of commit 1e7caaf), most of it to switch its gates at 403 MHz and to hold the replica at its
-threshold, and 0.15 uA in sleep at ff_hot (pd bench). It is ready,
-its bias and vr within 5 and 10 mV of their final values, well before drv_on on every wake (rows
-ontime_ready and ontime_ready_rerun). It holds no loop and no self-biased reference: the bias is
-a resistor and a diode, and vr a replica inverter tied as a diode, so neither needs a start-up
-row.
+threshold, and 0.15 uA in sleep at ff_hot (pd bench). Its bias and vr are within 5 and 10 mV of
+their final values 24.2 ns before drv_on at tt, 12.2 ns at ss_hot and 11.6 ns at ff_hot, and
+67 to 70 ns before drv_on on the rerun wake (rows ontime_ready and ontime_ready_rerun); ss_cold
+is above. It holds no loop and no self-biased reference: the bias is a resistor and a diode, and
+vr a replica inverter tied as a diode, so neither needs a start-up row.
 
 ### Trials of a clock-timed limit
 
