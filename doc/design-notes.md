@@ -234,7 +234,10 @@ it. A replica as wide as the comparator, three times the current at the same thr
 first change to try. On the block alone at ss, -20 C and 1.08 V, with the clock started 4 ns
 after en, it holds vr within 5 mV of 0.505 V from about 40 ns after the clock starts, where the
 present replica is still drifting at 75 ns and ends 30 mV lower (scratch decks of commit f52d84c,
-schematic). It is not on the tree, because no whole CI run could be made on it in this session.
+schematic). In the pa bench at ss_cold it gives ontime_ready 27.0 ns, 10.30 dBm and a shortest
+settled gate pulse of 1.35 ns (`signoff sim signoff/yamtep.toml pa --corner ss_cold` on a scratch
+copy of commit 0277852 with the wider replica, extracted core). It is not on the tree, because no
+whole CI run could be made on it in this session.
 
 `make crossings` was started on commit 1e7caaf and stopped before its fault benches had run at
 every crossing, to leave the machine to CI, so doc/crossings.md still holds the earlier run and
