@@ -236,8 +236,10 @@ after en, it holds vr within 5 mV of 0.505 V from about 40 ns after the clock st
 present replica is still drifting at 75 ns and ends 30 mV lower (scratch decks of commit f52d84c,
 schematic). In the pa bench at ss_cold it gives ontime_ready 27.0 ns, 10.30 dBm and a shortest
 settled gate pulse of 1.35 ns (`signoff sim signoff/yamtep.toml pa --corner ss_cold` on a scratch
-copy of commit 0277852 with the wider replica, extracted core). It is not on the tree, because no
-whole CI run could be made on it in this session.
+copy of commit 0277852 with the wider replica, extracted core). On the same copy the pa bench at
+tt gives 11.50 dBm, 61.24% overall efficiency and ontime_ready 24.2 ns, and the drv bench at
+ff_cold_top 1.075 and 1.083, as on the tree. It is not on the tree, because no whole CI run could
+be made on it in this session.
 
 `make crossings` was started on commit 1e7caaf and stopped before its fault benches had run at
 every crossing, to leave the machine to CI, so doc/crossings.md still holds the earlier run and
