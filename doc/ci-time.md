@@ -22,7 +22,9 @@ which lost the core's two RC one-shots and holds no sequencer, detector or contr
 limit, with about 220 transistors, was dropped partly for this (design notes, trials of a
 clock-timed limit). The planted faults' runs are not in the table. The first run of 4eb68d4
 failed two fault checks (doc/design_review.rst, Y11); the same tree with both mended, commit
-f52d84c, ran `.ci/run` alone afterwards (below).
+f52d84c, then ran `.ci/run` on a clean clone with only two scratch simulations beside it: 54 min
+of wall time, signoff/core.toml SIGNOFF PASS, signoff/yamtep.toml SIGNOFF OPEN with 44 of 45
+spec items and the row ontime_ready at ss_cold in signoff/pending, 4 of 4 planted faults caught.
 
 Per bench, commit 8060285:
 
