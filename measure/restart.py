@@ -61,24 +61,19 @@ def figures(data):
     return result
 
 
-def rerun_wake(time, data, back):
-    """Whether drv_on rises again after the clock is back."""
-    rises = waves.crossings(time, data["drvon"], 0.5 * data["vddc"].max(), rising=True)
-    return np.any(rises > back)
-
-
 def limit_ready(time, data, back):
     """The on-time limit against the rerun wake's drv_on."""
     missing = [name for name in ("drvon", "vddc") if name not in data]
     if missing:
         raise MeasureError(f"restart.txt lacks {', '.join(missing)}")
-    # With no rerun wake there is no drv_on to judge the limit against, and the ready figure is
-    # left out, so its row reads no value; the drive's own figure still says the wake failed.
-    if not rerun_wake(time, data, back):
-        return {}
     period = 1.0 / CARRIER_HZ
     end = back + period * np.floor((time[-1] - back) / period)
     vdd = float(np.mean(data["vddc"][time >= end - 8 * period]))
+    # With no rerun wake there is no drv_on to judge the limit against, and the ready figure is
+    # left out, so its row reads no value; the drive's own figure still says the wake failed.
+    rises = waves.crossings(time, data["drvon"], 0.5 * vdd, rising=True)
+    if not np.any((rises > back) & (rises < end)):
+        return {}
     nodes = ontime.limit_nodes(data, "restart.txt")
     ready, _ = ontime.ready_margin(time, nodes, data["drvon"], vdd, period, back, end, edge="last")
     return {"ontime_ready_rerun_ns": 1e9 * ready}
