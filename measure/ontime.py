@@ -16,18 +16,13 @@ FINAL_WINDOWS = 4    # windows whose means give the final value
 
 
 def window_means(time, values, start, stop, period):
-    """Mean of values over each whole window of WINDOW_PERIODS periods from start to stop."""
+    """Time average of values over each whole window of WINDOW_PERIODS periods from start to stop."""
     width = WINDOW_PERIODS * period
     count = int(np.floor((stop - start) / width + 1e-9))
     if count < 1:
         raise MeasureError("no whole window between start and stop")
     starts = start + width * np.arange(count)
-    means = []
-    for first in starts:
-        inside = (time >= first) & (time < first + width)
-        if not np.any(inside):
-            raise MeasureError(f"no point in the window from {first:.3e} s")
-        means.append(values[inside].mean())
+    means = [waves.mean_over(time, values, first, WINDOW_PERIODS, period) for first in starts]
     return starts, np.array(means)
 
 

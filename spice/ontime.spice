@@ -22,11 +22,12 @@ xbn vbn vbn vss vss sg13_lv_nmos w=2u l=2u ng=1                 $ two nmos units
 xbnd vbn en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * RESET LEVEL
-* vr is the threshold of a replica of the comparators' inverters, a third of their width, so a
-* capacitor reset to vr trips its comparator exactly when it comes back to vr, whatever the
-* inverters' threshold.
-xrn vr vr rs vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xrp vr vr vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+* vr is the threshold of a replica of the comparators' inverters, so a capacitor reset to vr trips
+* its comparator exactly when it comes back to vr, whatever the inverters' threshold. The replica
+* is as wide as a comparator: a third of that width let vr drift while the resets drew on it at
+* ss, -20 C and 1.08 V, where its current is smallest.
+xrn vr vr rs vss sg13_lv_nmos w=1.5u l=0.13u ng=1               $ the comparator's nmos
+xrp vr vr vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1              $ the comparator's pmos
 xrs rs en vss vss sg13_lv_nmos w=4u l=0.13u ng=1                $ wide, so it barely moves the threshold
 xcvr vr vss cap_cmim w=11.5u l=11.5u                            $ 0.2 pF against the resets' charge
 
@@ -77,7 +78,7 @@ xwc c vss cparasitic c=3f
 
 * COMPARATOR
 * The replica's inverter; lim falls when it rises with in high
-xcn cmp c vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1               $ three replicas: at the threshold it only has their current
+xcn cmp c vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1               $ wide: at its threshold it has only its own current to switch with
 xcp cmp c vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1
 xlim lim cmp ind vdd vss sg13g2_nand2_2
 .ends ontime_side
