@@ -1,18 +1,17 @@
 * ON-TIME LIMIT
-* lim_p or lim_n falls, ending that side's gate pulse, once the clock has stayed high 1.3 times as
-* long as it stayed low just before. A capacitor a side is reset at each falling edge of the
-* clock, integrates 3.9 units of current while the clock is low, and is emptied by three units
-* while it is high. The comparator trips when the capacitor is back at its reset level, so the
-* limit is a ratio of two mirror currents on one capacitor and follows the clock's own period at
-* every corner. It is ready one period after the clock starts.
+* Each side's capacitor is reset to vr after every falling edge of its clock, filled by 3.9 units
+* while the clock is low and emptied by three while it is high, and lim falls once the comparator
+* trips a little below vr. The sink's copy and the sink sit at higher drain voltages than their
+* diodes, so the currents' ratio is about 1.1 rather than 1.3, and the trip below vr makes up the
+* rest of the limit.
 .subckt ontime inp inn en lim_p lim_n vdd vss
 
 * ENABLE
 xen en_b en vdd vss sg13g2_inv_1
 
 * BIAS
-* I = (vdd - Vsg) / 117 kohm, about 6 uA at tt. Its value cancels in the limit and sets the
-* swing, about 0.3 V at tt.
+* I = (vdd - Vsg) / 117 kohm, about 4.5 uA at tt. Its value cancels in the currents' ratio and
+* sets the swing, about 0.3 V at tt.
 xbp vbp vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1                 $ two pmos units of 1u/2u
 xr1 vbp rb vss rppd w=0.5u l=225u                               $ 117 kohm
 xbs rb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1                $ no current in sleep
@@ -68,7 +67,7 @@ xsna c ind mn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsnd vdd inb mn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * CAPACITOR
-* With the switches, the comparator's gate and the wiring the node holds about 30 fF, so 12 uA
+* With the switches, the comparator's gate and the wiring the node holds about 30 fF, so 8.5 uA
 * over the 1.05 ns of integration gives 0.3 V at tt.
 xc c vss cap_cmim w=3.2u l=3.2u                                 $ 15 fF
 xrn c rst vr vss sg13_lv_nmos w=2u l=0.13u ng=1                 $ wide: c sits near mid-rail, where both halves are weak at ss

@@ -169,7 +169,7 @@ comparator's gate and the wiring estimate:
 The source and the sink run all the time and are steered into the capacitor or to a rail, so
 their gates see no kick and a stuck side does not move the running side's currents. They are
 2 um long, so their currents barely follow their drains. The comparator is an inverter, and vr is
-the threshold of a replica inverter of a third of its width, so the capacitor trips where it
+the threshold of a replica inverter of the same size, so the capacitor trips where it
 started whatever the inverters' threshold. The bias is (vdd - Vsg)/117 kohm, about 6 uA at tt. Its
 value cancels in the ratio and only sets the swing, 0.15 to 0.4 V over the corners. In sleep the
 bias, the replica and the resets are off and each capacitor is held at vss.
@@ -345,13 +345,18 @@ first standalone runs (doc/design_review.rst, Y1 to Y12). It was dropped because
   comparator's threshold. They are now dumped to the rails.
 - **A starved comparator.** An inverter of 0.5 um and 0.3 um at its threshold has only the
   replica's current to drive its load, so it lagged the capacitor by 0.55 ns at ss, -20 C and the
-  top supplies. The comparator is now three times the replica's width.
+  top supplies. The comparator was made three times as wide, 1.5 um and 0.9 um.
 - **Too long a limit at the slow corner.** With a ratio of 5/3 the stuck gate at ss, -20 C and the
   top supplies reached 3.82 V (fclklo at ss_cold_top), more than the RC one-shot's 3.54 V. The
   ratio is now 1.3.
 - **Loading the receivers' outputs.** Moving the reset's and the integrator's inputs from in to a
   delayed copy of it, to lighten ckp, lengthened the limit by two gate delays and raised the drain
   in the case with clk_n stopped at ff_hot from 3.32 V to 3.34 V. It was taken back.
+- **A weak replica at ss, -20 C and 1.08 V.** A replica of a third of the comparator's width
+  carried only a few microamps at its threshold there, against the resets' charge on its 0.2 pF,
+  so vr still drifted by about 2.5 mV/ns when drv_on rose (ontime_ready -27.6 ns in the CI run of
+  commit 4eb68d4), and the limit cut gate pulses to 1.22 ns in the pa bench. The replica is now as
+  wide as the comparator, with three times the current at the same threshold.
 
 ### Clock monitor
 
