@@ -2,10 +2,14 @@ YAMTEP fault case: clock stopped with clk_p high while sending
 .include benches/macro.spice
 
 .param tper={1/f0} tclk_amp=0.4 ten_on=5n tstuck={60.25*tper} tstop=175n
+.param tlow={59.75*tper} thold=0
 
-* the sine stops at its crest, so the last edge is a real one
-bckp ckp_s 0 v = time < tstuck ? tclk_amp*sin(w0*time) : tclk_amp
-bckn ckn_s 0 v = time < tstuck ? -tclk_amp*sin(w0*time) : -tclk_amp
+* the sine stops at its crest, so the last edge is a real one; thold first holds clk_p at its
+* trough, a low phase too short for the clock monitor
+bckp ckp_s 0 v = time < tlow ? tclk_amp*sin(w0*time) : (time < tlow+{thold} ? -tclk_amp :
++ (time < tstuck+{thold} ? tclk_amp*sin(w0*(time-{thold})) : tclk_amp))
+bckn ckn_s 0 v = time < tlow ? -tclk_amp*sin(w0*time) : (time < tlow+{thold} ? tclk_amp :
++ (time < tstuck+{thold} ? -tclk_amp*sin(w0*(time-{thold})) : -tclk_amp))
 ven en_s 0 pwl(0 0 {ten_on} 0 {ten_on+200p} {vdd})
 vtm1 tm1_s 0 0
 vtm0 tm0_s 0 0

@@ -9,9 +9,10 @@ reviewed from a clean-clone CI run and six benches of the reviewer's own (U1 to 
 monitor was reviewed by reading its plan and draft before it was built (V1 to V6). The review of
 the clock monitor's landing found W1 to W3, and the plan of a limit timed by the clock was reviewed
 by reading before its trials (X1 to X6). The second trial of that limit, with two capacitors a side,
-was reviewed by reading after its first runs on the block alone (Y1 to Y12); the landed limit,
-with one capacitor a side, was not reviewed again, and its lines give how each finding stands on
-it. Each finding is listed with its fix, the test or run
+was reviewed by reading after its first runs on the block alone (Y1 to Y12), and its lines give
+how each finding stands on the landed limit. The landed limit, with one capacitor a side and the
+replica as wide as the comparator, was then reviewed from its netlist, block runs of the
+reviewer's own and two drv runs (Z1 to Z5). Each finding is listed with its fix, the test or run
 that covers it, and its latest result. Lines R1 to T6 give the CI run of commit 7cd5e5b on a clean
 clone; lines U1 to X6 name their own runs. In every one
 the benches that contain the switch core simulated its extracted layout and every other block its
@@ -345,3 +346,33 @@ schematic.
      - 3 fF on each capacitor; the rest is open until the block is drawn.
      - none yet
      - open
+   * - Z1
+     - The currents' ratio is about 1.1, not the units' 1.3: the sink's copy and the sink run at 0.8 V and 0.5 to 0.9 V of drain voltage against their diodes' 0.67 V and 0.39 V, so the sink gains about 11%. The capacitor is back at vr 909 ps into a 1254 ps high phase at tt, 585 ps at ss_cold and 976 ps at ff_cold_top, and lim falls only because the comparator trips 80 to 125 mV below vr, which at ss_cold is more than half of the limit.
+     - high
+     - No circuit change. The comments and the design notes give the measured ratio; the margin rows judge the whole limit, trip included, at every corner. A real ratio needs the mirrors' drain voltages matched (a cascode) and a comparator that trips within about 10 mV, left for the next design of the limit.
+     - oneshot_margin at four corners and make crossings; DC sweeps of the source and the sink on the block alone
+     - Isrc/Isnk 1.14 to 0.96 at ss_cold, 1.14 to 1.06 at tt, over c from 0.5 to 0.9 V (block-alone decks of the landed netlist, schematic)
+   * - Z2
+     - Mismatch at the fast cold end: the drv bench at ff, -20 C with the top supplies gives 1.075 nominal, and the limit's spread under mismatch (30 ps on the p side, 45 to 50 ps on the n side) leaves about three sigma to a cut pulse; mismatch runs at tt only in CI.
+     - high
+     - Tried: the comparator and the replica four times wider, with the capacitor cut to keep the node's capacitance. The limit lost most of its comparator term and fell to 1.005 of the pulse at ss_cold, while at ff_hot it grew from 1.69 to 1.93 ns, so the trial was dropped (design notes, failures met on the landed limit). Open.
+     - drv with 20 mismatch samples at ss_cold and at ff_cold_top, outside CI
+     - 1.083 to 1.387 at ss_cold and 1.046 to 1.097 at ff_cold_top over 40 samples each, every one above 1 (`signoff sim signoff/yamtep.toml drv --corner ss_cold --samples 20` and `signoff sim benches/crossings.toml drv --corner ff_cold_top --samples 20` on the netlist of commit 4340830, extracted core)
+   * - Z3
+     - Mismatch with clk_n stopped high at ff_hot: the running side's drain reaches 3.15 V nominal, 0.15 V under the limit, about one sigma of this case's spread.
+     - high
+     - Open: the spread is wider than the limit's own (0.12 V against about 0.07 V from the limit's 45 ps), so the receivers, drivers and core add to it; no change made.
+     - fclkone at ff_hot with side = -1 and 4 mismatch samples, outside CI; in signoff/pending as clock_other_side_vd_mismatch
+     - 3.12 to 3.38 V over 4 samples, one over 3.3 V (`signoff sim signoff/yamtep.toml fclkone --corner ff_hot --at side=-1 --samples 4` on the netlist of commit 4340830, extracted core)
+   * - Z4
+     - A long low phase, then a stop high: clk_p low for 3.5 ns, under the clock monitor's trip, then high for good. The capacitor fills to the source's ceiling, and the limit is 2.76 ns at tt and 2.95 ns at ss, -20 C with the top supplies on the block alone, where W1 allows about 1.95 ns.
+     - high
+     - Open. A limit set by the low phase just before cannot bound it, and neither can a ceiling on the swing, whose spread over the corners is about four times. It needs a reference held over many periods or a clamp on the drain.
+     - row clock_low_gap_stuck_vd (fclkhi with thold = 2.26 ns at ss_cold, top supplies)
+     - 4.72 V, the gate on for about 3.1 ns (scratch copy of the fclkhi run of make crossings on commit 4340830, extracted core); in signoff/pending
+   * - Z5
+     - Stale documentation: the comments gave a bias of 6 uA and a ratio of 1.3, the design notes a replica of a third of the comparator's width and a block-alone table that a settled block does not reproduce.
+     - low
+     - Comments and notes give the measured bias (4.5 uA at tt) and ratio; the block-alone table is marked as an unsettled start.
+     - none
+     - mended in the commits after 4340830

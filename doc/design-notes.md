@@ -174,36 +174,38 @@ started whatever the inverters' threshold. The bias is (vdd - Vsg)/117 kohm, abo
 value cancels in the ratio and only sets the swing, 0.15 to 0.4 V over the corners. In sleep the
 bias, the replica and the resets are off and each capacitor is held at vss.
 
-The limit measured from the clock's rising edge on the block alone (ideal 50% clock stopped high
-after ten periods, scratch deck of commit 1e7caaf, schematic):
+The currents' ratio is about 1.1 rather than the 1.3 of the units, because the sink's copy and
+the sink run at higher drain voltages (0.8 V and 0.5 to 0.9 V) than their diodes (0.67 V and
+0.39 V). The capacitor is therefore back at vr before a normal pulse ends, and the limit is set
+by the comparator, which trips 80 to 125 mV below vr. On the block alone, settled, with the
+clock driven into ckp and ckn through a receiver-like output stage and stopped high (scratch
+decks of the netlist of commit 4340830, schematic):
 
-| corner | limit | capacitor back at vr | comparator and gate |
+| corner | high phase | stuck limit | capacitor back at vr |
 |---|---|---|---|
-| tt | 1.56 ns | 1.21 ns | 0.35 ns |
-| ff, 85 C, 1.32 V | 1.44 ns | 1.21 ns | 0.24 ns |
-| ff, -20 C, 1.32 V | 1.35 ns | 1.16 ns | 0.19 ns |
-| ss, -20 C, 1.32 V | 1.56 ns | 1.20 ns | 0.36 ns |
-| ss, -20 C, 1.08 V | 2.33 ns | 1.19 ns | 1.14 ns |
-| ss, 85 C, 1.08 V | 2.14 ns | 1.25 ns | 0.88 ns |
+| tt | 1254 ps | 1377 ps | 909 ps |
+| ss, -20 C, 1.08 V | 1260 ps | 1379 ps | 585 ps |
+| ss, 85 C, 1.08 V | 1261 ps | 1402 ps | |
+| ss, -20 C, 1.32 V | 1254 ps | 1355 ps | |
+| ff, 85 C, 1.32 V | 1253 ps | 1353 ps | |
+| ff, -20 C, 1.32 V | 1251 ps | 1291 ps | 976 ps |
 
-The ratio part holds within 8% over every corner. The rest is the comparator, which is slow at ss
-with 1.08 V, where the inverter's threshold sits near both devices' Vt. There the stack is weakest,
-and the RC one-shot held 3.1 to 3.5 ns without a row failing.
-At the top supplies the spread from ff, -20 C to ss, -20 C is 1.16 times, against 1.43 times for
-the RC one-shot.
+The limit spreads 1.09 times over these six corners, where the RC one-shot spread 1.43 times between ff and ss at -20 C with the top supplies alone. An
+earlier table from an unsettled start (ten periods of an ideal clock, with the narrow replica)
+gave 1.56 ns at tt and 2.33 ns at ss, -20 C with 1.08 V and is withdrawn.
 
 The two ends that set the ratio, from the macro benches (extracted core, every other block its
 schematic):
 
 - Normal pulses: the limit outlasts the longest normal gate pulse by 1.075 times at ff, -20 C
   with the top supplies (drv bench at the crossing ff_cold_top, 600 mV a side; 1.084 at
-  150 mV), the smallest margin of any corner. A ratio of 1.4 gave 1.11 there and 1.17 at 85 mV a
+  150 mV), the smallest margin of any corner. Units in a ratio of 1.4 gave 1.11 there and 1.17 at 85 mV a
   side and 402 or 405 MHz.
 - Stuck gates: with clk_p stopped low at ss, -20 C and the top supplies the drain reaches 2.57 V
   (fclklo at ss_cold_top, commit 1e7caaf), against 3.54 V with the RC one-shot. At ff_hot, where
-  clk_n stops high while clk_p runs on for 20 ns, the running side's drain reaches 3.17 V. A ratio
-  of 1.4 gave 3.32 V there, because the stuck n gate stayed on 1.66 ns where the RC one-shot had
-  held it 1.47 ns, and that set the ratio at 1.3.
+  clk_n stops high while clk_p runs on for 20 ns, the running side's drain reaches 3.17 V. Units
+  in a ratio of 1.4 gave 3.32 V there, because the stuck n gate stayed on 1.66 ns where the RC one-shot had
+  held it 1.47 ns, and that set the units at 3.9 to 3.
 
 In the CI run of commit 4eb68d4 (clean clone, extracted core) every clock stop stays at or under
 3.17 V, the one-shot rows hold at 1.09 to 1.35 (1.10 to 1.22 over 40 mismatch samples at tt),
