@@ -31,12 +31,12 @@ xrs rs en vss vss sg13_lv_nmos w=4u l=0.13u ng=1                $ wide, so it ba
 xcvr vr vss cap_cmim w=11.5u l=11.5u                            $ 0.2 pF against the resets' charge
 
 * SIDES
-xsp inp en en_b vbp vbn vr lim_p vdd vss ontime_side
-xsn inn en en_b vbp vbn vr lim_n vdd vss ontime_side
+xsp inp en en_b vbp vbn vr lim_n lim_p vdd vss ontime_side
+xsn inn en en_b vbp vbn vr lim_p lim_n vdd vss ontime_side
 .ends ontime
 
 * ONE SIDE
-.subckt ontime_side in en en_b vbp vbn vr lim vdd vss
+.subckt ontime_side in en en_b vbp vbn vr other lim vdd vss
 
 * PHASES
 * The reset pulse lasts the five gate delays from in to inx, about 0.15 ns at tt; its nor is
@@ -52,7 +52,11 @@ xrp2 rst inx r1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xrn1 rst in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrn2 rst inx vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrstb rst_b rst vdd vss sg13g2_inv_1
-xint int in rst vdd vss sg13g2_nor2_1                          $ in low, reset over
+* Integration also stops once the other side's limit has fired, so a low phase longer than that
+* limit (the other clock held high) cannot lengthen this side's next limit. Each limit outlasts the
+* integration that set it, so after a start the two sides free each other within a few periods.
+xoth other_b other vdd vss sg13g2_inv_1
+xint int in rst other_b vdd vss sg13g2_nor3_1                  $ in low, reset over, other side not stuck
 xintb int_b int vdd vss sg13g2_inv_1
 
 * STEERING
