@@ -95,8 +95,9 @@ make model-sweeps  # the switch model at tt against vpa and load, outside CI, in
 
 - A gated driver rail with slew-limited ramps gives a soft start and a soft stop, so the drain
   stays under 3.3 V through wake, stop, and a lost clock, and the cascode blocks the stack in sleep.
-- An on-time limit timed by the clock itself opens a switch whose clock stays high 1.3 times as
-  long as it was low just before, so a stopped clock cannot hold the stack on at any corner, and
+- An on-time limit timed by the clock itself opens a switch whose clock stays high a little
+  longer than it was low just before (1.03 to 1.11 times the high phase of a square clock over
+  the corners), so a stopped clock cannot hold the stack on at any corner, and
   Schmitt-squared receivers stop with the clock instead of running on the macro's own ground
   bounce.
 - A clock monitor takes a clock lost for about 4 ns as a stop: vdrv soft-stops, ready falls, the

@@ -12,76 +12,80 @@ benches alone. The core is its extracted layout in every run, every other block 
 - ss_cold_low_vdd: slow, cold, low driver rail, top drain supply (vdd 1.08 V, vpa 0.84 V)
 - ff_cold_top: fast, cold, top supplies (vdd 1.32 V, vpa 0.84 V)
 
-## Blocks, commit 54ce80a
+## Blocks, commit ce52073
 
-From `make crossings` at commit 54ce80a.
+From `make crossings` at commit ce52073.
 
 | block | bench | crossing | figure | value | limit | result |
 |---|---|---|---|---|---|---|
 | clkrx | rx | ss_cold_top | rx_start | 23.243 ns | at most 60 | pass |
-| clkrx | rx | ff_hot_low | rx_start | 15.891 ns | at most 60 | pass |
+| clkrx | rx | ff_hot_low | rx_start | 15.892 ns | at most 60 | pass |
 | clkrx | rx | ss_bcs | rx_start | 18.346 ns | at most 60 | pass |
 | clkrx | rx | ff_wcs | rx_start | 20.776 ns | at most 60 | pass |
 | clkrx | rxloop | ss_cold_top | rx_pm | 105.411 deg | at least 60 | pass |
 | clkrx | rxloop | ff_hot_low | rx_pm | 95.52 deg | at least 60 | pass |
 | clkrx | rxloop | ss_bcs | rx_pm | 89.9649 deg | at least 60 | pass |
 | clkrx | rxloop | ff_wcs | rx_pm | 107.952 deg | at least 60 | pass |
-| seq | seq | ss_cold_top | rx_ok_after_gap | 57.2822 ns | at least 30 | pass |
-| seq | seq | ff_hot_low | rx_ok_after_gap | 37.1495 ns | at least 30 | pass |
-| seq | seq | ss_bcs | rx_ok_after_gap | 39.7383 ns | at least 30 | pass |
-| seq | seq | ff_wcs | rx_ok_after_gap | 53.5766 ns | at least 30 | pass |
+| seq | seq | ss_cold_top | rx_ok_after_gap | 57.3056 ns | at least 30 | pass |
+| seq | seq | ff_hot_low | rx_ok_after_gap | 37.1524 ns | at least 30 | pass |
+| seq | seq | ss_bcs | rx_ok_after_gap | 39.7441 ns | at least 30 | pass |
+| seq | seq | ff_wcs | rx_ok_after_gap | 53.5791 ns | at least 30 | pass |
 | seq | seqref | ss_cold_top | seq_ref_pm | 94.6625 deg | at least 60 | pass |
-| seq | seqref | ss_cold_top | seq_ref_start | 23.3849 ns | at least 0 | pass |
+| seq | seqref | ss_cold_top | seq_ref_start | 23.3844 ns | at least 0 | pass |
 | seq | seqref | ff_hot_low | seq_ref_pm | 101.987 deg | at least 60 | pass |
-| seq | seqref | ff_hot_low | seq_ref_start | 7.42636 ns | at least 0 | pass |
+| seq | seqref | ff_hot_low | seq_ref_start | 7.42612 ns | at least 0 | pass |
 | seq | seqref | ss_bcs | seq_ref_pm | 100.437 deg | at least 60 | pass |
-| seq | seqref | ss_bcs | seq_ref_start | 12.3377 ns | at least 0 | pass |
+| seq | seqref | ss_bcs | seq_ref_start | 12.3379 ns | at least 0 | pass |
 | seq | seqref | ff_wcs | seq_ref_pm | 96.0142 deg | at least 60 | pass |
-| seq | seqref | ff_wcs | seq_ref_start | 17.7379 ns | at least 0 | pass |
+| seq | seqref | ff_wcs | seq_ref_start | 17.7373 ns | at least 0 | pass |
 | core (stack) | sw | ss_cold_top | i_small = 0.022756, i_sat = 0.105, ron_ohm = 2.1972, isat_ma = 105 | | no row | recorded |
 | core (stack) | sw | ff_hot_low | i_small = 0.014717, i_sat = 0.070004, ron_ohm = 3.3975, isat_ma = 70.004 | | no row | recorded |
 | core (stack) | sw | ss_bcs | i_small = 0.015718, i_sat = 0.066069, ron_ohm = 3.1811, isat_ma = 66.069 | | no row | recorded |
 | core (stack) | sw | ff_wcs | i_small = 0.021202, i_sat = 0.11068, ron_ohm = 2.3583, isat_ma = 110.68 | | no row | recorded |
-| core (driver) | drv | ss_cold_top | oneshot_margin | 1.46642  | at least 1 | pass |
-| core (driver) | drv | ff_hot_low | oneshot_margin | 1.20971  | at least 1 | pass |
-| core (driver) | drv | ss_bcs | oneshot_margin | 1.31927  | at least 1 | pass |
-| core (driver) | drv | ff_wcs | oneshot_margin | 1.3768  | at least 1 | pass |
-| envdet, atmux | det | ss_cold_top | rep_fin = 0.34392..0.34393, det_fin = 0.5401..0.64191, rep_20 = 0.33884..0.33894, det_20 = 0.54012..0.64187 | | no row | recorded |
-| envdet, atmux | det | ff_hot_low | rep_fin = 0.31417..0.31418, det_fin = 0.47489..0.55171, rep_20 = 0.3128..0.31281, det_20 = 0.47485..0.55169 | | no row | recorded |
-| envdet, atmux | det | ss_bcs | rep_fin = 0.27819..0.27819, det_fin = 0.44336..0.52777, rep_20 = 0.27695..0.27697, det_20 = 0.44332..0.52766 | | no row | recorded |
-| envdet, atmux | det | ff_wcs | rep_fin = 0.37094..0.37095, det_fin = 0.56024..0.65576, rep_20 = 0.36579..0.36586, det_20 = 0.56028..0.65586 | | no row | recorded |
-| whole macro | pa | ss_cold_top | pout_typ | 11.9931 dBm | at least 10 | pass |
-| whole macro | pa | ss_cold_top | pout | 11.9931 dBm | at least 8.5 | pass |
-| whole macro | pa | ss_cold_top | eta_drain | 70.0917 % | at least 55 | pass |
-| whole macro | pa | ss_cold_top | eta_total | 61.1162 % | at least 40 | pass |
-| whole macro | pa | ss_cold_top | vd_peak | 2.6094 V | at most 3.3 | pass |
-| whole macro | pa | ss_cold_top | wake | 85.2 ns | at most 150 | pass |
-| whole macro | pa | ss_cold_top | p_supply | 25.8912 mW | at most 36 | pass |
-| whole macro | pa | ss_cold_top | h3 | -42.1606 dBc | at most -25 | pass |
-| whole macro | pa | ff_hot_low | pout_typ | 11.0239 dBm | at least 10 | pass |
-| whole macro | pa | ff_hot_low | pout | 11.0239 dBm | at least 8.5 | pass |
-| whole macro | pa | ff_hot_low | eta_drain | 67.8025 % | at least 55 | pass |
-| whole macro | pa | ff_hot_low | eta_total | 60.2156 % | at least 40 | pass |
-| whole macro | pa | ff_hot_low | vd_peak | 2.50391 V | at most 3.3 | pass |
-| whole macro | pa | ff_hot_low | wake | 66.79 ns | at most 150 | pass |
-| whole macro | pa | ff_hot_low | p_supply | 21.0224 mW | at most 36 | pass |
-| whole macro | pa | ff_hot_low | h3 | -35.1157 dBc | at most -25 | pass |
-| whole macro | pa | ss_bcs | pout_typ | 11.5727 dBm | at least 10 | pass |
-| whole macro | pa | ss_bcs | pout | 11.5727 dBm | at least 8.5 | pass |
-| whole macro | pa | ss_bcs | eta_drain | 69.2389 % | at least 55 | pass |
-| whole macro | pa | ss_bcs | eta_total | 61.366 % | at least 40 | pass |
-| whole macro | pa | ss_bcs | vd_peak | 2.67524 V | at most 3.3 | pass |
-| whole macro | pa | ss_bcs | wake | 70.17 ns | at most 150 | pass |
-| whole macro | pa | ss_bcs | p_supply | 23.4069 mW | at most 36 | pass |
-| whole macro | pa | ss_bcs | h3 | -34.1873 dBc | at most -25 | pass |
-| whole macro | pa | ff_wcs | pout_typ | 11.4967 dBm | at least 10 | pass |
-| whole macro | pa | ff_wcs | pout | 11.4967 dBm | at least 8.5 | pass |
-| whole macro | pa | ff_wcs | eta_drain | 68.2954 % | at least 55 | pass |
-| whole macro | pa | ff_wcs | eta_total | 59.7216 % | at least 40 | pass |
-| whole macro | pa | ff_wcs | vd_peak | 2.46529 V | at most 3.3 | pass |
-| whole macro | pa | ff_wcs | wake | 81.62 ns | at most 150 | pass |
-| whole macro | pa | ff_wcs | p_supply | 23.6338 mW | at most 36 | pass |
-| whole macro | pa | ff_wcs | h3 | -45.0073 dBc | at most -25 | pass |
+| core (driver) | drv | ss_cold_top | oneshot_margin | 1.12015  | at least 1 | pass |
+| core (driver) | drv | ff_hot_low | oneshot_margin | 1.14797  | at least 1 | pass |
+| core (driver) | drv | ss_bcs | oneshot_margin | 1.15442  | at least 1 | pass |
+| core (driver) | drv | ff_wcs | oneshot_margin | 1.12793  | at least 1 | pass |
+| envdet, atmux | det | ss_cold_top | rep_fin = 0.34392..0.34393, det_fin = 0.5401..0.64192, rep_20 = 0.33884..0.33894, det_20 = 0.54012..0.64191 | | no row | recorded |
+| envdet, atmux | det | ff_hot_low | rep_fin = 0.31417..0.31418, det_fin = 0.47489..0.55172, rep_20 = 0.31279..0.3128, det_20 = 0.47486..0.55165 | | no row | recorded |
+| envdet, atmux | det | ss_bcs | rep_fin = 0.27819..0.27819, det_fin = 0.44337..0.52776, rep_20 = 0.27694..0.27696, det_20 = 0.44333..0.52768 | | no row | recorded |
+| envdet, atmux | det | ff_wcs | rep_fin = 0.37095..0.37095, det_fin = 0.56025..0.65575, rep_20 = 0.36581..0.36587, det_20 = 0.56028..0.65581 | | no row | recorded |
+| whole macro | pa | ss_cold_top | pout_typ | 11.8688 dBm | at least 10 | pass |
+| whole macro | pa | ss_cold_top | pout | 11.8688 dBm | at least 8.5 | pass |
+| whole macro | pa | ss_cold_top | eta_drain | 70.7742 % | at least 55 | pass |
+| whole macro | pa | ss_cold_top | eta_total | 61.1365 % | at least 40 | pass |
+| whole macro | pa | ss_cold_top | vd_peak | 2.58189 V | at most 3.3 | pass |
+| whole macro | pa | ss_cold_top | wake | 85.29 ns | at most 150 | pass |
+| whole macro | pa | ss_cold_top | p_supply | 25.1524 mW | at most 36 | pass |
+| whole macro | pa | ss_cold_top | h3 | -39.0349 dBc | at most -25 | pass |
+| whole macro | pa | ss_cold_top | ontime_ready | 39.0774 ns | at least 0 | pass |
+| whole macro | pa | ff_hot_low | pout_typ | 10.9678 dBm | at least 10 | pass |
+| whole macro | pa | ff_hot_low | pout | 10.9678 dBm | at least 8.5 | pass |
+| whole macro | pa | ff_hot_low | eta_drain | 67.8797 % | at least 55 | pass |
+| whole macro | pa | ff_hot_low | eta_total | 60.0209 % | at least 40 | pass |
+| whole macro | pa | ff_hot_low | vd_peak | 2.49123 V | at most 3.3 | pass |
+| whole macro | pa | ff_hot_low | wake | 67.47 ns | at most 150 | pass |
+| whole macro | pa | ff_hot_low | p_supply | 20.8197 mW | at most 36 | pass |
+| whole macro | pa | ff_hot_low | h3 | -34.8229 dBc | at most -25 | pass |
+| whole macro | pa | ff_hot_low | ontime_ready | 21.7204 ns | at least 0 | pass |
+| whole macro | pa | ss_bcs | pout_typ | 11.4745 dBm | at least 10 | pass |
+| whole macro | pa | ss_bcs | pout | 11.4745 dBm | at least 8.5 | pass |
+| whole macro | pa | ss_bcs | eta_drain | 69.3783 % | at least 55 | pass |
+| whole macro | pa | ss_bcs | eta_total | 61.1373 % | at least 40 | pass |
+| whole macro | pa | ss_bcs | vd_peak | 2.67295 V | at most 3.3 | pass |
+| whole macro | pa | ss_bcs | wake | 70.27 ns | at most 150 | pass |
+| whole macro | pa | ss_bcs | p_supply | 22.9691 mW | at most 36 | pass |
+| whole macro | pa | ss_bcs | h3 | -33.5489 dBc | at most -25 | pass |
+| whole macro | pa | ss_bcs | ontime_ready | 24.3217 ns | at least 0 | pass |
+| whole macro | pa | ff_wcs | pout_typ | 11.436 dBm | at least 10 | pass |
+| whole macro | pa | ff_wcs | pout | 11.436 dBm | at least 8.5 | pass |
+| whole macro | pa | ff_wcs | eta_drain | 68.6381 % | at least 55 | pass |
+| whole macro | pa | ff_wcs | eta_total | 59.6273 % | at least 40 | pass |
+| whole macro | pa | ff_wcs | vd_peak | 2.43882 V | at most 3.3 | pass |
+| whole macro | pa | ff_wcs | wake | 82.35 ns | at most 150 | pass |
+| whole macro | pa | ff_wcs | p_supply | 23.3428 mW | at most 36 | pass |
+| whole macro | pa | ff_wcs | h3 | -42.7054 dBc | at most -25 | pass |
+| whole macro | pa | ff_wcs | ontime_ready | 36.5149 ns | at least 0 | pass |
 
 ## Worst points of the fault benches with parameters
 
@@ -130,6 +134,64 @@ the side whose clock was held low run up to the on-time limit, about 2.16 ns. Th
 adds 0.35 V and the full amplitude 0.25 V over 0.15 V. Of the gaps run, 8 periods gives the
 highest peak at the same phase. The crossings run level 1, gap 8, phase 0.5 and 0.6 V a side,
 which gives the highest peak of all (its first run was that of the crossings below).
+
+## Fault cases on commit ce52073
+
+From `make crossings-faults` at commit ce52073. The drain peak of every run is held to the
+specification's 3.3 V, also where no row judges it. The benches:
+
+- fclkhi: the clock stops with clk_p high while sending
+- fclklo: the clock stops with clk_p low while sending
+- fclkone: clk_p stops high while clk_n runs
+- fstopen: the clock stops while sending, then en falls
+- fendrop: en falls at a chosen phase of the period (phase, in periods)
+- fclken: the clock stops (level 1 with clk_p high, -1 low) and en falls tlead later
+- frestart: the clock stops for gap periods with en high and comes back at phase (0 the same, 0.5 the opposite), tclk_amp a side
+
+| bench | crossing | point | drain peak | limit | result | other figures |
+|---|---|---|---|---|---|---|
+| fclkhi | ss_cold_top |  | 2.654 V | at most 3.3 V | pass | ivpa_peak_ma 35.941, ivpa_end_ma 0.51756, rx_rest 0.05 ns (at most 20, pass), rx_rest_level 7.11949 mV (at most 100, pass) |
+| fclkhi | ss_cold_top | vpa=0.84 | 2.654 V | at most 3.3 V | pass | ivpa_peak_ma 35.941, ivpa_end_ma 0.51756, rx_rest 0.05 ns (at most 20, pass), rx_rest_level 7.11949 mV (at most 100, pass) |
+| fclkhi | ss_cold_top | thold=2.26e-09 vdd=1.32 vpa=0.84 | 2.815 V | at most 3.3 V | pass | ivpa_peak_ma 41.563, ivpa_end_ma 0.77627, rx_rest 0.05 ns (at most 20, pass), rx_rest_level 7.11949 mV (at most 100, pass) |
+| fclkhi | ss_cold_low_vdd |  | 2.477 V | at most 3.3 V | pass | ivpa_peak_ma 33.215, ivpa_end_ma 0.51244, rx_rest 0.34 ns (at most 20, pass), rx_rest_level 6.03538 mV (at most 100, pass) |
+| fclkhi | ss_cold_low_vdd | vpa=0.84 | 2.477 V | at most 3.3 V | pass | ivpa_peak_ma 33.215, ivpa_end_ma 0.51244, rx_rest 0.34 ns (at most 20, pass), rx_rest_level 6.03538 mV (at most 100, pass) |
+| fclkhi | ss_cold_low_vdd | thold=2.26e-09 vdd=1.32 vpa=0.84 | 2.815 V | at most 3.3 V | pass | ivpa_peak_ma 41.563, ivpa_end_ma 0.77627, rx_rest 0.34 ns (at most 20, pass), rx_rest_level 6.03538 mV (at most 100, pass) |
+| fclkhi | ff_cold_top |  | 2.865 V | at most 3.3 V | pass | ivpa_peak_ma 39.108, ivpa_end_ma 0.041838, rx_rest 0 ns (at most 20, pass), rx_rest_level 7.64577 mV (at most 100, pass) |
+| fclkhi | ff_cold_top | vpa=0.84 | 2.865 V | at most 3.3 V | pass | ivpa_peak_ma 39.108, ivpa_end_ma 0.041838, rx_rest 0 ns (at most 20, pass), rx_rest_level 7.64577 mV (at most 100, pass) |
+| fclkhi | ff_cold_top | thold=2.26e-09 vdd=1.32 vpa=0.84 | 2.785 V | at most 3.3 V | pass | ivpa_peak_ma 39.108, ivpa_end_ma -0.0018391, rx_rest 0 ns (at most 20, pass), rx_rest_level 7.64577 mV (at most 100, pass) |
+| fclklo | ss_cold_top |  | 2.555 V | at most 3.3 V | pass | ivpa_peak_ma 37.051, ivpa_end_ma -0.46552, rx_rest_ns 0.05, rx_rest_mv 6.2438 |
+| fclklo | ss_cold_top | vdd=1.32 vpa=0.84 | 2.555 V | at most 3.3 V | pass | ivpa_peak_ma 37.051, ivpa_end_ma -0.46552, rx_rest_ns 0.05, rx_rest_mv 6.2438 |
+| fclklo | ss_cold_low_vdd |  | 2.353 V | at most 3.3 V | pass | ivpa_peak_ma 33.873, ivpa_end_ma -0.19538, rx_rest_ns 0.36, rx_rest_mv 5.3712 |
+| fclklo | ss_cold_low_vdd | vdd=1.32 vpa=0.84 | 2.555 V | at most 3.3 V | pass | ivpa_peak_ma 37.051, ivpa_end_ma -0.46552, rx_rest_ns 0.05, rx_rest_mv 6.2438 |
+| fclklo | ff_cold_top |  | 2.785 V | at most 3.3 V | pass | ivpa_peak_ma 39.108, ivpa_end_ma -0.22112, rx_rest_ns 0, rx_rest_mv 7.1845 |
+| fclklo | ff_cold_top | vdd=1.32 vpa=0.84 | 2.785 V | at most 3.3 V | pass | ivpa_peak_ma 39.108, ivpa_end_ma -0.22112, rx_rest_ns 0, rx_rest_mv 7.1845 |
+| fclkone | ss_cold_top |  | 2.666 V | at most 3.3 V | pass | ivpa_peak_ma 43.838, ivpa_end_ma 0.99875 |
+| fclkone | ss_cold_top | vpa=0.84 | 2.666 V | at most 3.3 V | pass | ivpa_peak_ma 43.838, ivpa_end_ma 0.99875 |
+| fclkone | ss_cold_top | side=-1 vdd=1.32 vpa=0.84 | 2.581 V | at most 3.3 V | pass | ivpa_peak_ma 44.516, ivpa_end_ma 2.5081 |
+| fclkone | ss_cold_top | side=-1 | 2.581 V | at most 3.3 V | pass | ivpa_peak_ma 44.516, ivpa_end_ma 2.5081 |
+| fclkone | ss_cold_low_vdd |  | 2.467 V | at most 3.3 V | pass | ivpa_peak_ma 37.62, ivpa_end_ma 0.83248 |
+| fclkone | ss_cold_low_vdd | vpa=0.84 | 2.467 V | at most 3.3 V | pass | ivpa_peak_ma 37.62, ivpa_end_ma 0.83248 |
+| fclkone | ss_cold_low_vdd | side=-1 vdd=1.32 vpa=0.84 | 2.581 V | at most 3.3 V | pass | ivpa_peak_ma 44.516, ivpa_end_ma 2.5081 |
+| fclkone | ss_cold_low_vdd | side=-1 | 2.445 V | at most 3.3 V | pass | ivpa_peak_ma 39.806, ivpa_end_ma 2.3722 |
+| fclkone | ff_cold_top |  | 2.882 V | at most 3.3 V | pass | ivpa_peak_ma 43.998, ivpa_end_ma 1.2848 |
+| fclkone | ff_cold_top | vpa=0.84 | 2.882 V | at most 3.3 V | pass | ivpa_peak_ma 43.998, ivpa_end_ma 1.2848 |
+| fclkone | ff_cold_top | side=-1 vdd=1.32 vpa=0.84 | 2.843 V | at most 3.3 V | pass | ivpa_peak_ma 44.99, ivpa_end_ma 1.1748 |
+| fclkone | ff_cold_top | side=-1 | 2.843 V | at most 3.3 V | pass | ivpa_peak_ma 44.99, ivpa_end_ma 1.1748 |
+| fstopen | ss_cold_top |  | 2.655 V | at most 3.3 V | pass | ivpa_peak_ma 35.997, stop_without_clock_current 0.3379738 uA (at most 10, pass) |
+| fstopen | ss_cold_low_vdd |  | 2.438 V | at most 3.3 V | pass | ivpa_peak_ma 31.541, stop_without_clock_current 0.3583412 uA (at most 10, pass) |
+| fstopen | ff_cold_top |  | 2.864 V | at most 3.3 V | pass | ivpa_peak_ma 39.108, stop_without_clock_current -0.1193401 uA (at most 10, pass) |
+| fendrop | ss_cold_top | phase=0.25 | 2.582 V | at most 3.3 V | pass |  |
+| fendrop | ss_cold_low_vdd | phase=0.25 | 2.336 V | at most 3.3 V | pass |  |
+| fendrop | ff_cold_top | phase=0.25 | 2.914 V | at most 3.3 V | pass |  |
+| fclken | ss_cold_top | level=-1 tlead=2.5e-09 vdd=1.32 vpa=0.84 | 2.552 V | at most 3.3 V | pass | ivpa_peak_ma 36.915 |
+| fclken | ss_cold_low_vdd | level=-1 tlead=2.5e-09 vdd=1.32 vpa=0.84 | 2.552 V | at most 3.3 V | pass | ivpa_peak_ma 36.915 |
+| fclken | ff_cold_top | level=-1 tlead=2.5e-09 vdd=1.32 vpa=0.84 | 2.785 V | at most 3.3 V | pass | ivpa_peak_ma 39.108 |
+| frestart | ss_cold_top | gap=8 level=1 phase=0.5 tclk_amp=0.6 | 2.648 V | at most 3.3 V | pass | gp_normal_ps 1311.6, gp_return_ps 2013.3, gn_normal_ps 1301.5, gn_return_ps 1643.6, vd_return_v 1.7592, gap_ns 21.099, lost_ns 4.4991, clock_restart_drive 92.9942 ns (at most 100, pass), ontime_ready_rerun 79.506 ns (at least 0, pass) |
+| frestart | ss_cold_top | gap=8 level=1 phase=0.5 tclk_amp=0.6 vdd=1.32 vpa=0.84 | 2.648 V | at most 3.3 V | pass | gp_normal_ps 1311.6, gp_return_ps 2013.3, gn_normal_ps 1301.5, gn_return_ps 1643.6, vd_return_v 1.7592, gap_ns 21.099, lost_ns 4.4991, clock_restart_drive 92.9942 ns (at most 100, pass), ontime_ready_rerun 79.506 ns (at least 0, pass) |
+| frestart | ss_cold_low_vdd | gap=8 level=1 phase=0.5 tclk_amp=0.6 | 2.441 V | at most 3.3 V | pass | gp_normal_ps 1342.5, gp_return_ps 2889.7, gn_normal_ps 1315.5, gn_return_ps 1971.4, vd_return_v 1.8264, gap_ns 21.093, lost_ns 5.5138, clock_restart_drive 97.5074 ns (at most 100, pass), ontime_ready_rerun 79.506 ns (at least 0, pass) |
+| frestart | ss_cold_low_vdd | gap=8 level=1 phase=0.5 tclk_amp=0.6 vdd=1.32 vpa=0.84 | 2.648 V | at most 3.3 V | pass | gp_normal_ps 1311.6, gp_return_ps 2013.3, gn_normal_ps 1301.5, gn_return_ps 1643.6, vd_return_v 1.7592, gap_ns 21.099, lost_ns 4.4991, clock_restart_drive 97.5074 ns (at most 100, pass), ontime_ready_rerun 79.506 ns (at least 0, pass) |
+| frestart | ff_cold_top | gap=8 level=1 phase=0.5 tclk_amp=0.6 | 2.870 V | at most 3.3 V | pass | gp_normal_ps 1272.3, gp_return_ps 1449.8, gn_normal_ps 1275.4, gn_return_ps 2286.2, vd_return_v 2.8164, gap_ns 21.099, lost_ns 2.7519, clock_restart_drive 87.2521 ns (at most 100, pass), ontime_ready_rerun 76.8304 ns (at least 0, pass) |
+| frestart | ff_cold_top | gap=8 level=1 phase=0.5 tclk_amp=0.6 vdd=1.32 vpa=0.84 | 2.870 V | at most 3.3 V | pass | gp_normal_ps 1272.3, gp_return_ps 1449.8, gn_normal_ps 1275.4, gn_return_ps 2286.2, vd_return_v 2.8164, gap_ns 21.099, lost_ns 2.7519, clock_restart_drive 87.2521 ns (at most 100, pass), ontime_ready_rerun 76.8304 ns (at least 0, pass) |
 
 ## Fault cases on commit 103706c, with the clock monitor; ss_cold_top and ss_cold_low_vdd only, frestart at ss_cold_low_vdd and the ff_cold_top crossing not run after the fix
 

@@ -182,8 +182,9 @@ corners with the two sides equal to 0.0001% (`signoff run signoff/core.toml`, CI
 ## Behaviour on faults
 
 The drain limit of 3.3 V holds for every clock fault below (CI run of commit 4eb68d4). An on-time
-limit timed by the clock ends a gate pulse whose clock stays high 1.3 times as long as it stayed
-low just before. Measured from the driver input's rising edge to the gate's fall, a stuck gate is
+limit timed by the clock ends a gate pulse whose clock stays high a little longer than it stayed
+low just before (1.03 to 1.11 times the high phase of a square clock over the corners, on the
+block alone). Measured from the driver input's rising edge to the gate's fall, a stuck gate is
 opened after 1.54 to 1.59 ns at ff, -20 C with the top supplies, 1.67 to 1.74 ns at ff_hot, 1.76
 to 1.82 ns at tt, 1.84 to 2.08 ns at ss_cold and 2.04 ns at ss_hot, against longest normal
 pulses of 1.43 to 1.71 ns (drv bench at 150 and 600 mV a side; ff, -20 C from a scratch run of

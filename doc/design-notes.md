@@ -359,6 +359,20 @@ first standalone runs (doc/design_review.rst, Y1 to Y12). It was dropped because
   so vr still drifted by about 2.5 mV/ns when drv_on rose (ontime_ready -27.6 ns in the CI run of
   commit 4eb68d4), and the limit cut gate pulses to 1.22 ns in the pa bench. The replica is now as
   wide as the comparator, with three times the current at the same threshold.
+- **A comparator four times as wide.** To narrow the limit's spread under mismatch at ff, -20 C
+  with the top supplies (design review, Z2), the comparator and the replica were made four times
+  as wide and the capacitor cut to keep the node's capacitance. The comparator's trip below vr,
+  most of the limit at the slow end, then nearly vanished: the limit fell to 1.005 times the
+  longest normal pulse at ss_cold and grew from 1.69 to 1.93 ns at ff_hot (scratch drv runs on
+  the netlist of commit 4340830, extracted core). It was dropped.
+- **A long low phase before a stop.** With clk_p held low for 3.5 ns, under the clock monitor's
+  trip, and then high for good, the capacitor integrated over the whole low phase up to the
+  source's ceiling. The stuck gate then stayed on about 3.1 ns, and the drain reached 4.72 V at
+  ss, -20 C with the top supplies (row clock_low_gap_stuck_vd, scratch fclkhi run on commit
+  96fe29c, extracted core). The clocks are complementary, so the other side's clock was high for
+  those 3.5 ns and its own limit fired after about 1.1 of its previous low phase. Integration now
+  stops once the other side's limit has fired, which bounds the stored low phase by the other
+  side's limit. The same case then reads 2.82 V (scratch run of commit 6e902a4, extracted core).
 
 ### Clock monitor
 
