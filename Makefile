@@ -5,7 +5,7 @@ JOBS    ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all layout model run test pytest signoff calibrate crossings crossings-faults crossing-faults-sim \
-        mismatch model-sweeps clean
+        mismatch model-sweeps load-pull clean
 
 all: logic layout model
 
@@ -113,6 +113,18 @@ model-sweeps: all
 	$(PYTHON) -m measure.model_sweep build/model/sweeps/spec/model/tt build/model/sweeps/spice \
 	  "run 'signoff sim signoff/yamtep.toml model --corner tt' on commit $$(git rev-parse --short HEAD)" \
 	  doc/model-sweeps.md doc/plots/model_sweeps.png
+
+# The pa burst on the VSWR 2:1 circle at eight phases, ff with the top supplies at 85 C and -20 C,
+# outside CI; a failed run is recorded in the table as a miss
+LOAD_PULL_OUT ?= build/load-pull
+
+load-pull: all
+	rm -rf $(LOAD_PULL_OUT); mkdir -p $(LOAD_PULL_OUT)
+	git describe --always --dirty --exclude '*' > $(LOAD_PULL_OUT)/commit
+	-$(SIGNOFF) sim signoff/yamtep.toml pa --corner ff_hot --samples 0 -j 2 --at lpull=1 \
+	  --at lphase=0,45,90,135,180,225,270,315 --at temp=85,-20 \
+	  --out $(LOAD_PULL_OUT)/runs > $(LOAD_PULL_OUT)/sim.log 2>&1
+	$(PYTHON) -m doc.load_pull $(LOAD_PULL_OUT) doc/load-pull.md doc/plots/load_pull.png
 
 clean:
 	rm -rf build

@@ -48,7 +48,27 @@ lb4 bn b4_m {lbal}
 rb4 b4_m 0 {w0*lbal/qind}
 
 * LOAD
+* lpull = 1 moves the load onto the VSWR lvswr circle at the reflection phase lphase (degrees),
+* as a resistor behind a series inductor or capacitor sized at f0; lpull = 0 keeps the plain rload.
+* The series part is lossless, so the resistor takes all the power delivered to the load.
+.param lpull=0 lphase=0 lvswr=2
+.param lgamma={(lvswr - 1)/(lvswr + 1)} lrad={lphase*3.14159265358979/180}
+.param lden={1 - 2*lgamma*cos(lrad) + lgamma*lgamma}
+.param rpull={rload*(1 - lgamma*lgamma)/lden} xpull={rload*2*lgamma*sin(lrad)/lden}
+.csparam lpull={lpull}
+.csparam rres={lpull > 0 ? rpull : rload}
+.if (lpull == 0)
 rload out 0 {rload}
+.elseif (xpull > 1e-3)
+lser out lres {xpull/w0}
+rload lres 0 {rpull}
+.elseif (xpull < -1e-3)
+cser out lres {-1/(w0*xpull)}
+rload lres 0 {rpull}
+.else
+vser out lres 0
+rload lres 0 {rpull}
+.endif
 
 * CORE SUPPLY
 vvdd vdd_src 0 {vdd}

@@ -13,6 +13,9 @@ vtm0 tm0_s 0 0
 .tran 5p {tstop} 0 10p
 .control
 save out vpa_p vpa_n vspa_p#branch vspa_n#branch vsdd#branch vdd_b dp dn en_s xdut.xcore.gp xdut.xcore.gn xdut.vdrv xdut.xont.vbp xdut.xont.vbn xdut.xont.vr xdut.drv_on vdd
+if lpull > 0
+save lres
+end
 run
 rusage trantime
 set wr_singlescale
@@ -35,6 +38,12 @@ let ontvbn = v(xdut.xont.vbn)
 let ontvr = v(xdut.xont.vr)
 let drvon = v(xdut.drv_on)
 let vddc = v(vdd)
-wrdata pa.txt vout vpap vpan ipap ipan idd vddb vdp vdn ven gp gn vdrv drvon vddc ontvbp ontvbn ontvr
+* the load resistor's own voltage, behind the series part when the load is pulled
+let vload = v(out)
+if lpull > 0
+let vload = v(lres)
+end
+let rload = rres + 0*time
+wrdata pa.txt vout vpap vpan ipap ipan idd vddb vdp vdn ven gp gn vdrv drvon vddc ontvbp ontvbn ontvr vload rload
 .endc
 .end

@@ -58,6 +58,18 @@ def pulse_widths(time, values, floor=0.2):
     return np.array(widths)
 
 
+def load_voltage(data):
+    """The load resistor's voltage and resistance; decks without those columns have the plain load."""
+    if "vload" not in data and "rload" not in data:
+        return data["vout"], LOAD_OHM
+    if "vload" not in data or "rload" not in data:
+        raise MeasureError("pa.txt has only one of the columns vload and rload")
+    resistance = data["rload"]
+    if resistance.min() <= 0 or resistance.max() != resistance.min():
+        raise MeasureError("the load resistance is not one positive value")
+    return data["vload"], float(resistance[0])
+
+
 def figures(data):
     period = 1.0 / CARRIER_HZ
     time = data["time"]
@@ -74,14 +86,15 @@ def figures(data):
     if start <= t_on:
         raise MeasureError("burst too short for the steady window")
 
-    pout = waves.mean_over(time, data["vout"] ** 2, start, STEADY_CYCLES, period) / LOAD_OHM
+    load, resistance = load_voltage(data)
+    pout = waves.mean_over(time, load ** 2, start, STEADY_CYCLES, period) / resistance
     pdrain = waves.mean_over(time, data["vpap"] * data["ipap"] + data["vpan"] * data["ipan"],
                              start, STEADY_CYCLES, period)
     pvdd = waves.mean_over(time, data["vddb"] * data["idd"], start, STEADY_CYCLES, period)
     if pdrain <= 0 or pvdd <= 0:
         raise MeasureError("supply power is not positive: check the sense sources")
 
-    times, power = sliding_power(time, data["vout"], LOAD_OHM, period)
+    times, power = sliding_power(time, load, resistance, period)
     wake = settle_time(times[times >= t_on], power[times >= t_on], pout, BAND_DB, stop) - t_on
     if wake > start - t_on:
         raise MeasureError("output settles inside the steady window")
@@ -128,7 +141,7 @@ def figures(data):
         "vdp_steady_peak_v": float(data["vdp"][steady].max()),
         "vdn_steady_peak_v": float(data["vdn"][steady].max()),
         "wake_ns": 1e9 * wake,
-        "h3_dbc": waves.harmonic_dbc(time, data["vout"], period, start, STEADY_CYCLES, 3),
+        "h3_dbc": waves.harmonic_dbc(time, load, period, start, STEADY_CYCLES, 3),
         "vpa_droop_pct": droop,
         "gate_min_ps": 1e12 * min(width.min() for width in gates),
         "gate_min_settled_ps": 1e12 * min(width.min() for width in settled_gates),

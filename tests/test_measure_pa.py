@@ -175,3 +175,50 @@ def test_missing_limit_node_fails():
     del data["ontvr"]
     with pytest.raises(MeasureError, match="ontvr"):
         pa.figures(data)
+
+
+def pulled(resistance=25.0, third=0.0):
+    # the resistor behind a series part: its voltage lags v(out) and has its own size
+    data = burst(amplitude=1.0, rise_ns=5)
+    time = data["time"]
+    envelope = np.where(data["ven"] > 0.6, 1 - np.exp(-(time - 5e-9) / 5e-9), 0.0)
+    phase = 2 * np.pi * pa.CARRIER_HZ * time - 0.6
+    data["vload"] = envelope * (np.sin(phase) + third * np.sin(3 * phase))
+    data["vout"] = 1.4 * data["vout"]
+    data["rload"] = np.full_like(data["time"], resistance)
+    return data
+
+
+def test_power_into_the_load_resistor():
+    # 1 V peak across 25 ohm is 20 mW, whatever v(out) is; 8 mW drain
+    result = pa.figures(pulled(resistance=25.0))
+    assert result["pout_dbm"] == pytest.approx(10 * np.log10(20.0), abs=0.01)
+    assert result["eta_drain_pct"] == pytest.approx(250.0, rel=2e-3)
+    assert result["eta_total_pct"] == pytest.approx(100 * 20 / 11.6, rel=2e-3)
+
+
+def test_third_harmonic_of_the_load_resistor():
+    result = pa.figures(pulled(third=0.1))
+    assert result["h3_dbc"] == pytest.approx(-20.0, abs=0.05)
+
+
+def test_plain_load_columns_match_the_fixed_load():
+    data = burst(amplitude=1.0, rise_ns=5)
+    plain = pa.figures(data)
+    data["vload"] = data["vout"].copy()
+    data["rload"] = np.full_like(data["time"], pa.LOAD_OHM)
+    assert pa.figures(data) == plain
+
+
+def test_load_columns_must_come_together():
+    data = pulled()
+    del data["rload"]
+    with pytest.raises(MeasureError, match="vload and rload"):
+        pa.figures(data)
+
+
+def test_load_resistance_must_be_one_value():
+    data = pulled()
+    data["rload"][-1] = 30.0
+    with pytest.raises(MeasureError, match="resistance"):
+        pa.figures(data)

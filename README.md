@@ -75,6 +75,8 @@ make crossings # each block's shortest bench at the range crossings and the faul
 make crossings-faults  # the fault benches alone (CROSSING_LABEL names the design in the heading)
 make mismatch  # five pa samples at tt, outside CI, into doc/mismatch.md
 make model-sweeps  # the switch model at tt against vpa and load, outside CI, into doc/model-sweeps.md
+make load-pull # the pa burst on the VSWR 2:1 circle at eight phases, ff with the top supplies at
+               # 85 C and -20 C, outside CI, into doc/load-pull.md
 ```
 
 `make calibrate` writes the test-pin constant to calib/ from one run at tt.
@@ -120,4 +122,4 @@ make model-sweeps  # the switch model at tt against vpa and load, outside CI, in
 | logic/ | the control logic's self-checking bench, reset test and OpenROAD flow script |
 | signoff/ | sign-off configurations (yamtep, core), locked limits and the pending list |
 | tests/ | pytest tests, planted faults (tests/faults/) |
-| doc/ | datasheet, design notes, design review, results, crossings, mismatch, CI time, plots |
+| doc/ | datasheet, design notes, design review, results, crossings, mismatch, load pull, CI time, plots |
