@@ -14,7 +14,8 @@ TEMPERATURES = {85.0: "ff_hot (ff, 85 C)", -20.0: "ff, -20 C"}
 DRAIN_LIMIT_V = 3.3
 COMMAND = ("signoff sim signoff/yamtep.toml pa --corner ff_hot --samples 0 -j 2 --at lpull=1 "
            "--at lphase=0,45,90,135,180,225,270,315 --at temp=85,-20")
-FIGURES = ("vd_peak_v", "pout_dbm", "eta_drain_pct", "eta_total_pct", "h3_dbc")
+FIGURES = ("vd_peak_v", "vdp_steady_peak_v", "vdn_steady_peak_v", "pout_dbm", "eta_drain_pct",
+           "eta_total_pct", "h3_dbc")
 
 RUN = re.compile(r"^pa ff_hot((?: \w+=\S+?)*): (.*)$")
 PAIR = re.compile(r"^(\w+)=(\S+)$")
@@ -65,9 +66,9 @@ def part_text(reactance):
 
 
 def table(points, temperature):
-    lines = ["| phase (deg) | R (ohm) | X (ohm) | series part | drain peak (V) | output power (dBm) | "
-             "drain efficiency (%) | overall efficiency (%) | H3 (dBc) | result |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| phase (deg) | R (ohm) | X (ohm) | series part | drain peak (V) | steady drain peak (V) | "
+             "output power (dBm) | drain efficiency (%) | overall efficiency (%) | H3 (dBc) | result |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     failures = []
     for phase in PHASES:
         load = load_pull.impedance(phase)
@@ -75,9 +76,10 @@ def table(points, temperature):
         entry = points.get((temperature, float(phase)), "no line for this point in the log")
         if isinstance(entry, str):
             failures.append(f"{phase} deg: {entry[:160]}")
-            lines.append(start + " - | - | - | - | - | miss: run failed |")
+            lines.append(start + " - | - | - | - | - | - | miss: run failed |")
             continue
-        lines.append(start + f" {entry['vd_peak_v']:.3f} | {entry['pout_dbm']:.2f} | "
+        steady = max(entry["vdp_steady_peak_v"], entry["vdn_steady_peak_v"])
+        lines.append(start + f" {entry['vd_peak_v']:.3f} | {steady:.3f} | {entry['pout_dbm']:.2f} | "
                      f"{entry['eta_drain_pct']:.1f} | {entry['eta_total_pct']:.1f} | "
                      f"{entry['h3_dbc']:.1f} | {result_of(entry)} |")
     return lines, failures
@@ -91,7 +93,9 @@ def summary(points, temperature):
     peak = max(ran, key=lambda phase: ran[phase]["vd_peak_v"])
     low = min(ran, key=lambda phase: ran[phase]["pout_dbm"])
     misses = sum(result_of(points.get((temperature, float(phase)), "")) != "within" for phase in PHASES)
-    return (f"The highest drain peak is {ran[peak]['vd_peak_v']:.3f} V at {peak} deg, and the lowest "
+    steady = max(ran[peak]["vdp_steady_peak_v"], ran[peak]["vdn_steady_peak_v"])
+    return (f"The highest drain peak is {ran[peak]['vd_peak_v']:.3f} V at {peak} deg ({steady:.3f} V in "
+            f"the steady state), and the lowest "
             f"output power {ran[low]['pout_dbm']:.2f} dBm at {low} deg. "
             f"{misses} of {len(PHASES)} phases miss.")
 
@@ -109,11 +113,12 @@ def document(points, commit, netlist):
                   "of magnitude 1/3 at eight phases, at the fast corner with the top supplies (vdd 1.32 V, "
                   "vpa 0.84 V), hot and cold. The board's load (lpull = 1) is a resistor R behind a "
                   "lossless series inductor or capacitor, so that Z = R + jX = 50 (1 + G)/(1 - G) at "
-                  "403 MHz. Output power is the power into R, taken from the resistor's own voltage, and "
+                  "403 MHz, with G the reflection coefficient. Output power is the power into R, taken from the resistor's own voltage, and "
                   "both efficiencies use that power. The drain peak is the highest voltage on either drain "
-                  "over the whole burst. A drain peak over the specification's 3.3 V is a miss, and so is "
-                  "a run that failed. The specification's other limits are set at 50 ohm and are not "
-                  "applied here."),
+                  "over the whole burst, and the steady drain peak the highest over the 40 periods before "
+                  "en falls, so a drain peak above the steady one comes from the wake or the soft stop. "
+                  "A drain peak over the specification's 3.3 V is a miss, and so is a run that failed. "
+                  "The specification's other limits are set at 50 ohm and are not applied here."),
         paragraph(f"The figures come from `{COMMAND}` at commit {commit}, run {netlist}."),
     ]
     failed = []
