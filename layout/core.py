@@ -19,16 +19,20 @@ NMOS_ORDER = ["xc3n", "xc2n", "xc1n", "xgn3", "xgn2", "xgn1"]
 PMOS_ORDER = ["xc3p", "xc2p", "xc1p", "xgp1", "xgp2", "xgp3"]
 TRACKS = [("out", 2.0), ("vdrv", 2.0), ("vss", 2.0), ("en", 0.5), ("s2", 1.0), ("s1", 0.6),
           ("s0", 0.5), ("g1", 0.5), ("g2", 0.5), ("lim", 0.5), ("in", 0.5)]
-BAR = {"xc3p": 1.0, "xc3n": 1.0, "xc2p": 0.5, "xc2n": 0.5}   # drain bar height, um
+BAR = {"xc3p": 2.5, "xc3n": 2.5, "xc2p": 1.0, "xc2n": 1.0}   # drain bar height, um
 
 # FLOORPLAN, um from the axis and from the bottom of the vss spine
 COLUMN = 1.5                             # vss column, each side of the axis
+AXIS = 2.7                               # shunt plates to the vss spine, Metal2 to Metal5
 X_DEV = 4.0
 VSS_TOP = 12.0
 MID_GAP = 1.6                            # row top to the next spine
 Y_SWITCH = VSS_TOP + MID_GAP
-GATE_STRAP = 0.8
-SPINE = 4.0
+# Inside the rows the fingers cross the gate straps on Metal2 and Metal3, so the straps are Metal1
+# alone and widen under the spine beside their row.
+GATE_STRAP = 3.5
+SPINE = 6.0
+FEED = 3.0                               # vdrv feeds on Metal4
 D_SPINE = 6.0
 
 LAYERS = {
@@ -226,9 +230,14 @@ def power_row(cell, kind, spec, y0):
                 rect(cell, metal, cx - metal2 / 2, low, cx + metal2 / 2, high)
 
     # metal1 gate straps, run on past the row to the driver
+    # Over each instance a strap is as wide as its share of the row's gate current.
     gate_straps = [(y0 + low, y0 + high) for low, high in strap]
-    for low, high in gate_straps:
-        rect(cell, "M1", X_DEV - 0.5, low, x_end, high)
+    for index, x in enumerate(origins):
+        share = (index + 1) / spec["count"]
+        x0 = x - spec["gap"] if index else X_DEV - 0.5
+        for low, high in strap:
+            low, high = (low, low + share * GATE_STRAP) if low > 0 else (high - share * GATE_STRAP, high)
+            rect(cell, "M1", x0, y0 + low, x + active.width(), y0 + high)
     return dict(x_end=x_end, gate_straps=gate_straps, top=y0 + finger, vias=vias,
                 stripes=len(stripes) * spec["count"], metal2=metal2, finger=finger)
 
@@ -249,8 +258,8 @@ d1 = d0 + D_SPINE
 stack(half, "M2", "M4", X_DEV - 1.0, mid0, x_end + 0.5, mid1)
 stack(half, "M2", "TM1", X_DEV - 1.0, d0, x_end + 0.5, d1)
 
-# substrate taps under the three spines
-for y in (1.5, mid0 + 1.2, d0 + 1.0):
+# substrate taps under the three spines, clear of the gate straps
+for y in (1.5, mid0 + 2.7, d0 + 2.7):
     tap = pcell("ptap1", w=f"{snap(x_end - 2.0)}u", l="1u")
     place(half, tap, 2.0, y)
     rect(half, "M1", 0.0, y + 0.08, 2.4, y + 0.92)
@@ -299,22 +308,33 @@ ntap = pcell("ntap1", w="1u", l=f"{snap(well1 - well0 - 2.0)}u")
 place(half, ntap, column_right + 1.0, well0 + 1.0)
 rect(half, "NWell", column_x - 1.0, well0, column_right + 2.5, well1)
 
-# stubs to the tracks
+# stubs to the tracks, out through the track's own Metal2 and vias
 for net, low, high, right in stubs:
     left = track_x[net][0]
     rect(half, "M2", left, low, right, high)
-    cut_array(half, "V2", left, low, track_x[net][1], high, 0.05)
+    if net != "out":
+        cut_array(half, "V2", left, low, track_x[net][1], high, 0.05)
 
 # gate straps to the driver and to vdrv
+# Both switch straps land on one block at the out track, clear of the vss and mid spines.
 for row, net in ((switch_row, "out"), (cascode_row, "vdrv")):
     for low, high in row["gate_straps"]:
         rect(half, "M1", x_end, low, track_x[net][1], high)
-        stack(half, "M1", "M3", track_x[net][0], low, track_x[net][1], high)
+for low, high in cascode_row["gate_straps"]:
+    stack(half, "M1", "M3", track_x["vdrv"][0], low, track_x["vdrv"][1], high)
+landing_top = switch_row["gate_straps"][0][1]
+stack(half, "M1", "M3", x_end + 0.75, VSS_TOP + 0.25, track_x["out"][1], landing_top)
 
-# tracks
+# tracks, out on Metal2 as well up to the pmos stub, vss on Metal4 as well down from the last nmos
 for net, (left, right) in track_x.items():
     bottom = 0.0 if net == "vss" else VSS_TOP + 0.6
     rect(half, "M3", left, bottom, right, well1)
+out_top = max(high for net, low, high, right in stubs if net == "out")
+vss_top = min(high for net, low, high, right in stubs if net == "vss")
+rect(half, "M2", track_x["out"][0], landing_top, track_x["out"][1], out_top)
+cut_array(half, "V2", track_x["out"][0], landing_top + 0.3, track_x["out"][1], out_top, 0.05)
+rect(half, "M4", track_x["vss"][0], 0.0, track_x["vss"][1], vss_top)
+cut_array(half, "V3", track_x["vss"][0], VSS_TOP + 0.3, track_x["vss"][1], vss_top, 0.05)
 
 # decoupling, four a side, bottom plates on the vss spine
 decap_w, decap_l = DECAP
@@ -331,12 +351,16 @@ rect(half, "TM1", vdrv_bar[0] - 0.4, VSS_TOP + 1.6, vdrv_bar[1] + 0.4, top + 4.0
 stack(half, "M4", "TM1", vdrv_bar[0], VSS_TOP + 1.6, vdrv_bar[1], top)
 
 # vdrv feeds on metal4 from the decoupling bar to the vdrv track and the well tap
-feeds = [well0 + 2.0, (well0 + well1) / 2, well1 - 2.0, nmos_top - 10.0, Y_SWITCH + 20.0]
+# The first runs over the last pmos's source and takes its current straight up to the bar.
+source_low, source_high, source_right = next(stub[1:] for stub in stubs if stub[0] == "vdrv")
+feeds = [(source_low + source_high - FEED) / 2, (well0 + well1 - FEED) / 2, well1 - 1.5 - FEED,
+         nmos_top - 10.0, Y_SWITCH + 20.0]
 for y in feeds:
-    rect(half, "M4", track_x["vdrv"][0], y, vdrv_bar[1], y + 1.5)
-    stack(half, "M3", "M4", track_x["vdrv"][0], y, track_x["vdrv"][1], y + 1.5)
+    rect(half, "M4", track_x["vdrv"][0], y, vdrv_bar[1], y + FEED)
+    stack(half, "M3", "M4", track_x["vdrv"][0], y, track_x["vdrv"][1], y + FEED)
 for y in feeds[:3]:
-    stack(half, "M1", "M4", column_right + 1.1, y, column_right + 1.9, y + 1.5)
+    stack(half, "M1", "M4", column_right + 1.1, y, column_right + 1.9, y + FEED)
+stack(half, "M2", "M4", column_x, feeds[0], source_right, feeds[0] + FEED)
 
 # vdrv across both halves on top metal 1
 rect(half, "TM1", 0.0, top + 1.0, vdrv_bar[1] + 0.4, top + 4.0)
@@ -347,7 +371,10 @@ stack(half, "M2", "M5", 0.0, 0.0, right_edge, VSS_TOP)
 stack(half, "M5", "TM1", 0.0, 0.0, x_end + 0.5, VSS_TOP)
 shunt_y = d1 + 1.7
 shunt_w, shunt_l = (micro(subckt_devices("sw")["xcs"]["params"][key]) for key in ("w", "l"))
-rect(half, "M5", 0.0, 0.0, COLUMN, shunt_y + shunt_l + 0.6)
+# The column's vias keep clear of the spine's and of the mirrored half's.
+for metal in ("M2", "M3", "M4", "M5"):
+    rect(half, metal, 0.0, 0.0, AXIS, shunt_y + shunt_l + 0.6)
+stack(half, "M2", "M5", 0.15, VSS_TOP + 0.3, AXIS, shunt_y + shunt_l + 0.6)
 stack(half, "M1", "M2", column_right + 1.1, 1.6, column_right + 1.9, 2.4)
 
 # shunt capacitor above the drain spine, top plate joined to it on top metal 1
@@ -380,6 +407,14 @@ straps = {
 for name, value in straps.items():
     print(f"strap {name}: {1000 * value:.1f} mohm")
 print(f"strap total: {1000 * sum(straps.values()):.1f} mohm a side")
+
+# Off the drain path: the shunt plates' common-mode current, and each row's two Metal1 gate
+# straps (0.110 ohm/sq), fed from the driver end. With the inner half at half width a strap
+# has 3/8 of its full-width end-to-end resistance, against 1/3 for a uniform one.
+axis = 0.088 / 4 * (shunt_y - 0.6 - VSS_TOP) / (2 * AXIS)
+gate = 0.110 * (x_end + 0.75 - X_DEV + 0.5) / GATE_STRAP * 3 / 8 / 2
+print(f"strap shunt plates to the vss spine: {1000 * axis:.1f} mohm")
+print(f"strap gate straps, each row: {1000 * gate:.1f} mohm a side")
 
 # TOP
 top_cell = layout.create_cell("core")
