@@ -233,10 +233,10 @@ def power_row(cell, kind, spec, y0):
     # Over each instance a strap is as wide as its share of the row's gate current.
     gate_straps = [(y0 + low, y0 + high) for low, high in strap]
     for index, x in enumerate(origins):
-        share = (index + 1) / spec["count"]
+        width = (index + 1) / spec["count"] * GATE_STRAP
         x0 = x - spec["gap"] if index else X_DEV - 0.5
         for low, high in strap:
-            low, high = (low, low + share * GATE_STRAP) if low > 0 else (high - share * GATE_STRAP, high)
+            low, high = (low, low + width) if low > 0 else (high - width, high)
             rect(cell, "M1", x0, y0 + low, x + active.width(), y0 + high)
     return dict(x_end=x_end, gate_straps=gate_straps, top=y0 + finger, vias=vias,
                 stripes=len(stripes) * spec["count"], metal2=metal2, finger=finger)
