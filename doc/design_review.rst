@@ -175,9 +175,9 @@ schematic.
    * - U3
      - The shunt capacitors' shared plate and the switch gate straps carry currents that the capacitance-only extraction never sees.
      - medium
-     - Not taken up yet.
-     - none yet
-     - open
+     - The shared plate reaches the vss spine through a column 5.4 um wide on Metal2 to Metal5, and the gate straps widen to 3.5 um of Metal1 under the spines and land on a Metal1 to Metal3 block with 189 vias a level. Every strap and via array is checked against the kit's current densities at ff_hot (design notes, current in the straps).
+     - signoff/core.toml (DRC, LVS, drain_cap), the pa bench at tt and ff_hot, and device terminal currents at ff_hot from a scratch copy of the pa deck
+     - every path inside the kit's limits at its RMS current, the closest at 87% (the last driver stage's stubs). Shared plate 0.18 ohm (was 1.26), strap losses 0.43 mW at ff_hot (were 1.21 mW). Commit 2aa7f2f, extracted core.
    * - U4
      - Load on the VSWR 2:1 circle at the fast corner: 3.27 V at ff_hot and over 3.3 V at ff, -20 C with the top supplies.
      - high

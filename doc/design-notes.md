@@ -27,19 +27,27 @@ feed the RFC carries the DC current and part of the resonant current, and loses 
 
 ### Loss lines at tt
 
-From the loss bench at tt (`signoff sim signoff/yamtep.toml loss --corner tt`, schematic, the core
-driven from square clocks with vdrv from a source):
+From the loss bench at tt (`signoff sim signoff/yamtep.toml loss --corner tt -j 1` on commit
+2aa7f2f, the extracted core driven from square clocks with vdrv from a source):
 
 | line | mW | share of Pdc |
 |---|---|---|
-| drain supply power Pdc | 19.87 | 100% |
-| output power (11.37 dBm) | 13.70 | 68.9% |
-| RFCs | 0.98 | 4.9% |
-| series filters | 0.51 | 2.6% |
-| balun | 0.52 | 2.6% |
-| bond wires | 0.07 | 0.4% |
-| stack and Cs (remainder) | 4.09 | 20.6% |
-| drivers, from vdrv (not in Pdc) | 2.83 | |
+| drain supply power Pdc | 20.04 | 100% |
+| output power (11.47 dBm) | 14.03 | 70.0% |
+| RFCs | 1.00 | 5.0% |
+| series filters | 0.53 | 2.6% |
+| balun | 0.53 | 2.6% |
+| bond wires | 0.08 | 0.4% |
+| stack and Cs (remainder) | 3.88 | 19.4% |
+| drivers, from vdrv (not in Pdc) | 2.34 | |
+| straps carrying drain and shunt current, computed | 0.12 | 0.6% |
+| straps carrying gate and vdrv current, computed | 0.17 | |
+
+The extraction holds no resistance, so the straps' lines are computed from the currents of the pa
+bench at tt (see "Current in the straps") and are not in the simulated lines. On commit 3b597a7,
+before the gate straps were widened, the same bench gave 2.25 mW for the drivers and the same
+3.88 mW for the remainder, and the straps lost about 0.86 mW. This table first came from the
+schematic, before the core was drawn.
 
 The stack's share is the largest. It holds the conduction loss in about 2.7 ohm of Ron and the
 charge of the cascode's mid node, which the drain sees below about 0.45 V (design review R7)
@@ -526,20 +534,28 @@ Each half holds, from the bottom up:
 
 - the vss spine (12 um tall, Metal2 to TopMetal1) with a substrate tap under it;
 - the switch row: two instances of 500 um, 100 fingers of 5 um;
-- the mid spine (4 um, Metal2 to Metal4) over a second tap;
+- the mid spine (6 um, Metal2 to Metal4) over a second tap;
 - the cascode row: two instances of 1200 um, 60 fingers of 20 um;
 - the drain spine (6 um, Metal2 to TopMetal1) over a third tap, and the shunt capacitor above it.
 
 Every source and drain stripe of the stack carries its own Metal2 and Metal3 finger with vias along
 its whole length. Sources run down into the spine below and drains up into the spine above, so no
 strap crosses the channel. The gates are contacted at both ends of the fingers by Metal1 straps
-that run on to the driver. The driver sits beside the outer end of its own switch row, with its
-devices in one column and its nets on Metal3 tracks between the column and the row. The four
-80 x 40 um vdrv capacitors of each half stand at the outer edge beside the driver and the cascode
-gates, and the two halves' vdrv is joined across the top on TopMetal1. The on-time limit sits
-outside the core, and each driver takes its lim on a Metal3 track of its own. The core is
-465.9 x 180.2 um (83,948 um2). It passes the kit's KLayout DRC deck with no error and matches the
-schematic in LVS (signoff/core.toml, SIGNOFF PASS).
+that run on to the driver. Inside the rows the source and drain fingers cross the straps on Metal2
+and Metal3, so the straps are Metal1 alone. They widen away from their row under the spine beside
+it, 3.5 um over the outer instance and 1.75 um over the inner one, which carries half the current.
+Both switch straps end on one Metal1 to Metal3 block at the driver's out track, and the cascode
+straps on the vdrv track. The driver sits beside the outer end of its own switch row, with its
+devices in one column and its nets on Metal3 tracks between the column and the row. The out track
+is doubled on Metal2 from that block up to the last pmos, and the vss track on Metal4 from the last
+nmos down into the vss spine. The four 80 x 40 um vdrv capacitors of each half stand at the outer
+edge beside the driver and the cascode gates. Metal4 feeds join them to the vdrv track, and the
+first feed runs over the last pmos's source and takes its current straight up. The two halves'
+vdrv is joined across the top on TopMetal1. The two shunt capacitors share one Metal5 bottom plate
+at the axis, which reaches the vss spine through a column 5.4 um wide on Metal2 to Metal5. The
+on-time limit sits outside the core, and each driver takes its lim on a Metal3 track of its own.
+The core is 465.9 x 180.2 um (83,948 um2). It passes the kit's KLayout DRC deck with no error and
+matches the schematic in LVS (signoff/core.toml, SIGNOFF PASS).
 
 The layout required these changes to the schematic. The circuit is electrically the same.
 
@@ -578,10 +594,81 @@ costs about 0.1% of drain efficiency. A first layout with Metal2 strips across t
 Metal3 combs over them reached 0.27 ohm (10%), mostly in its vias, and was replaced by the fingers
 above.
 
-Each switch finger carries at most 0.3 mA peak (30 mA over 102 fingers) and each cascode finger
-0.5 mA, on Metal2 and Metal3 of 0.25 um and 0.3 um. The spines carry the whole 30 mA peak on at
-least four levels 6 um wide. Both are well inside the kit's average-current limits (2 mA/um on
-Metal2 to Metal5, 0.4 mA a via).
+layout/core.py also prints two straps off the drain path. The shunt capacitors' shared bottom plate
+reaches the vss spine through the axis column at 183 mohm for both sides, where a single 3.0 um
+Metal5 neck had 1258 mohm. Each row's pair of gate straps is 618 mohm a side from the driver end
+(0.110 ohm/sq for Metal1), where the 0.8 um straps had 2400 mohm.
+
+### Current in the straps
+
+No simulation sees the currents in the straps, so we took them from the pa bench at ff_hot, where
+the drive and the supplies are highest. A scratch copy of the deck of
+`signoff sim signoff/yamtep.toml pa --corner ff_hot -j 1` on commit 2aa7f2f, with the extracted
+core, had zero-volt sources added in series with the terminals of the core's devices and was
+otherwise unchanged. The RMS current is over the bench's 40 steady periods and the peak over the
+whole burst, on the worse side. The limits are the kit's maximum current densities (IHP SG13G2
+Open Source Process Specification, section 2.15, Maximum Current Densities): 1 mA/um on Metal1,
+2 mA/um on Metal2 to Metal5 (0.6 mA a line 0.2 to 0.3 um wide), 15 mA/um on TopMetal1, 0.4 mA a
+Via1 to Via4, 1.4 mA a TopVia1 and 0.3 mA a contact. They hold for average current over 11 years at
+105 C. The kit's IHP SG13G2 Open Source Layout Rules have no current-density rule, and neither
+document gives a limit for RMS or peak current, so we hold the RMS current to these. The
+resistance is from the typical sheet and via resistances at 27 C and is about 20% higher at 85 C.
+The loss is the RMS current squared times the resistance, for both sides, and its share is of the
+supply power at ff_hot (27.70 mW, Pdc and the 1.2 V supply).
+
+| path, a side unless noted | RMS / peak, mA | drawn | at the RMS current (kit's limit) | R, mohm | loss, uW | share |
+|---|---|---|---|---|---|---|
+| switch source fingers | 21.1 / 110 | 102 fingers of Metal2 and Metal3 0.25 um, 10 Via1 each | 0.21 mA a finger (1.2), 0.02 mA a via (0.4) | 14.5 | 13 | 0.05% |
+| switch drain fingers | 20.4 / 73 | 100 fingers as above | 0.20 mA a finger (1.2), 0.02 mA a via (0.4) | 14.7 | 12 | 0.04% |
+| cascode source fingers | 20.1 / 37 | 62 fingers of Metal2 and Metal3 0.3 um, 42 Via1 each | 0.32 mA a finger (1.2), 0.01 mA a via (0.4) | 23.3 | 19 | 0.07% |
+| cascode drain fingers | 20.3 / 39 | 60 fingers as above | 0.34 mA a finger (1.2), 0.01 mA a via (0.4) | 23.4 | 19 | 0.07% |
+| vss spine, to the axis | 21.9 / 110 | 12 um of Metal2 to Metal5 and TopMetal1 | 21.9 mA (276) | 28.5 | 27 | 0.10% |
+| mid spine, across | 20.4 / 73 | 6 um of Metal2 to Metal4, 104 um long | 0.07 mA/um a level (2) | 1.7 | 1 | 0.01% |
+| drain spine, to its middle | 25.4 / 41 | 6 um of Metal2 to Metal5 and TopMetal1 | 25.4 mA (138) | 14.2 | 18 | 0.07% |
+| shunt top plate to the drain spine | 11.0 / 39 | TopMetal1 49 um wide, 1521 Vmim | 0.22 mA/um (15), 0.01 mA a Vmim (1.4 for TopVia1) | 2.8 | 1 | under 0.01% |
+| shunt bottom plates to the vss spine, both sides | 14.2 / 41 | axis column of Metal2 to Metal5, 5.4 um wide and 44.9 um long, 535 Via2, Via3 and Via4 a side under the plates | 0.66 mA/um a level (2), 0.01 mA a via (0.4) | 183 | 37 | 0.13% |
+| last pmos's drain bar and stub to the out track | 4.2 / 35 | Metal1 and Metal2 bar, Metal2 stub, 2.5 um, 165 Via1 | 1.7 mA/um on the stub (2) | 711 | 25 | 0.09% |
+| last nmos's drain bar and stub to the out track | 4.4 / 36 | as above, 80 Via1 | 1.7 mA/um on the stub (2) | 658 | 25 | 0.09% |
+| out track, from the last pmos down to that block | 4.2 / 35 | Metal2 and Metal3 2 um, 40 um long, 340 Via2 | 1.1 mA/um a level (2), 0.01 mA a via (0.4) | 883 | 32 | 0.11% |
+| block at the out track where the switch gate straps end | 5.7 / 34 | Metal1 to Metal3, 4.25 x 10.1 um, 189 Via1 and 189 Via2 | 0.03 mA a via (0.4) | 95 | 6 | 0.02% |
+| switch gate straps, two | 5.7 / 34 | Metal1, 3.5 um over the outer instance and 1.75 um over the inner | 0.81 mA/um at each width (1) | 618 | 40 | 0.14% |
+| switch gate contacts | 5.7 / 34 | 596 on the poly bars | 0.01 mA a contact (0.3) | 25 | 2 | 0.01% |
+| cascode gate straps, two, to the vdrv track | 5.2 / 16 | as the switch straps, 56 Via1 and 56 Via2 at the track | 0.74 mA/um (1), 0.09 mA a via (0.4) | 938 | 51 | 0.18% |
+| last pmos's source to the decoupling bar | 4.7 / 37 | Metal2 source strip, 210 Via2 and 210 Via3 up into a Metal4 feed 3 um wide | 1.6 mA/um on the feed (2), 0.02 mA a via (0.4) | 470 | 21 | 0.07% |
+| vdrv track, lower cascode strap to its feed | 2.6 / 7 | Metal3 2 um, 5.6 um long | 1.3 mA/um (2) | 250 | 3 | 0.01% |
+| vdrv feeds of the cascode straps, two | 2.6 / 7 each | Metal4 3 um, 37 um long, 24 Via3 each | 0.86 mA/um (2), 0.11 mA a via (0.4) | 1460 each | 39 | 0.14% |
+| vdrv bar and decoupling plates, a half | 5.9 / 26 | TopMetal1 2.6 um, Metal4 and Metal5 1.8 um, 193 TopVia1 | 2.3 mA/um on TopMetal1 (15) | about 100 | 7 | 0.03% |
+| vdrv from the sequencer, a half | 2.4 / 6 | TopMetal1 3 um, 151 um from the axis to the bar | 0.8 mA/um (15) | 910 | 10 | 0.04% |
+| last nmos's source to the vss spine | 4.6 / 38 | Metal2 stub 6.1 um, 52 Via2, vss track of Metal3 and Metal4 2 um, 88 Via3 | 1.2 mA/um a level (2), 0.09 mA a via (0.4) | 350 | 15 | 0.05% |
+| second driver stage, drain bars and stubs, four | 1.1 / 8 | Metal1 and Metal2 bars, Metal2 stubs, 1 um | 1.1 mA/um (2) | 1230 | 6 | 0.02% |
+| total | | | | | 430 | 1.55% |
+
+Every path is inside the kit's limits at its RMS current. The closest are the last driver stage's
+Metal2 stubs (1.7 mA/um), the switch gate straps (0.81 mA/um, with the gate current taken as split
+evenly between the two straps) and the cascode gate straps (0.74 mA/um). On the gate and driver
+paths the peak is 6 to 8 times the RMS, because each gate charges in about 100 ps. The switch
+source current peaks at 110 mA because it carries the gate's charge as well as the drain current.
+
+In the layout of commit 3b597a7 the same paths lost 1.21 mW at ff_hot (4.4% of its supply power).
+The shunt plates reached the vss spine through one Metal5 neck 3.0 um wide (4.7 mA/um, 0.25 mW).
+The gate straps were 0.8 um of Metal1 with 16 Via1 and 16 Via2 a side at the track (3.3 to
+3.4 mA/um, up to 0.34 mA a via, 0.23 mW for the switch and 0.19 mW for the cascode). The last
+stage's stubs were 1 um of Metal2 (4.2 mA/um), and its pmos took vdrv through the track and a
+1.5 um feed (3.0 mA/um, 0.14 mW). The wider straps add about 67 fF of wiring to each switch gate
+(the extracted capacitances on gp add up to 252 fF, against 185 fF), which the drivers charge every
+cycle, so the 1.2 V supply draws 0.12 mW more at ff_hot. The strap losses are not in any
+simulation, so the pa bench shows only that cost
+(`signoff sim signoff/yamtep.toml pa --corner C -j 1` on the extracted core, commit 3b597a7 before
+and 2aa7f2f after):
+
+| pa bench | tt, before | tt, after | ff_hot, before | ff_hot, after |
+|---|---|---|---|---|
+| pout_dbm | 11.472 | 11.468 | 12.082 | 12.078 |
+| eta_drain_pct | 69.99 | 69.99 | 68.03 | 68.03 |
+| eta_total_pct | 61.19 | 60.93 | 58.51 | 58.26 |
+| vd_peak_v | 2.542 | 2.535 | 2.838 | 2.836 |
+
+Counting the strap losses as well, the new layout loses about 0.7 mW less at ff_hot.
 
 ### Extraction
 
@@ -624,9 +711,12 @@ the cascode to its source fingers beside them (0.92 pF with 0.55 um fingers on 0
 (core bench, `signoff sim signoff/core.toml core --corner tt`). On the schematic alone the drain
 now reads 4.70 pF.
 
-| core bench, extraction | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| drain capacitance at 1.6 V, pF | 5.15 | 5.53 | 4.78 |
+The cascode's upper gate straps, widened under the drain spine, add about 0.02 pF to the drain
+(`signoff run signoff/core.toml` on commit 2aa7f2f, extracted core):
+
+| core bench, extraction | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| drain capacitance at 1.6 V, pF | 5.17 | 5.54 | 5.55 | 4.79 |
 
 ## Switch model
 
