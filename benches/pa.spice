@@ -12,7 +12,7 @@ vtm0 tm0_s 0 0
 
 .tran 5p {tstop} 0 10p
 .control
-save out vpa_p vpa_n vspa_p#branch vspa_n#branch vsdd#branch vdd_b dp dn en_s xdut.xcore.gp xdut.xcore.gn xdut.vdrv xdut.xont.vbp xdut.xont.vbn xdut.xont.vr xdut.drv_on vdd
+save out vpa_p vpa_n vspa_p#branch vspa_n#branch vsdd#branch vdd_b dp dn en_s xdut.xcore.gp xdut.xcore.gn xdut.vdrv xdut.xont.vbp xdut.xont.vbn xdut.xont.vr xdut.drv_on vdd xdut.ckp xdut.ckn xdut.lim_p xdut.lim_n
 if lpull > 0
 save lres
 end
@@ -38,12 +38,16 @@ let ontvbn = v(xdut.xont.vbn)
 let ontvr = v(xdut.xont.vr)
 let drvon = v(xdut.drv_on)
 let vddc = v(vdd)
+let ckp = v(xdut.ckp)
+let ckn = v(xdut.ckn)
+let limp = v(xdut.lim_p)
+let limn = v(xdut.lim_n)
 * the load resistor's own voltage, behind the series part when the load is pulled
 let vload = v(out)
 if lpull > 0
 let vload = v(lres)
 end
 let rload = rres + 0*time
-wrdata pa.txt vout vpap vpan ipap ipan idd vddb vdp vdn ven gp gn vdrv drvon vddc ontvbp ontvbn ontvr vload rload
+wrdata pa.txt vout vpap vpan ipap ipan idd vddb vdp vdn ven gp gn vdrv drvon vddc ontvbp ontvbn ontvr vload rload ckp ckn limp limn
 .endc
 .end

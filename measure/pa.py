@@ -118,7 +118,8 @@ def figures(data):
     ready = ready[(ready > t_on - period) & (ready < start)]
     if len(ready) == 0:
         raise MeasureError("vdrv does not settle before the steady window")
-    settled = (time >= ready[0]) & awake
+    ready_rail = ready[0]
+    settled = (time >= ready_rail) & awake
     settled_gates = [pulse_widths(time[settled], data[name][settled]) for name in ("gp", "gn")]
     if any(len(width) == 0 for width in settled_gates):
         raise MeasureError("no gate pulses after vdrv has settled")
@@ -129,6 +130,17 @@ def figures(data):
     vdd = waves.mean_over(time, data["vddc"], start, STEADY_CYCLES, period)
     nodes = ontime.limit_nodes(data, "pa.txt")
     ready, _ = ontime.ready_margin(time, nodes, data["drvon"], vdd, period, t_on, stop)
+
+    # the on-time limit must stay high while its side's clock is high in normal operation
+    run = (time >= ready_rail) & (time <= stop)
+    held = []
+    for clock, limit in (("ckp", "limp"), ("ckn", "limn")):
+        if clock not in data or limit not in data:
+            raise MeasureError(f"pa.txt lacks {clock} or {limit}")
+        high = run & (data[clock] > 0.5 * vdd)
+        if not np.any(high):
+            raise MeasureError(f"{clock} is never high after vdrv has settled")
+        held.append(data[limit][high].min() / vdd)
 
     return {
         "pout_dbm": waves.dbm(pout),
@@ -146,6 +158,7 @@ def figures(data):
         "gate_min_ps": 1e12 * min(width.min() for width in gates),
         "gate_min_settled_ps": 1e12 * min(width.min() for width in settled_gates),
         "ontime_ready_ns": 1e9 * ready,
+        "lim_high_min": float(min(held)),
     }
 
 

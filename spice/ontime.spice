@@ -1,8 +1,8 @@
 * ON-TIME LIMIT
-* Each side's capacitor is reset to vr after every falling edge of its clock, filled by 3.9 units
+* Each side's capacitor is reset to vr after every falling edge of its clock, filled by 4.1 units
 * while the clock is low and emptied by three while it is high, and lim falls once the comparator
 * trips a little below vr. The sink's copy and the sink sit at higher drain voltages than their
-* diodes, so the currents' ratio is about 1.1 rather than 1.3, and the trip below vr makes up the
+* diodes, so the currents' ratio is about 1.15 rather than 1.37, and the trip below vr makes up the
 * rest of the limit.
 .subckt ontime inp inn en lim_p lim_n vdd vss
 
@@ -55,7 +55,12 @@ xrstb rst_b rst vdd vss sg13g2_inv_1
 * Integration also stops once the other side's limit has fired, so a low phase longer than that
 * limit (the other clock held high) cannot lengthen this side's next limit. Each limit outlasts the
 * integration that set it, so after a start the two sides free each other within a few periods.
-xoth other_b other vdd vss sg13g2_inv_1
+* The other side's lim reaches the nor through three inverters: a lim that falls just as its clock
+* falls must not shorten this side's integration, or each side would cut the other's next pulse a
+* little more every period.
+xoth1 other1 other vdd vss sg13g2_inv_1
+xoth2 other2 other1 vdd vss sg13g2_inv_1
+xoth other_b other2 vdd vss sg13g2_inv_1
 xint int in rst other_b vdd vss sg13g2_nor3_1                  $ in low, reset over, other side not stuck
 xintb int_b int vdd vss sg13g2_inv_1
 
@@ -63,7 +68,7 @@ xintb int_b int vdd vss sg13g2_inv_1
 * The source and the sink run all the time and are steered into the capacitor or to a rail, so
 * they stay in saturation and their gates see no kick. l = 2 um: their currents barely move with
 * their drains, which sweep the swing while their diodes' stay put.
-xsrc mp vbp vdd vdd sg13_lv_pmos w=3.9u l=2u ng=1               $ 3.9 units, the ratio's numerator
+xsrc mp vbp vdd vdd sg13_lv_pmos w=4.1u l=2u ng=1               $ 4.1 units, the ratio's numerator
 xspa c int_b mp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xspd vss int mp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1                $ dumped to vss: vr must carry no current
 xsnk mn vbn vss vss sg13_lv_nmos w=3u l=2u ng=1                 $ three units, its denominator
@@ -71,7 +76,7 @@ xsna c ind mn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsnd vdd inb mn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * CAPACITOR
-* With the switches, the comparator's gate and the wiring the node holds about 30 fF, so 8.5 uA
+* With the switches, the comparator's gate and the wiring the node holds about 30 fF, so 9 uA
 * over the 1.05 ns of integration gives 0.3 V at tt.
 xc c vss cap_cmim w=3.2u l=3.2u                                 $ 15 fF
 xrn c rst vr vss sg13_lv_nmos w=2u l=0.13u ng=1                 $ wide: c sits near mid-rail, where both halves are weak at ss

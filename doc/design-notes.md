@@ -162,7 +162,7 @@ needs an on-time limit that tracks the clock period rather than an RC.
 
 The on-time limit (spice/ontime.spice) is a block of its own on vdd, woken by rx_en together with
 the receivers. Its outputs lim_p and lim_n are the third input of each driver's NAND3. lim falls,
-ending that side's gate pulse, once the side's clock has stayed high 1.3 times as long as it
+ending that side's gate pulse, once the side's clock has stayed high somewhat longer than it
 stayed low just before, plus the comparator's and the gates' delay. A clock stuck high therefore
 opens its switch a fixed share of the clock's own period after its last rising edge. No RC sets
 the limit, which is what the RC one-shot could not do (design review W1).
@@ -171,23 +171,25 @@ Each side holds one capacitor, 15 fF of cap_cmim and about 30 fF with its switch
 comparator's gate and the wiring estimate:
 
 - A pulse of five gate delays after each falling edge of the clock resets it to vr.
-- For the rest of the low phase it integrates 3.9 units of a mirror current.
+- For the rest of the low phase it integrates 4.3 units of a mirror current, unless the other
+  side's limit has fired.
 - While the clock is high three units empty it, and the comparator rises when it is back at vr.
 
 The source and the sink run all the time and are steered into the capacitor or to a rail, so
 their gates see no kick and a stuck side does not move the running side's currents. They are
 2 um long, so their currents barely follow their drains. The comparator is an inverter, and vr is
 the threshold of a replica inverter of the same size, so the capacitor trips where it
-started whatever the inverters' threshold. The bias is (vdd - Vsg)/117 kohm, about 6 uA at tt. Its
+started whatever the inverters' threshold. The bias is (vdd - Vsg)/117 kohm, about 4.5 uA at tt. Its
 value cancels in the ratio and only sets the swing, 0.15 to 0.4 V over the corners. In sleep the
 bias, the replica and the resets are off and each capacitor is held at vss.
 
-The currents' ratio is about 1.1 rather than the 1.3 of the units, because the sink's copy and
-the sink run at higher drain voltages (0.8 V and 0.5 to 0.9 V) than their diodes (0.67 V and
-0.39 V). The capacitor is therefore back at vr before a normal pulse ends, and the limit is set
-by the comparator, which trips 80 to 125 mV below vr. On the block alone, settled, with the
-clock driven into ckp and ckn through a receiver-like output stage and stopped high (scratch
-decks of the netlist of commit 4340830, schematic):
+The currents' ratio is smaller than that of the units, because the sink's copy and the sink run
+at higher drain voltages (0.8 V and 0.5 to 0.9 V) than their diodes (0.67 V and 0.39 V). With
+3.9 units against 3 it was about 1.1 rather than 1.3, the capacitor was back at vr before a
+normal pulse ended, and the limit was set by the comparator, which trips 80 to 125 mV below vr.
+On the block alone with 3.9 units, settled, with the clock driven into ckp and ckn through a
+receiver-like output stage and stopped high (scratch decks of the netlist of commit 4340830,
+schematic):
 
 | corner | high phase | stuck limit | capacitor back at vr |
 |---|---|---|---|
