@@ -8,7 +8,8 @@ PERIOD = 1 / pa.CARRIER_HZ
 
 
 def burst(amplitude=1.0, rise_ns=40.0, idrain=10e-3, idd=3e-3, dp_peak=2.5, dn_peak=2.4,
-          t_on=5e-9, t_off=200e-9, t_stop=230e-9, third=0.0, rail_ns=None, ref_ns=20.0, drv_on_ns=60.0):
+          t_on=5e-9, t_off=200e-9, t_stop=230e-9, third=0.0, rail_ns=None, ref_ns=20.0, drv_on_ns=60.0,
+          cut=None):
     time = np.arange(0, t_stop, 2e-12)
     on = (time >= t_on) & (time < t_off)
     envelope = np.where(on, amplitude * (1 - np.exp(-(time - t_on) / (rise_ns * 1e-9))), 0.0)
@@ -17,6 +18,11 @@ def burst(amplitude=1.0, rise_ns=40.0, idrain=10e-3, idd=3e-3, dp_peak=2.5, dn_p
     rail = np.where(on, rail, 0.0)
     gate = np.where(on & (np.sin(phase) > 0), rail, 0.0)
     gaten = np.where(on & (np.sin(phase) < 0), rail, 0.0)
+    # lim_p falls in the last cut of each high phase of ckp when cut is set
+    clock = np.sin(phase)
+    limit = np.full_like(time, 1.2)
+    if cut is not None:
+        limit = np.where((clock > 0) & (clock < np.sin(np.pi * cut)) & (np.cos(phase) < 0), 0.0, 1.2)
     return {
         "time": time,
         "vout": envelope * (np.sin(phase) + third * np.sin(3 * phase)),
@@ -31,6 +37,8 @@ def burst(amplitude=1.0, rise_ns=40.0, idrain=10e-3, idd=3e-3, dp_peak=2.5, dn_p
         "ontvr": np.where(time < t_on + ref_ns * 1e-9, 1.2, 0.55),
         "drvon": np.where(on & (time >= t_on + drv_on_ns * 1e-9), 1.2, 0.0),
         "vddc": np.full_like(time, 1.2),
+        "ckp": np.where(clock > 0, 1.2, 0.0), "ckn": np.where(clock < 0, 1.2, 0.0),
+        "limp": limit, "limn": np.full_like(time, 1.2),
     }
 
 
@@ -174,6 +182,21 @@ def test_missing_limit_node_fails():
     data = burst(rise_ns=5)
     del data["ontvr"]
     with pytest.raises(MeasureError, match="ontvr"):
+        pa.figures(data)
+
+
+def test_limit_held_high_through_every_pulse():
+    assert pa.figures(burst(rise_ns=5))["lim_high_min"] == pytest.approx(1.0)
+
+
+def test_limit_that_ends_a_normal_pulse_is_seen():
+    assert pa.figures(burst(rise_ns=5, cut=0.1))["lim_high_min"] < 0.5
+
+
+def test_missing_limit_output_fails():
+    data = burst(rise_ns=5)
+    del data["limn"]
+    with pytest.raises(MeasureError, match="limn"):
         pa.figures(data)
 
 
