@@ -165,7 +165,7 @@ schematic.
      - high
      - The on-time limit is now timed by the clock (design notes, on-time limit): lim falls once a clock has stayed high 1.3 times as long as it was low before.
      - rows clock_stuck_low_vd_range and clock_en_stop_vd; rows clock_stuck_high_vd_range and clock_one_side_vd_range
-     - 2.57 V and 2.56 V (CI run of commit 4eb68d4, extracted core)
+     - 2.65 V and 2.65 V (CI run of commit 72bc312, extracted core)
    * - U2
      - Clock back after a gap with en high: the receivers return with their duty skewed for about 25 ns at full vdrv; 3.45 V at tt, 4.52 V at ss, -20 C with the top supplies.
      - high
@@ -181,9 +181,9 @@ schematic.
    * - U4
      - Load on the VSWR 2:1 circle at the fast corner: 3.27 V at ff_hot and over 3.3 V at ff, -20 C with the top supplies.
      - high
-     - Not taken up yet.
-     - none yet
-     - open
+     - Measured, not yet mended. make load-pull runs the pa burst at eight phases of the circle at ff_hot and at ff, -20 C (doc/load-pull.md). The worst phase is 270 degrees (40 - j30 ohm), and its highest peak comes in the soft stop, about 0.15 V over the steady peak. A soft stop 1.45 times slower moved it by 9 mV only (design notes, load mismatch), so the stop's excess does not follow the ramp's rate.
+     - rows load_mismatch_vd (ff_hot) and load_mismatch_vd_cold (ff, -20 C), both at 270 degrees; make load-pull outside CI
+     - load_mismatch_vd 3.227 V and load_mismatch_vd_cold 3.328 V (CI run of commit 72bc312, extracted core); the cold row in signoff/pending
    * - V1
      - clk_n lost while clk_p runs: the plan's control would drop drv_en_p on the next falling ckp edge with vdrv still at about 85%, a hard stop of the running side.
      - high
@@ -223,15 +223,15 @@ schematic.
    * - W1
      - The RC on-time limit cannot close U1: the stuck gate must end by about 1.95 ns at ss, -20 C with the top supplies while the longest normal gate pulse is 1.47 ns at ff_hot, a window of about 1.33 times, and rppd alone moves 1.22 times over its corners.
      - high
-     - A pulse-width memory (design notes, on-time limit), after two trials (design notes, trials of a clock-timed limit): one capacitor a side filled over the low phase and emptied at 1/1.3 of that rate while the clock is high. Its spread over ff and ss at -20 C with the top supplies is 1.16 times on the block alone, against 1.43 times for the RC.
-     - rows clock_stuck_low_vd_range and clock_en_stop_vd; oneshot_margin and oneshot_margin_mismatch; drv bench at ff_cold_top; make crossings (stopped, not complete)
-     - 2.57 V and 2.56 V; oneshot_margin 1.09 to 1.35, 1.10 under mismatch at tt (CI run of commit 4eb68d4, extracted core); 1.075 at ff, -20 C with the top supplies (scratch drv run of commit 1e7caaf); open at ss_cold, where the limit is not ready in time (Y5)
+     - A pulse-width memory (design notes, on-time limit), after two trials (design notes, trials of a clock-timed limit): one capacitor a side, filled by 4.1 units over the low phase unless the other side's limit has fired, and emptied by 3 units while the clock is high. On the block alone with 3.9 units its spread over six corners was 1.09 times, against 1.43 times for the RC between ff and ss at -20 C with the top supplies.
+     - rows clock_stuck_low_vd_range and clock_en_stop_vd; oneshot_margin, oneshot_margin_mismatch and ontime_no_cut; drv bench at ff_cold_top; make crossings
+     - 2.65 V and 2.65 V; oneshot_margin 1.17 to 1.39, 1.12 under mismatch at tt; ontime_no_cut 0.65 (CI run of commit 72bc312, extracted core); 1.095 at ff, -20 C with the top supplies (`signoff sim benches/crossings.toml drv --corner ff_cold_top` on commit 72bc312, extracted core)
    * - W2
      - clk_n stopped high while clk_p runs reads 3.50 V at ss, -20 C with the top supplies, and no row runs that crossing.
      - high
      - Row clock_other_side_vd_range added with the limit timed by the clock.
      - row clock_other_side_vd_range (fclkone with side = -1 at ss_cold with vdd 1.32 V and vpa 0.84 V)
-     - 2.83 V (CI run of commit 4eb68d4, extracted core)
+     - 2.67 V (CI run of commit 72bc312, extracted core)
    * - W3
      - The drain's steady peak at the fast corner leaves little headroom for a transient of the tank.
      - medium
@@ -279,13 +279,13 @@ schematic.
      - high
      - The landed limit is one capacitor a side at a ratio of 1.3, and its comparator is three replicas wide; 1.56 ns on the block alone at ss, -20 C and 1.32 V.
      - rows clock_stuck_low_vd_range, clock_en_stop_vd and clock_other_side_vd_range; make crossings
-     - 2.57 V with clk_p stopped low, 2.56 V with en falling 2.5 ns later and 2.83 V with clk_n stopped high, all at ss, -20 C with the top supplies (CI run of commit 4eb68d4, extracted core)
+     - 2.65 V with clk_p stopped low, 2.65 V with en falling 2.5 ns later and 2.67 V with clk_n stopped high, all at ss, -20 C with the top supplies (CI run of commit 72bc312, extracted core)
    * - Y2
      - The mirror units (1 x 2 um) leave about 9% of the ratio at 3 sigma, and no row bounds the limit's length under mismatch at the slow end.
      - high
      - Not taken: the landed limit keeps 1 x 2 um units, because larger gates held the bias 20 ns from settling in the second trial. Mismatch is run at tt only.
      - oneshot_margin_mismatch at tt
-     - 1.10 to 1.22 over 40 samples at tt, against 1.13 at nominal (CI run of commit 4eb68d4, extracted core); not run at the slow or the fast end
+     - 1.12 to 1.27 over 40 samples at tt, against 1.17 at nominal (CI run of commit 72bc312, extracted core); 1.083 to 1.387 at ss_cold and 1.046 to 1.097 at ff_cold_top over 40 samples each with 3.9 units (design review, Z2), not rerun with 4.1
    * - Y3
      - The ratio is lost on the source's side: its drain follows the capacitor and is dumped away, and its nmos switch clips the ramp near 0.35 V at ss with 1.08 V.
      - high
@@ -303,19 +303,19 @@ schematic.
      - medium
      - Bias kept. vr is now about 0.53 V there, so the sink stays in saturation; the comparator's delay at ss with 1.08 V is the largest term of the spread and is accepted, because the stack is weakest there.
      - oneshot_margin at ss_cold and ss_hot; fault rows at ss_cold with 1.08 V
-     - oneshot_margin 1.09 at ss_cold and 1.20 at ss_hot; clock_stuck_high_vd_range 2.41 V and clock_one_side_vd_range 2.71 V at ss_cold with 1.08 V; but the limit is not ready in time at ss_cold (ontime_ready -27.6 ns, in signoff/pending) and cuts pulses there in the pa bench (CI run of commit 4eb68d4, extracted core); a replica three times wider settles vr within 40 ns of the clock's start on the block alone, not landed
+     - oneshot_margin 1.18 at ss_cold and 1.24 at ss_hot; clock_stuck_high_vd_range 2.55 V and clock_one_side_vd_range 2.49 V at ss_cold with 1.08 V; ontime_ready 27.0 ns at ss_cold, ready in time with the wider replica (CI run of commit 72bc312, extracted core)
    * - Y6
      - A stuck side's sink falls into triode after the trip and kicks the shared vbn, moving the running side's current while V1 keeps it sending.
      - medium
      - Not changed: the landed sink still follows its capacitor down after the trip. The running side's pulses stay normal in the one-side cases.
      - rows clock_one_side_vd, clock_other_side_vd and their range rows
-     - clock_one_side_vd 2.98 V at ff_hot, clock_other_side_vd 3.17 V at ff_hot, 0.13 V under the limit (CI run of commit 4eb68d4, extracted core)
+     - clock_one_side_vd 2.96 V and clock_other_side_vd 2.93 V at ff_hot (CI run of commit 72bc312, extracted core)
    * - Y7
      - The memory keeps any phase: a long phase unseen by the monitor clips the capacitor, and the next limit becomes an absolute one.
      - medium
      - Accepted. The landed limit keeps the low phase, so after a gap with the clock low the first pulse has a limit of about 2 ns set by the swing's ceiling; that pulse is a normal one.
      - frestart rows clock_restart_vd and clock_restart_vd_range
-     - clock_restart_vd 2.65 V at tt and clock_restart_vd_range 2.66 V at ss_cold with the top supplies (CI run of commit 4eb68d4, extracted core)
+     - clock_restart_vd 2.69 V at tt and clock_restart_vd_range 2.72 V at ss_cold with the top supplies (CI run of commit 72bc312, extracted core)
    * - Y8
      - Sleep leaks: vr rests at vdd across switches into nodes held low.
      - medium
@@ -327,7 +327,7 @@ schematic.
      - medium
      - The landed limit holds about 80 transistors and draws 122 uA at tt (block alone); the RC one-shots it replaces drew their own switching current from vdrv.
      - pa bench at tt, overall efficiency against the RC limit
-     - overall efficiency 61.27% at tt against 60.95% with the RC one-shots in the run of commit 8060285 beside it (CI run of commit 4eb68d4, extracted core)
+     - overall efficiency 60.98% at tt against 60.95% with the RC one-shots in the CI run of commit 8060285 made in the same session (CI run of commit 72bc312, extracted core)
    * - Y10
      - Edge hazards: lim rises for a few hundred ps when rx_en falls during a stuck pulse, and the source's dump closes a gate before its switch opens.
      - low
@@ -361,18 +361,18 @@ schematic.
    * - Z3
      - Mismatch with clk_n stopped high at ff_hot: the running side's drain reaches 3.15 V nominal, 0.15 V under the limit, about one sigma of this case's spread.
      - high
-     - Open: the spread is wider than the limit's own (0.12 V against about 0.07 V from the limit's 45 ps), so the receivers, drivers and core add to it; no change made.
-     - fclkone at ff_hot with side = -1 and 4 mismatch samples, outside CI; in signoff/pending as clock_other_side_vd_mismatch
-     - 3.12 to 3.38 V over 4 samples, one over 3.3 V (`signoff sim signoff/yamtep.toml fclkone --corner ff_hot --at side=-1 --samples 4` on the netlist of commit 4340830, extracted core)
+     - Mended by the stop on the other side's limit (design notes, on-time limit): once clk_n is stuck high and its limit has fired, clk_p's side no longer integrates, so its pulses end early and its drain stays low.
+     - fclkone at ff_hot with side = -1 and 4 mismatch samples, outside CI; row clock_other_side_vd at ff_hot
+     - 2.81 to 2.90 V over 4 samples against 2.87 V nominal (`signoff sim signoff/yamtep.toml fclkone --corner ff_hot --at side=-1 --samples 4` on commit 3b597a7, extracted core), before the source went from 3.9 to 4.1 units; clock_other_side_vd 2.93 V nominal at ff_hot (CI run of commit 72bc312, extracted core), mismatch not rerun
    * - Z4
      - A long low phase, then a stop high: clk_p low for 3.5 ns, under the clock monitor's trip, then high for good. The capacitor fills to the source's ceiling, and the limit is 2.76 ns at tt and 2.95 ns at ss, -20 C with the top supplies on the block alone, where W1 allows about 1.95 ns.
      - high
-     - Open. A limit set by the low phase just before cannot bound it, and neither can a ceiling on the swing, whose spread over the corners is about four times. It needs a reference held over many periods or a clamp on the drain.
-     - row clock_low_gap_stuck_vd (fclkhi with thold = 2.26 ns at ss_cold, top supplies)
-     - 4.72 V, the gate on for about 3.1 ns (scratch copy of the fclkhi run of make crossings on commit 4340830, extracted core); in signoff/pending
+     - Each side stops integrating once the other side's limit has fired (commit 6e902a4). The clocks are complementary, so the long low phase is the other side's long high phase, whose limit bounds the stored phase. The stuck pulse then grows with about the square of the ratio, which sets the compromise in the source's units (design notes, on-time limit).
+     - row clock_low_gap_stuck_vd (fclkhi with thold = 2.26 ns at ss_cold, top supplies); make crossings
+     - 4.72 V before the fix (scratch copy of the fclkhi run of make crossings on commit 4340830); 3.15 V (CI run of commit 72bc312, extracted core)
    * - Z5
      - Stale documentation: the comments gave a bias of 6 uA and a ratio of 1.3, the design notes a replica of a third of the comparator's width and a block-alone table that a settled block does not reproduce.
      - low
-     - Comments and notes give the measured bias (4.5 uA at tt) and ratio; the block-alone table is marked as an unsettled start.
+     - Comments and notes give the measured bias (4.5 uA at tt) and ratio, and the withdrawn block-alone table is marked as an unsettled start.
      - none
-     - mended in the commits after 4340830
+     - mended in commits a8ecceb and 96fe29c

@@ -1,71 +1,116 @@
 # CI time
 
-The on-time limit timed by the clock adds about 80 transistors beside the macro's 250 or so, and
-every macro bench carries it. Side by side in one session, a clean clone of commit 8060285 (the
-RC one-shot) and one of commit 4eb68d4 (the limit timed by the clock) ran the whole `.ci/run` at
-the same time on this machine's 8 cores, with `make crossings` running beside them for the first
-hour, so each run had a fraction of a core per simulation and both CPU times are several times
-their figures on an idle machine (104 transient CPU-minutes for commit 42ae4d5 in an earlier
-session). The ratio between the two holds; the absolute minutes do not.
+The on-time limit timed by the clock adds about 90 transistors beside the macro's 250 or so,
+and every macro bench carries it. In one session, clean clones of commit 8060285 (the RC
+one-shot) and of commit 3b597a7 (the limit timed by the clock, with the wider replica and the stop
+on the other side's limit) ran the whole `.ci/run` side by side on this machine's 8 cores, with
+`make crossings` and two scratch jobs of up to two simulations each running beside them, so each
+run had a fraction of a core per simulation. The ratio between the two holds better than the
+absolute minutes, which are several times those of an idle machine (104 transient CPU-minutes for
+commit 42ae4d5 in an earlier session). Both runs were green, and signoff/yamtep.toml ended
+SIGNOFF PASS on 3b597a7 with 46 of 46 rows met and 4 of 4 planted faults caught.
 
 | tree | transient CPU minutes | wall time |
 |---|---|---|
-| 8060285, RC one-shot | 520.5 | 82 min |
-| 4eb68d4, limit timed by the clock | 631.8 | 96 min |
+| 8060285, RC one-shot | 469.2 | 72.6 min |
+| 3b597a7, limit timed by the clock | 597.3 | 83.5 min |
 
-The whole run grows by 21%, against the 10% allowed for new rows, so this budget is missed and
-stands in signoff/pending. The new rows themselves are cheap: clock_other_side_vd_range is one
-fclkone run and ontime_ready_rerun rides on the frestart runs that were there. The growth is the
-block in every macro deck: pa, fclkone and testpin take 46%, 40% and 31% more. The drv bench,
-which lost the core's two RC one-shots and holds no sequencer, detector or control, moved from
-58.9 to 55.1 CPU-minutes, within this machine's spread under load. The second trial of the
-limit, with about 220 transistors, was dropped partly for this (design notes, trials of a
-clock-timed limit). The planted faults' runs are not in the table. The first run of 4eb68d4
-failed two fault checks (doc/design_review.rst, Y11); the same tree with both mended, commit
-f52d84c, then ran `.ci/run` on a clean clone with only two scratch simulations beside it: 54 min
-of wall time, signoff/core.toml SIGNOFF PASS, signoff/yamtep.toml SIGNOFF OPEN with 44 of 45
-spec items and the row ontime_ready at ss_cold in signoff/pending, 4 of 4 planted faults caught.
+The whole run grows by 27%, against the 10% allowed for new rows, so this budget is missed and
+stands in signoff/pending. The rows added with the limit are three runs: clock_other_side_vd_range
+(one fclkone run), clock_low_gap_stuck_vd (one fclkhi run) and ontime_ready_rerun (one frestart
+run), about 36 CPU-minutes at these runs' own averages. The other 92 CPU-minutes are the block in
+every macro deck. On an idle machine in an earlier session the pa bench at tt took 426.6 s against
+317.3 s (34% more) for the same number of time points, and the block's transistors raise the
+macro's count from 276 to 365, which accounts for it. The drv bench, which lost the core's two RC
+one-shots and holds no sequencer, detector or control, took 61.2 against 70.5 CPU-minutes. The
+pa bench reads 22.6 against 30.5 CPU-minutes, which shows how far one bench's minutes move on a
+loaded machine. One cut was tried: the test-pin bench's replica window shortened by 20 ns saves
+about 12% of that bench, but the replica has not settled at ss_cold by then and the test-pin error
+there moves from 0.344 to 0.230 dB (`signoff sim signoff/yamtep.toml testpin --corner ss_cold` on
+commit 3b597a7 and on a scratch copy), more than the 0.02 dB allowed, so it was dropped. The
+planted faults' runs are not in the tables.
+
+Per bench, commit 3b597a7:
+
+| bench | runs | simulated ns | transient CPU minutes |
+|---|---|---|---|
+| testpin | 24 | 3888 | 162.3 |
+| fclkone | 6 | 1050 | 65.6 |
+| drv | 48 | not read | 61.2 |
+| fclkhi | 6 | 1050 | 56.8 |
+| frestart | 3 | not read | 47.8 |
+| fendrop | 4 | 680 | 47.5 |
+| model | 8 (4 runs without a CPU figure) | 1040 | 32.3 |
+| fgap | 2 | 620 | 30.2 |
+| fclklo | 3 | 525 | 28.1 |
+| pa | 4 | 1060 | 22.6 |
+| fstopen | 1 | 400 | 21.3 |
+| fclken | 2 | not read | 20.8 |
+| pd | 1 | 60 | 0.8 |
+| rx | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| rxloop | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| seq | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| seqref | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| all | 112 | | 597.3 |
 
 Per bench, commit 8060285:
 
 | bench | runs | simulated ns | transient CPU minutes |
 |---|---|---|---|
-| testpin | 24 | 3888 | 186.4 |
-| drv | 48 | not read | 58.9 |
-| pa | 4 | 1060 | 47.0 |
-| fclkone | 5 | 875 | 38.3 |
-| fclkhi | 5 | 875 | 35.0 |
-| model | 8 (4 runs without a CPU figure) | 1040 | 29.3 |
-| fendrop | 4 | 680 | 27.5 |
-| fgap | 2 | 620 | 24.1 |
-| fclklo | 3 | 525 | 22.9 |
-| frestart | 2 | not read | 21.4 |
-| fclken | 2 | not read | 14.6 |
-| fstopen | 1 | 400 | 12.9 |
-| pd | 1 | 60 | 2.3 |
-| all | 109 | | 520.5 |
-
-Per bench, commit 4eb68d4:
-
-| bench | runs | simulated ns | transient CPU minutes |
-|---|---|---|---|
-| testpin | 24 | 3888 | 244.8 |
-| pa | 4 | 1060 | 68.6 |
-| drv | 48 | not read | 55.1 |
-| fclkone | 6 | 1050 | 53.5 |
-| fclkhi | 5 | 875 | 40.0 |
-| model | 8 (4 runs without a CPU figure) | 1040 | 37.7 |
-| frestart | 3 | not read | 29.8 |
-| fclklo | 3 | 525 | 26.3 |
-| fendrop | 4 | 680 | 26.1 |
-| fgap | 2 | 620 | 18.7 |
-| fclken | 2 | not read | 16.1 |
-| fstopen | 1 | 400 | 11.7 |
-| pd | 1 | 60 | 3.6 |
-| all | 111 | | 631.8 |
+| testpin | 24 | 3888 | 139.3 |
+| drv | 48 | not read | 70.5 |
+| fclkone | 5 | 875 | 36.5 |
+| fendrop | 4 | 680 | 36.3 |
+| fclkhi | 5 | 875 | 31.1 |
+| pa | 4 | 1060 | 30.5 |
+| fgap | 2 | 620 | 30.3 |
+| frestart | 2 | not read | 24.2 |
+| model | 8 (4 runs without a CPU figure) | 1040 | 19.7 |
+| fclklo | 3 | 525 | 17.3 |
+| fstopen | 1 | 400 | 16.8 |
+| fclken | 2 | not read | 15.3 |
+| pd | 1 | 60 | 1.4 |
+| rx | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| rxloop | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| seq | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| seqref | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| all | 109 | | 469.2 |
 
 The rx, rxloop, seq and seqref decks print no CPU figure, as before. The tables are from `python3
 -m doc.ci_time build/signoff/yamtep` in each clone.
+
+The tree that closes this work, commit 72bc312, adds to 3b597a7 three inverters a side in the
+limit, the two pa runs of the load-mismatch rows and the row ontime_no_cut, which reads the pa runs
+already there. Its `.ci/run` on a clean clone ran with `make crossings` beside it and nothing else:
+green in 41.6 min of wall time, signoff/core.toml SIGNOFF PASS, signoff/yamtep.toml SIGNOFF OPEN
+with 48 of 49 rows met (load_mismatch_vd_cold in signoff/pending) and 4 of 4 planted faults
+caught, 272.3 transient CPU-minutes. Under this lighter load its minutes are not comparable with
+the pair above. The two new pa runs took 10.4 CPU-minutes, a third of the pa bench's 31.3.
+
+| bench | runs | simulated ns | transient CPU minutes |
+|---|---|---|---|
+| testpin | 24 | 3888 | 82.9 |
+| drv | 48 | not read | 37.3 |
+| pa | 6 | 1590 | 31.3 |
+| fclkone | 6 | 1050 | 22.4 |
+| fclkhi | 6 | 1050 | 20.2 |
+| frestart | 3 | not read | 15.6 |
+| fendrop | 4 | 680 | 14.0 |
+| model | 8 (4 runs without a CPU figure) | 1040 | 12.4 |
+| fgap | 2 | 620 | 11.3 |
+| fclklo | 3 | 525 | 10.2 |
+| fclken | 2 | not read | 6.8 |
+| fstopen | 1 | 400 | 6.7 |
+| pd | 1 | 60 | 1.0 |
+| rx | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| rxloop | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| seq | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| seqref | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| all | 114 | | 272.3 |
+
+An earlier pair in another session, commits 8060285 and 4eb68d4 side by side, gave 520.5 and 631.8
+transient CPU-minutes (21% more), before the wider replica and the stop on the other side's limit.
+
 
 ## Earlier runs
 

@@ -40,35 +40,32 @@ Corners: tt (1.2 V, vpa 0.8 V, 27 C), ss_cold (ss, 1.08 V, 0.76 V, -20 C), ss_ho
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit | margin |
 |---|---|---|---|---|---|---|
-| output power (dBm) | 11.49 | 9.98 | 10.03 | 12.08 | at least 10 at tt, 8.5 at every corner | 1.48 dB at tt, 1.47 dB |
-| drain efficiency (%) | 69.9 | 67.9 | 64.7 | 68.0 | at least 55 | 9.7 points |
-| overall efficiency (%) | 61.3 | 59.1 | 56.8 | 58.7 | at least 40 | 16.8 points |
-| supply power (mW) | 22.99 | | | | at most 36 at tt | 13.01 mW |
-| drain peak over a burst (V) | | | | 2.84 | at most 3.3 at ff_hot | 0.46 V |
-| wake, en to within 1 dB (ns) | 75.0 | 94.2 | 95.3 | 63.9 | at most 150 | 54.7 ns |
-| third harmonic (dBc) | -37.8 | -33.4 | -35.8 | -38.0 | -25 or lower (stretch) | 8.4 dB |
-| test-pin error (dB) | 0.03 | 0.37 | 0.11 | 0.13 | at most 1 | 0.63 dB |
-| receiver start (ns) | 18.4 | 26.1 | 26.3 | 15.7 | at most 60 | 33.7 ns |
-| receiver loop phase margin (deg) | 100.1 | 90.4 | 92.3 | 100.7 | at least 60 | 30.4 deg |
-| model against transistors, output power (dB) | 0.19 | 0.47 | 0.38 | 0.11 | at most 0.5 | 0.03 dB |
+| output power (dBm) | 11.51 | 10.29 | 10.03 | 12.08 | at least 10 at tt, 8.5 at every corner | 1.51 dB at tt, 1.53 dB |
+| drain efficiency (%) | 69.8 | 67.6 | 64.6 | 68.0 | at least 55 | 9.6 points |
+| overall efficiency (%) | 60.9 | 59.2 | 56.5 | 58.3 | at least 40 | 16.5 points |
+| supply power (mW) | 23.23 |  |  |  | at most 36 at tt | 12.77 mW |
+| drain peak over a burst (V) |  |  |  | 2.84 | at most 3.3 at ff_hot | 0.46 V |
+| wake, en to within 1 dB (ns) | 75.1 | 94.4 | 95.4 | 63.9 | at most 150 | 54.6 ns |
+| third harmonic (dBc) | -38.4 | -35.3 | -35.9 | -38.1 | -25 or lower (stretch) | 10.3 dB |
+| test-pin error (dB) | 0.03 | 0.33 | 0.12 | 0.14 | at most 1 | 0.67 dB |
+| receiver start (ns) | 18.5 | 26.2 | 26.3 | 15.8 | at most 60 | 33.7 ns |
+| receiver loop phase margin (deg) | 100.1 | 90.3 | 92.2 | 100.6 | at least 60 | 30.3 deg |
+| model against transistors, output power (dB) | 0.20 | 0.41 | 0.39 | 0.12 | at most 0.5 | 0.09 dB |
 
-Every figure in the table is from the CI run of commit 4eb68d4 on a clean clone (extracted core,
-every other block its schematic). At ss_cold the on-time limit is not settled when the drivers
-start and cuts some gate pulses during the burst (design notes, on-time limit), which takes about
-0.4 dB of output power there (10.38 dBm with the RC one-shot in the run of commit 8060285) and
-widens the model's error to 0.47 dB. That corner's ready row is open in signoff/pending.
+Every figure in the table is from the CI run of commit 72bc312 on a clean clone (extracted core,
+every other block its schematic).
 
-Under mismatch at tt (20 samples) the worst test-pin error is 0.18 dB, the on-time limit outlasts
-the longest normal gate pulse by at least 1.10 times, and the skew between the two receivers'
-outputs stays within -21.4 to +13.7 ps, against a budget of -100 to +60 ps (the skew at which the pa at
+Under mismatch at tt (20 samples) the worst test-pin error is 0.20 dB, the on-time limit outlasts
+the longest normal gate pulse by at least 1.11 times, and the skew between the two receivers'
+outputs stays within -21.1 to +14.3 ps, against a budget of -100 to +60 ps (the skew at which the pa at
 tt loses 0.2 dB). Five pa samples at tt from `make mismatch` on commit e057884 (doc/mismatch.md, extracted core) give
 11.54 to 11.57 dBm, 69.5 to 69.8% drain efficiency and 2.53 to 2.56 V of drain peak.
 
 Every block's shortest bench was also run once at four crossings of the operating range (slow and
 cold at the top supplies, fast and hot at the low supplies, and slow devices with best-case
-passives and the reverse), by `make crossings` on commit 54ce80a. No row was missed there
-(doc/crossings.md). The lowest output power in those runs is 11.02 dBm (fast and hot at the low
-supplies). The fault benches run at the three crossings that stress the stack (slow and cold with
+passives and the reverse), by `make crossings` on commit ce52073, before the on-time limit's
+source went from 3.9 to 4.1 units. No row was missed there (doc/crossings.md). The lowest output
+power in those runs is 10.96 dBm (fast and hot at the low supplies). The fault benches run at the three crossings that stress the stack (slow and cold with
 the top drain supply at either driver rail, and fast and cold at the top supplies), see
 "Behaviour on faults".
 
@@ -85,8 +82,8 @@ after en falls (fgap bench, tt and ss_cold).
 When en falls, vdrv ramps down with the clock still running, so the tank empties into the load,
 and the whole stop is asynchronous.
 
-Powered down at ff_hot the macro draws 1.32 uA from both supplies (pd bench, CI run of commit
-4eb68d4): detector 0.54 uA, sequencer 0.32 uA, on-time limit 0.15 uA, receivers 0.10 uA,
+Powered down at ff_hot the macro draws 1.35 uA from both supplies (pd bench, CI run of commit
+72bc312). The split by block, from the pd bench of the CI run of commit 4eb68d4 (1.32 uA then), is detector 0.54 uA, sequencer 0.32 uA, on-time limit 0.15 uA, receivers 0.10 uA,
 control's buffers 0.10 uA, clock monitor 0.06 uA, vpa 0.03 uA. The control logic is co-simulated,
 so its own leakage is not in that figure. The flow's Liberty power report gives 0.063 uA at its
 fast corner (1.32 V, -40 C) and 0.130 uA at its slow corner (1.08 V, 125 C). Neither is ff at
@@ -104,8 +101,8 @@ was merged (`signoff sim signoff/yamtep.toml pa --corner ss_cold --at tclk_amp=0
 The tester reads vrep with tm = 10 and then vdet with tm = 01 through the same pin and switch, and
 predicts Pout = 20 log10(vdet - vrep) + k. k = 26.11 dB comes from one run at tt (`make
 calibrate`, calib/testpin.toml, extracted core): vdet - vrep = 0.187 V at 11.57 dBm. Over the four
-corners the prediction is within 0.30 dB (ss_cold), and over 20 mismatch samples at tt within
-0.15 dB.
+corners the prediction is within 0.33 dB (ss_cold), and over 20 mismatch samples at tt within
+0.20 dB (CI run of commit 72bc312).
 
 ![Test-pin reading against output power](plots/testpin_corners.png)
 
@@ -181,39 +178,41 @@ corners with the two sides equal to 0.0001% (`signoff run signoff/core.toml`, CI
 
 ## Behaviour on faults
 
-The drain limit of 3.3 V holds for every clock fault below (CI run of commit 4eb68d4). An on-time
-limit timed by the clock ends a gate pulse whose clock stays high a little longer than it stayed
-low just before (1.03 to 1.11 times the high phase of a square clock over the corners, on the
-block alone). Measured from the driver input's rising edge to the gate's fall, a stuck gate is
-opened after 1.54 to 1.59 ns at ff, -20 C with the top supplies, 1.67 to 1.74 ns at ff_hot, 1.76
-to 1.82 ns at tt, 1.84 to 2.08 ns at ss_cold and 2.04 ns at ss_hot, against longest normal
-pulses of 1.43 to 1.71 ns (drv bench at 150 and 600 mV a side; ff, -20 C from a scratch run of
-commit 1e7caaf).
+The drain limit of 3.3 V holds for every clock fault below (CI run of commit 72bc312, extracted
+core). An on-time limit timed by the clock ends a gate pulse whose clock stays high somewhat longer
+than it stayed low just before. Measured from the driver input's rising edge to the gate's fall, a
+stuck gate is opened after 1.60 to 1.65 ns at ff, -20 C with the top supplies, 1.72 to 1.79 ns at
+ff_hot, 1.82 to 1.90 ns at tt, 2.05 to 2.25 ns at ss_cold and 2.14 to 2.33 ns at ss_hot, against
+longest normal pulses of 1.44 to 1.73 ns (drv bench at 150 and 600 mV a side; ff, -20 C from
+`signoff sim benches/crossings.toml drv --corner ff_cold_top` on the same commit). In the macro the
+limit's output stays above 0.65 of vdd while its clock is high (row ontime_no_cut), so it ends no
+normal pulse.
 
 | case | corner and supplies | drain peak |
 |---|---|---|
-| clock stopped with clk_p high | ss_cold / ff_hot | 2.21 V / 2.94 V |
-| the same, slow and cold with vpa 0.84 V | ss_cold, vdd 1.08 V | 2.41 V |
-| clock stopped with clk_p low | ss_cold / ff_hot | 2.11 V / 2.86 V |
-| the same, slow and cold with the top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 2.57 V |
-| clock stopped with clk_p low, en falling 2.5 ns later, top supplies | ss_cold / ff_hot | 2.56 V / 2.86 V |
-| clk_p stopped, clk_n running | ss_cold / ff_hot | 2.44 V / 2.98 V |
-| the same, slow and cold with vpa 0.84 V | ss_cold, vdd 1.08 V | 2.71 V |
-| clk_n stopped, clk_p running | ss_cold / ff_hot | 2.54 V / 3.17 V |
-| the same, slow and cold with the top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 2.83 V |
-| clock back after 8 periods at the opposite phase, 600 mV a side, en high | tt | 2.65 V |
-| the same, slow and cold with the top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 2.66 V |
+| clock stopped with clk_p high | ss_cold / ff_hot | 2.34 V / 2.97 V |
+| the same, vpa 0.84 V | ss_cold, vdd 1.08 V | 2.56 V |
+| clk_p low for 3.5 ns, then stopped high, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 3.15 V |
+| clock stopped with clk_p low | ss_cold / ff_hot | 2.30 V / 2.92 V |
+| the same, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 2.66 V |
+| the same with en falling 2.5 ns later | ss_cold, top supplies / ff_hot | 2.65 V / 2.92 V |
+| clk_p stopped, clk_n running | ss_cold / ff_hot | 2.29 V / 2.97 V |
+| the same, vpa 0.84 V | ss_cold, vdd 1.08 V | 2.49 V |
+| clk_n stopped, clk_p running | ss_cold / ff_hot | 2.31 V / 2.94 V |
+| the same, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 2.68 V |
+| clock back after 8 periods at the opposite phase, en high | tt | 2.70 V |
+| the same, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 2.72 V |
 | en dropped at four phases of a period | ff_hot | 2.84 V |
 
-With the clock stopped, both receiver outputs are at rest within 0.37 ns and carry at most 9 mV of
+With the clock stopped, both receiver outputs are at rest within 0.39 ns and carry at most 9 mV of
 residual swing (fclkhi bench, every corner). After the clock stops and en falls, the macro reaches
-sleep with no clock (1.22 uA at ff_hot).
+sleep with no clock (1.26 uA at ff_hot).
 
-The clock monitor flags a receiver output that has held one level for about 4 ns (3.8 ns at tt
-and 4.6 ns at slow, cold and the top supplies in the restart runs). The macro then soft-stops as
+The clock monitor flags a receiver output that has held one level for about 4 ns (3.9 ns at tt
+and 4.5 ns at slow, cold and the top supplies in the restart runs). The macro then soft-stops as
 at the end of a burst and ready falls. When the
 clock comes back, the macro waits 24 clocks for the receivers to settle and wakes again by itself:
-the first gate pulse comes 89.1 ns after the clock's return at tt, and ready rises after the
+the first gate pulse comes 87.4 ns after the clock's return at tt, and ready rises after the
 ring-up count as after en.
 
 What the radio must do around a clock stop:
@@ -221,12 +220,36 @@ What the radio must do around a clock stop:
 - Keep the clock running while en falls and for the soft stop after it (about 20 ns). A burst
   ended that way stays at or under 2.84 V at ff_hot (pa and fendrop benches). Stopping the
   synthesiser together with en is the stuck-clock case above, and the on-time limit holds it at
-  2.86 V or under; a stop that leaves the clock high for longer than the limit is always ended by
+  2.97 V or under at ff_hot; a stop that leaves the clock high for longer than the limit is always ended by
   the limit, but the tank then rings down from a hard stop instead of a soft one.
 - Keep the clock's duty near 50%. The limit is set by the low phase before each high phase, so a
-  clock whose high phase is much longer than its low phase has its pulses cut.
+  clock whose high phase is much longer than its low phase has its pulses cut. With the receivers'
+  own duty (high about 70 ps longer than low) the margin is smallest at ss_cold, where the limit's
+  output dips to 0.65 of vdd at the end of each pulse.
+- Do not hold the clock low for several periods and then stop it high. The limit then follows
+  the other side's limit rather than a normal low phase, and the drain reached 3.15 V at slow,
+  cold and the top supplies for a 3.5 ns low phase.
 - After any interruption of the clock with en high, wait for ready before sending data. The
   macro restarts by itself, about 90 ns plus the ring-up after the clock is back.
+
+## Load mismatch
+
+With the load on the VSWR 2:1 circle (make load-pull, doc/load-pull.md, commit 0de0220, extracted
+core, before the strap and limit changes that followed) the drain peak at ff with the top
+supplies is highest at a load of 40 - j30 ohm, in the soft stop at the end of the burst.
+
+| phase of the reflection | load (ohm) | ff_hot: drain peak, output power | ff, -20 C: drain peak, output power |
+|---|---|---|---|
+| 0 | 100 | 2.780 V, 13.82 dBm | 2.881 V, 14.17 dBm |
+| 90 | 40 + j30 | 2.378 V, 11.52 dBm | 2.438 V, 11.69 dBm |
+| 180 | 25 | 2.928 V, 9.80 dBm | 2.946 V, 9.92 dBm |
+| 270 | 40 - j30 | 3.233 V, 11.13 dBm | 3.331 V, 11.34 dBm |
+| 315 | 69.5 - j36.9 | 3.179 V, 12.69 dBm | 3.292 V, 12.98 dBm |
+
+The rows load_mismatch_vd and load_mismatch_vd_cold run the 270 degree point in CI: 3.227 V at ff_hot and 3.328 V at ff, -20 C (CI run of commit 72bc312, extracted core).
+At ff, -20 C the peak is over the specification's 3.3 V, and that row stands in signoff/pending.
+Until it is mended the radio must not send at the fast corner cold with the top drain supply into
+a load that far off 50 ohm on its capacitive side.
 
 ## Planted faults
 
@@ -248,7 +271,10 @@ catch it. The model follows it to 0.09 dB.
   past the fitted range.
 - Only the switch core is drawn. The receivers, sequencer, detector and mux are schematics with
   estimated wire loads, and the nets between blocks keep their estimated loads.
-- Extraction is capacitance only, so the straps' 0.12 ohm a side is computed from the drawn widths
-  (design notes), not simulated.
+- Extraction is capacitance only, so the resistance and loss of the straps and via arrays, and
+  their current densities against the kit's limits, are computed from the drawn widths and the
+  currents of a pa run (design notes, current in the straps), not simulated.
+- The drain stays under 3.3 V on the VSWR 2:1 circle at ff_hot but not at ff, -20 C with the top
+  supplies (Load mismatch, below).
 - Noise is not simulated (ngspice's devices are silent in transient).
 - DRC density and antenna rules were not run on the core.

@@ -171,7 +171,7 @@ Each side holds one capacitor, 15 fF of cap_cmim and about 30 fF with its switch
 comparator's gate and the wiring estimate:
 
 - A pulse of five gate delays after each falling edge of the clock resets it to vr.
-- For the rest of the low phase it integrates 4.3 units of a mirror current, unless the other
+- For the rest of the low phase it integrates 4.1 units of a mirror current, unless the other
   side's limit has fired.
 - While the clock is high three units empty it, and the comparator rises when it is back at vr.
 
@@ -200,70 +200,88 @@ schematic):
 | ff, 85 C, 1.32 V | 1253 ps | 1353 ps | |
 | ff, -20 C, 1.32 V | 1251 ps | 1291 ps | 976 ps |
 
-The limit spreads 1.09 times over these six corners, where the RC one-shot spread 1.43 times between ff and ss at -20 C with the top supplies alone. An
-earlier table from an unsettled start (ten periods of an ideal clock, with the narrow replica)
-gave 1.56 ns at tt and 2.33 ns at ss, -20 C with 1.08 V and is withdrawn.
+The limit spreads 1.09 times over these six corners, where the RC one-shot spread 1.43 times
+between ff and ss at -20 C with the top supplies alone.
 
-The two ends that set the ratio, from the macro benches (extracted core, every other block its
-schematic):
+Integration stops once the other side's limit has fired. The two clocks are complementary, so a
+long low phase on one side is a long high phase on the other, whose own limit fires after about
+its previous low phase. Without the stop, a low phase held under the clock monitor's trip and
+then a stop high let the capacitor fill to the source's ceiling (design review, Z4). After a
+start the sides cannot hold each other off, because each limit outlasts the integration that set
+it. The other side's lim reaches the integration through three inverters, for the reason below.
 
-- Normal pulses: the limit outlasts the longest normal gate pulse by 1.075 times at ff, -20 C
-  with the top supplies (drv bench at the crossing ff_cold_top, 600 mV a side; 1.084 at
-  150 mV), the smallest margin of any corner. Units in a ratio of 1.4 gave 1.11 there and 1.17 at 85 mV a
-  side and 402 or 405 MHz.
-- Stuck gates: with clk_p stopped low at ss, -20 C and the top supplies the drain reaches 2.57 V
-  (fclklo at ss_cold_top, commit 1e7caaf), against 3.54 V with the RC one-shot. At ff_hot, where
-  clk_n stops high while clk_p runs on for 20 ns, the running side's drain reaches 3.17 V. Units
-  in a ratio of 1.4 gave 3.32 V there, because the stuck n gate stayed on 1.66 ns where the RC one-shot had
-  held it 1.47 ns, and that set the units at 3.9 to 3.
+3.9 units were too few in the macro. The receivers' outputs stay high about 70 ps longer than
+they stay low (1277 and 1205 ps at tt in the pa bench), while the drv bench drives a symmetric
+clock. In the CI run of commit 3b597a7 the limit therefore fired at the end of every normal pulse
+in the pa bench at tt, ss_cold and ss_hot, although the oneshot_margin rows read 1.13 to 1.33:
+lim fell 25 ps after ckp at tt and 57 ps before it at ss_cold, and the gate pulses were 53, 139
+and 43 ps narrower than with the RC one-shot in the CI run of commit 8060285 beside it (1310
+against 1363 ps at tt), which cost 0.09 dB of output power at tt and 0.26 dB at ss_cold. The stop
+on the other side's limit made it worse, because a limit that fired at the end of one side's
+pulse cut the other side's integration short. Each side then cut the other's next pulse a little
+more, and at ss_cold the widths fell from 1384 to 1273 ps over the first 40 ns of the burst. Two
+changes mend it. The source now has 4.1 units, and the other side's lim is delayed by three
+inverters, so a lim that falls with its own clock's edge no longer shortens the integration. The
+units are a compromise with the long low phase before a stop (design review, Z4), whose stuck
+pulse grows with about the square of the ratio, because the stored low phase is then the other
+side's limit. Scratch runs of the change (extracted core, `signoff sim` on the pa bench and on
+fclkhi at ss_cold with vdd 1.32 V, vpa 0.84 V and thold 2.26 ns) gave:
 
-In the CI run of commit 4eb68d4 (clean clone, extracted core) every clock stop stays at or under
-3.17 V, the one-shot rows hold at 1.09 to 1.35 (1.10 to 1.22 over 40 mismatch samples at tt),
-and the pa bench at tt gives 11.49 dBm and 61.27% overall efficiency, against 11.56 dBm and
-60.95% with the RC one-shot in the CI run of commit 8060285 made beside it, so the limit costs no
-overall efficiency at tt; the output power is 0.07 dB lower.
-
-| case | corner and supplies | drain peak, RC one-shot (8060285) | drain peak, this limit (4eb68d4) |
+| source units | lowest lim while its clock is high, tt / ss_cold | gate pulse, tt / ss_cold | drain peak, long low phase then stop |
 |---|---|---|---|
-| clock stopped with clk_p high | ss_cold / ff_hot | 3.07 / 2.89 V | 2.21 / 2.94 V |
-| the same, vpa 0.84 V | ss_cold, vdd 1.08 V | 3.22 V | 2.41 V |
-| clock stopped with clk_p low | ss_cold / ff_hot | 3.09 / 2.75 V | 2.11 / 2.86 V |
-| the same, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 3.54 V | 2.57 V |
-| the same with en falling 2.5 ns later | ss_cold, top supplies / ff_hot | 3.54 / 2.75 V | 2.56 / 2.86 V |
-| clk_p stopped, clk_n running | ss_cold / ff_hot | 3.04 / 2.94 V | 2.44 / 2.98 V |
-| the same, vpa 0.84 V | ss_cold, vdd 1.08 V | 3.18 V | 2.71 V |
-| clk_n stopped, clk_p running | ss_cold / ff_hot | 2.97 / 3.18 V | 2.54 / 3.17 V |
-| the same, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 3.50 V (make crossings on 103706c) | 2.83 V |
-| clock back after 8 periods, en high | tt / ss_cold, top supplies | 2.84 / 3.10 V | 2.65 / 2.66 V |
+| 3.9, no delay (commit 3b597a7) | 0.57 / 0.34 of vdd | 1310 / 1273 ps | 2.82 V |
+| 3.9, delayed | | | 2.91 V |
+| 4.1, delayed (landed) | 0.75 / 0.63 of vdd | 1335 / 1355 ps | 3.13 V |
+| 4.3, delayed | 0.88 / 0.80 of vdd | 1341 / 1374 ps | 3.40 V |
 
-The limit is not yet ready in time at ss_cold. There the replica that holds vr carries only a
-few microamps at its threshold, against the resets' charge on its 0.2 pF, so vr still drifts by
-about 2.5 mV/ns when drv_on rises, and the row ontime_ready reads -27.6 ns (in signoff/pending).
-While vr is off the comparator's threshold the limit is short: in the pa bench at ss_cold the
-shortest gate pulse after vdrv has settled is 1.22 ns against 1.40 ns with the RC one-shot, and
-the output power is 9.98 dBm against 10.38 dBm. The drv bench, which starts settled, does not see
-it. A replica as wide as the comparator, three times the current at the same threshold, is the
-first change to try. On the block alone at ss, -20 C and 1.08 V, with the clock started 4 ns
-after en, it holds vr within 5 mV of 0.505 V from about 40 ns after the clock starts, where the
-present replica is still drifting at 75 ns and ends 30 mV lower (scratch decks of commit f52d84c,
-schematic). In the pa bench at ss_cold it gives ontime_ready 27.0 ns, 10.30 dBm and a shortest
-settled gate pulse of 1.35 ns (`signoff sim signoff/yamtep.toml pa --corner ss_cold` on a scratch
-copy of commit 0277852 with the wider replica, extracted core). On the same copy the pa bench at
-tt gives 11.50 dBm, 61.24% overall efficiency and ontime_ready 24.2 ns, and the drv bench at
-ff_cold_top 1.075 and 1.083, as on the tree. It is not on the tree, because no whole CI run could
-be made on it in this session.
+With 4.1 units the comparator still starts to move at the very end of a pulse at ss_cold, so those
+pulses stay about 55 ps narrower than with the RC one-shot, but lim no longer crosses the
+drivers' threshold. The row ontime_no_cut holds lim above half of vdd while its clock is high in
+the pa bench at every corner. A wider window needs a limit that does not follow the receivers'
+duty, for example one that integrates over the other side's high phase.
 
-`make crossings` was started on commit 1e7caaf and stopped before its fault benches had run at
-every crossing, to leave the machine to CI, so doc/crossings.md still holds the earlier run and
-the margin of each crossing for this limit is not stated yet.
+The two ends that set the ratio, from the CI run of commit 72bc312 (clean clone, extracted core,
+every other block its schematic):
+
+- Normal pulses: lim stays above 0.65 of vdd while its clock is high in the pa bench
+  (row ontime_no_cut), and the limit outlasts the longest normal gate pulse by 1.17 to 1.39 in the drv
+  bench (row oneshot_margin, 1.12 to 1.27 over 20 mismatch samples at tt). The smallest margin is at
+  ff, -20 C with the top supplies, 1.095 at 600 mV a side and 1.106 at 150 mV (`signoff sim benches/crossings.toml drv --corner ff_cold_top` on commit 72bc312) (drv bench at the crossing ff_cold_top,
+  doc/crossings.md).
+- Stuck gates: every clock-stop row stays at or under 3.15 V.
+
+| case | corner and supplies | drain peak, RC one-shot (8060285) | drain peak, this limit (72bc312) |
+|---|---|---|---|
+| clock stopped with clk_p high | ss_cold / ff_hot | 3.07 / 2.89 V | 2.34 / 2.97 V |
+| the same, vpa 0.84 V | ss_cold, vdd 1.08 V | 3.23 V | 2.56 V |
+| clk_p low for 3.5 ns, then stopped high, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | no row | 3.15 V |
+| clock stopped with clk_p low | ss_cold / ff_hot | 3.09 / 2.75 V | 2.30 / 2.92 V |
+| the same, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 3.54 V | 2.66 V |
+| the same with en falling 2.5 ns later | ss_cold, top supplies / ff_hot | 3.55 / 2.75 V | 2.65 / 2.92 V |
+| clk_p stopped, clk_n running | ss_cold / ff_hot | 3.04 / 2.95 V | 2.29 / 2.97 V |
+| the same, vpa 0.84 V | ss_cold, vdd 1.08 V | 3.18 V | 2.49 V |
+| clk_n stopped, clk_p running | ss_cold / ff_hot | 2.97 / 3.19 V | 2.31 / 2.94 V |
+| the same, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | no row | 2.68 V |
+| clock back after 8 periods at the opposite phase, en high | tt | 2.85 V | 2.70 V |
+| the same, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 3.11 V | 2.72 V |
+| en dropped at four phases of a period | ff_hot | 2.89 V | 2.84 V |
+
+Both CI runs were made in this session, the RC one-shot's beside that of commit 3b597a7. The pa
+bench at tt gives 11.51 dBm and 60.98% overall efficiency with this limit, against 11.56 dBm and
+60.95% with the RC one-shot, so the limit costs no overall efficiency at tt, even with the 0.26
+points that the wider gate straps of the same commit cost (design notes, current in the straps). Its bias and vr are within 5 and
+10 mV of their final values 21.6 ns or more before drv_on at every wake (row ontime_ready) and
+76.9 ns or more before it on the rerun wake after a lost clock (row ontime_ready_rerun). The wider
+replica settles vr in time at ss_cold as well (failures met on the landed limit, below).
+
+`make crossings` on commit ce52073, before the source went from 3.9 to 4.1 units, ran every fault bench at ss, -20 C at both driver rails with
+vpa 0.84 V, and at ff, -20 C with the top supplies (doc/crossings.md). The highest drain peak of the fault benches at each crossing, and the margin it leaves: ss_cold_top, 2.82 V (fclkhi at thold=2.26e-09 vdd=1.32 vpa=0.84), 0.48 V under the limit; ss_cold_low_vdd, 2.82 V (fclkhi at thold=2.26e-09 vdd=1.32 vpa=0.84), 0.48 V under the limit; ff_cold_top, 2.92 V (fendrop at phase=0.25), 0.38 V under the limit. At the four block crossings the drv bench gives oneshot_margin 1.120 to 1.154, and no block row missed.
 
 While the clock runs the limit draws 122 uA from vdd at tt and 201 uA at ff, 85 C and 1.32 V (block alone, scratch
 deck of commit 1e7caaf), most of it to switch its gates at 403 MHz and to hold the replica at its
-threshold, and 0.15 uA in sleep at ff_hot (pd bench). Its bias and vr are within 5 and 10 mV of
-their final values 24.2 ns before drv_on at tt, 12.2 ns at ss_hot and 11.6 ns at ff_hot, and
-67 to 70 ns before drv_on on the rerun wake (rows ontime_ready and ontime_ready_rerun); ss_cold
-is above. It holds no loop and no self-biased reference: the bias is a resistor and a diode, and
-vr a replica inverter tied as a diode, so neither needs a start-up row.
+threshold, and 0.15 uA in sleep at ff_hot (pd bench). It holds no loop and no self-biased
+reference: the bias is a resistor and a diode, and vr a replica inverter tied as a diode, so
+neither needs a start-up row.
 
 ### Trials of a clock-timed limit
 
@@ -383,6 +401,13 @@ first standalone runs (doc/design_review.rst, Y1 to Y12). It was dropped because
   those 3.5 ns and its own limit fired after about 1.1 of its previous low phase. Integration now
   stops once the other side's limit has fired, which bounds the stored low phase by the other
   side's limit. The same case then reads 2.82 V (scratch run of commit 6e902a4, extracted core).
+- **Normal pulses cut in the macro.** With 3.9 units the drv bench read oneshot_margin 1.13 to
+  1.33, but in the pa bench the limit fired at the end of every normal pulse at tt, ss_cold and
+  ss_hot (CI run of commit 3b597a7), because the receivers' outputs stay high about 70 ps longer
+  than low and the drv bench's clock is symmetric. The stop on the other side's limit then cut each
+  side's next integration short, so the cut grew from period to period. The source now has 4.1
+  units, the other side's lim is delayed by three inverters, and the row ontime_no_cut judges lim
+  in the pa bench (on-time limit, above).
 
 ### Clock monitor
 
@@ -533,6 +558,53 @@ about 10 ps and left the peaks at 2.427 V and 2.227 V, and the dummy was not kep
 symmetric harmonic terminations (for example a mirrored second lattice or a second-harmonic trap on
 each side) would balance the peaks. Delaying clk_p by about 50 ps also balances them (2.30 V and
 2.34 V) at no cost in power, but that tunes the macro to one board and is not done.
+
+## Load mismatch
+
+Tissue and posture detune an implant's antenna, so the load moves around 50 ohm. `make load-pull`
+runs the pa burst with the load on the VSWR 2:1 circle at eight phases, at ff with the top supplies
+at 85 C and -20 C (doc/load-pull.md, commit 0de0220, extracted core). The drain peak is highest at
+270 degrees, where the load is 40 - j30 ohm: 3.233 V at ff_hot and 3.331 V at -20 C, the one
+miss. At that phase the steady peak is 3.18 V at -20 C, and the highest peak of the burst comes
+in the soft stop, about 7 ns after en falls, with vdrv near 1.0 V. The same excess is there at
+50 ohm (2.707 V steady and 2.838 V in the stop at ff_hot, CI run of commit 3b597a7), so the stop
+adds about 0.13 to 0.15 V whatever the load.
+
+We first took the excess for the RFC's current, which cannot fall as fast as the cascode's limit
+while vdrv ramps down, so that the drain must rise by about L dI/dt to slow it. That predicts an
+excess in proportion to the ramp's rate. With the sequencer's pull-down sink at 1 mA in place of
+2.5 mA the ramp was 1.45 times slower (the drivers' own current also pulls vdrv down) and the
+peak fell from 3.331 to 3.322 V only (`signoff sim signoff/yamtep.toml pa --corner ff_hot --at
+lpull=1 --at lphase=270 --at temp=-20` on scratch copies, extracted core), so the rate is not the
+cause, and the change was not kept. It stands as the first recorded attempt on the row
+load_mismatch_vd_cold.
+
+The Verilog-A model on the board at tt (the fitted parameters of the CI run of commit 3b597a7,
+scratch decks) shows the same circle: 2.51 V at 50 ohm and 2.88 V at the worst phase. There a
+lower gate drive or a lower saturation current of the switch lowers the steady peak, so the stop's
+excess does not come from the drive level alone either. It moves the peak's sensitivity to the
+network instead. A larger feed inductance lowers the peak over the whole circle but loses the
+class-E switching point:
+
+| L_RFC | output power at 50 ohm | drain efficiency | drain peak at 50 ohm | highest peak on the circle |
+|---|---|---|---|---|
+| 20 nH (board) | 11.67 dBm | 70.0% | 2.51 V | 2.88 V |
+| 24 nH | 11.51 dBm | 67.9% | 2.34 V | 2.68 V |
+| 27 nH | 11.43 dBm | | 2.25 V | 2.57 V |
+| 30 nH | 11.36 dBm | 63.6% | 2.20 V | 2.49 V |
+
+A 24 nH feed would take about 7% off the peak for about 2 points of drain efficiency. Retuning
+the series filter with it did not win the efficiency back (67.0 to 68.7% over 4.7 to 6.0 pF).
+
+The stop's excess follows the gate pulse's width. In the run with the slower stop above, the gate
+pulse measured at 0.3 V widens from 1292 ps in the steady state to 1306, 1339 and 1390 ps over the
+first three periods of the stop, while vdrv falls from 1.27 to 1.05 V, and the drain peak follows
+it from 3.18 to 3.21, 3.29 and 3.32 V. The driver's output slows more on its falling edge than on
+its rising one as its rail comes down, so the switch conducts over a larger share of the period,
+the class-E off time gets shorter, and the same charge lifts the drain higher. Only below about
+0.9 V of vdrv does the cascode's current limit bring the peak down. A driver whose duty holds as
+vdrv falls, or a stop that passes the first 0.3 V of its ramp within a period or two, is the next
+change to try. The row load_mismatch_vd_cold stays in signoff/pending until then.
 
 ## Envelope detector
 
