@@ -596,15 +596,15 @@ class-E switching point:
 A 24 nH feed would take about 7% off the peak for about 2 points of drain efficiency. Retuning
 the series filter with it did not win the efficiency back (67.0 to 68.7% over 4.7 to 6.0 pF).
 
-The stop's excess follows the gate pulse's width. In the run with the slower stop above, the gate
-pulse measured at 0.3 V widens from 1292 ps in the steady state to 1306, 1339 and 1390 ps over the
-first three periods of the stop, while vdrv falls from 1.27 to 1.05 V, and the drain peak follows
-it from 3.18 to 3.21, 3.29 and 3.32 V. The driver's output slows more on its falling edge than on
-its rising one as its rail comes down, so the switch conducts over a larger share of the period,
-the class-E off time gets shorter, and the same charge lifts the drain higher. Only below about
-0.9 V of vdrv does the cascode's current limit bring the peak down. A driver whose duty holds as
-vdrv falls, or a stop that passes the first 0.3 V of its ramp within a period or two, is the next
-change to try. The row load_mismatch_vd_cold stays in signoff/pending until then.
+During the stop the gate pulse widens as well. In the run with the slower stop above, the gate
+pulse measured at 0.3 V grows from 1292 ps in the steady state to 1306, 1339 and 1390 ps over the
+first three periods of the stop, while vdrv falls from 1.27 to 1.05 V, and the drain peak rises
+with it from 3.18 to 3.21, 3.29 and 3.32 V. Only below about 0.9 V of vdrv does the cascode's
+current limit bring the peak down. The width alone does not explain the rise: in the model at tt
+a gate pulse 100 ps wider raises the steady peak by 0.07 V at 50 ohm but by 4 mV only at the
+270 degree load (scratch decks as above). The excess is therefore a transient of the stop itself,
+and its cause is still open. The row load_mismatch_vd_cold stays in signoff/pending until it is
+found and mended.
 
 ## Envelope detector
 
