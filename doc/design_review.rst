@@ -225,7 +225,7 @@ schematic.
      - high
      - A pulse-width memory (design notes, on-time limit), after two trials (design notes, trials of a clock-timed limit): one capacitor a side, filled by 4.1 units over the low phase unless the other side's limit has fired, and emptied by 3 units while the clock is high. On the block alone with 3.9 units its spread over six corners was 1.09 times, against 1.43 times for the RC between ff and ss at -20 C with the top supplies.
      - rows clock_stuck_low_vd_range and clock_en_stop_vd; oneshot_margin, oneshot_margin_mismatch and ontime_no_cut; drv bench at ff_cold_top; make crossings
-     - 2.65 V and 2.65 V; oneshot_margin 1.17 to 1.39, 1.12 under mismatch at tt; ontime_no_cut 0.65 (CI run of commit 72bc312, extracted core); 1.095 at ff, -20 C with the top supplies (`signoff sim benches/crossings.toml drv --corner ff_cold_top` on commit 72bc312, extracted core)
+     - 2.65 V and 2.65 V; oneshot_margin 1.16 to 1.39, 1.11 under mismatch at tt; ontime_no_cut 0.65 (CI run of commit 72bc312, extracted core); 1.095 at ff, -20 C with the top supplies (`signoff sim benches/crossings.toml drv --corner ff_cold_top` on commit 72bc312, extracted core)
    * - W2
      - clk_n stopped high while clk_p runs reads 3.50 V at ss, -20 C with the top supplies, and no row runs that crossing.
      - high
@@ -285,7 +285,7 @@ schematic.
      - high
      - Not taken: the landed limit keeps 1 x 2 um units, because larger gates held the bias 20 ns from settling in the second trial. Mismatch is run at tt only.
      - oneshot_margin_mismatch at tt
-     - 1.12 to 1.27 over 40 samples at tt, against 1.17 at nominal (CI run of commit 72bc312, extracted core); 1.083 to 1.387 at ss_cold and 1.046 to 1.097 at ff_cold_top over 40 samples each with 3.9 units (design review, Z2), not rerun with 4.1
+     - 1.11 to 1.27 over 40 samples at tt, against 1.16 at nominal (CI run of commit 72bc312, extracted core); 1.083 to 1.387 at ss_cold and 1.046 to 1.097 at ff_cold_top over 40 samples each with 3.9 units (design review, Z2), not rerun with 4.1
    * - Y3
      - The ratio is lost on the source's side: its drain follows the capacitor and is dumped away, and its nmos switch clips the ramp near 0.35 V at ss with 1.08 V.
      - high

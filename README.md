@@ -51,7 +51,7 @@ bounds every clock stop: the drain stays at or under 3.15 V in every clock-stop 
 ss_cold and ff_hot and at the top supplies, where the RC one-shot before it let it reach 3.54 V.
 It stays at or under 2.72 V when the clock comes back after a gap with en high, and the rerun
 wake's first gate pulse comes 87.4 ns after the clock's return. The limit outlasts the longest
-normal gate pulse by at least 1.17 times in the drv bench (1.12 under mismatch at tt),
+normal gate pulse by at least 1.16 times in the drv bench (1.11 under mismatch at tt),
 and in the macro its output stays above 0.65 of vdd while its clock is high, so it ends no
 normal pulse. With the load on the VSWR 2:1 circle the drain reaches 3.227 V at ff_hot and
 3.328 V at ff, -20 C with the top supplies, the second over the 3.3 V limit; that row stands in

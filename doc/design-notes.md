@@ -244,8 +244,8 @@ The two ends that set the ratio, from the CI run of commit 72bc312 (clean clone,
 every other block its schematic):
 
 - Normal pulses: lim stays above 0.65 of vdd while its clock is high in the pa bench
-  (row ontime_no_cut), and the limit outlasts the longest normal gate pulse by 1.17 to 1.39 in the drv
-  bench (row oneshot_margin, 1.12 to 1.27 over 20 mismatch samples at tt). The smallest margin is at
+  (row ontime_no_cut), and the limit outlasts the longest normal gate pulse by 1.16 to 1.39 in the drv
+  bench (row oneshot_margin, 1.11 to 1.27 over 20 mismatch samples at tt). The smallest margin is at
   ff, -20 C with the top supplies, 1.095 at 600 mV a side and 1.106 at 150 mV (`signoff sim benches/crossings.toml drv --corner ff_cold_top` on commit 72bc312) (drv bench at the crossing ff_cold_top,
   doc/crossings.md).
 - Stuck gates: every clock-stop row stays at or under 3.15 V.
