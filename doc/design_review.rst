@@ -181,7 +181,7 @@ schematic.
    * - U4
      - Load on the VSWR 2:1 circle at the fast corner: 3.27 V at ff_hot and over 3.3 V at ff, -20 C with the top supplies.
      - high
-     - Measured, not yet mended. make load-pull runs the pa burst at eight phases of the circle at ff_hot and at ff, -20 C (doc/load-pull.md). The worst phase is 270 degrees (40 - j30 ohm), and its highest peak comes in the soft stop, about 0.15 V over the steady peak. A soft stop 1.45 times slower moved it by 9 mV only (design notes, load mismatch), so the stop's excess does not follow the ramp's rate.
+     - Measured, not yet mended. make load-pull runs the pa burst at eight phases of the circle at ff_hot and at ff, -20 C (doc/load-pull.md). The worst phase is 270 degrees (40 - j30 ohm), and its highest peak comes in the soft stop, about 0.15 V over the steady peak. A soft stop 1.45 times slower moved it by 9 mV only (design notes, load mismatch), so the stop's excess does not follow the ramp's rate. 0.25 pF more shunt capacitance a side, about 5% of Cs, brings it to 3.209 V in a scratch run and waits to be drawn in the core.
      - rows load_mismatch_vd (ff_hot) and load_mismatch_vd_cold (ff, -20 C), both at 270 degrees; make load-pull outside CI
      - load_mismatch_vd 3.227 V and load_mismatch_vd_cold 3.328 V (CI run of commit 72bc312, extracted core); the cold row in signoff/pending
    * - V1

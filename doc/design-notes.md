@@ -602,9 +602,29 @@ first three periods of the stop, while vdrv falls from 1.27 to 1.05 V, and the d
 with it from 3.18 to 3.21, 3.29 and 3.32 V. Only below about 0.9 V of vdrv does the cascode's
 current limit bring the peak down. The width alone does not explain the rise: in the model at tt
 a gate pulse 100 ps wider raises the steady peak by 0.07 V at 50 ohm but by 4 mV only at the
-270 degree load (scratch decks as above). The excess is therefore a transient of the stop itself,
-and its cause is still open. The row load_mismatch_vd_cold stays in signoff/pending until it is
-found and mended.
+270 degree load (scratch decks as above). The excess is therefore a transient of the stop itself.
+
+The shunt capacitance moves the peak far more. In the model at tt 5% less drain capacitance raises
+the peak at the 270 degree load from 2.86 to 2.99 V, and 5% more lowers it to 2.76 V, for 0.9
+points of drain efficiency. The cascode's share of the drain charge falls as vdrv, its gate, comes
+down in the stop, which would give the stop's excess, but this is not yet shown on the
+transistors. As a second attempt on the row load_mismatch_vd_cold we added 0.25 pF of cap_cmim
+(13.2 x 13.2 um) from each drain to vss in a scratch copy of commit 72bc312, about 5% of the
+class-E Cs (`signoff sim signoff/yamtep.toml pa`, extracted core for the rest):
+
+| pa bench | commit 72bc312 | 0.25 pF more a side |
+|---|---|---|
+| ff, -20 C, 40 - j30 ohm: drain peak | 3.328 V | 3.209 V |
+| ff, -20 C, 40 - j30 ohm: steady drain peak | 3.18 V | 3.05 V |
+| tt: output power, drain and overall efficiency | 11.51 dBm, 69.83%, 60.98% | 11.40 dBm, 69.50%, 60.50% |
+| tt: drain peak | 2.54 V | 2.43 V |
+| ff_hot: output power, overall efficiency, drain peak | 12.08 dBm, 58.30%, 2.84 V | 11.98 dBm, 57.94%, 2.73 V |
+
+It closes the row with 91 mV to spare and lowers every nominal drain peak by about 0.1 V, for
+0.1 dB of output power and half a point of overall efficiency. It is not on the tree yet, because
+the shunt capacitor must be redrawn in the core (50 x 53.4 um in place of 50 x 50 um), with the
+planted shunt-capacitor fault and the row model_cs moved with it, and every row run again. The row
+load_mismatch_vd_cold stays in signoff/pending until then.
 
 ## Envelope detector
 
