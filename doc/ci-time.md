@@ -7,8 +7,9 @@ on the other side's limit) ran the whole `.ci/run` side by side on this machine'
 `make crossings` and two scratch jobs of up to two simulations each running beside them, so each
 run had a fraction of a core per simulation. The ratio between the two holds better than the
 absolute minutes, which are several times those of an idle machine (104 transient CPU-minutes for
-commit 42ae4d5 in an earlier session). Both runs were green, and signoff/yamtep.toml ended
-SIGNOFF PASS on 3b597a7 with 46 of 46 rows met and 4 of 4 planted faults caught.
+commit 42ae4d5 in an earlier session). Both runs were green. signoff/yamtep.toml ended SIGNOFF
+OPEN on 8060285 with 40 of 42 rows met (its two pending clock-stop rows) and SIGNOFF PASS on
+3b597a7 with 46 of 46, each with 4 of 4 planted faults caught.
 
 | tree | transient CPU minutes | wall time |
 |---|---|---|
