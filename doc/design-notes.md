@@ -565,7 +565,8 @@ Tissue and posture detune an implant's antenna, so the load moves around 50 ohm.
 runs the pa burst with the load on the VSWR 2:1 circle at eight phases, at ff with the top supplies
 at 85 C and -20 C (doc/load-pull.md, commit 0de0220, extracted core). The drain peak is highest at
 270 degrees, where the load is 40 - j30 ohm: 3.233 V at ff_hot and 3.331 V at -20 C, the one
-miss. At that phase the steady peak is 3.18 V at -20 C, and the highest peak of the burst comes
+miss. The rows load_mismatch_vd and load_mismatch_vd_cold run that point in CI (3.227 and 3.328 V
+in the CI run of commit 72bc312). At that phase the steady peak is 3.18 V at -20 C, and the highest peak of the burst comes
 in the soft stop, about 7 ns after en falls, with vdrv near 1.0 V. The same excess is there at
 50 ohm (2.707 V steady and 2.838 V in the stop at ff_hot, CI run of commit 3b597a7), so the stop
 adds about 0.13 to 0.15 V whatever the load.
@@ -582,8 +583,8 @@ load_mismatch_vd_cold.
 The Verilog-A model on the board at tt (the fitted parameters of the CI run of commit 3b597a7,
 scratch decks) shows the same circle: 2.51 V at 50 ohm and 2.88 V at the worst phase. There a
 lower gate drive or a lower saturation current of the switch lowers the steady peak, so the stop's
-excess does not come from the drive level alone either. It moves the peak's sensitivity to the
-network instead. A larger feed inductance lowers the peak over the whole circle but loses the
+excess does not come from the drive level alone either. The model does show how the peak
+depends on the network. A larger feed inductance lowers the peak over the whole circle but loses the
 class-E switching point:
 
 | L_RFC | output power at 50 ohm | drain efficiency | drain peak at 50 ohm | highest peak on the circle |
