@@ -12,9 +12,9 @@ benches alone. The core is its extracted layout in every run, every other block 
 - ss_cold_low_vdd: slow, cold, low driver rail, top drain supply (vdd 1.08 V, vpa 0.84 V)
 - ff_cold_top: fast, cold, top supplies (vdd 1.32 V, vpa 0.84 V)
 
-## Blocks, commit ce52073
+## Blocks, commit 72bc312
 
-From `make crossings` at commit ce52073.
+From `make crossings` at commit 72bc312.
 
 | block | bench | crossing | figure | value | limit | result |
 |---|---|---|---|---|---|---|
@@ -42,50 +42,62 @@ From `make crossings` at commit ce52073.
 | core (stack) | sw | ff_hot_low | i_small = 0.014717, i_sat = 0.070004, ron_ohm = 3.3975, isat_ma = 70.004 | | no row | recorded |
 | core (stack) | sw | ss_bcs | i_small = 0.015718, i_sat = 0.066069, ron_ohm = 3.1811, isat_ma = 66.069 | | no row | recorded |
 | core (stack) | sw | ff_wcs | i_small = 0.021202, i_sat = 0.11068, ron_ohm = 2.3583, isat_ma = 110.68 | | no row | recorded |
-| core (driver) | drv | ss_cold_top | oneshot_margin | 1.12015  | at least 1 | pass |
-| core (driver) | drv | ff_hot_low | oneshot_margin | 1.14797  | at least 1 | pass |
-| core (driver) | drv | ss_bcs | oneshot_margin | 1.15442  | at least 1 | pass |
-| core (driver) | drv | ff_wcs | oneshot_margin | 1.12793  | at least 1 | pass |
+| core (driver) | drv | ss_cold_top | oneshot_margin | 1.15789  | at least 1 | pass |
+| core (driver) | drv | ff_hot_low | oneshot_margin | 1.1799  | at least 1 | pass |
+| core (driver) | drv | ss_bcs | oneshot_margin | 1.18956  | at least 1 | pass |
+| core (driver) | drv | ff_wcs | oneshot_margin | 1.17034  | at least 1 | pass |
 | envdet, atmux | det | ss_cold_top | rep_fin = 0.34392..0.34393, det_fin = 0.5401..0.64192, rep_20 = 0.33884..0.33894, det_20 = 0.54012..0.64191 | | no row | recorded |
 | envdet, atmux | det | ff_hot_low | rep_fin = 0.31417..0.31418, det_fin = 0.47489..0.55172, rep_20 = 0.31279..0.3128, det_20 = 0.47486..0.55165 | | no row | recorded |
 | envdet, atmux | det | ss_bcs | rep_fin = 0.27819..0.27819, det_fin = 0.44337..0.52776, rep_20 = 0.27694..0.27696, det_20 = 0.44333..0.52768 | | no row | recorded |
 | envdet, atmux | det | ff_wcs | rep_fin = 0.37095..0.37095, det_fin = 0.56025..0.65575, rep_20 = 0.36581..0.36587, det_20 = 0.56028..0.65581 | | no row | recorded |
-| whole macro | pa | ss_cold_top | pout_typ | 11.8688 dBm | at least 10 | pass |
-| whole macro | pa | ss_cold_top | pout | 11.8688 dBm | at least 8.5 | pass |
-| whole macro | pa | ss_cold_top | eta_drain | 70.7742 % | at least 55 | pass |
-| whole macro | pa | ss_cold_top | eta_total | 61.1365 % | at least 40 | pass |
-| whole macro | pa | ss_cold_top | vd_peak | 2.58189 V | at most 3.3 | pass |
-| whole macro | pa | ss_cold_top | wake | 85.29 ns | at most 150 | pass |
-| whole macro | pa | ss_cold_top | p_supply | 25.1524 mW | at most 36 | pass |
-| whole macro | pa | ss_cold_top | h3 | -39.0349 dBc | at most -25 | pass |
-| whole macro | pa | ss_cold_top | ontime_ready | 39.0774 ns | at least 0 | pass |
-| whole macro | pa | ff_hot_low | pout_typ | 10.9678 dBm | at least 10 | pass |
-| whole macro | pa | ff_hot_low | pout | 10.9678 dBm | at least 8.5 | pass |
-| whole macro | pa | ff_hot_low | eta_drain | 67.8797 % | at least 55 | pass |
-| whole macro | pa | ff_hot_low | eta_total | 60.0209 % | at least 40 | pass |
-| whole macro | pa | ff_hot_low | vd_peak | 2.49123 V | at most 3.3 | pass |
-| whole macro | pa | ff_hot_low | wake | 67.47 ns | at most 150 | pass |
-| whole macro | pa | ff_hot_low | p_supply | 20.8197 mW | at most 36 | pass |
-| whole macro | pa | ff_hot_low | h3 | -34.8229 dBc | at most -25 | pass |
-| whole macro | pa | ff_hot_low | ontime_ready | 21.7204 ns | at least 0 | pass |
-| whole macro | pa | ss_bcs | pout_typ | 11.4745 dBm | at least 10 | pass |
-| whole macro | pa | ss_bcs | pout | 11.4745 dBm | at least 8.5 | pass |
-| whole macro | pa | ss_bcs | eta_drain | 69.3783 % | at least 55 | pass |
-| whole macro | pa | ss_bcs | eta_total | 61.1373 % | at least 40 | pass |
-| whole macro | pa | ss_bcs | vd_peak | 2.67295 V | at most 3.3 | pass |
-| whole macro | pa | ss_bcs | wake | 70.27 ns | at most 150 | pass |
-| whole macro | pa | ss_bcs | p_supply | 22.9691 mW | at most 36 | pass |
-| whole macro | pa | ss_bcs | h3 | -33.5489 dBc | at most -25 | pass |
-| whole macro | pa | ss_bcs | ontime_ready | 24.3217 ns | at least 0 | pass |
-| whole macro | pa | ff_wcs | pout_typ | 11.436 dBm | at least 10 | pass |
-| whole macro | pa | ff_wcs | pout | 11.436 dBm | at least 8.5 | pass |
-| whole macro | pa | ff_wcs | eta_drain | 68.6381 % | at least 55 | pass |
-| whole macro | pa | ff_wcs | eta_total | 59.6273 % | at least 40 | pass |
-| whole macro | pa | ff_wcs | vd_peak | 2.43882 V | at most 3.3 | pass |
-| whole macro | pa | ff_wcs | wake | 82.35 ns | at most 150 | pass |
-| whole macro | pa | ff_wcs | p_supply | 23.3428 mW | at most 36 | pass |
-| whole macro | pa | ff_wcs | h3 | -42.7054 dBc | at most -25 | pass |
-| whole macro | pa | ff_wcs | ontime_ready | 36.5149 ns | at least 0 | pass |
+| whole macro | pa | ss_cold_top | pout_typ | 11.9367 dBm | at least 10 | pass |
+| whole macro | pa | ss_cold_top | pout | 11.9367 dBm | at least 8.5 | pass |
+| whole macro | pa | ss_cold_top | eta_drain | 70.3671 % | at least 55 | pass |
+| whole macro | pa | ss_cold_top | eta_total | 60.805 % | at least 40 | pass |
+| whole macro | pa | ss_cold_top | vd_peak | 2.58087 V | at most 3.3 | pass |
+| whole macro | pa | ss_cold_top | wake | 86.11 ns | at most 150 | pass |
+| whole macro | pa | ss_cold_top | p_supply | 25.6881 mW | at most 36 | pass |
+| whole macro | pa | ss_cold_top | h3 | -40.842 dBc | at most -25 | pass |
+| whole macro | pa | ss_cold_top | load_mismatch_vd | 2.96744 V | at most 3.3 | pass |
+| whole macro | pa | ss_cold_top | load_mismatch_vd_cold | 2.96744 V | at most 3.3 | pass |
+| whole macro | pa | ss_cold_top | ontime_ready | 39.0768 ns | at least 0 | pass |
+| whole macro | pa | ss_cold_top | ontime_no_cut | 0.73914  | at least 0.5 | pass |
+| whole macro | pa | ff_hot_low | pout_typ | 10.9854 dBm | at least 10 | pass |
+| whole macro | pa | ff_hot_low | pout | 10.9854 dBm | at least 8.5 | pass |
+| whole macro | pa | ff_hot_low | eta_drain | 67.8755 % | at least 55 | pass |
+| whole macro | pa | ff_hot_low | eta_total | 59.8731 % | at least 40 | pass |
+| whole macro | pa | ff_hot_low | vd_peak | 2.48665 V | at most 3.3 | pass |
+| whole macro | pa | ff_hot_low | wake | 67.52 ns | at most 150 | pass |
+| whole macro | pa | ff_hot_low | p_supply | 20.9557 mW | at most 36 | pass |
+| whole macro | pa | ff_hot_low | h3 | -35.1296 dBc | at most -25 | pass |
+| whole macro | pa | ff_hot_low | load_mismatch_vd | 2.83938 V | at most 3.3 | pass |
+| whole macro | pa | ff_hot_low | load_mismatch_vd_cold | 2.9486 V | at most 3.3 | pass |
+| whole macro | pa | ff_hot_low | ontime_ready | 16.7582 ns | at least 0 | pass |
+| whole macro | pa | ff_hot_low | ontime_no_cut | 0.787414  | at least 0.5 | pass |
+| whole macro | pa | ss_bcs | pout_typ | 11.5207 dBm | at least 10 | pass |
+| whole macro | pa | ss_bcs | pout | 11.5207 dBm | at least 8.5 | pass |
+| whole macro | pa | ss_bcs | eta_drain | 69.3594 % | at least 55 | pass |
+| whole macro | pa | ss_bcs | eta_total | 61.0266 % | at least 40 | pass |
+| whole macro | pa | ss_bcs | vd_peak | 2.66117 V | at most 3.3 | pass |
+| whole macro | pa | ss_bcs | wake | 70.34 ns | at most 150 | pass |
+| whole macro | pa | ss_bcs | p_supply | 23.2566 mW | at most 36 | pass |
+| whole macro | pa | ss_bcs | h3 | -34.0703 dBc | at most -25 | pass |
+| whole macro | pa | ss_bcs | load_mismatch_vd | 3.02874 V | at most 3.3 | pass |
+| whole macro | pa | ss_bcs | load_mismatch_vd_cold | 3.07148 V | at most 3.3 | pass |
+| whole macro | pa | ss_bcs | ontime_ready | 24.3204 ns | at least 0 | pass |
+| whole macro | pa | ss_bcs | ontime_no_cut | 0.76616  | at least 0.5 | pass |
+| whole macro | pa | ff_wcs | pout_typ | 11.4589 dBm | at least 10 | pass |
+| whole macro | pa | ff_wcs | pout | 11.4589 dBm | at least 8.5 | pass |
+| whole macro | pa | ff_wcs | eta_drain | 68.4317 % | at least 55 | pass |
+| whole macro | pa | ff_wcs | eta_total | 59.3282 % | at least 40 | pass |
+| whole macro | pa | ff_wcs | vd_peak | 2.43695 V | at most 3.3 | pass |
+| whole macro | pa | ff_wcs | wake | 82.41 ns | at most 150 | pass |
+| whole macro | pa | ff_wcs | p_supply | 23.5844 mW | at most 36 | pass |
+| whole macro | pa | ff_wcs | h3 | -43.8342 dBc | at most -25 | pass |
+| whole macro | pa | ff_wcs | load_mismatch_vd | 2.80203 V | at most 3.3 | pass |
+| whole macro | pa | ff_wcs | load_mismatch_vd_cold | 2.84686 V | at most 3.3 | pass |
+| whole macro | pa | ff_wcs | ontime_ready | 36.5076 ns | at least 0 | pass |
+| whole macro | pa | ff_wcs | ontime_no_cut | 0.778885  | at least 0.5 | pass |
 
 ## Worst points of the fault benches with parameters
 
@@ -134,6 +146,64 @@ the side whose clock was held low run up to the on-time limit, about 2.16 ns. Th
 adds 0.35 V and the full amplitude 0.25 V over 0.15 V. Of the gaps run, 8 periods gives the
 highest peak at the same phase. The crossings run level 1, gap 8, phase 0.5 and 0.6 V a side,
 which gives the highest peak of all (its first run was that of the crossings below).
+
+## Fault cases on commit 72bc312
+
+From `make crossings-faults` at commit 72bc312. The drain peak of every run is held to the
+specification's 3.3 V, also where no row judges it. The benches:
+
+- fclkhi: the clock stops with clk_p high while sending
+- fclklo: the clock stops with clk_p low while sending
+- fclkone: clk_p stops high while clk_n runs
+- fstopen: the clock stops while sending, then en falls
+- fendrop: en falls at a chosen phase of the period (phase, in periods)
+- fclken: the clock stops (level 1 with clk_p high, -1 low) and en falls tlead later
+- frestart: the clock stops for gap periods with en high and comes back at phase (0 the same, 0.5 the opposite), tclk_amp a side
+
+| bench | crossing | point | drain peak | limit | result | other figures |
+|---|---|---|---|---|---|---|
+| fclkhi | ss_cold_top |  | 2.719 V | at most 3.3 V | pass | ivpa_peak_ma 38.364, ivpa_end_ma 0.49607, rx_rest 0.05 ns (at most 20, pass), rx_rest_level 7.18501 mV (at most 100, pass) |
+| fclkhi | ss_cold_top | vpa=0.84 | 2.719 V | at most 3.3 V | pass | ivpa_peak_ma 38.364, ivpa_end_ma 0.49607, rx_rest 0.05 ns (at most 20, pass), rx_rest_level 7.18501 mV (at most 100, pass) |
+| fclkhi | ss_cold_top | thold=2.26e-09 vdd=1.32 vpa=0.84 | 3.146 V | at most 3.3 V | pass | ivpa_peak_ma 47.752, ivpa_end_ma 0.51656, rx_rest 0.05 ns (at most 20, pass), rx_rest_level 7.18501 mV (at most 100, pass) |
+| fclkhi | ss_cold_low_vdd |  | 2.552 V | at most 3.3 V | pass | ivpa_peak_ma 36.697, ivpa_end_ma 0.32237, rx_rest 0.35 ns (at most 20, pass), rx_rest_level 6.81211 mV (at most 100, pass) |
+| fclkhi | ss_cold_low_vdd | vpa=0.84 | 2.552 V | at most 3.3 V | pass | ivpa_peak_ma 36.697, ivpa_end_ma 0.32237, rx_rest 0.35 ns (at most 20, pass), rx_rest_level 6.81211 mV (at most 100, pass) |
+| fclkhi | ss_cold_low_vdd | thold=2.26e-09 vdd=1.32 vpa=0.84 | 3.146 V | at most 3.3 V | pass | ivpa_peak_ma 47.752, ivpa_end_ma 0.51656, rx_rest 0.35 ns (at most 20, pass), rx_rest_level 6.81211 mV (at most 100, pass) |
+| fclkhi | ff_cold_top |  | 2.917 V | at most 3.3 V | pass | ivpa_peak_ma 39.648, ivpa_end_ma 0.10021, rx_rest 0 ns (at most 20, pass), rx_rest_level 8.11205 mV (at most 100, pass) |
+| fclkhi | ff_cold_top | vpa=0.84 | 2.917 V | at most 3.3 V | pass | ivpa_peak_ma 39.648, ivpa_end_ma 0.10021, rx_rest 0 ns (at most 20, pass), rx_rest_level 8.11205 mV (at most 100, pass) |
+| fclkhi | ff_cold_top | thold=2.26e-09 vdd=1.32 vpa=0.84 | 2.801 V | at most 3.3 V | pass | ivpa_peak_ma 40.673, ivpa_end_ma -0.050829, rx_rest 0 ns (at most 20, pass), rx_rest_level 8.11205 mV (at most 100, pass) |
+| fclklo | ss_cold_top |  | 2.652 V | at most 3.3 V | pass | ivpa_peak_ma 39.63, ivpa_end_ma -0.38359, rx_rest_ns 0.05, rx_rest_mv 5.9291 |
+| fclklo | ss_cold_top | vdd=1.32 vpa=0.84 | 2.652 V | at most 3.3 V | pass | ivpa_peak_ma 39.63, ivpa_end_ma -0.38359, rx_rest_ns 0.05, rx_rest_mv 5.9291 |
+| fclklo | ss_cold_low_vdd |  | 2.499 V | at most 3.3 V | pass | ivpa_peak_ma 37.701, ivpa_end_ma 0.081121, rx_rest_ns 0.36, rx_rest_mv 5.5755 |
+| fclklo | ss_cold_low_vdd | vdd=1.32 vpa=0.84 | 2.652 V | at most 3.3 V | pass | ivpa_peak_ma 39.63, ivpa_end_ma -0.38359, rx_rest_ns 0.05, rx_rest_mv 5.9291 |
+| fclklo | ff_cold_top |  | 2.801 V | at most 3.3 V | pass | ivpa_peak_ma 40.675, ivpa_end_ma -0.34732, rx_rest_ns 0, rx_rest_mv 7.2505 |
+| fclklo | ff_cold_top | vdd=1.32 vpa=0.84 | 2.801 V | at most 3.3 V | pass | ivpa_peak_ma 40.675, ivpa_end_ma -0.34732, rx_rest_ns 0, rx_rest_mv 7.2505 |
+| fclkone | ss_cold_top |  | 2.730 V | at most 3.3 V | pass | ivpa_peak_ma 48.419, ivpa_end_ma 0.95427 |
+| fclkone | ss_cold_top | vpa=0.84 | 2.730 V | at most 3.3 V | pass | ivpa_peak_ma 48.419, ivpa_end_ma 0.95427 |
+| fclkone | ss_cold_top | side=-1 vdd=1.32 vpa=0.84 | 2.673 V | at most 3.3 V | pass | ivpa_peak_ma 49.178, ivpa_end_ma 2.4289 |
+| fclkone | ss_cold_top | side=-1 | 2.673 V | at most 3.3 V | pass | ivpa_peak_ma 49.178, ivpa_end_ma 2.4289 |
+| fclkone | ss_cold_low_vdd |  | 2.485 V | at most 3.3 V | pass | ivpa_peak_ma 44.217, ivpa_end_ma 0.82373 |
+| fclkone | ss_cold_low_vdd | vpa=0.84 | 2.485 V | at most 3.3 V | pass | ivpa_peak_ma 44.217, ivpa_end_ma 0.82373 |
+| fclkone | ss_cold_low_vdd | side=-1 vdd=1.32 vpa=0.84 | 2.673 V | at most 3.3 V | pass | ivpa_peak_ma 49.178, ivpa_end_ma 2.4289 |
+| fclkone | ss_cold_low_vdd | side=-1 | 2.528 V | at most 3.3 V | pass | ivpa_peak_ma 45.141, ivpa_end_ma 2.1787 |
+| fclkone | ff_cold_top |  | 2.937 V | at most 3.3 V | pass | ivpa_peak_ma 47.275, ivpa_end_ma 1.2968 |
+| fclkone | ff_cold_top | vpa=0.84 | 2.937 V | at most 3.3 V | pass | ivpa_peak_ma 47.275, ivpa_end_ma 1.2968 |
+| fclkone | ff_cold_top | side=-1 vdd=1.32 vpa=0.84 | 2.878 V | at most 3.3 V | pass | ivpa_peak_ma 48.477, ivpa_end_ma 1.2114 |
+| fclkone | ff_cold_top | side=-1 | 2.878 V | at most 3.3 V | pass | ivpa_peak_ma 48.477, ivpa_end_ma 1.2114 |
+| fstopen | ss_cold_top |  | 2.718 V | at most 3.3 V | pass | ivpa_peak_ma 38.353, stop_without_clock_current 0.3400267 uA (at most 10, pass) |
+| fstopen | ss_cold_low_vdd |  | 2.551 V | at most 3.3 V | pass | ivpa_peak_ma 36.679, stop_without_clock_current 0.3466379 uA (at most 10, pass) |
+| fstopen | ff_cold_top |  | 2.918 V | at most 3.3 V | pass | ivpa_peak_ma 39.648, stop_without_clock_current -0.07640681 uA (at most 10, pass) |
+| fendrop | ss_cold_top | phase=0.25 | 2.581 V | at most 3.3 V | pass |  |
+| fendrop | ss_cold_low_vdd | phase=0.25 | 2.368 V | at most 3.3 V | pass |  |
+| fendrop | ff_cold_top | phase=0.25 | 2.945 V | at most 3.3 V | pass |  |
+| fclken | ss_cold_top | level=-1 tlead=2.5e-09 vdd=1.32 vpa=0.84 | 2.646 V | at most 3.3 V | pass | ivpa_peak_ma 39.499 |
+| fclken | ss_cold_low_vdd | level=-1 tlead=2.5e-09 vdd=1.32 vpa=0.84 | 2.646 V | at most 3.3 V | pass | ivpa_peak_ma 39.499 |
+| fclken | ff_cold_top | level=-1 tlead=2.5e-09 vdd=1.32 vpa=0.84 | 2.801 V | at most 3.3 V | pass | ivpa_peak_ma 40.692 |
+| frestart | ss_cold_top | gap=8 level=1 phase=0.5 tclk_amp=0.6 | 2.717 V | at most 3.3 V | pass | gp_normal_ps 1340.8, gp_return_ps 1988.5, gn_normal_ps 1342.2, gn_return_ps 1644.3, vd_return_v 1.7697, gap_ns 21.096, lost_ns 4.503, clock_restart_drive 93.0141 ns (at most 100, pass), ontime_ready_rerun 79.5043 ns (at least 0, pass) |
+| frestart | ss_cold_top | gap=8 level=1 phase=0.5 tclk_amp=0.6 vdd=1.32 vpa=0.84 | 2.717 V | at most 3.3 V | pass | gp_normal_ps 1340.8, gp_return_ps 1988.5, gn_normal_ps 1342.2, gn_return_ps 1644.3, vd_return_v 1.7697, gap_ns 21.096, lost_ns 4.503, clock_restart_drive 93.0141 ns (at most 100, pass), ontime_ready_rerun 79.5043 ns (at least 0, pass) |
+| frestart | ss_cold_low_vdd | gap=8 level=1 phase=0.5 tclk_amp=0.6 | 2.540 V | at most 3.3 V | pass | gp_normal_ps 1374.1, gp_return_ps 2886.6, gn_normal_ps 1371.5, gn_return_ps 1980.1, vd_return_v 1.8404, gap_ns 21.09, lost_ns 5.5042, clock_restart_drive 97.5506 ns (at most 100, pass), ontime_ready_rerun 79.5043 ns (at least 0, pass) |
+| frestart | ss_cold_low_vdd | gap=8 level=1 phase=0.5 tclk_amp=0.6 vdd=1.32 vpa=0.84 | 2.717 V | at most 3.3 V | pass | gp_normal_ps 1340.8, gp_return_ps 1988.5, gn_normal_ps 1342.2, gn_return_ps 1644.3, vd_return_v 1.7697, gap_ns 21.096, lost_ns 4.503, clock_restart_drive 97.5506 ns (at most 100, pass), ontime_ready_rerun 79.5043 ns (at least 0, pass) |
+| frestart | ff_cold_top | gap=8 level=1 phase=0.5 tclk_amp=0.6 | 2.922 V | at most 3.3 V | pass | gp_normal_ps 1304, gp_return_ps 1433.7, gn_normal_ps 1306.8, gn_return_ps 2220.1, vd_return_v 2.8113, gap_ns 21.096, lost_ns 2.7452, clock_restart_drive 87.2812 ns (at most 100, pass), ontime_ready_rerun 76.8307 ns (at least 0, pass) |
+| frestart | ff_cold_top | gap=8 level=1 phase=0.5 tclk_amp=0.6 vdd=1.32 vpa=0.84 | 2.922 V | at most 3.3 V | pass | gp_normal_ps 1304, gp_return_ps 1433.7, gn_normal_ps 1306.8, gn_return_ps 2220.1, vd_return_v 2.8113, gap_ns 21.096, lost_ns 2.7452, clock_restart_drive 87.2812 ns (at most 100, pass), ontime_ready_rerun 76.8307 ns (at least 0, pass) |
 
 ## Fault cases on commit ce52073
 

@@ -63,9 +63,9 @@ tt loses 0.2 dB). Five pa samples at tt from `make mismatch` on commit e057884 (
 
 Every block's shortest bench was also run once at four crossings of the operating range (slow and
 cold at the top supplies, fast and hot at the low supplies, and slow devices with best-case
-passives and the reverse), by `make crossings` on commit ce52073, before the on-time limit's
-source went from 3.9 to 4.1 units. No row was missed there (doc/crossings.md). The lowest output
-power in those runs is 10.96 dBm (fast and hot at the low supplies). The fault benches run at the three crossings that stress the stack (slow and cold with
+passives and the reverse), by `make crossings` on commit 72bc312. No row was missed there
+(doc/crossings.md). The lowest output power in those runs is 10.98 dBm (fast and hot at the low
+supplies). The fault benches run at the three crossings that stress the stack (slow and cold with
 the top drain supply at either driver rail, and fast and cold at the top supplies), see
 "Behaviour on faults".
 

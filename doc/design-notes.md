@@ -274,8 +274,9 @@ points that the wider gate straps of the same commit cost (design notes, current
 76.9 ns or more before it on the rerun wake after a lost clock (row ontime_ready_rerun). The wider
 replica settles vr in time at ss_cold as well (failures met on the landed limit, below).
 
-`make crossings` on commit ce52073, before the source went from 3.9 to 4.1 units, ran every fault bench at ss, -20 C at both driver rails with
-vpa 0.84 V, and at ff, -20 C with the top supplies (doc/crossings.md). The highest drain peak of the fault benches at each crossing, and the margin it leaves: ss_cold_top, 2.82 V (fclkhi at thold=2.26e-09 vdd=1.32 vpa=0.84), 0.48 V under the limit; ss_cold_low_vdd, 2.82 V (fclkhi at thold=2.26e-09 vdd=1.32 vpa=0.84), 0.48 V under the limit; ff_cold_top, 2.92 V (fendrop at phase=0.25), 0.38 V under the limit. At the four block crossings the drv bench gives oneshot_margin 1.120 to 1.154, and no block row missed.
+`make crossings` on commit 72bc312 ran every fault bench at ss, -20 C at both driver rails with
+vpa 0.84 V, and at ff, -20 C with the top supplies (doc/crossings.md), and no drain peak passed
+3.3 V. The highest drain peak of the fault benches at each crossing, and the margin it leaves: ss_cold_top, 3.15 V (fclkhi at thold=2.26e-09 vdd=1.32 vpa=0.84), 0.15 V under the limit; ss_cold_low_vdd, 3.15 V (fclkhi at thold=2.26e-09 vdd=1.32 vpa=0.84), 0.15 V under the limit; ff_cold_top, 2.95 V (fendrop at phase=0.25), 0.35 V under the limit. At the four block crossings the drv bench gives oneshot_margin 1.158 to 1.190, and no block row missed. The long low phase before a stop leaves the least margin, as the table of units above shows.
 
 While the clock runs the limit draws 122 uA from vdd at tt and 201 uA at ff, 85 C and 1.32 V (block alone, scratch
 deck of commit 1e7caaf), most of it to switch its gates at 403 MHz and to hold the replica at its
