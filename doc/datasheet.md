@@ -234,22 +234,23 @@ What the radio must do around a clock stop:
 
 ## Load mismatch
 
-With the load on the VSWR 2:1 circle (make load-pull, doc/load-pull.md, commit 0de0220, extracted
-core, before the strap and limit changes that followed) the drain peak at ff with the top
-supplies is highest at a load of 40 - j30 ohm, in the soft stop at the end of the burst.
+With the load on the VSWR 2:1 circle (make load-pull on commit f9136f6, doc/load-pull.md,
+extracted core) the drain peak at ff with the top supplies is highest at a load of 40 - j30 ohm,
+in the soft stop at the end of the burst.
 
 | phase of the reflection | load (ohm) | ff_hot: drain peak, output power | ff, -20 C: drain peak, output power |
 |---|---|---|---|
-| 0 | 100 | 2.780 V, 13.82 dBm | 2.881 V, 14.17 dBm |
-| 90 | 40 + j30 | 2.378 V, 11.52 dBm | 2.438 V, 11.69 dBm |
-| 180 | 25 | 2.928 V, 9.80 dBm | 2.946 V, 9.92 dBm |
-| 270 | 40 - j30 | 3.233 V, 11.13 dBm | 3.331 V, 11.34 dBm |
-| 315 | 69.5 - j36.9 | 3.179 V, 12.69 dBm | 3.292 V, 12.98 dBm |
+| 0 | 100 | 2.776 V, 13.82 dBm | 2.895 V, 14.23 dBm |
+| 90 | 40 + j30 | 2.373 V, 11.53 dBm | 2.455 V, 11.79 dBm |
+| 180 | 25 | 2.913 V, 9.80 dBm | 2.983 V, 9.96 dBm |
+| 270 | 40 - j30 | 3.227 V, 11.13 dBm | 3.328 V, 11.33 dBm |
+| 315 | 69.5 - j36.9 | 3.168 V, 12.68 dBm | 3.281 V, 12.97 dBm |
 
-The rows load_mismatch_vd and load_mismatch_vd_cold run the 270 degree point in CI: 3.227 V at ff_hot and 3.328 V at ff, -20 C (CI run of commit 72bc312, extracted core).
-At ff, -20 C the peak is over the specification's 3.3 V, and that row stands in signoff/pending.
-Until it is mended the radio must not send at the fast corner cold with the top drain supply into
-a load that far off 50 ohm on its capacitive side.
+The rows load_mismatch_vd and load_mismatch_vd_cold run the 270 degree point in CI: 3.227 V at
+ff_hot and 3.328 V at ff, -20 C (CI run of commit 72bc312, extracted core). At ff, -20 C the peak
+is over the specification's 3.3 V, and that row stands in signoff/pending. Until it is mended the
+radio must not send at the fast corner cold with the top drain supply into a load that far off
+50 ohm on its capacitive side.
 
 ## Planted faults
 

@@ -564,9 +564,10 @@ each side) would balance the peaks. Delaying clk_p by about 50 ps also balances 
 
 Tissue and posture detune an implant's antenna, so the load moves around 50 ohm. `make load-pull`
 runs the pa burst with the load on the VSWR 2:1 circle at eight phases, at ff with the top supplies
-at 85 C and -20 C (doc/load-pull.md, commit 0de0220, extracted core). The drain peak is highest at
-270 degrees, where the load is 40 - j30 ohm: 3.233 V at ff_hot and 3.331 V at -20 C, the one
-miss. The rows load_mismatch_vd and load_mismatch_vd_cold run that point in CI (3.227 and 3.328 V
+at 85 C and -20 C (doc/load-pull.md, extracted core). On commit 0de0220 the drain peak was highest
+at 270 degrees, where the load is 40 - j30 ohm: 3.233 V at ff_hot and 3.331 V at -20 C, the one
+miss. On commit f9136f6, with the wider straps and the limit's changes, the same point reads 3.227
+and 3.328 V. The rows load_mismatch_vd and load_mismatch_vd_cold run that point in CI (3.227 and 3.328 V
 in the CI run of commit 72bc312). At that phase the steady peak is 3.18 V at -20 C, and the highest peak of the burst comes
 in the soft stop, about 7 ns after en falls, with vdrv near 1.0 V. The same excess is there at
 50 ohm (2.707 V steady and 2.838 V in the stop at ff_hot, CI run of commit 3b597a7), so the stop
