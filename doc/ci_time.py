@@ -1,9 +1,4 @@
-"""CI-time table from a signoff run: runs, simulated time and transient CPU time per bench.
-
-Reads each run's decks (run.sp, or a command bench's NAME.sp, for the .tran stop time) and their
-logs (run.log or NAME.log, for the lines 'Transient analysis time = S' that the decks ask for with
-rusage).
-"""
+"""CI-time table from a signoff run: runs, simulated time and transient CPU time per bench."""
 
 import glob
 import os

@@ -1,11 +1,4 @@
-"""Writes doc/crossings.md from the output of `make crossings` or `make crossings-faults`.
-
-The log holds the lines that `signoff sim` prints: one 'BENCH CORNER [NAME=VALUE ...]: name=value, ...'
-line a run and one 'row NAME, STATE: VALUE UNIT (LIMIT) at CORNER' line for each row and corner.
-The blocks' table is replaced when the log holds block runs. Each commit's fault cases get a
-section of their own, and the sections of earlier commits are kept, so a design and its repair can
-be read side by side.
-"""
+"""Writes doc/crossings.md from the output of `make crossings` or `make crossings-faults`."""
 
 import os
 import re

@@ -1,10 +1,4 @@
-"""Whether the on-time limit has settled before drv_on lets the drivers run.
-
-The limit is ready once its bias and its reset level have settled. Each node is judged by its mean
-over each window of WINDOW_PERIODS periods; it counts as settled once every later mean up to
-final_end stays within its band of the final value, the mean of the last FINAL_WINDOWS windows
-before final_end.
-"""
+"""Whether the on-time limit's bias and reset level have settled before drv_on."""
 
 import numpy as np
 
