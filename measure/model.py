@@ -15,7 +15,7 @@ from measure.waves import MeasureError
 LOAD_OHM = 50.0          # benches/board.spice, rload
 STEADY_CYCLES = 16
 CHARGE_STEP = 0.05       # V, drain steps of the charge sweep
-CS_DESIGN_PF = 5.2       # the shunt capacitance the class-E network was solved for
+CS_DESIGN_PF = 5.45      # class-E Cs of 5.2 pF and 0.25 pF for the load circle, as drawn
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                            r"unable to open|no such (command|vector)|undefined parameter", re.I | re.M)
 
