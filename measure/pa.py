@@ -6,11 +6,12 @@ import numpy as np
 from measure import ontime, waves
 from measure.waves import MeasureError
 
-CARRIER_HZ = 403e6
+CARRIER_HZ = 403e6       # benches/board.spice, f0
 LOAD_OHM = 50.0          # benches/board.spice, rload
 STEADY_CYCLES = 40
 BAND_DB = 1.0
 RAIL_SETTLED = 0.95    # share of the steady vdrv
+STEP_PERIODS = 2       # clock periods after a phase step whose high phases are not normal
 
 
 def sliding_power(time, values, resistance, period, step=10e-12):
@@ -70,9 +71,50 @@ def load_voltage(data):
     return data["vload"], float(resistance[0])
 
 
+def constant(data, name):
+    """A deck parameter written as a column of one value."""
+    if name not in data:
+        raise MeasureError(f"pa.txt lacks {name}")
+    values = data[name]
+    if values.max() != values.min():
+        raise MeasureError(f"{name} is not one value")
+    return float(values[0])
+
+
+def clock_period(data):
+    """The clock's period from the deck's fclk."""
+    frequency = constant(data, "fclk")
+    if not 0.5 * CARRIER_HZ < frequency < 2 * CARRIER_HZ:
+        raise MeasureError(f"clock frequency {frequency:.4g} Hz is not near the carrier")
+    return 1.0 / frequency
+
+
+def phase_step(data, t_on, t_off):
+    """Time of the clock's phase step, or None when the deck has none."""
+    degrees = constant(data, "pstep")
+    when = constant(data, "tstep")
+    if degrees == 0:
+        return None
+    if not t_on < when < t_off:
+        raise MeasureError("the phase step does not fall inside the burst")
+    return when
+
+
+def normal_high(time, clock, level, step, period):
+    """Mask of the clock's high phases, less those that begin within the step's own periods."""
+    high = clock > level
+    if step is None:
+        return high
+    rises = waves.crossings(time, clock, level, rising=True)
+    index = np.searchsorted(rises, time, side="right") - 1
+    began = np.where(index >= 0, rises[np.maximum(index, 0)], -np.inf)
+    stepped = (began >= step - period) & (began < step + STEP_PERIODS * period)
+    return high & ~stepped
+
+
 def figures(data):
-    period = 1.0 / CARRIER_HZ
     time = data["time"]
+    period = clock_period(data)
     enable = data["ven"]
     level = 0.5 * enable.max()
     rises = waves.crossings(time, enable, level, rising=True)
@@ -80,6 +122,7 @@ def figures(data):
     if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
         raise MeasureError("expected one enable pulse")
     t_on, t_off = rises[0], falls[0]
+    step = phase_step(data, t_on, t_off)
 
     stop = t_off - period
     start = stop - STEADY_CYCLES * period
@@ -94,8 +137,10 @@ def figures(data):
     if pdrain <= 0 or pvdd <= 0:
         raise MeasureError("supply power is not positive: check the sense sources")
 
+    # the wake and the limit's settling end at a phase step, whose own transient follows it
+    quiet = stop if step is None else min(stop, step)
     times, power = sliding_power(time, load, resistance, period)
-    wake = settle_time(times[times >= t_on], power[times >= t_on], pout, BAND_DB, stop) - t_on
+    wake = settle_time(times[times >= t_on], power[times >= t_on], pout, BAND_DB, quiet) - t_on
     if wake > start - t_on:
         raise MeasureError("output settles inside the steady window")
 
@@ -129,7 +174,7 @@ def figures(data):
             raise MeasureError(f"pa.txt lacks {name}")
     vdd = waves.mean_over(time, data["vddc"], start, STEADY_CYCLES, period)
     nodes = ontime.limit_nodes(data, "pa.txt")
-    ready, _ = ontime.ready_margin(time, nodes, data["drvon"], vdd, period, t_on, stop)
+    ready, _ = ontime.ready_margin(time, nodes, data["drvon"], vdd, period, t_on, quiet)
 
     # the on-time limit must stay high while its side's clock is high in normal operation
     run = (time >= ready_rail) & (time <= stop)
@@ -137,7 +182,7 @@ def figures(data):
     for clock, limit in (("ckp", "limp"), ("ckn", "limn")):
         if clock not in data or limit not in data:
             raise MeasureError(f"pa.txt lacks {clock} or {limit}")
-        high = run & (data[clock] > 0.5 * vdd)
+        high = run & normal_high(time, data[clock], 0.5 * vdd, step, period)
         if not np.any(high):
             raise MeasureError(f"{clock} is never high after vdrv has settled")
         held.append(data[limit][high].min() / vdd)

@@ -1,19 +1,25 @@
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from measure import pa, waves
 from measure.waves import MeasureError
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from wavefiles import run_main, write as write_waves  # noqa: E402
+
 PERIOD = 1 / pa.CARRIER_HZ
 
 
 def burst(amplitude=1.0, rise_ns=40.0, idrain=10e-3, idd=3e-3, dp_peak=2.5, dn_peak=2.4,
           t_on=5e-9, t_off=200e-9, t_stop=230e-9, third=0.0, rail_ns=None, ref_ns=20.0, drv_on_ns=60.0,
-          cut=None):
+          cut=None, frequency=pa.CARRIER_HZ, step_deg=0.0, step_at=100e-9):
     time = np.arange(0, t_stop, 2e-12)
     on = (time >= t_on) & (time < t_off)
     envelope = np.where(on, amplitude * (1 - np.exp(-(time - t_on) / (rise_ns * 1e-9))), 0.0)
-    phase = 2 * np.pi * pa.CARRIER_HZ * time
+    phase = 2 * np.pi * frequency * time + np.radians(step_deg) * (time >= step_at)
     rail = 1.2 * np.clip(0.3 + (time - t_on) / (rail_ns * 1e-9), 0, 1) if rail_ns else np.full_like(time, 1.2)
     rail = np.where(on, rail, 0.0)
     gate = np.where(on & (np.sin(phase) > 0), rail, 0.0)
@@ -39,6 +45,8 @@ def burst(amplitude=1.0, rise_ns=40.0, idrain=10e-3, idd=3e-3, dp_peak=2.5, dn_p
         "vddc": np.full_like(time, 1.2),
         "ckp": np.where(clock > 0, 1.2, 0.0), "ckn": np.where(clock < 0, 1.2, 0.0),
         "limp": limit, "limn": np.full_like(time, 1.2),
+        "fclk": np.full_like(time, frequency),
+        "pstep": np.full_like(time, step_deg), "tstep": np.full_like(time, step_at),
     }
 
 
@@ -244,4 +252,108 @@ def test_load_resistance_must_be_one_value():
     data = pulled()
     data["rload"][-1] = 30.0
     with pytest.raises(MeasureError, match="resistance"):
+        pa.figures(data)
+
+
+# CLOCK OFF THE CARRIER
+LOW_HZ = 360e6
+
+
+def test_power_and_harmonic_at_another_clock_frequency():
+    result = pa.figures(burst(rise_ns=5, third=0.1, frequency=LOW_HZ))
+    assert result["pout_dbm"] == pytest.approx(10.0 + 10 * np.log10(1 + 0.1 ** 2), abs=0.01)
+    assert result["h3_dbc"] == pytest.approx(-20.0, abs=0.05)
+
+
+def test_third_harmonic_is_taken_at_three_times_the_clock():
+    # a 360 MHz run read as a 403 MHz one puts its bins off the tones
+    data = burst(rise_ns=5, third=0.1, frequency=LOW_HZ)
+    data["fclk"][:] = pa.CARRIER_HZ
+    assert pa.figures(data)["h3_dbc"] != pytest.approx(-20.0, abs=1.0)
+
+
+def test_gate_pulse_is_half_the_clock_period():
+    result = pa.figures(burst(rise_ns=5, t_on=2 / LOW_HZ, frequency=LOW_HZ))
+    assert result["gate_min_ps"] == pytest.approx(0.5e12 / LOW_HZ, abs=5)
+
+
+def test_wake_lags_by_half_the_clock_period():
+    tau = 20.0
+    expected = -tau * np.log(1 - 10 ** -0.05) + 0.5e9 / LOW_HZ
+    assert pa.figures(burst(rise_ns=tau, frequency=LOW_HZ))["wake_ns"] == pytest.approx(expected, abs=0.8)
+
+
+def test_limit_ready_in_clock_periods():
+    result = pa.figures(burst(rise_ns=5, ref_ns=20.0, drv_on_ns=60.0, frequency=LOW_HZ))
+    assert result["ontime_ready_ns"] == pytest.approx(40.0, abs=2e9 / LOW_HZ)
+
+
+def test_missing_clock_frequency_fails():
+    data = burst(rise_ns=5)
+    del data["fclk"]
+    with pytest.raises(MeasureError, match="fclk"):
+        pa.figures(data)
+
+
+def test_clock_frequency_must_be_one_value_near_the_carrier():
+    data = burst(rise_ns=5)
+    data["fclk"][-1] = 380e6
+    with pytest.raises(MeasureError, match="fclk"):
+        pa.figures(data)
+    with pytest.raises(MeasureError, match="carrier"):
+        pa.figures(burst(rise_ns=5, frequency=100e6))
+
+
+def test_run_file_at_another_frequency(tmp_path):
+    write_waves(tmp_path / "pa.txt", burst(rise_ns=5, frequency=LOW_HZ))
+    result = run_main("measure.pa", tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["pout_dbm"]) == pytest.approx(10.0, abs=0.01)
+
+
+def test_garbled_clock_column_fails(tmp_path):
+    write_waves(tmp_path / "pa.txt", burst(rise_ns=5, frequency=LOW_HZ))
+    lines = (tmp_path / "pa.txt").read_text().splitlines()
+    lines[5] = lines[5].rsplit(" ", 3)[0] + " x 0 0"
+    (tmp_path / "pa.txt").write_text("\n".join(lines) + "\n")
+    result = run_main("measure.pa", tmp_path)
+    assert result.returncode == 1
+    assert "unreadable" in result.stderr
+
+
+# PHASE STEP
+def test_wake_ends_at_the_phase_step():
+    # the output dips 3 dB for 5 ns after a step at 76 ns, before the steady window; the wake is
+    # still the exponential's
+    tau = 20.0
+    step_at = 30.5 * PERIOD
+    data = burst(rise_ns=tau, step_deg=180.0, step_at=step_at)
+    dip = (data["time"] > step_at) & (data["time"] < step_at + 5e-9)
+    data["vout"] = np.where(dip, data["vout"] / np.sqrt(2), data["vout"])
+    expected = -tau * np.log(1 - 10 ** -0.05) + 0.5e9 * PERIOD
+    assert pa.figures(data)["wake_ns"] == pytest.approx(expected, abs=0.8)
+
+
+def test_limit_that_ends_the_stepped_phase_is_not_a_cut():
+    # a 180 degree step at a falling crossing of ckp holds it high for a whole period, and the
+    # limit ends that phase
+    step_at = 40.5 * PERIOD
+    data = burst(rise_ns=5, step_deg=180.0, step_at=step_at)
+    time = data["time"]
+    data["limp"] = np.where((time > step_at + 0.2 * PERIOD) & (time < step_at + 0.4 * PERIOD), 0.0, 1.2)
+    assert pa.figures(data)["lim_high_min"] == pytest.approx(1.0)
+    data["limp"] = np.where((time > step_at + 5.2 * PERIOD) & (time < step_at + 5.3 * PERIOD), 0.0, 1.2)
+    assert pa.figures(data)["lim_high_min"] < 0.5
+
+
+def test_phase_step_outside_the_burst_fails():
+    with pytest.raises(MeasureError, match="phase step"):
+        pa.figures(burst(rise_ns=5, step_deg=90.0, step_at=220e-9))
+
+
+def test_missing_phase_step_column_fails():
+    data = burst(rise_ns=5)
+    del data["tstep"]
+    with pytest.raises(MeasureError, match="tstep"):
         pa.figures(data)
