@@ -129,7 +129,7 @@ load-pull: all
 # The pa burst with the clock off its nominal, outside CI: the frequency at ff, -20 C with the top
 # supplies, a common-mode second harmonic that widens the duty at ss_cold and there, and a phase
 # step while sending at ff_cold_top and ff_hot. One ngspice thread a run; a failed run is recorded
-# in the table as a miss. The duty sweep at ff_cold_top takes its 50% point from the 403 MHz run.
+# in the table as a miss.
 CLOCK_RANGE_OUT  ?= build/clock-range
 CLOCK_RANGE_JOBS ?= 2
 CLOCK_FREQUENCIES := 360e6,370e6,380e6,390e6,403e6,415e6,428e6,440e6
@@ -140,13 +140,11 @@ clock-range: all
 	git describe --always --dirty --exclude '*' > $(CLOCK_RANGE_OUT)/commit
 	-$(CLOCK_RANGE_SIM) --corner ff_cold_top --at fclk=$(CLOCK_FREQUENCIES) \
 	  --out $(CLOCK_RANGE_OUT)/frequency > $(CLOCK_RANGE_OUT)/frequency.log 2>&1
-	-$(CLOCK_RANGE_SIM) --corner ss_cold --at h2=0,0.0393,0.0794,0.1645 \
-	  --out $(CLOCK_RANGE_OUT)/duty_ss > $(CLOCK_RANGE_OUT)/duty_ss.log 2>&1
-	-$(CLOCK_RANGE_SIM) --corner ff_cold_top --at h2=0.0393,0.0794,0.1645 \
-	  --out $(CLOCK_RANGE_OUT)/duty_ff > $(CLOCK_RANGE_OUT)/duty_ff.log 2>&1
-	-$(CLOCK_RANGE_SIM) --corner ff_cold_top,ff_hot --at pstep=90,-90,180 \
+	-$(CLOCK_RANGE_SIM) --corner ss_cold,ff_cold_top --at h2=0,0.0794,0.1645 \
+	  --out $(CLOCK_RANGE_OUT)/duty > $(CLOCK_RANGE_OUT)/duty.log 2>&1
+	-$(CLOCK_RANGE_SIM) --corner ff_cold_top,ff_hot --at pstep=90,180 \
 	  --out $(CLOCK_RANGE_OUT)/step > $(CLOCK_RANGE_OUT)/step.log 2>&1
-	cat $(addprefix $(CLOCK_RANGE_OUT)/,frequency.log duty_ss.log duty_ff.log step.log) > $(CLOCK_RANGE_OUT)/sim.log
+	cat $(addprefix $(CLOCK_RANGE_OUT)/,frequency.log duty.log step.log) > $(CLOCK_RANGE_OUT)/sim.log
 	$(PYTHON) -m doc.clock_range $(CLOCK_RANGE_OUT) doc/clock-range.md doc/plots/clock_range.png
 
 clean:

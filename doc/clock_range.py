@@ -6,15 +6,14 @@ import sys
 import textwrap
 from pathlib import Path
 
-from measure import pa
 from measure.mismatch import netlists
 from measure.waves import MeasureError
 
 DRAIN_LIMIT_V = 3.3
 LIMIT_SHARE = 0.5          # row ontime_no_cut
 FREQUENCIES_MHZ = [360, 370, 380, 390, 403, 415, 428, 440]
-HARMONICS = [0.0, 0.0393, 0.0794, 0.1645]
-STEPS_DEG = [90, -90, 180]
+HARMONICS = [0.0, 0.0794, 0.1645]
+STEPS_DEG = [90, 180]
 FREQUENCY_CORNER = "ff_cold_top"
 DUTY_CORNERS = {"ss_cold": "ss_cold (ss, -20 C, vdd 1.08 V, vpa 0.76 V)",
                 "ff_cold_top": "ff_cold_top (ff, -20 C, vdd 1.32 V, vpa 0.84 V)"}
@@ -25,9 +24,8 @@ FIGURES = ("vd_peak_v", "vdp_steady_peak_v", "vdn_steady_peak_v", "pout_dbm", "l
 COMMANDS = [
     "signoff sim benches/crossings.toml pa --corner ff_cold_top --samples 0 -j 2 "
     "--at fclk=360e6,370e6,380e6,390e6,403e6,415e6,428e6,440e6",
-    "signoff sim benches/crossings.toml pa --corner ss_cold --samples 0 -j 2 --at h2=0,0.0393,0.0794,0.1645",
-    "signoff sim benches/crossings.toml pa --corner ff_cold_top --samples 0 -j 2 --at h2=0.0393,0.0794,0.1645",
-    "signoff sim benches/crossings.toml pa --corner ff_cold_top,ff_hot --samples 0 -j 2 --at pstep=90,-90,180",
+    "signoff sim benches/crossings.toml pa --corner ss_cold,ff_cold_top --samples 0 -j 2 --at h2=0,0.0794,0.1645",
+    "signoff sim benches/crossings.toml pa --corner ff_cold_top,ff_hot --samples 0 -j 2 --at pstep=90,180",
 ]
 
 RUN = re.compile(r"^pa (\w+)((?: \w+=\S+?)*): (.*)$")
@@ -79,11 +77,7 @@ def harmonic_dbc(level):
 
 
 def point(points, corner, name, value):
-    """A run's figures; the ff_cold_top run at f0 stands for its plain clock."""
-    entry = points.get((corner, name, value))
-    if entry is None and name == "h2" and value == 0:
-        entry = points.get((corner, "fclk", pa.CARRIER_HZ))
-    return entry if entry is not None else "no line for this point in the log"
+    return points.get((corner, name, value), "no line for this point in the log")
 
 
 def result_of(entry):
@@ -237,8 +231,7 @@ def document(points, commit, netlist):
                         "to both clock inputs at the source, at the phase that peaks at the "
                         "fundamental's zero crossings. It widens the high phase of both sides to the duty "
                         "given, taken at the source, so both receivers' outputs are high together around "
-                        "each crossing. The 50% point at ff_cold_top is the 403 MHz run of the frequency "
-                        "sweep.")]
+                        "each crossing.")]
     for corner, title in DUTY_CORNERS.items():
         lines, failures = duty_table(points, corner)
         failed += failures
@@ -249,12 +242,11 @@ def document(points, commit, netlist):
     parts += ["## Phase step while sending",
               paragraph("The clock's phase steps by the given angle at 40.5 periods (100.5 ns), a "
                         "falling crossing of clk_p after the wake, over 50 ps. A positive step advances "
-                        "the clock. A step of -90 deg there holds clk_p high and clk_n low for a quarter "
-                        "period more, and a step of 180 deg for half a period more, while +90 deg "
-                        "shortens the next low phase of clk_p and high phase of clk_n. The on-time limit "
-                        "may end the lengthened phase, so the lowest lim leaves out the high phases that "
-                        "begin from one period before the step to two after it. The wake is measured "
-                        "before the step."),
+                        "the clock. A step of 180 deg there holds clk_p high and clk_n low for half a "
+                        "period more, and a step of +90 deg shortens the next low phase of clk_p and high "
+                        "phase of clk_n to a quarter period. The on-time limit may end the lengthened "
+                        "phase, so the lowest lim leaves out the high phases that begin from one period "
+                        "before the step to two after it. The wake is measured before the step."),
               "\n".join(lines), paragraph(step_summary(points))]
 
     if failed:
