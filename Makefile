@@ -138,12 +138,12 @@ CLOCK_RANGE_SIM   = $(SIGNOFF) sim benches/crossings.toml pa --samples 0 -j $(CL
 clock-range: all
 	rm -rf $(CLOCK_RANGE_OUT); mkdir -p $(CLOCK_RANGE_OUT)
 	git describe --always --dirty --exclude '*' > $(CLOCK_RANGE_OUT)/commit
-	-$(CLOCK_RANGE_SIM) --corner ff_cold_top --at fclk=$(CLOCK_FREQUENCIES) \
-	  --out $(CLOCK_RANGE_OUT)/frequency > $(CLOCK_RANGE_OUT)/frequency.log 2>&1
-	-$(CLOCK_RANGE_SIM) --corner ss_cold,ff_cold_top --at h2=0,0.0794,0.1645 \
-	  --out $(CLOCK_RANGE_OUT)/duty > $(CLOCK_RANGE_OUT)/duty.log 2>&1
 	-$(CLOCK_RANGE_SIM) --corner ff_cold_top,ff_hot --at pstep=90,180 \
 	  --out $(CLOCK_RANGE_OUT)/step > $(CLOCK_RANGE_OUT)/step.log 2>&1
+	-$(CLOCK_RANGE_SIM) --corner ss_cold,ff_cold_top --at h2=0,0.0794,0.1645 \
+	  --out $(CLOCK_RANGE_OUT)/duty > $(CLOCK_RANGE_OUT)/duty.log 2>&1
+	-$(CLOCK_RANGE_SIM) --corner ff_cold_top --at fclk=$(CLOCK_FREQUENCIES) \
+	  --out $(CLOCK_RANGE_OUT)/frequency > $(CLOCK_RANGE_OUT)/frequency.log 2>&1
 	cat $(addprefix $(CLOCK_RANGE_OUT)/,frequency.log duty.log step.log) > $(CLOCK_RANGE_OUT)/sim.log
 	$(PYTHON) -m doc.clock_range $(CLOCK_RANGE_OUT) doc/clock-range.md doc/plots/clock_range.png
 
