@@ -129,22 +129,27 @@ load-pull: all
 # The pa burst with the clock off its nominal, outside CI: the frequency at ff, -20 C with the top
 # supplies, a common-mode second harmonic that widens the duty at ss_cold and there, and a phase
 # step while sending at ff_cold_top and ff_hot. One ngspice thread a run; a failed run is recorded
-# in the table as a miss.
+# in the table as a miss. The pa rows' own load and temperature points are set to the plain load
+# and each corner's temperature, so that every point runs once.
 CLOCK_RANGE_OUT  ?= build/clock-range
 CLOCK_RANGE_JOBS ?= 2
 CLOCK_FREQUENCIES := 360e6,370e6,380e6,390e6,403e6,415e6,428e6,440e6
-CLOCK_RANGE_SIM   = $(SIGNOFF) sim benches/crossings.toml pa --samples 0 -j $(CLOCK_RANGE_JOBS)
+CLOCK_RANGE_SIM   = $(SIGNOFF) sim benches/crossings.toml pa --samples 0 -j $(CLOCK_RANGE_JOBS) \
+                    --at lpull=0 --at lphase=0
 
 clock-range: all
 	rm -rf $(CLOCK_RANGE_OUT); mkdir -p $(CLOCK_RANGE_OUT)
 	git describe --always --dirty --exclude '*' > $(CLOCK_RANGE_OUT)/commit
-	-$(CLOCK_RANGE_SIM) --corner ff_cold_top,ff_hot --at pstep=90,180 \
-	  --out $(CLOCK_RANGE_OUT)/step > $(CLOCK_RANGE_OUT)/step.log 2>&1
-	-$(CLOCK_RANGE_SIM) --corner ss_cold,ff_cold_top --at h2=0,0.0794,0.1645 \
+	-$(CLOCK_RANGE_SIM) --corner ff_cold_top --at temp=-20 --at pstep=90,180 \
+	  --out $(CLOCK_RANGE_OUT)/step_cold > $(CLOCK_RANGE_OUT)/step_cold.log 2>&1
+	-$(CLOCK_RANGE_SIM) --corner ff_hot --at temp=85 --at pstep=90,180 \
+	  --out $(CLOCK_RANGE_OUT)/step_hot > $(CLOCK_RANGE_OUT)/step_hot.log 2>&1
+	-$(CLOCK_RANGE_SIM) --corner ss_cold,ff_cold_top --at temp=-20 --at h2=0,0.0794,0.1645 \
 	  --out $(CLOCK_RANGE_OUT)/duty > $(CLOCK_RANGE_OUT)/duty.log 2>&1
-	-$(CLOCK_RANGE_SIM) --corner ff_cold_top --at fclk=$(CLOCK_FREQUENCIES) \
+	-$(CLOCK_RANGE_SIM) --corner ff_cold_top --at temp=-20 --at fclk=$(CLOCK_FREQUENCIES) \
 	  --out $(CLOCK_RANGE_OUT)/frequency > $(CLOCK_RANGE_OUT)/frequency.log 2>&1
-	cat $(addprefix $(CLOCK_RANGE_OUT)/,frequency.log duty.log step.log) > $(CLOCK_RANGE_OUT)/sim.log
+	cat $(addprefix $(CLOCK_RANGE_OUT)/,frequency.log duty.log step_cold.log step_hot.log) \
+	  > $(CLOCK_RANGE_OUT)/sim.log
 	$(PYTHON) -m doc.clock_range $(CLOCK_RANGE_OUT) doc/clock-range.md doc/plots/clock_range.png
 
 clean:

@@ -21,12 +21,14 @@ STEP_CORNERS = {"ff_cold_top": "ff_cold_top (ff, -20 C, vdd 1.32 V, vpa 0.84 V)"
                 "ff_hot": "ff_hot (ff, 85 C, vdd 1.32 V, vpa 0.84 V)"}
 FIGURES = ("vd_peak_v", "vdp_steady_peak_v", "vdn_steady_peak_v", "pout_dbm", "lim_high_min",
            "gate_min_settled_ps")
+PLAIN = "signoff sim benches/crossings.toml pa --samples 0 -j 2 --at lpull=0 --at lphase=0"
 COMMANDS = [
-    "signoff sim benches/crossings.toml pa --corner ff_cold_top --samples 0 -j 2 "
-    "--at fclk=360e6,370e6,380e6,390e6,403e6,415e6,428e6,440e6",
-    "signoff sim benches/crossings.toml pa --corner ss_cold,ff_cold_top --samples 0 -j 2 --at h2=0,0.0794,0.1645",
-    "signoff sim benches/crossings.toml pa --corner ff_cold_top,ff_hot --samples 0 -j 2 --at pstep=90,180",
+    f"{PLAIN} --corner ff_cold_top --at temp=-20 --at fclk=360e6,370e6,380e6,390e6,403e6,415e6,428e6,440e6",
+    f"{PLAIN} --corner ss_cold,ff_cold_top --at temp=-20 --at h2=0,0.0794,0.1645",
+    f"{PLAIN} --corner ff_cold_top --at temp=-20 --at pstep=90,180",
+    f"{PLAIN} --corner ff_hot --at temp=85 --at pstep=90,180",
 ]
+FIXED = {"lpull": 0.0, "lphase": 0.0}    # the plain load; temp is each corner's own
 
 RUN = re.compile(r"^pa (\w+)((?: \w+=\S+?)*): (.*)$")
 PAIR = re.compile(r"^(\w+)=(\S+)$")
@@ -41,6 +43,9 @@ def parse(text):
             continue
         swept = {name: float(value) for name, value in
                  (word.split("=", 1) for word in run.group(2).split())}
+        if any(swept.pop(name, value) != value for name, value in FIXED.items()):
+            continue
+        swept.pop("temp", None)
         if len(swept) != 1:
             continue
         (name, value), = swept.items()
@@ -214,7 +219,8 @@ def document(points, commit, netlist):
                   f"or under the specification's {DRAIN_LIMIT_V:g} V and the lowest lim at or above "
                   f"{LIMIT_SHARE:g}, so that the limit cuts no normal pulse. A run that failed is a "
                   "miss."),
-        paragraph("The runs are these, each with signoff's own corner settings:"),
+        paragraph("The runs are these. Each sets the plain 50 ohm load and the corner's own "
+                  "temperature over the pa rows' load-pull points, so every point runs once:"),
         "\n".join(f"- `{command}`" for command in COMMANDS),
     ]
     failed = []
