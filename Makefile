@@ -117,11 +117,12 @@ model-sweeps: all
 # The pa burst on the VSWR 2:1 circle at eight phases, ff with the top supplies at 85 C and -20 C,
 # outside CI; a failed run is recorded in the table as a miss
 LOAD_PULL_OUT ?= build/load-pull
+LOAD_PULL_JOBS ?= 2
 
 load-pull: all
 	rm -rf $(LOAD_PULL_OUT); mkdir -p $(LOAD_PULL_OUT)
 	git describe --always --dirty --exclude '*' > $(LOAD_PULL_OUT)/commit
-	-$(SIGNOFF) sim signoff/yamtep.toml pa --corner ff_hot --samples 0 -j 2 --at lpull=1 \
+	-$(SIGNOFF) sim signoff/yamtep.toml pa --corner ff_hot --samples 0 -j $(LOAD_PULL_JOBS) --at lpull=1 \
 	  --at lphase=0,45,90,135,180,225,270,315 --at temp=85,-20 \
 	  --out $(LOAD_PULL_OUT)/runs > $(LOAD_PULL_OUT)/sim.log 2>&1
 	$(PYTHON) -m doc.load_pull $(LOAD_PULL_OUT) doc/load-pull.md doc/plots/load_pull.png

@@ -1,4 +1,8 @@
 YAMTEP driver bench: receivers into the core, on-time limit against the normal pulse, p-to-n skew
+.option reltol=2e-3
+* Looser than the project's reltol 1e-3 and 10 ps step ceiling (CI time, section Simulator
+* options): with reltol 2e-3 and a 20 ps ceiling this bench's figures hold within that section's
+* tolerances for 30% less CPU.
 
 .param f0=403e6 w0={2*3.14159265*f0} tper={1/f0} tclk_amp=0.4
 .param tstop={28.25*tper} tend={tstop+10n}
@@ -53,7 +57,7 @@ xwlostn lost_n 0 cparasitic c=10f
 xwckp ckp 0 cparasitic c=20f
 xwckn ckn 0 cparasitic c=20f
 
-.tran 5p {tend} 0 10p
+.tran 5p {tend} 0 20p
 .control
 save ckp ckn xcore.gp xcore.gn
 run

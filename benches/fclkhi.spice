@@ -1,8 +1,10 @@
 YAMTEP fault case: clock stopped with clk_p high while sending
 .include benches/macro.spice
 
-.param tper={1/f0} tclk_amp=0.4 ten_on=5n tstuck={60.25*tper} tstop=175n
-.param tlow={59.75*tper} thold=0
+* The clock stops about 50 periods in, some 25 ns after the slowest wake (95 ns), and the run
+* ends 25 ns after the stop.
+.param tper={1/f0} tclk_amp=0.4 ten_on=5n tstuck={50.25*tper} tstop=150n
+.param tlow={49.75*tper} thold=0
 
 * the sine stops at its crest, so the last edge is a real one; thold first holds clk_p at its
 * trough, a low phase too short for the clock monitor
@@ -20,10 +22,10 @@ save dp dn vspa_p#branch vspa_n#branch ckp_s ckn_s xdut.ckp xdut.ckn vdd vss
 run
 rusage trantime
 let ivpa = i(vspa_p)+i(vspa_n)
-meas tran vdp_peak max v(dp) from=0 to=175n
-meas tran vdn_peak max v(dn) from=0 to=175n
-meas tran ivpa_peak max ivpa from=0 to=175n
-meas tran ivpa_end avg ivpa from=160n to=175n
+meas tran vdp_peak max v(dp) from=0 to=150n
+meas tran vdn_peak max v(dn) from=0 to=150n
+meas tran ivpa_peak max ivpa from=0 to=150n
+meas tran ivpa_end avg ivpa from=135n to=150n
 let vd_peak_v = vdp_peak
 if vdn_peak > vdp_peak
   let vd_peak_v = vdn_peak

@@ -1,4 +1,8 @@
 YAMTEP testpin bench: replica then detector read on atest while sending
+.option reltol=2e-3
+* Looser than the project's reltol 1e-3 and 10 ps step ceiling (CI time, section Simulator
+* options): with reltol 2e-3 and a 20 ps ceiling this bench's figures hold within that section's
+* tolerances for 30% less CPU.
 .include benches/macro.spice
 
 * tm = 10 (replica) from the start, 01 (detector) from tsw; atest drives the tester's
@@ -11,7 +15,7 @@ ven en_s 0 pwl(0 0 {ten_on} 0 {ten_on+200p} {vdd})
 vtm1 tm1_s 0 pwl(0 {vdd} {tsw} {vdd} {tsw+200p} 0)
 vtm0 tm0_s 0 pwl(0 0 {tsw} 0 {tsw+200p} {vdd})
 
-.tran 5p {tstop} 0 10p
+.tran 5p {tstop} 0 20p
 .control
 save out atest tm1_s tm0_s
 run

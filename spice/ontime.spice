@@ -1,8 +1,8 @@
 * ON-TIME LIMIT
 * Each side's capacitor is reset to vr after every falling edge of its clock, filled by 4.1 units
-* while the clock is low and emptied by three while it is high, and lim falls once the comparator
+* while the clock is low and emptied by about three while it is high, and lim falls once the comparator
 * trips a little below vr. The sink's copy and the sink sit at higher drain voltages than their
-* diodes, so the currents' ratio is about 1.15 rather than 1.37, and the trip below vr makes up the
+* diodes, so the currents' ratio is below the units' 1.37, and the trip below vr makes up the
 * rest of the limit.
 .subckt ontime inp inn en lim_p lim_n vdd vss
 
@@ -10,14 +10,21 @@
 xen en_b en vdd vss sg13g2_inv_1
 
 * BIAS
-* I = (vdd - Vsg) / 117 kohm, about 4.5 uA at tt. Its value cancels in the currents' ratio and
-* sets the swing, about 0.3 V at tt.
-xbp vbp vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1                 $ two pmos units of 1u/2u
-xr1 vbp rb vss rppd w=0.5u l=225u                               $ 117 kohm
+* I = (vdd - Vsg) / 58 kohm, about 9 uA at tt, into four pmos units of 1u/2u, so each unit
+* carries about 2.25 uA. Its value cancels in the currents' ratio and sets the swing, about 0.3 V
+* at tt. The bias devices are drawn as fingers 2 um wide, as wide as the two-unit devices they
+* replace: a single wide finger has a lower threshold, and that shift would move the ratio.
+* The nmos diode and its feed are shared by both sides' sinks, so their mismatch moves both
+* limits at once, and a sink's mismatch enters the stuck pulse after a long low phase twice (design
+* notes, on-time limit under mismatch). The nmos mirror is therefore 4 um long: each finger of the
+* diode and each sink has four times the area of the old 2 um long devices at the same W/L and
+* current density, which halves their threshold spread.
+xbp vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=2                 $ four pmos units of 1u/2u; more current settles vbp sooner at wake
+xr1 vbp rb vss rppd w=0.5u l=112.5u                             $ 58 kohm
 xbs rb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1                $ no current in sleep
 xbu vbp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1             $ mirrors off in sleep
-xbnc vbn vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1                $ two units into the nmos diode
-xbn vbn vbn vss vss sg13_lv_nmos w=2u l=2u ng=1                 $ two nmos units of 1u/2u
+xbnc vbn vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=4                $ eight units, 18 uA into the nmos diode
+xbn vbn vbn vss vss sg13_lv_nmos w=16u l=4u ng=4                $ four fingers of 4u/4u, 4.5 uA each
 xbnd vbn en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * RESET LEVEL
@@ -66,12 +73,14 @@ xintb int_b int vdd vss sg13g2_inv_1
 
 * STEERING
 * The source and the sink run all the time and are steered into the capacitor or to a rail, so
-* they stay in saturation and their gates see no kick. l = 2 um: their currents barely move with
-* their drains, which sweep the swing while their diodes' stay put.
+* they stay in saturation and their gates see no kick. The source is 2 um long and the sink 4 um:
+* their currents barely move with their drains, which sweep the swing while their diodes' stay put.
+* The sink is 3.03 units of 2u/4u, trimmed so that the limit sits between a normal pulse at ff,
+* -20 C and the stuck pulse after a long low phase at ss, -20 C (design notes, on-time limit).
 xsrc mp vbp vdd vdd sg13_lv_pmos w=4.1u l=2u ng=1               $ 4.1 units, the ratio's numerator
 xspa c int_b mp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xspd vss int mp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1                $ dumped to vss: vr must carry no current
-xsnk mn vbn vss vss sg13_lv_nmos w=3u l=2u ng=1                 $ three units, its denominator
+xsnk mn vbn vss vss sg13_lv_nmos w=6.06u l=4u ng=1              $ 6.8 uA, the ratio's denominator
 xsna c ind mn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsnd vdd inb mn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
