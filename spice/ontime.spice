@@ -62,10 +62,12 @@ xrstb rst_b rst vdd vss sg13g2_inv_1
 * Integration also stops once the other side's limit has fired, so a low phase longer than that
 * limit (the other clock held high) cannot lengthen this side's next limit. Each limit outlasts the
 * integration that set it, so after a start the two sides free each other within a few periods.
-* The other side's lim reaches the nor through one more inverter, three gates after its nand: a
-* lim that falls just as its clock falls must not shorten this side's integration, or each side
-* would cut the other's next pulse a little more every period.
-xoth other_b other vdd vss sg13g2_inv_1
+* The other side's lim reaches the nor through three inverters: a lim that falls just as its clock
+* falls must not shorten this side's integration, or each side would cut the other's next pulse a
+* little more every period.
+xoth1 other1 other vdd vss sg13g2_inv_1
+xoth2 other2 other1 vdd vss sg13g2_inv_1
+xoth other_b other2 vdd vss sg13g2_inv_1
 xint int in rst other_b vdd vss sg13g2_nor3_1                  $ in low, reset over, other side not stuck
 xintb int_b int vdd vss sg13g2_inv_1
 
@@ -73,12 +75,12 @@ xintb int_b int vdd vss sg13g2_inv_1
 * The source and the sink run all the time and are steered into the capacitor or to a rail, so
 * they stay in saturation and their gates see no kick. The source is 2 um long and the sink 4 um:
 * their currents barely move with their drains, which sweep the swing while their diodes' stay put.
-* The sink is 2.85 units of 2u/4u, trimmed so that the limit sits between a normal pulse at ff,
+* The sink is 3.03 units of 2u/4u, trimmed so that the limit sits between a normal pulse at ff,
 * -20 C and the stuck pulse after a long low phase at ss, -20 C (design notes, on-time limit).
 xsrc mp vbp vdd vdd sg13_lv_pmos w=4.1u l=2u ng=1               $ 4.1 units, the ratio's numerator
 xspa c int_b mp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xspd vss int mp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1                $ dumped to vss: vr must carry no current
-xsnk mn vbn vss vss sg13_lv_nmos w=5.7u l=4u ng=1               $ 6.4 uA, the ratio's denominator
+xsnk mn vbn vss vss sg13_lv_nmos w=6.06u l=4u ng=1              $ 6.8 uA, the ratio's denominator
 xsna c ind mn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsnd vdd inb mn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
@@ -92,12 +94,8 @@ xco c en_b vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1            $ held low in sl
 xwc c vss cparasitic c=3f
 
 * COMPARATOR
-* The replica's inverter; lim falls when it rises with in high. The nand drives only a small
-* inverter, and lim is buffered by an inv_2: a comparator that only starts to move at the end of a
-* normal pulse gives no partial dip on lim, and the drivers and the other side see a fast edge.
+* The replica's inverter; lim falls when it rises with in high
 xcn cmp c vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1               $ wide: at its threshold it has only its own current to switch with
 xcp cmp c vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1
-xlim limi cmp ind vdd vss sg13g2_nand2_1
-xlb1 limb limi vdd vss sg13g2_inv_1
-xlb2 lim limb vdd vss sg13g2_inv_2                              $ the drivers' nand3, the other side and 15 fF of wire
+xlim lim cmp ind vdd vss sg13g2_nand2_2
 .ends ontime_side
