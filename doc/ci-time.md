@@ -113,6 +113,83 @@ An earlier pair in another session, commits 8060285 and 4eb68d4 side by side, ga
 transient CPU-minutes (21% more), before the wider replica and the stop on the other side's limit.
 
 
+## The limit under mismatch and cheaper benches
+
+**Before.** A clean clone of commit fe0b063 ran `.ci/run` with an empty HOME and CI=true on this
+machine's 8 cores with nothing else running: green in 31 min 57 s of wall time (220.6 CPU-minutes
+of user time in all), signoff/core.toml SIGNOFF PASS, signoff/yamtep.toml SIGNOFF OPEN with 48 of
+49 rows met (load_mismatch_vd_cold), 4 of 4 planted faults caught (209 s), the whole-spec check
+1597 s. The same commit had read 186.9 transient CPU-minutes and 30 min 26 s in an earlier session
+on a machine of the same kind, also idle, so like runs on idle machines differ by about 8%.
+
+| bench | runs | simulated ns | transient CPU minutes |
+|---|---|---|---|
+| testpin | 24 | 3888 | 59.3 |
+| drv | 48 | not read | 32.0 |
+| pa | 6 | 1590 | 23.9 |
+| fclkone | 6 | 1050 | 15.4 |
+| fclkhi | 6 | 1050 | 14.6 |
+| frestart | 3 | not read | 10.8 |
+| fendrop | 4 | 680 | 9.5 |
+| fgap | 2 | 620 | 9.3 |
+| model | 8 (4 runs without a CPU figure) | 1040 | 8.7 |
+| fclklo | 3 | 525 | 7.9 |
+| fstopen | 1 | 400 | 4.7 |
+| fclken | 2 | not read | 4.5 |
+| pd | 1 | 60 | 0.8 |
+| all | 114 | | 201.3 |
+
+The rx, rxloop, seq and seqref decks print no CPU figure, as before.
+
+**Cuts.** The new row clock_low_gap_stuck_vd_mismatch adds six fclkhi runs, about 15 CPU-minutes at
+the bench's own average. The cuts below pay for it. Each was compared with the deck before it at
+the corner where its row is tightest, with the tolerances of the section on simulator options,
+in one session on scratch copies of commit fe0b063 (`signoff sim` with `-j 1`, one ngspice thread
+a run). CPU seconds are only compared within a pair run side by side; the machine carried other
+jobs.
+
+Set E is a deck line `.option reltol=2e-3` after the title and a 20 ps step ceiling in `.tran`,
+against set C (reltol 1e-3, 10 ps). On the test pin the step ceiling alone (set B, 20 ps) and a
+40 ps ceiling (set D) were tried as well.
+
+| bench, case | set | CPU s | figure |
+|---|---|---|---|
+| testpin, ss_cold | C | 163.9 | err_db 0.3222 dB |
+| testpin, ss_cold | B | 125.0 | err_db 0.3299 dB |
+| testpin, ss_cold | D | 105.0 | err_db 0.3472 dB (0.025 dB off, over the tolerance) |
+| testpin, ss_cold | E | 115.2 | err_db 0.3341 dB |
+| testpin, tt, samples 1 and 2 | C | | err_db 0.0801, 0.0089 dB |
+| testpin, tt, samples 1 and 2 | B | | err_db 0.0858, 0.0160 dB |
+| testpin, tt, samples 1 and 2 | E | | err_db 0.0880, 0.0177 dB |
+| drv, tt, 150 / 600 mV a side | C | 47.2 / 47.4 | oneshot_ratio 1.2183 / 1.1659, skew -1.353 / -1.408 ps |
+| drv, tt, 150 / 600 mV a side | B | 32.8 / 40.0 | oneshot_ratio 1.2130 / 1.1616 |
+| drv, tt, 150 / 600 mV a side | E | 31.0 / 31.2 | oneshot_ratio 1.2109 / 1.1617, skew -1.406 / -1.417 ps |
+| fgap, tt | C / E | | vd_peak 2.5431 / 2.5312 V (12 mV, over the tolerance) |
+| fgap, ss_cold | C / E | | vd_peak 2.1515 / 2.1475 V |
+| fstopen, ff_hot | C / E | | vd_peak 2.9602 / 2.9493 V (11 mV, over the tolerance) |
+
+Set E is adopted for testpin and drv (about 30% less CPU each, the largest move 0.012 dB of
+test-pin error and 0.0074 of oneshot_ratio) and not for fgap or fstopen. The drv bench spends most
+of its time in the devices with the step ceiling binding, so the looser reltol counts there only
+with the longer step.
+
+The clock-stop benches stopped their clock 60 periods in, about 55 ns after the slowest wake,
+and ran to 175 ns. They now stop it 50 periods in and run to 150 ns, 25 ns after the stop (set C
+on both):
+
+| bench, case | 60 periods, 175 ns | 50 periods, 150 ns |
+|---|---|---|
+| fclkhi, ss_cold, vdd 1.32 V, vpa 0.84 V, thold 2.26 ns | 3.1460 V, rest 0 ns, 5.98 mV | 3.1440 V, rest 0 ns, 6.02 mV |
+| fclkhi, ff_hot | 2.9606 V, rest 0 ns, 8.95 mV | 2.9614 V, rest 0 ns, 8.95 mV |
+| fclklo, ss_cold, vdd 1.32 V, vpa 0.84 V | 2.6523 V, rest 0.05 ns | 2.6488 V, rest 0.06 ns |
+| fclkone, ss_cold, side -1, vdd 1.32 V, vpa 0.84 V | 2.6728 V | 2.6696 V |
+| fclkone, ff_hot, side -1 | 2.9307 V | 2.9320 V |
+
+The largest move is 3.5 mV of drain peak, within the 10 mV allowed. The printed ivpa_end_ma is
+read over the last 15 ns of the shorter run and gates no row.
+
+**After.** (filled from the run below)
+
 ## Earlier runs
 
 `.ci/run` on a clean clone of commit 7cd5e5b took 31 minutes on 8 cores (30 m 49 s of wall time,

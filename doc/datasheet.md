@@ -96,6 +96,34 @@ source, and do not start at 80 mV. Those runs were made on the schematic core, b
 was merged (`signoff sim signoff/yamtep.toml pa --corner ss_cold --at tclk_amp=0.085`, 9.00 dBm,
 63.2% and 53.3%, wake 97.2 ns).
 
+The on-time limit times each gate pulse against the clock's own previous half period, so the
+clock's frequency, duty and phase steps matter. `make clock-range` on commit 1d7127f ran the pa burst
+with the board tuned for 403 MHz (Clock range of the pa burst, extracted core). A point is within when the
+drain stays at or under 3.3 V and the limit's output stays above half of vdd while its clock is
+high, so that no normal pulse is cut.
+
+| clock | corner | drain stays at or under 3.3 V | no normal pulse cut |
+|---|---|---|---|
+| frequency, 50% duty | ff, -20 C, top supplies | 370 to 440 MHz (3.226 V at 370 MHz, 3.407 V at 360 MHz) | 428 MHz and above only |
+| duty, by a common-mode second harmonic | ss_cold | 50 to 55% (2.05 to 2.07 V) | 50% only; at 52.5% (-22 dBc) lim falls to 0.471 of vdd |
+| duty | ff, -20 C, top supplies | 50 to 55% (2.80 to 2.82 V) | none, not even at 50% |
+| phase step of 90 or 180 degrees while sending | ff, -20 C, top supplies / ff_hot | both (3.198 V and 3.141 V / 2.911 V and 3.016 V) | at ff_hot only |
+
+At ff, -20 C with the top supplies the limit trims the end of every pulse in the band as well: the
+shortest gate pulse is 1291 ps at 403 MHz, against about 1321 ps where nothing cuts, and the
+limit's output dips to 0.40 of vdd. The output power there is 12.21 dBm. This is a known fault of
+the limit (design notes, the limit under mismatch); CI judges the no-cut row at tt, ss_cold,
+ss_hot and ff_hot, where it holds.
+
+What the radio must do:
+
+- Raise en only with the synthesiser locked in the band. Below 370 MHz the drain passes 3.3 V at
+  the fast corner cold with the top supplies.
+- Keep the clock's duty at 50%: hold the common-mode second harmonic at the clock pins well below
+  -22 dBc. A longer high phase than low phase has its pulses cut; the drain is not at risk.
+- Change the clock's phase only with en low. A step of 90 or 180 degrees while sending stays at or
+  under 3.2 V on the drain but may cut the pulses around it.
+
 ## Test pin
 
 The tester reads vrep with tm = 10 and then vdet with tm = 01 through the same pin and switch, and
@@ -234,30 +262,28 @@ What the radio must do around a clock stop:
 
 ## Load mismatch
 
-With the load on the VSWR 2:1 circle (make load-pull on commit f9136f6, doc/load-pull.md,
-extracted core) the drain peak at ff with the top supplies is highest at a load of 40 - j30 ohm,
-in the soft stop at the end of the burst.
+With the load on the VSWR 2:1 circle (`make load-pull` on commit 1d7127f, Load pull of the pa
+burst, extracted core) the drain peak at ff with the top supplies is highest at a load of
+40 - j30 ohm, in the soft stop at the end of the burst. The shunt capacitor is drawn 0.25 pF a side
+larger than the class-E design for that point (design notes, load mismatch), and no phase passes
+3.3 V at either temperature.
 
 | phase of the reflection | load (ohm) | ff_hot: drain peak, output power | ff, -20 C: drain peak, output power |
 |---|---|---|---|
-| 0 | 100 | 2.776 V, 13.82 dBm | 2.895 V, 14.23 dBm |
-| 90 | 40 + j30 | 2.373 V, 11.53 dBm | 2.455 V, 11.79 dBm |
-| 180 | 25 | 2.913 V, 9.80 dBm | 2.983 V, 9.96 dBm |
-| 270 | 40 - j30 | 3.227 V, 11.13 dBm | 3.328 V, 11.33 dBm |
-| 315 | 69.5 - j36.9 | 3.168 V, 12.68 dBm | 3.281 V, 12.97 dBm |
+| 0 | 100 | 2.699 V, 13.76 dBm | 2.808 V, 14.14 dBm |
+| 90 | 40 + j30 | 2.305 V, 11.46 dBm | 2.390 V, 11.70 dBm |
+| 180 | 25 | 2.812 V, 9.68 dBm | 2.849 V, 9.82 dBm |
+| 270 | 40 - j30 | 3.119 V, 11.03 dBm | 3.206 V, 11.22 dBm |
+| 315 | 69.5 - j36.9 | 3.066 V, 12.60 dBm | 3.172 V, 12.88 dBm |
 
-The rows load_mismatch_vd and load_mismatch_vd_cold run the 270 degree point in CI: 3.227 V at
-ff_hot and 3.328 V at ff, -20 C (CI run of commit 72bc312, extracted core). At ff, -20 C the peak
-is over the specification's 3.3 V, and that row stands in signoff/pending. Until it is mended the
-radio must not send at the fast corner cold with the top drain supply into a load that far off
-50 ohm on its capacitive side.
+The rows load_mismatch_vd and load_mismatch_vd_cold run the 270 degree point in CI (CI_LOADROWS).
 
 ## Planted faults
 
 | fault | what it is | caught by |
 |---|---|---|
 | drv_en_p_rising_edge | side p enabled on the rising clock edge, in its high phase | logic bench |
-| ontime_sink_units | the on-time limit's source and sink drawn with each other's widths, so each capacitor empties faster than it fills | drv bench row oneshot_margin |
+| ontime_sink_units | the on-time limit's source and sink drawn with each other's units, so each capacitor empties faster than it fills | drv bench row oneshot_margin |
 | gate_strap_spacing | the stack's metal1 gate straps drawn 0.13 um from the stripe ends | the kit's DRC (M1.b), signoff/core.toml |
 | shunt_cap_length | the shunt capacitor drawn 50 x 35 um in place of 50 x 50 um | model bench row model_cs (22.7% against at most 10%) |
 | clkmon_timer_resistor | the clock monitor's ckp-high timer resistor entered as 8.3 um in place of 83 um | frestart row clock_restart_drive: the timer trips every clock, the wake never reruns (110 ns against at most 100) |
@@ -275,7 +301,6 @@ catch it. The model follows it to 0.09 dB.
 - Extraction is capacitance only, so the resistance and loss of the straps and via arrays, and
   their current densities against the kit's limits, are computed from the drawn widths and the
   currents of a pa run (design notes, current in the straps), not simulated.
-- The drain stays under 3.3 V on the VSWR 2:1 circle at ff_hot but not at ff, -20 C with the top
-  supplies (Load mismatch, below).
+- The load pull runs at ff with the top supplies only, at 85 C and -20 C.
 - Noise is not simulated (ngspice's devices are silent in transient).
 - DRC density and antenna rules were not run on the core.

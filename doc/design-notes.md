@@ -173,13 +173,14 @@ comparator's gate and the wiring estimate:
 - A pulse of five gate delays after each falling edge of the clock resets it to vr.
 - For the rest of the low phase it integrates 4.1 units of a mirror current, unless the other
   side's limit has fired.
-- While the clock is high three units empty it, and the comparator rises when it is back at vr.
+- While the clock is high about three units empty it, and the comparator rises when it is back at vr.
 
 The source and the sink run all the time and are steered into the capacitor or to a rail, so
 their gates see no kick and a stuck side does not move the running side's currents. They are
 2 um long, so their currents barely follow their drains. The comparator is an inverter, and vr is
 the threshold of a replica inverter of the same size, so the capacitor trips where it
-started whatever the inverters' threshold. The bias is (vdd - Vsg)/117 kohm, about 4.5 uA at tt. Its
+started whatever the inverters' threshold. The bias is (vdd - Vsg)/58 kohm, about 9 uA at tt (117 kohm and 4.5 uA until the
+mirrors were enlarged for mismatch, below). Its
 value cancels in the ratio and only sets the swing, 0.15 to 0.4 V over the corners. In sleep the
 bias, the replica and the resets are off and each capacitor is held at vss.
 
@@ -410,6 +411,140 @@ first standalone runs (doc/design_review.rst, Y1 to Y12). It was dropped because
   units, the other side's lim is delayed by three inverters, and the row ontime_no_cut judges lim
   in the pa bench (on-time limit, above).
 
+#### The limit under mismatch
+
+The row clock_low_gap_stuck_vd (clk_p low for 3.5 ns, under the monitor's trip, then stopped high,
+ss, -20 C, vdd 1.32 V, vpa 0.84 V) read 3.146 V nominal but 3.06 to 3.41 V over 6 mismatch
+samples on commit fe0b063 (design review, Q1). The stuck pulse there is the p side's limit on a
+stored low phase that is itself the n side's limit, so each side's currents' ratio enters it once
+and the n side's stored phase is carried into the p side's: the mirrors' spread enters about
+squared. The row clock_low_gap_stuck_vd_mismatch now runs that case with 6 samples in CI.
+
+The bench benches/ontime.spice (in benches/crossings.toml) runs the limit alone at ss, -20 C with the
+top supplies: the clock through two inverters sized like the receivers' output, a long low phase
+of half a period plus 2.26 ns on clk_p, then clk_p high for good. It prints stuck_ns, from the last
+rising edge of ckp to lim_p falling, and stored_ns, from the last falling edge of ckp to lim_n
+falling (the n side's limit after a normal low phase, so also the normal limit). 40 samples of
+the limit as it stood before this work, with the drawn shunt capacitor (`signoff sim benches/crossings.toml ontime
+--corner ss_cold_top --samples 40` on a copy of commit 6f826da, schematic of the block) gave
+stuck_ns 1.719 ns mean with a sigma of 0.152 ns (1.397 to 2.049) and stored_ns 1.440 ns with a
+sigma of 0.073 ns.
+
+To find where the spread comes from, each mirror and comparator device of a scratch copy was given
+a gate offset of one sigma of the kit's threshold mismatch (3.9 mV um for nmos and 2.2 mV um for
+pmos over the square root of the gate area), one at a time (nominal runs of the same bench at
+ss_cold_top, a series source at each gate):
+
+| device | one sigma | stuck_ns moves by | share of the variance |
+|---|---|---|---|
+| nmos diode, 2 um / 2 um, both sides' sinks | 1.95 mV | 0.123 ns | 59% |
+| sink, 3 um / 2 um, p side / n side | 1.59 mV | 0.051 / 0.047 ns | 19% |
+| comparator nmos and pmos, both sides, and the replica | 6.4 to 8.8 mV | 0.020 to 0.040 ns each | 16% |
+| pmos feed of the nmos diode, 2 um / 2 um | 1.1 mV | 0.036 ns | 5% |
+| sources, 4.1 um / 2 um | 0.77 mV | 0.012 ns each | 1% |
+| pmos diode | 1.1 mV | 0.002 ns | 0% |
+
+The root of the sum of squares, 0.161 ns, agrees with the 40 samples' 0.152 ns. The nmos mirror
+dominates, because its diode sets both sides' sinks at once, and with 2.25 uA in a 1 um by 2 um
+unit the nmos runs near weak inversion (about 18/V of gm/I at ss, -20 C). The comparator's share
+is its trip offset over the capacitor's slope.
+
+The same bench ties the stuck length to the drain. A 3.9 mV offset on the nmos diode either way
+moved stuck_ns from 1.724 to 1.511 and 1.971 ns and the fclkhi case's drain from 3.088 to 2.883 and
+3.382 V (nominal runs with the drawn shunt capacitor, extracted core), about 1.1 V/ns, 1.19 V/ns
+above the nominal. With that slope that limit reached 3.3 V about 1.2 sigma above its mean.
+
+Attempts, each a design change that the table or a run says could close the row:
+
+1. The shared devices four times the area: the nmos diode and its pmos feed 8 um / 2 um, drawn as
+   four fingers 2 um wide, at 18 uA, and the pmos diode 4 um / 2 um at twice the bias (58 kohm).
+   stuck_ns 1.731 ns mean, sigma 0.116 ns over 40 samples; the fclkhi case 3.087 V nominal and
+   2.965 to 3.217 V over the row's 6 samples (scratch copies; the pmos diode still at 2 um and
+   117 kohm for the fclkhi runs). The faster bias settles vbp and vbn within 5 mV at 26.8 and
+   25.1 ns after the wake at ss_cold, against 38.0 and 36.3 ns before.
+2. With 1, the nmos mirror 4 um long: each diode finger 4 um / 4 um and the sink 5.96 um / 4 um,
+   four times the area at the same W/L and current density. stuck_ns 1.733 ns, sigma 0.088 ns over
+   40 samples, but the fclkhi case rose to 3.155 V nominal (3.079 to 3.230 V over 6 samples),
+   while the bench had moved stuck_ns by 13 ps only: the bench does not carry every effect of the
+   macro, so its lengths are a guide, and each attempt was judged on the macro benches.
+3. With 2, the sink trimmed to 6.06 um (3.03 units), landed (commit d6ac320, and again in commit
+   1d7127f after attempt 4). stuck_ns 1.637 ns mean, sigma 0.081 ns (1.446 to 1.796 ns) over 40
+   samples; the fclkhi case 3.058 V nominal and 2.981 to 3.116 V over the row's 6 samples, with
+   every limit row met (`signoff sim signoff/yamtep.toml pa fclkhi fclkone fclklo drv frestart pd`
+   on commit d6ac320, extracted core).
+4. With 2, the limit's output buffered, commit 7791c4f, taken back. The comparator's nand became a
+   nand2_1 into an inv_1 and an inv_2 that drive lim, in place of a nand2_2 driving lim itself, and
+   the other side's lim reached the integration through one inverter in place of three, so the
+   device count stayed the same. The inv_2 pulls lim down about twice as hard as the nand2_2's
+   series pair, and the two inverters square the comparator's slow edge, so lim no longer dips
+   halfway at the end of a pulse. It was tried because attempt 3 cuts normal pulses at ff, -20 C
+   with the top supplies (below). With the sink of attempt 3 the buffered limit was shorter: the
+   fclkhi case fell to 2.755 V, but the drv bench at ff, -20 C read 1.057 and the pa's pulses there
+   were 1265 ps. At 2.93 units the fclkhi case read 2.901 V and the pulses at ff, -20 C 1295 ps.
+   At 2.85 units the pulses at ff, -20 C were 1321 ps with lim at 0.955 of vdd at the lowest, and
+   the fclkhi case 3.087 V nominal, but one of the row's 6 samples reached 3.416 V (3.074 to
+   3.416 V, `signoff sim signoff/yamtep.toml fclkhi pa` on commit 7791c4f), so the row failed and
+   the change was taken back. Its slope is also steeper: a 3.9 mV offset on the nmos diode either
+   way gave 2.863 and 3.483 V (1.45 V/ns above the nominal). The 2.93-unit point was not run over
+   the samples or the other corners.
+
+| case | attempt 3 (landed) | attempt 4 at 2.85 units |
+|---|---|---|
+| fclkhi, long low phase then stop, ss, -20 C, top supplies | 3.058 V | 3.087 V |
+| the same, the row's 6 samples | 2.981 to 3.116 V | 3.074 to 3.416 V |
+| pa, ff, -20 C, top supplies, 403 MHz: lowest lim, shortest settled gate pulse | 0.40 of vdd, 1291 ps | 0.955 of vdd, 1321 ps |
+| pa, ss_cold: lowest lim, shortest settled gate pulse, output power | 0.632, 1353 ps, 10.16 dBm | 0.969, 1342 ps, 10.14 dBm |
+| drv, ff, -20 C, top supplies, 600 / 150 mV a side | 1.080 / 1.092 | 1.093 / 1.110 |
+| drv there, 20 mismatch samples, 600 / 150 mV a side | 1.056 to 1.089 / 1.062 to 1.106 | 1.063 to 1.107 / 1.072 to 1.129 |
+
+The drv rows at ff, -20 C are `signoff sim benches/crossings.toml drv --corner ff_cold_top
+--samples 20` on commits d6ac320 and 7791c4f; the pa at ff, -20 C is from `make clock-range` on
+commit d6ac320 and a scratch copy of commit 7791c4f; the rest from the runs named above.
+
+**Normal pulses cut at ff, -20 C with the top supplies.** `make clock-range` on commit d6ac320 showed
+lim dipping to 0.40 of vdd at the end of every pulse there with a plain 403 MHz clock, and the
+shortest gate pulse 1291 ps, against 1321 ps where nothing cuts (attempt 4). This is older than
+this work: the limit of commit fe0b063 dipped to 0.489 of vdd there with 1301 ps pulses, and
+attempt 1 to 0.451 with 1302 ps (`signoff sim benches/crossings.toml pa --corner ff_cold_top
+--samples 0 --at lpull=0 --at lphase=0 --at temp=-20` on scratch copies). CI judges ontime_no_cut at
+tt, ss_cold, ss_hot and ff_hot only, where it holds. The receivers' high phase is about 70 ps longer
+than their low phase, and at ff, -20 C the drv bench's symmetric clock overstates the margin by
+about that much. The cut costs under 30 ps of a 1320 ps pulse; its effect on output power there is
+in the clock range of the pa burst (clock frequency, 403 MHz).
+
+At three sigma the landed limit's stuck length is 1.637 + 3 x 0.081 = 1.88 ns, 0.24 ns over its
+mean. A 3.9 mV offset on the nmos diode either way moved the fclkhi case by about 1.19 V/ns above
+the nominal on the limit before this work (above), so the three-sigma length implies about 3.35 V,
+0.05 V over the drain limit, and 3.3 V is reached about 2.5 sigma above the mean (1.2 sigma on
+commit fe0b063). The slope was not measured again on the landed sizes. The six samples of the row
+stay at or under 3.12 V.
+
+The two ends of the limit are close: the long low phase before a stop at ss, -20 C reaches 3.3 V
+at about 2.5 sigma, and at ff, -20 C normal pulses are already trimmed at the nominal. The window
+between them is set by the receivers' duty and by the comparator's share of the spread. Closing
+both needs a limit that does not follow the receivers' duty (one that integrates over the other
+side's high phase), receivers with an even duty, or a stored phase bounded to one normal low
+phase; none of these is built.
+
+Trials dropped on the way, each because the limit's corners moved (ontime bench, nominal):
+
+- **Wide single fingers.** The nmos diode as one 8 um finger in place of four 2 um ones: its lower
+  threshold put vbn at 0.36 V in place of 0.39 V at tt and the stuck limit went from 1.70 to
+  3.28 ns. The shared devices are now drawn in fingers as wide as the devices they replace.
+- **Twice the current and capacitance in each side** (sources, sinks, capacitor, reset switches,
+  steering switches, replica and vr's capacitor doubled) halves the comparator's share, but at ss,
+  -20 C and 1.08 V the reset pulse no longer brought the larger capacitor to vr and vr sagged under
+  twice the reset charge: the normal limit there fell from 1.47 ns to between 1.25 and 1.30 ns, at
+  a normal high phase of about 1.26 ns. With the 4 um mirror the relative spread fell to 3.2%, but
+  for the same margin at ff, -20 C the stuck length at ss, -20 C with the top supplies rose to
+  about 1.8 ns, which gains nothing at three sigma.
+- **The comparator and the replica twice as long, or twice as wide**, with the capacitor cut to keep
+  the node: the normal limit at ss, -20 C and 1.08 V fell to 1.20 and 1.13 ns, while it grew at
+  ff_hot. The comparator's slowness at the slow corner is part of the limit there (Z1).
+
+The limit now draws about 18 uA more than before from vdd (9 in place of 4.5 uA of bias and 18 in
+place of 4.5 uA into the nmos diode, from the sizes).
+
 ### Clock monitor
 
 clkmon watches the two receiver outputs with four retriggerable timers, one for each level of ckp
@@ -624,10 +759,15 @@ class-E Cs (`signoff sim signoff/yamtep.toml pa`, extracted core for the rest):
 | ff_hot: output power, overall efficiency, drain peak | 12.08 dBm, 58.30%, 2.84 V | 11.98 dBm, 57.94%, 2.73 V |
 
 It closes the row with 91 mV to spare and lowers every nominal drain peak by about 0.1 V, for
-0.1 dB of output power and half a point of overall efficiency. It is not on the tree yet, because
-the shunt capacitor must be redrawn in the core (50 x 53.4 um in place of 50 x 50 um), with the
-planted shunt-capacitor fault and the row model_cs moved with it, and every row run again. The row
-load_mismatch_vd_cold stays in signoff/pending until then.
+0.1 dB of output power and half a point of overall efficiency. The core now draws the shunt
+capacitor 50 x 53.33 um in place of 50 x 50 um, mirrored in both halves (layout/core.py reads the
+size from spice/sw.spice), the planted shunt-capacitor fault draws it 50 x 38.33 um, and the row
+model_cs compares the fitted shunt capacitance with the 5.45 pF drawn. The core's row drain_cap
+was a window of 10% either way about the 5.2 pF of the class-E design (4.7 to 5.7 pF); with the
+drawn 0.25 pF the extracted drain reads 5.02 to 5.82 pF over the corners (`signoff run
+signoff/core.toml` on commit 1d7127f), over the old window at ss, so the window is now 10% either
+way about the 5.45 pF the network works with (4.91 to 5.99 pF). `make load-pull` on commit 1d7127f
+reads 3.119 V at ff_hot and 3.206 V at ff, -20 C at 270 degrees, and no phase passes 3.3 V.
 
 ## Envelope detector
 

@@ -13,38 +13,38 @@ the 40 periods before en falls, so a drain peak above the steady one comes from 
 stop. A drain peak over the specification's 3.3 V is a miss, and so is a run that failed. The
 specification's other limits are set at 50 ohm and are not applied here.
 
-The figures come from `signoff sim signoff/yamtep.toml pa --corner ff_hot --samples 0 -j 8 --at
-lpull=1 --at lphase=0,45,90,135,180,225,270,315 --at temp=85,-20` at commit f9136f6, run with core
+The figures come from `signoff sim signoff/yamtep.toml pa --corner ff_hot --samples 0 -j 2 --at
+lpull=1 --at lphase=0,45,90,135,180,225,270,315 --at temp=85,-20` at commit 1d7127f, run with core
 extracted from the layout and every other block on the schematic.
 
 ## ff_hot (ff, 85 C)
 
 | phase (deg) | R (ohm) | X (ohm) | series part | drain peak (V) | steady drain peak (V) | output power (dBm) | drain efficiency (%) | overall efficiency (%) | H3 (dBc) | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 100.00 | +0.00 | none | 2.776 | 2.753 | 13.82 | 65.1 | 58.9 | -33.0 | within |
-| 45 | 69.48 | +36.85 | 14.55 nH | 2.392 | 2.188 | 13.09 | 64.3 | 57.0 | -41.2 | within |
-| 90 | 40.00 | +30.00 | 11.85 nH | 2.373 | 2.233 | 11.53 | 62.3 | 52.9 | -42.7 | within |
-| 135 | 28.08 | +14.89 | 5.88 nH | 2.642 | 2.477 | 10.26 | 62.5 | 50.4 | -46.1 | within |
-| 180 | 25.00 | +0.00 | none | 2.913 | 2.722 | 9.80 | 62.5 | 49.6 | -39.7 | within |
-| 225 | 28.08 | -14.89 | 26.52 pF | 3.106 | 2.935 | 10.12 | 61.5 | 49.9 | -31.5 | within |
-| 270 | 40.00 | -30.00 | 13.16 pF | 3.227 | 3.100 | 11.13 | 61.5 | 52.3 | -28.1 | within |
-| 315 | 69.48 | -36.85 | 10.72 pF | 3.168 | 3.114 | 12.68 | 63.2 | 56.2 | -28.2 | within |
+| 0 | 100.00 | +0.00 | none | 2.699 | 2.675 | 13.76 | 65.3 | 58.9 | -34.2 | within |
+| 45 | 69.48 | +36.85 | 14.55 nH | 2.338 | 2.133 | 13.04 | 63.8 | 56.5 | -41.1 | within |
+| 90 | 40.00 | +30.00 | 11.85 nH | 2.305 | 2.190 | 11.46 | 60.9 | 51.7 | -41.5 | within |
+| 135 | 28.08 | +14.89 | 5.88 nH | 2.544 | 2.415 | 10.17 | 60.9 | 49.1 | -43.1 | within |
+| 180 | 25.00 | +0.00 | none | 2.812 | 2.630 | 9.68 | 61.8 | 48.8 | -45.1 | within |
+| 225 | 28.08 | -14.89 | 26.52 pF | 3.005 | 2.842 | 10.02 | 61.5 | 49.5 | -34.0 | within |
+| 270 | 40.00 | -30.00 | 13.16 pF | 3.119 | 2.994 | 11.03 | 62.0 | 52.2 | -29.8 | within |
+| 315 | 69.48 | -36.85 | 10.72 pF | 3.066 | 3.012 | 12.60 | 63.8 | 56.3 | -29.6 | within |
 
-The highest drain peak is 3.227 V at 270 deg (3.100 V in the steady state), and the lowest output
-power 9.80 dBm at 180 deg. 0 of 8 phases miss.
+The highest drain peak is 3.119 V at 270 deg (2.994 V in the steady state), and the lowest output
+power 9.68 dBm at 180 deg. 0 of 8 phases miss.
 
 ## ff, -20 C
 
 | phase (deg) | R (ohm) | X (ohm) | series part | drain peak (V) | steady drain peak (V) | output power (dBm) | drain efficiency (%) | overall efficiency (%) | H3 (dBc) | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 100.00 | +0.00 | none | 2.895 | 2.861 | 14.23 | 68.4 | 62.3 | -32.9 | within |
-| 45 | 69.48 | +36.85 | 14.55 nH | 2.528 | 2.267 | 13.46 | 67.1 | 59.9 | -41.6 | within |
-| 90 | 40.00 | +30.00 | 11.85 nH | 2.455 | 2.291 | 11.79 | 64.4 | 55.1 | -43.4 | within |
-| 135 | 28.08 | +14.89 | 5.88 nH | 2.681 | 2.524 | 10.44 | 64.3 | 52.2 | -47.4 | within |
-| 180 | 25.00 | +0.00 | none | 2.983 | 2.766 | 9.96 | 64.4 | 51.3 | -38.8 | within |
-| 225 | 28.08 | -14.89 | 26.52 pF | 3.203 | 2.987 | 10.29 | 63.5 | 51.8 | -31.0 | within |
-| 270 | 40.00 | -30.00 | 13.16 pF | 3.328 | 3.166 | 11.33 | 63.8 | 54.4 | -27.7 | miss: drain peak over 3.3 V |
-| 315 | 69.48 | -36.85 | 10.72 pF | 3.281 | 3.206 | 12.97 | 66.0 | 58.9 | -27.9 | within |
+| 0 | 100.00 | +0.00 | none | 2.808 | 2.772 | 14.14 | 68.6 | 62.1 | -33.9 | within |
+| 45 | 69.48 | +36.85 | 14.55 nH | 2.466 | 2.197 | 13.37 | 66.5 | 59.2 | -41.2 | within |
+| 90 | 40.00 | +30.00 | 11.85 nH | 2.390 | 2.234 | 11.70 | 63.1 | 53.8 | -41.9 | within |
+| 135 | 28.08 | +14.89 | 5.88 nH | 2.569 | 2.449 | 10.33 | 62.8 | 50.8 | -44.0 | within |
+| 180 | 25.00 | +0.00 | none | 2.849 | 2.665 | 9.82 | 63.9 | 50.4 | -44.4 | within |
+| 225 | 28.08 | -14.89 | 26.52 pF | 3.080 | 2.886 | 10.17 | 63.6 | 51.3 | -33.5 | within |
+| 270 | 40.00 | -30.00 | 13.16 pF | 3.206 | 3.055 | 11.22 | 64.3 | 54.3 | -29.4 | within |
+| 315 | 69.48 | -36.85 | 10.72 pF | 3.172 | 3.099 | 12.88 | 66.5 | 59.0 | -29.2 | within |
 
-The highest drain peak is 3.328 V at 270 deg (3.166 V in the steady state), and the lowest output
-power 9.96 dBm at 180 deg. 1 of 8 phases miss.
+The highest drain peak is 3.206 V at 270 deg (3.055 V in the steady state), and the lowest output
+power 9.82 dBm at 180 deg. 0 of 8 phases miss.
