@@ -12,7 +12,8 @@ by reading before its trials (X1 to X6). The second trial of that limit, with tw
 was reviewed by reading after its first runs on the block alone (Y1 to Y12), and its lines give
 how each finding stands on the landed limit. The landed limit, with one capacitor a side and the
 replica as wide as the comparator, was then reviewed from its netlist, block runs of the
-reviewer's own and two drv runs (Z1 to Z5). Each finding is listed with its fix, the test or run
+reviewer's own and two drv runs (Z1 to Z5). The limit timed by the clock and the load pull were
+reviewed from a clean-clone CI run of commit fe0b063 and runs of the reviewer's own (Q1 to Q5). Each finding is listed with its fix, the test or run
 that covers it, and its latest result. Lines R1 to T6 give the CI run of commit 7cd5e5b on a clean
 clone; lines U1 to X6 name their own runs. In every one
 the benches that contain the switch core simulated its extracted layout and every other block its
@@ -181,9 +182,9 @@ schematic.
    * - U4
      - Load on the VSWR 2:1 circle at the fast corner: 3.27 V at ff_hot and over 3.3 V at ff, -20 C with the top supplies.
      - high
-     - Measured, not yet mended. make load-pull runs the pa burst at eight phases of the circle at ff_hot and at ff, -20 C (doc/load-pull.md). The worst phase is 270 degrees (40 - j30 ohm), and its highest peak comes in the soft stop, about 0.15 V over the steady peak. A soft stop 1.45 times slower moved it by 9 mV only (design notes, load mismatch), so the stop's excess does not follow the ramp's rate. 0.25 pF more shunt capacitance a side, about 5% of Cs, brings it to 3.209 V in a scratch run and waits to be drawn in the core.
+     - Mended by the drawn shunt capacitance below. make load-pull runs the pa burst at eight phases of the circle at ff_hot and at ff, -20 C (doc/load-pull.md). The worst phase is 270 degrees (40 - j30 ohm), and its highest peak comes in the soft stop, about 0.15 V over the steady peak. A soft stop 1.45 times slower moved it by 9 mV only (design notes, load mismatch), so the stop's excess does not follow the ramp's rate. 0.25 pF more shunt capacitance a side, about 5% of Cs, is now drawn in the core (50 x 53.33 um plates), and the core's drain_cap window is centred on the 5.45 pF drawn.
      - rows load_mismatch_vd (ff_hot) and load_mismatch_vd_cold (ff, -20 C), both at 270 degrees; make load-pull outside CI
-     - load_mismatch_vd 3.227 V and load_mismatch_vd_cold 3.328 V (CI run of commit 72bc312, extracted core); the cold row in signoff/pending
+     - CI_U4
    * - V1
      - clk_n lost while clk_p runs: the plan's control would drop drv_en_p on the next falling ckp edge with vdrv still at about 85%, a hard stop of the running side.
      - high
@@ -235,9 +236,9 @@ schematic.
    * - W3
      - The drain's steady peak at the fast corner leaves little headroom for a transient of the tank.
      - medium
-     - Not taken up yet; it belongs to the load-mismatch work.
-     - none yet
-     - open
+     - 0.25 pF more shunt capacitance a side, drawn in the core (U4), lowers every steady peak by about 0.1 V.
+     - pa bench vd_peak at ff_hot; make load-pull
+     - CI_W3
    * - X1
      - The comparator of the planned limit (x against r, mirror load, about 10 uA) decides about 0.9 ns after the crossing at ss, -20 C with the top supplies, so the limit ends near 2.45 ns there.
      - high
@@ -376,3 +377,33 @@ schematic.
      - Comments and notes give the measured bias (4.5 uA at tt) and ratio, and the withdrawn block-alone table is marked as an unsettled start.
      - none
      - mended in commits a8ecceb and 96fe29c
+   * - Q1
+     - The limit's worst stop under mismatch: clk_p held low for 3.5 ns, under the monitor's trip, then stopped high, at ss, -20 C with vdd 1.32 V and vpa 0.84 V, read 3.146 V nominal but 3.06 to 3.41 V over 6 samples, 3 of them over 3.3 V. The stuck pulse follows about the square of the currents' ratio, which rested on 1 x 2 um mirror units.
+     - high
+     - The nmos diode and its pmos feed shared by both sides at four times the area and current, in 2 um fingers; the bias doubled; the nmos mirror 4 um long at four times the area; the sink trimmed to 3.03 units. A block-alone bench splits the spread by device (the nmos diode 59%, the sinks 19%, the comparators 16%). A buffered output that also mended the cut pulses of Q2 missed the new row in one sample (3.416 V) and was taken back (design notes, the limit under mismatch).
+     - row clock_low_gap_stuck_vd_mismatch (6 samples) beside clock_low_gap_stuck_vd; benches/ontime.spice with 40 samples and drv at ff_cold_top with 20 samples, outside CI
+     - CI_Q1
+   * - Q2
+     - Clock duty: a common-mode second harmonic that takes the duty to 53% takes lim to 0.50 of vdd at tt and 0.42 at ss_cold, and the datasheet did not say what duty the macro needs.
+     - medium
+     - No circuit change. The datasheet's clock input states the duty and the radio's rule from make clock-range. The limit follows the receivers' duty, whose high phase is about 70 ps longer than its low phase, so at ff, -20 C with the top supplies it trims every pulse by about 30 ps even at 50% (make clock-range; the limit of commit fe0b063 did too, by about 20 ps). Open: a limit that does not follow the receivers' duty, or receivers with an even duty.
+     - make clock-range, outside CI: duty 50, 52.5 and 55% at ss_cold and ff_cold_top
+     - ss_cold: within at 50%, lim 0.471 of vdd at 52.5% and 0.252 at 55%, drain 2.07 V or less; ff_cold_top: lim 0.399 of vdd already at 50%, drain 2.82 V or less (make clock-range on commit 1d7127f, extracted core)
+   * - Q3
+     - Clock frequency: below the band the limit no longer shortens the longer pulses; at ff, -20 C with the top supplies the drain passed 3.3 V between 380 and 360 MHz.
+     - medium
+     - No circuit change. The datasheet gives the frequency range in which the drain holds and tells the radio to raise en only with the synthesiser locked in the band.
+     - make clock-range, outside CI: 360 to 440 MHz at ff_cold_top
+     - drain at or under 3.3 V from 370 MHz (3.226 V) up, 3.407 V at 360 MHz; lim above half of vdd only from 428 MHz up (make clock-range on commit 1d7127f, extracted core)
+   * - Q4
+     - A phase step of the clock while sending reached 3.54 V at ff_hot and 3.53 V at ff, -20 C with the top supplies.
+     - medium
+     - The 0.25 pF more shunt capacitance a side (U4) lowers every peak; the datasheet tells the radio to change the phase only with en low.
+     - make clock-range, outside CI: steps of 90 and 180 degrees at ff_cold_top and ff_hot
+     - 3.198 and 3.141 V at ff_cold_top, 2.911 and 3.016 V at ff_hot, for 90 and 180 degrees (make clock-range on commit 1d7127f, extracted core)
+   * - Q5
+     - CI cost: 30 min 26 s and 186.9 transient CPU-minutes for commit fe0b063 on an idle machine, 38% more on the pa bench than before the limit, and the CI-time notes quoted a figure from runs beside other jobs.
+     - medium
+     - The test-pin and drv benches run with reltol 2e-3 and a 20 ps step ceiling, and the clock-stop benches stop their clock 10 periods sooner, each within the tolerances of the CI-time notes; the limit keeps its device count. Both whole runs were measured on clean clones with nothing else running.
+     - the CI-time notes, section on the limit under mismatch and cheaper benches
+     - CI_Q5

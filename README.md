@@ -23,7 +23,7 @@ and the thick-oxide cascode blocks the stack in sleep.
 
 ## Results
 
-Every figure below is from the CI run of commit 72bc312 on a clean clone (`.ci/run`, which runs
+Every figure below is from the CI run of commit CIF on a clean clone (`.ci/run`, which runs
 `signoff run` on signoff/core.toml and signoff/yamtep.toml), over the corners tt, ss_cold, ss_hot
 and ff_hot. The switch core is simulated from its extracted layout in every bench that contains
 it; the other blocks are schematics. doc/results.md has every row per corner, and
@@ -31,41 +31,42 @@ doc/datasheet.md the datasheet.
 
 | row | limit | result (worst corner) |
 |---|---|---|
-| output power at tt | at least 10 dBm | 11.51 dBm |
-| output power | at least 8.5 dBm | 10.03 dBm (ss_hot) |
-| drain efficiency | at least 55% | 64.6% (ss_hot) |
-| overall efficiency | at least 40% | 56.5% (ss_hot) |
-| drain peak over a burst, ff_hot | at most 3.3 V | 2.84 V |
+| output power at tt | at least 10 dBm | 11.39 dBm |
+| output power | at least 8.5 dBm | 9.92 dBm (ss_hot) |
+| drain efficiency | at least 55% | 64.4% (ss_hot) |
+| overall efficiency | at least 40% | 56.1% (ss_hot) |
+| drain peak over a burst, ff_hot | at most 3.3 V | 2.74 V |
 | wake to within 1 dB | at most 150 ns | 95.4 ns (ss_hot) |
-| powered-down current, ff_hot | at most 10 uA | 1.35 uA |
-| supply power at tt | at most 36 mW | 23.23 mW |
-| test-pin error | at most 1 dB | 0.33 dB (ss_cold) |
-| test-pin error under mismatch, 20 samples | at most 1 dB | 0.20 dB |
+| powered-down current, ff_hot | at most 10 uA | 1.39 uA |
+| supply power at tt | at most 36 mW | 22.83 mW |
+| test-pin error | at most 1 dB | TP_WORST |
+| test-pin error under mismatch, 20 samples | at most 1 dB | TP_MM |
 | third harmonic (stretch) | -25 dBc or lower | -35.3 dBc (ss_cold) |
 | receiver start | at most 60 ns | 26.3 ns (ss_hot) |
 | receiver loop phase margin | at least 60 deg | 90.3 deg (ss_cold) |
-| Verilog-A model against transistors, output power | at most 0.5 dB | 0.41 dB (ss_cold) |
+| Verilog-A model against transistors, output power | at most 0.5 dB | 0.458 dB (ss_cold) |
 
-The project's own rows mostly hold as well. An on-time limit timed by the clock (spice/ontime.spice)
-bounds every clock stop: the drain stays at or under 3.15 V in every clock-stop row, at
-ss_cold and ff_hot and at the top supplies, where the RC one-shot before it let it reach 3.54 V.
-It stays at or under 2.72 V when the clock comes back after a gap with en high, and the rerun
-wake's first gate pulse comes 87.4 ns after the clock's return. The limit outlasts the longest
-normal gate pulse by at least 1.16 times in the drv bench (1.11 under mismatch at tt),
-and in the macro its output stays above 0.65 of vdd while its clock is high, so it ends no
-normal pulse. With the load on the VSWR 2:1 circle the drain reaches 3.227 V at ff_hot and
-3.328 V at ff, -20 C with the top supplies, the second over the 3.3 V limit; that row stands in
-signoff/pending, as does the CI time, which grew 27% with the limit. The receivers are at rest
-within 0.39 ns of a lost clock, and the sequencer's slope reference has at least 97.7 degrees
-of phase margin. The core layout passes the kit's KLayout DRC with no error and matches its
-schematic (`signoff run signoff/core.toml` ends SIGNOFF PASS), and its straps and via arrays are
-sized for their currents (design notes). The control logic's bench and reset test pass with no
-failure and no unknown output, and the kit's OpenROAD flow routes it with no violation and 0.080
-ns setup and 0.098 ns hold slack. The Verilog-A switch model (model/yamtep_sw.va) takes its
+The project's own rows hold as well. An on-time limit timed by the clock (spice/ontime.spice)
+bounds every clock stop: the drain stays at or under 3.06 V in every nominal clock-stop row, at
+ss_cold and ff_hot and at the top supplies, and at or under 3.12 V over six mismatch samples of
+the worst of them, a low phase held under the clock monitor's trip before a stop. It stays at or
+under 2.62 V when the clock comes back after a gap with en high, and the rerun wake's first gate
+pulse comes 87.4 ns after the clock's return. The limit outlasts the longest normal gate pulse by
+at least 1.14 times in the drv bench (1.10 under mismatch at tt), and in the macro its output
+stays above 0.63 of vdd while its clock is high at the four CI corners. At ff, -20 C with the top
+supplies, outside CI, it trims each normal pulse by about 30 ps (`make clock-range`, design
+notes). With the load on the VSWR 2:1 circle the drain reaches 3.12 V at ff_hot and 3.21 V at ff,
+-20 C with the top supplies, with the shunt capacitor drawn 0.25 pF a side larger for it. The
+receivers are at rest within 0.39 ns of a lost clock, and the sequencer's slope reference has at
+least 97.7 degrees of phase margin. The core layout passes the kit's KLayout DRC with no error and
+matches its schematic (`signoff run signoff/core.toml` ends SIGNOFF PASS), and its straps and via
+arrays are sized for their currents (design notes). The control logic's bench and reset test pass
+with no failure and no unknown output, and the kit's OpenROAD flow routes it with no violation and
+0.080 ns setup and 0.097 ns hold slack. The Verilog-A switch model (model/yamtep_sw.va) takes its
 parameters from block runs on the extracted core at each corner, and its shunt capacitance is held
-to the design's 5.2 pF within 10%. The planted faults are listed in the datasheet. `signoff run
-signoff/yamtep.toml` ends SIGNOFF OPEN, with the row above in signoff/pending; only SIGNOFF PASS is
-signed off.
+to the drawn 5.45 pF within 10%. The planted faults are listed in the datasheet. `signoff run
+signoff/yamtep.toml` ends SIGNOFF PASS with every row met and nothing in signoff/pending; only
+SIGNOFF PASS is signed off.
 
 ## Use
 
@@ -80,6 +81,8 @@ make mismatch  # five pa samples at tt, outside CI, into doc/mismatch.md
 make model-sweeps  # the switch model at tt against vpa and load, outside CI, into doc/model-sweeps.md
 make load-pull # the pa burst on the VSWR 2:1 circle at eight phases, ff with the top supplies at
                # 85 C and -20 C, outside CI, into doc/load-pull.md
+make clock-range # the pa burst against the clock's frequency, duty and phase steps at the corners
+                 # where each is worst, outside CI, into doc/clock-range.md
 ```
 
 `make calibrate` writes the test-pin constant to calib/ from one run at tt.

@@ -4,11 +4,9 @@ YAMTEP is a fully differential class-E power amplifier macro for the 403 MHz imp
 (402-405 MHz) in IHP SG13G2. It delivers 10 dBm into 50 ohm differential from a 0.8 V drain supply,
 sleeps at about 1 uA and wakes in under 100 ns. A DC test pin predicts the output power.
 
-Every figure below is from the CI run of `.ci/run` on a clean clone of commit 103706c, with the
+Every figure below is from the CI run of `.ci/run` on a clean clone of commit CIF, with the
 switch core simulated from its extracted layout and the other blocks from their schematics, on the
 board of benches/board.spice (Q = 40 inductors, lattice balun), unless a line names another run.
-The switch model, the plots and the layout figures are from the CI run of commit 7cd5e5b, which
-had the same core, board and model.
 The figures of the Verilog-A model say so where they appear.
 
 ## Pins
@@ -40,31 +38,32 @@ Corners: tt (1.2 V, vpa 0.8 V, 27 C), ss_cold (ss, 1.08 V, 0.76 V, -20 C), ss_ho
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit | margin |
 |---|---|---|---|---|---|---|
-| output power (dBm) | 11.51 | 10.29 | 10.03 | 12.08 | at least 10 at tt, 8.5 at every corner | 1.51 dB at tt, 1.53 dB |
-| drain efficiency (%) | 69.8 | 67.6 | 64.6 | 68.0 | at least 55 | 9.6 points |
-| overall efficiency (%) | 60.9 | 59.2 | 56.5 | 58.3 | at least 40 | 16.5 points |
-| supply power (mW) | 23.23 |  |  |  | at most 36 at tt | 12.77 mW |
-| drain peak over a burst (V) |  |  |  | 2.84 | at most 3.3 at ff_hot | 0.46 V |
+| output power (dBm) | 11.39 | 10.16 | 9.92 | 11.98 | at least 10 at tt, 8.5 at every corner | 1.39 dB at tt, 1.42 dB |
+| drain efficiency (%) | 69.5 | 67.5 | 64.4 | 67.8 | at least 55 | 9.4 points |
+| overall efficiency (%) | 60.4 | 58.8 | 56.1 | 57.8 | at least 40 | 16.1 points |
+| supply power (mW) | 22.83 |  |  |  | at most 36 at tt | 13.17 mW |
+| drain peak over a burst (V) |  |  |  | 2.74 | at most 3.3 at ff_hot | 0.56 V |
 | wake, en to within 1 dB (ns) | 75.1 | 94.4 | 95.4 | 63.9 | at most 150 | 54.6 ns |
-| third harmonic (dBc) | -38.4 | -35.3 | -35.9 | -38.1 | -25 or lower (stretch) | 10.3 dB |
-| test-pin error (dB) | 0.03 | 0.33 | 0.12 | 0.14 | at most 1 | 0.67 dB |
-| receiver start (ns) | 18.5 | 26.2 | 26.3 | 15.8 | at most 60 | 33.7 ns |
+| third harmonic (dBc) | -39.7 | -35.3 | -35.9 | -41.1 | -25 or lower (stretch) | 10.3 dB |
+| test-pin error (dB) | TP_TT | TP_SSC | TP_SSH | TP_FFH | at most 1 | TP_MARGIN |
+| receiver start (ns) | 18.5 | 26.2 | 26.3 | 15.7 | at most 60 | 33.7 ns |
 | receiver loop phase margin (deg) | 100.1 | 90.3 | 92.2 | 100.6 | at least 60 | 30.3 deg |
-| model against transistors, output power (dB) | 0.20 | 0.41 | 0.39 | 0.12 | at most 0.5 | 0.09 dB |
+| model against transistors, output power (dB) | 0.237 | 0.458 | 0.427 | 0.139 | at most 0.5 | 0.042 dB |
 
-Every figure in the table is from the CI run of commit 72bc312 on a clean clone (extracted core,
-every other block its schematic).
-
-Under mismatch at tt (20 samples) the worst test-pin error is 0.20 dB, the on-time limit outlasts
-the longest normal gate pulse by at least 1.11 times, and the skew between the two receivers'
+Under mismatch at tt (20 samples) the worst test-pin error is TP_MM, the on-time limit outlasts
+the longest normal gate pulse by at least 1.10 times, and the skew between the two receivers'
 outputs stays within -21.1 to +14.3 ps, against a budget of -100 to +60 ps (the skew at which the pa at
-tt loses 0.2 dB). Five pa samples at tt from `make mismatch` on commit e057884 (doc/mismatch.md, extracted core) give
-11.54 to 11.57 dBm, 69.5 to 69.8% drain efficiency and 2.53 to 2.56 V of drain peak.
+tt loses 0.2 dB). At slow, cold and the top supplies the worst clock stop, a low phase held under
+the clock monitor's trip before a stop high, stays at or under 3.12 V over 6 mismatch samples.
+Five pa samples at tt from `make mismatch` on commit e057884 (doc/mismatch.md, extracted core,
+before the shunt capacitor grew) give 11.54 to 11.57 dBm, 69.5 to 69.8% drain efficiency and 2.53
+to 2.56 V of drain peak.
 
 Every block's shortest bench was also run once at four crossings of the operating range (slow and
 cold at the top supplies, fast and hot at the low supplies, and slow devices with best-case
-passives and the reverse), by `make crossings` on commit 72bc312. No row was missed there
-(doc/crossings.md). The lowest output power in those runs is 10.98 dBm (fast and hot at the low
+passives and the reverse), by `make crossings` on commit 72bc312, before the shunt capacitor was
+drawn larger and the limit's mirrors enlarged; it was not run again on this tree. No row was
+missed there (doc/crossings.md). The lowest output power in those runs is 10.98 dBm (fast and hot at the low
 supplies). The fault benches run at the three crossings that stress the stack (slow and cold with
 the top drain supply at either driver rail, and fast and cold at the top supplies), see
 "Behaviour on faults".
@@ -82,12 +81,12 @@ after en falls (fgap bench, tt and ss_cold).
 When en falls, vdrv ramps down with the clock still running, so the tank empties into the load,
 and the whole stop is asynchronous.
 
-Powered down at ff_hot the macro draws 1.35 uA from both supplies (pd bench, CI run of commit
-72bc312). The split by block, from the pd bench of the CI run of commit 4eb68d4 (1.32 uA then), is detector 0.54 uA, sequencer 0.32 uA, on-time limit 0.15 uA, receivers 0.10 uA,
+Powered down at ff_hot the macro draws 1.39 uA from both supplies (pd bench, CI run named at the
+top). The split by block, from the pd bench of the CI run of commit 4eb68d4 (1.32 uA then), is detector 0.54 uA, sequencer 0.32 uA, on-time limit 0.15 uA, receivers 0.10 uA,
 control's buffers 0.10 uA, clock monitor 0.06 uA, vpa 0.03 uA. The control logic is co-simulated,
 so its own leakage is not in that figure. The flow's Liberty power report gives 0.063 uA at its
 fast corner (1.32 V, -40 C) and 0.130 uA at its slow corner (1.08 V, 125 C). Neither is ff at
-85 C, so we take the larger as an estimate, about 1.45 uA in total.
+85 C, so we take the larger as an estimate, about 1.52 uA in total.
 
 ## Clock input
 
@@ -160,10 +159,10 @@ a 160 ns burst of the transistor macro. The design notes give the equations.
 
 | corner | transistors (dBm) | model (dBm) | error (dB) | drain efficiency, transistors / model (%) | drain peak, transistors / model (V) |
 |---|---|---|---|---|---|
-| tt | 11.56 | 11.77 | 0.20 | 69.7 / 69.1 | 2.50 / 2.54 |
-| ss_cold | 10.38 | 10.79 | 0.41 | 67.2 / 66.8 | 2.17 / 2.26 |
-| ss_hot | 10.09 | 10.48 | 0.39 | 64.3 / 64.6 | 2.11 / 2.20 |
-| ff_hot | 12.08 | 12.18 | 0.11 | 68.1 / 67.5 | 2.71 / 2.72 |
+| tt | 11.39 | 11.64 | 0.237 | 69.5 / 68.8 | 2.395 / 2.453 |
+| ss_cold | 10.16 | 10.62 | 0.458 | 67.5 / 67.3 | 2.074 / 2.170 |
+| ss_hot | 9.92 | 10.35 | 0.427 | 64.4 / 64.7 | 2.028 / 2.118 |
+| ff_hot | 11.98 | 12.13 | 0.139 | 67.8 / 66.7 | 2.614 / 2.643 |
 
 The limit is 0.5 dB at every corner. The model reads high at every corner, most at the slow
 corners, where the stack saturates near the peak switch current and turns on slowly from a drain
@@ -174,14 +173,15 @@ at about 0.5 V (design notes).
 | ron (ohm), gate at vdd, 10 mV | 2.56 | 3.64 | 4.53 | 2.31 |
 | rser (ohm) | 2.00 | 2.79 | 3.62 | 1.88 |
 | vt (V), vs (mV) | 0.515, 55.6 | 0.561, 43.8 | 0.510, 50.7 | 0.442, 64.0 |
-| isat (mA), lambda (1/V) | 73.3, 0.23 | 33.2, 0.24 | 32.2, 0.25 | 110.3, 0.26 |
-| c0 (pF), c1 (pF/V), r0 (ohm) | 5.29, -0.092, 1.16 | 5.67, -0.097, 1.08 | 5.67, -0.093, 1.10 | 4.91, -0.091, 1.21 |
-| cx (pF), vk (V), vw (mV), rx (ohm) | 6.08, 0.46, 35.9, 32.5 | 5.87, 0.29, 27.8, 33.8 | 5.87, 0.33, 38.8, 34.4 | 6.26, 0.64, 43.8, 32.2 |
-| shunt capacitance at 1.6 V (pF) | 5.14 | 5.52 | 5.52 | 4.77 |
+| isat (mA), lambda (1/V) | 73.3, 0.23 | 33.2, 0.24 | 32.3, 0.25 | 110.4, 0.26 |
+| c0 (pF), c1 (pF/V), r0 (ohm) | 5.55, -0.092, 1.06 | 5.96, -0.097, 0.98 | 5.96, -0.092, 1.00 | 5.15, -0.091, 1.11 |
+| cx (pF), vk (V), vw (mV), rx (ohm) | 6.11, 0.46, 35.9, 32.3 | 5.90, 0.29, 27.9, 33.6 | 5.90, 0.33, 38.8, 34.1 | 6.29, 0.64, 43.9, 31.9 |
+| shunt capacitance at 1.6 V (pF) | 5.41 | 5.81 | 5.81 | 5.01 |
 
 Side n fits to the same values, because the layout mirrors the two sides. The worst fit errors are
-1.0% of the full conductance for the channel, 3.4% of the top current for the saturation and 0.35%
-of the top charge for the drain charge.
+1.0% of the full conductance for the channel, 3.5% of the top current for the saturation and 0.35%
+of the top charge for the drain charge. Both model tables are from the model bench of the CI run
+named at the top.
 
 ![Model against transistors at tt](plots/model_waves_tt.png)
 
@@ -199,42 +199,48 @@ at its best (69%) near 50 to 70 ohm.
 
 The switch core is 465.9 x 180.2 um (83,948 um2), drawn by layout/core.py with
 the two sides mirrored about the vertical axis. The kit's KLayout DRC deck finds no error, its
-extraction matches the schematic, and the extracted drain capacitance is 4.77 to 5.53 pF over the
-corners with the two sides equal to 0.0001% (`signoff run signoff/core.toml`, CI run of 103706c).
+extraction matches the schematic, and the extracted drain capacitance is 5.01 to 5.83 pF over the
+corners with the two sides equal to 0.0001% (`signoff run signoff/core.toml`, CI run named at the
+top). Each shunt capacitor is 50 x 53.33 um of cap_cmim.
 
 ![Switch core layout](plots/core_layout.png)
 
 ## Behaviour on faults
 
-The drain limit of 3.3 V holds for every clock fault below (CI run of commit 72bc312, extracted
+The drain limit of 3.3 V holds for every clock fault below (CI run named at the top, extracted
 core). An on-time limit timed by the clock ends a gate pulse whose clock stays high somewhat longer
 than it stayed low just before. Measured from the driver input's rising edge to the gate's fall, a
-stuck gate is opened after 1.60 to 1.65 ns at ff, -20 C with the top supplies, 1.72 to 1.79 ns at
-ff_hot, 1.82 to 1.90 ns at tt, 2.05 to 2.25 ns at ss_cold and 2.14 to 2.33 ns at ss_hot, against
-longest normal pulses of 1.44 to 1.73 ns (drv bench at 150 and 600 mV a side; ff, -20 C from
+stuck gate is opened after FFCT_STUCK at ff, -20 C with the top supplies, 1.72 to 1.75 ns at
+ff_hot, 1.78 to 1.83 ns at tt, 1.96 to 2.13 ns at ss_cold and 2.09 to 2.24 ns at ss_hot, against
+longest normal pulses of 1.44 to 1.72 ns (drv bench at 150 and 600 mV a side; ff, -20 C from
 `signoff sim benches/crossings.toml drv --corner ff_cold_top` on the same commit). In the macro the
-limit's output stays above 0.65 of vdd while its clock is high (row ontime_no_cut), so it ends no
-normal pulse.
+limit's output stays above 0.63 of vdd while its clock is high at tt, ss_cold, ss_hot and ff_hot
+(row ontime_no_cut), so it ends no normal pulse there; at ff, -20 C with the top supplies it trims
+each pulse by about 30 ps (Clock input).
 
 | case | corner and supplies | drain peak |
 |---|---|---|
-| clock stopped with clk_p high | ss_cold / ff_hot | 2.34 V / 2.97 V |
-| the same, vpa 0.84 V | ss_cold, vdd 1.08 V | 2.56 V |
-| clk_p low for 3.5 ns, then stopped high, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 3.15 V |
-| clock stopped with clk_p low | ss_cold / ff_hot | 2.30 V / 2.92 V |
-| the same, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 2.66 V |
-| the same with en falling 2.5 ns later | ss_cold, top supplies / ff_hot | 2.65 V / 2.92 V |
-| clk_p stopped, clk_n running | ss_cold / ff_hot | 2.29 V / 2.97 V |
-| the same, vpa 0.84 V | ss_cold, vdd 1.08 V | 2.49 V |
-| clk_n stopped, clk_p running | ss_cold / ff_hot | 2.31 V / 2.94 V |
-| the same, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 2.68 V |
-| clock back after 8 periods at the opposite phase, en high | tt | 2.70 V |
-| the same, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 2.72 V |
-| en dropped at four phases of a period | ff_hot | 2.84 V |
+| clock stopped with clk_p high | ss_cold / ff_hot | 2.27 V / 2.89 V |
+| the same, vpa 0.84 V | ss_cold, vdd 1.08 V | 2.48 V |
+| clk_p low for 3.5 ns, then stopped high, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 3.06 V; 2.98 to 3.12 V over 6 mismatch samples |
+| clock stopped with clk_p low | ss_cold / ff_hot | 2.24 V / 2.87 V |
+| the same, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 2.56 V |
+| the same with en falling 2.5 ns later | ss_cold, top supplies / ff_hot | 2.56 V / 2.87 V |
+| clk_p stopped, clk_n running | ss_cold / ff_hot | 2.24 V / 2.89 V |
+| the same, vpa 0.84 V | ss_cold, vdd 1.08 V | 2.43 V |
+| clk_n stopped, clk_p running | ss_cold / ff_hot | 2.22 V / 2.89 V |
+| the same, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 2.58 V |
+| clock back after 8 periods at the opposite phase, en high | tt | 2.60 V |
+| the same, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 2.62 V |
+| en dropped at four phases of a period | ff_hot | 2.74 V |
 
-With the clock stopped, both receiver outputs are at rest within 0.39 ns and carry at most 9 mV of
+The long low phase before a stop is the limit's weak case under mismatch: from 40 samples of the
+limit alone and the macro's slope, the drain there would reach about 3.35 V at three sigma and
+3.3 V at about 2.5 sigma (design notes, the limit under mismatch).
+
+With the clock stopped, both receiver outputs are at rest within 0.39 ns and carry at most 8.3 mV of
 residual swing (fclkhi bench, every corner). After the clock stops and en falls, the macro reaches
-sleep with no clock (1.26 uA at ff_hot).
+sleep with no clock (1.41 uA at ff_hot).
 
 The clock monitor flags a receiver output that has held one level for about 4 ns (3.9 ns at tt
 and 4.5 ns at slow, cold and the top supplies in the restart runs). The macro then soft-stops as
@@ -246,17 +252,17 @@ ring-up count as after en.
 What the radio must do around a clock stop:
 
 - Keep the clock running while en falls and for the soft stop after it (about 20 ns). A burst
-  ended that way stays at or under 2.84 V at ff_hot (pa and fendrop benches). Stopping the
+  ended that way stays at or under 2.74 V at ff_hot (pa and fendrop benches). Stopping the
   synthesiser together with en is the stuck-clock case above, and the on-time limit holds it at
-  2.97 V or under at ff_hot; a stop that leaves the clock high for longer than the limit is always ended by
+  2.89 V or under at ff_hot; a stop that leaves the clock high for longer than the limit is always ended by
   the limit, but the tank then rings down from a hard stop instead of a soft one.
-- Keep the clock's duty near 50%. The limit is set by the low phase before each high phase, so a
-  clock whose high phase is much longer than its low phase has its pulses cut. With the receivers'
-  own duty (high about 70 ps longer than low) the margin is smallest at ss_cold, where the limit's
-  output dips to 0.65 of vdd at the end of each pulse.
+- Keep the clock's duty at 50% (Clock input). The limit is set by the low phase before each high
+  phase, so a clock whose high phase is longer than its low phase has its pulses cut. With the
+  receivers' own duty (high about 70 ps longer than low) the limit's output dips to 0.63 of vdd
+  at the end of each pulse at ss_cold, and at ff, -20 C with the top supplies it trims them.
 - Do not hold the clock low for several periods and then stop it high. The limit then follows
-  the other side's limit rather than a normal low phase, and the drain reached 3.15 V at slow,
-  cold and the top supplies for a 3.5 ns low phase.
+  the other side's limit rather than a normal low phase, and the drain reached 3.06 V at slow,
+  cold and the top supplies for a 3.5 ns low phase, 3.12 V in the worst of 6 mismatch samples.
 - After any interruption of the clock with en high, wait for ready before sending data. The
   macro restarts by itself, about 90 ns plus the ring-up after the clock is back.
 
@@ -302,5 +308,9 @@ catch it. The model follows it to 0.09 dB.
   their current densities against the kit's limits, are computed from the drawn widths and the
   currents of a pa run (design notes, current in the straps), not simulated.
 - The load pull runs at ff with the top supplies only, at 85 C and -20 C.
+- `make crossings`, `make mismatch` and `make model-sweeps` were last run before the shunt capacitor
+  was drawn larger and the on-time limit's mirrors enlarged.
+- The on-time limit's no-cut row runs at the four CI corners only; at ff, -20 C with the top
+  supplies it trims each normal pulse (Clock input).
 - Noise is not simulated (ngspice's devices are silent in transient).
 - DRC density and antenna rules were not run on the core.

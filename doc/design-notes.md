@@ -1139,6 +1139,11 @@ Each failure met while building the first cut, with its cause and fix.
   writes a preprocessed module into the temporary folder and then removes it, lost its file in one
   of them (CI run of commit 255b10e: the oneshot_resistor_short build failed, so that fault was
   not judged). The Makefile now gives KLayout a temporary folder of its own under build/layout.
+- **A stale test-pin constant after the shunt capacitor grew.** With 0.25 pF more on each drain
+  the output power at tt is 11.40 dBm against the 11.57 dBm of the run that set the constant k of
+  calib/testpin.toml, and with that k the test pin read 0.17 dB off at tt and 0.51 dB at ss_cold
+  (CI run of commit e7fecc5). `make calibrate` on the drawn core sets k again;
+  any change to the core or the board needs it.
 - **A synchroniser module changes the flow's mapping, not the logic.** With the two clear
   synchronisers in their own module (clear_sync), the kit's flow maps the flattened netlist to 61
   cells instead of 58, with 23 flip-flops as before. Setup slack went from 0.116 to 0.096 ns, hold
