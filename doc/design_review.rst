@@ -184,7 +184,7 @@ schematic.
      - high
      - Mended by the drawn shunt capacitance below. make load-pull runs the pa burst at eight phases of the circle at ff_hot and at ff, -20 C (doc/load-pull.md). The worst phase is 270 degrees (40 - j30 ohm), and its highest peak comes in the soft stop, about 0.15 V over the steady peak. A soft stop 1.45 times slower moved it by 9 mV only (design notes, load mismatch), so the stop's excess does not follow the ramp's rate. 0.25 pF more shunt capacitance a side, about 5% of Cs, is now drawn in the core (50 x 53.33 um plates), and the core's drain_cap window is centred on the 5.45 pF drawn.
      - rows load_mismatch_vd (ff_hot) and load_mismatch_vd_cold (ff, -20 C), both at 270 degrees; make load-pull outside CI
-     - CI_U4
+     - load_mismatch_vd 3.119 V and load_mismatch_vd_cold 3.206 V (CI run of commit e9c7e12, extracted core); no phase over 3.3 V in make load-pull on commit 1d7127f
    * - V1
      - clk_n lost while clk_p runs: the plan's control would drop drv_en_p on the next falling ckp edge with vdrv still at about 85%, a hard stop of the running side.
      - high
@@ -238,7 +238,7 @@ schematic.
      - medium
      - 0.25 pF more shunt capacitance a side, drawn in the core (U4), lowers every steady peak by about 0.1 V.
      - pa bench vd_peak at ff_hot; make load-pull
-     - CI_W3
+     - pa drain peak 2.734 V at ff_hot, 2.84 V before (CI run of commit e9c7e12, extracted core)
    * - X1
      - The comparator of the planned limit (x against r, mirror load, about 10 uA) decides about 0.9 ns after the crossing at ss, -20 C with the top supplies, so the limit ends near 2.45 ns there.
      - high
@@ -382,7 +382,7 @@ schematic.
      - high
      - The nmos diode and its pmos feed shared by both sides at four times the area and current, in 2 um fingers; the bias doubled; the nmos mirror 4 um long at four times the area; the sink trimmed to 3.03 units. A block-alone bench splits the spread by device (the nmos diode 59%, the sinks 19%, the comparators 16%). A buffered output that also mended the cut pulses of Q2 missed the new row in one sample (3.416 V) and was taken back (design notes, the limit under mismatch).
      - row clock_low_gap_stuck_vd_mismatch (6 samples) beside clock_low_gap_stuck_vd; benches/ontime.spice with 40 samples and drv at ff_cold_top with 20 samples, outside CI
-     - CI_Q1
+     - clock_low_gap_stuck_vd 3.058 V and clock_low_gap_stuck_vd_mismatch 2.981 to 3.116 V (CI run of commit e9c7e12, extracted core); the limit alone over 40 samples at ss, -20 C with the top supplies, stuck 1.637 ns with a sigma of 0.081 ns, so about 3.35 V at three sigma and 3.3 V at 2.5 sigma (1.2 sigma before); oneshot_margin at ff, -20 C with the top supplies 1.080 and 1.092 nominal, 1.056 to 1.089 and 1.062 to 1.106 over 20 samples (`signoff sim benches/crossings.toml drv --corner ff_cold_top --samples 20` on commit e7fecc5, extracted core). Open at three sigma.
    * - Q2
      - Clock duty: a common-mode second harmonic that takes the duty to 53% takes lim to 0.50 of vdd at tt and 0.42 at ss_cold, and the datasheet did not say what duty the macro needs.
      - medium
@@ -406,4 +406,4 @@ schematic.
      - medium
      - The test-pin and drv benches run with reltol 2e-3 and a 20 ps step ceiling, and the clock-stop benches stop their clock 10 periods sooner, each within the tolerances of the CI-time notes; the limit keeps its device count. Both whole runs were measured on clean clones with nothing else running.
      - the CI-time notes, section on the limit under mismatch and cheaper benches
-     - CI_Q5
+     - 123.6 against 141.9 transient CPU-minutes and 20 min 54 s against 22 min 44 s of wall time, commit e9c7e12 against fe0b063, clean clones on the same idle machine one after the other (the CI-time notes)

@@ -23,7 +23,7 @@ and the thick-oxide cascode blocks the stack in sleep.
 
 ## Results
 
-Every figure below is from the CI run of commit CIF on a clean clone (`.ci/run`, which runs
+Every figure below is from the CI run of commit e9c7e12 on a clean clone (`.ci/run`, which runs
 `signoff run` on signoff/core.toml and signoff/yamtep.toml), over the corners tt, ss_cold, ss_hot
 and ff_hot. The switch core is simulated from its extracted layout in every bench that contains
 it; the other blocks are schematics. doc/results.md has every row per corner, and
@@ -39,8 +39,8 @@ doc/datasheet.md the datasheet.
 | wake to within 1 dB | at most 150 ns | 95.4 ns (ss_hot) |
 | powered-down current, ff_hot | at most 10 uA | 1.39 uA |
 | supply power at tt | at most 36 mW | 22.83 mW |
-| test-pin error | at most 1 dB | TP_WORST |
-| test-pin error under mismatch, 20 samples | at most 1 dB | TP_MM |
+| test-pin error | at most 1 dB | 0.341 dB (ss_cold) |
+| test-pin error under mismatch, 20 samples | at most 1 dB | 0.225 dB |
 | third harmonic (stretch) | -25 dBc or lower | -35.3 dBc (ss_cold) |
 | receiver start | at most 60 ns | 26.3 ns (ss_hot) |
 | receiver loop phase margin | at least 60 deg | 90.3 deg (ss_cold) |

@@ -115,8 +115,8 @@ transient CPU-minutes (21% more), before the wider replica and the stop on the o
 
 ## The limit under mismatch and cheaper benches
 
-**Before.** A clean clone of commit fe0b063 ran `.ci/run` with an empty HOME and CI=true on this
-machine's 8 cores with nothing else running: green in 31 min 57 s of wall time (220.6 CPU-minutes
+**Before.** A clean clone of commit fe0b063 ran `.ci/run` with an empty HOME and CI=true on 8
+cores with nothing else running, on the machine this work started on: green in 31 min 57 s of wall time (220.6 CPU-minutes
 of user time in all), signoff/core.toml SIGNOFF PASS, signoff/yamtep.toml SIGNOFF OPEN with 48 of
 49 rows met (load_mismatch_vd_cold), 4 of 4 planted faults caught (209 s), the whole-spec check
 1597 s. The same commit had read 186.9 transient CPU-minutes and 30 min 26 s in an earlier session
@@ -188,7 +188,66 @@ on both):
 The largest move is 3.5 mV of drain peak, within the 10 mV allowed. The printed ivpa_end_ma is
 read over the last 15 ns of the shorter run and gates no row.
 
-**After.** (filled from the run below)
+**After.** A clean clone of commit e9c7e12 ran `.ci/run` the same way, on the same machine with
+nothing else running, right after the run of fe0b063 below: green in 20 min 54 s of wall time
+(137.6 CPU-minutes of user time in all), signoff/core.toml SIGNOFF PASS, signoff/yamtep.toml SIGNOFF
+PASS with 50 of 50 rows met and nothing pending, 4 of 4 planted faults caught (166 s), the
+whole-spec check 990 s.
+
+| bench | runs | simulated ns | transient CPU minutes |
+|---|---|---|---|
+| testpin | 24 | 3888 | 24.1 |
+| fclkhi | 12 | 1800 | 18.4 |
+| pa | 6 | not read | 17.4 |
+| drv | 48 | not read | 13.2 |
+| fclkone | 6 | 900 | 9.5 |
+| frestart | 3 | not read | 8.0 |
+| fendrop | 4 | 680 | 7.3 |
+| fgap | 2 | 620 | 6.9 |
+| model | 8 (4 runs without a CPU figure) | 1040 | 6.5 |
+| fclklo | 3 | 450 | 4.9 |
+| fstopen | 1 | 400 | 3.6 |
+| fclken | 2 | not read | 3.3 |
+| pd | 1 | 60 | 0.6 |
+| rx | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| rxloop | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| seq | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| seqref | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| all | 120 | | 123.6 |
+
+The machine was replaced between the first measurement of fe0b063 above (201.3 CPU-minutes) and
+these runs, so fe0b063 was run again here, on a clean clone with nothing else running, just before
+e9c7e12: green in 22 min 44 s of wall time (155.9 CPU-minutes of user time), the same verdicts as
+above (48 of 49 rows, load_mismatch_vd_cold open), the whole-spec check 1126 s and the faults 159 s.
+
+| bench | runs | simulated ns | transient CPU minutes |
+|---|---|---|---|
+| testpin | 24 | 3888 | 41.7 |
+| drv | 48 | not read | 19.9 |
+| pa | 6 | 1590 | 16.3 |
+| fclkone | 6 | 1050 | 11.3 |
+| fclkhi | 6 | 1050 | 10.7 |
+| frestart | 3 | not read | 8.0 |
+| fendrop | 4 | 680 | 7.6 |
+| model | 8 (4 runs without a CPU figure) | 1040 | 7.1 |
+| fgap | 2 | 620 | 6.3 |
+| fclklo | 3 | 525 | 5.6 |
+| fstopen | 1 | 400 | 3.5 |
+| fclken | 2 | not read | 3.3 |
+| pd | 1 | 60 | 0.5 |
+| rx | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| rxloop | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| seq | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| seqref | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| all | 114 | | 141.9 |
+
+The pair on this machine gives 123.6 against 141.9 transient CPU-minutes (13% less) and 20 min
+54 s against 22 min 44 s of wall time, with the new mismatch row included (fclkhi from 6 to 12
+runs, 10.7 to 18.4 CPU-minutes). An earlier clean clone of commit e7fecc5, with the same benches and
+circuits but the test pin's old constant, took 124.0 CPU-minutes and 20 min 55 s here. The drop
+comes from the test pin (41.7 to 24.1), drv (19.9 to 13.2) and the clock-stop benches' shorter
+windows; the pa bench reads "not read" for its simulated time because its stop time is now an
+expression of the clock's frequency.
 
 ## Earlier runs
 

@@ -4,7 +4,7 @@ YAMTEP is a fully differential class-E power amplifier macro for the 403 MHz imp
 (402-405 MHz) in IHP SG13G2. It delivers 10 dBm into 50 ohm differential from a 0.8 V drain supply,
 sleeps at about 1 uA and wakes in under 100 ns. A DC test pin predicts the output power.
 
-Every figure below is from the CI run of `.ci/run` on a clean clone of commit CIF, with the
+Every figure below is from the CI run of `.ci/run` on a clean clone of commit e9c7e12, with the
 switch core simulated from its extracted layout and the other blocks from their schematics, on the
 board of benches/board.spice (Q = 40 inductors, lattice balun), unless a line names another run.
 The figures of the Verilog-A model say so where they appear.
@@ -45,12 +45,12 @@ Corners: tt (1.2 V, vpa 0.8 V, 27 C), ss_cold (ss, 1.08 V, 0.76 V, -20 C), ss_ho
 | drain peak over a burst (V) |  |  |  | 2.74 | at most 3.3 at ff_hot | 0.56 V |
 | wake, en to within 1 dB (ns) | 75.1 | 94.4 | 95.4 | 63.9 | at most 150 | 54.6 ns |
 | third harmonic (dBc) | -39.7 | -35.3 | -35.9 | -41.1 | -25 or lower (stretch) | 10.3 dB |
-| test-pin error (dB) | TP_TT | TP_SSC | TP_SSH | TP_FFH | at most 1 | TP_MARGIN |
+| test-pin error (dB) | 0.001 | 0.341 | 0.081 | 0.204 | at most 1 | 0.659 dB |
 | receiver start (ns) | 18.5 | 26.2 | 26.3 | 15.7 | at most 60 | 33.7 ns |
 | receiver loop phase margin (deg) | 100.1 | 90.3 | 92.2 | 100.6 | at least 60 | 30.3 deg |
 | model against transistors, output power (dB) | 0.237 | 0.458 | 0.427 | 0.139 | at most 0.5 | 0.042 dB |
 
-Under mismatch at tt (20 samples) the worst test-pin error is TP_MM, the on-time limit outlasts
+Under mismatch at tt (20 samples) the worst test-pin error is 0.225 dB, the on-time limit outlasts
 the longest normal gate pulse by at least 1.10 times, and the skew between the two receivers'
 outputs stays within -21.1 to +14.3 ps, against a budget of -100 to +60 ps (the skew at which the pa at
 tt loses 0.2 dB). At slow, cold and the top supplies the worst clock stop, a low phase held under
@@ -126,14 +126,15 @@ What the radio must do:
 ## Test pin
 
 The tester reads vrep with tm = 10 and then vdet with tm = 01 through the same pin and switch, and
-predicts Pout = 20 log10(vdet - vrep) + k. k = 26.11 dB comes from one run at tt (`make
-calibrate`, calib/testpin.toml, extracted core): vdet - vrep = 0.187 V at 11.57 dBm. Over the four
-corners the prediction is within 0.33 dB (ss_cold), and over 20 mismatch samples at tt within
-0.20 dB (CI run of commit 72bc312).
+predicts Pout = 20 log10(vdet - vrep) + k. k = 26.28 dB comes from one run at tt (`make
+calibrate` on the drawn core of commit e7fecc5, calib/testpin.toml, extracted core): vdet - vrep =
+0.180 V at 11.40 dBm. Over the four corners the prediction is within 0.341 dB (ss_cold), and over
+20 mismatch samples at tt within 0.225 dB. k must be set again whenever the core or the board
+changes (design notes, design failures).
 
 ![Test-pin reading against output power](plots/testpin_corners.png)
 
-The plot is made by doc/plots/plot_testpin.py from the testpin bench's runs in the CI run of 7cd5e5b
+The plot is made by doc/plots/plot_testpin.py from the testpin bench's runs in the CI run of e9c7e12
 (extracted core).
 
 ## Waveforms
@@ -142,7 +143,7 @@ The plot is made by doc/plots/plot_testpin.py from the testpin bench's runs in t
 
 ![Burst envelope at tt](plots/pa_burst_tt.png)
 
-The plots are made by doc/plots/plot_pa.py from the pa bench's run at tt in the CI run of 7cd5e5b
+The plots are made by doc/plots/plot_pa.py from the pa bench's run at tt in the CI run of e9c7e12
 (extracted core). en rises at 5 ns and falls during a conduction phase, after which vdrv ramps down
 with the clock still running.
 
@@ -185,7 +186,7 @@ named at the top.
 
 ![Model against transistors at tt](plots/model_waves_tt.png)
 
-The plot is made by doc/plots/plot_model.py from the model bench's run at tt in the CI run of 7cd5e5b.
+The plot is made by doc/plots/plot_model.py from the model bench's run at tt in the CI run of e9c7e12.
 
 Output power and drain efficiency against the drain supply and the load come from the model only
 (`make model-sweeps`, doc/model-sweeps.md, fitted on the extracted core at tt). From 0.5 to 0.9 V
@@ -210,10 +211,12 @@ top). Each shunt capacitor is 50 x 53.33 um of cap_cmim.
 The drain limit of 3.3 V holds for every clock fault below (CI run named at the top, extracted
 core). An on-time limit timed by the clock ends a gate pulse whose clock stays high somewhat longer
 than it stayed low just before. Measured from the driver input's rising edge to the gate's fall, a
-stuck gate is opened after FFCT_STUCK at ff, -20 C with the top supplies, 1.72 to 1.75 ns at
+stuck gate is opened after 1.56 to 1.59 ns at ff, -20 C with the top supplies, 1.72 to 1.75 ns at
 ff_hot, 1.78 to 1.83 ns at tt, 1.96 to 2.13 ns at ss_cold and 2.09 to 2.24 ns at ss_hot, against
 longest normal pulses of 1.44 to 1.72 ns (drv bench at 150 and 600 mV a side; ff, -20 C from
-`signoff sim benches/crossings.toml drv --corner ff_cold_top` on the same commit). In the macro the
+`signoff sim benches/crossings.toml drv --corner ff_cold_top` on commit e7fecc5, the same circuits).
+There the limit outlasts the longest normal pulse by 1.080 and 1.092 times, and by 1.056 and 1.062
+at the least over 20 mismatch samples. In the macro the
 limit's output stays above 0.63 of vdd while its clock is high at tt, ss_cold, ss_hot and ff_hot
 (row ontime_no_cut), so it ends no normal pulse there; at ff, -20 C with the top supplies it trims
 each pulse by about 30 ps (Clock input).
@@ -282,7 +285,7 @@ larger than the class-E design for that point (design notes, load mismatch), and
 | 270 | 40 - j30 | 3.119 V, 11.03 dBm | 3.206 V, 11.22 dBm |
 | 315 | 69.5 - j36.9 | 3.066 V, 12.60 dBm | 3.172 V, 12.88 dBm |
 
-The rows load_mismatch_vd and load_mismatch_vd_cold run the 270 degree point in CI (CI_LOADROWS).
+The rows load_mismatch_vd and load_mismatch_vd_cold run the 270 degree point in CI: 3.119 V at ff_hot and 3.206 V at ff, -20 C.
 
 ## Planted faults
 

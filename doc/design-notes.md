@@ -498,7 +498,8 @@ Attempts, each a design change that the table or a run says could close the row:
 | drv there, 20 mismatch samples, 600 / 150 mV a side | 1.056 to 1.089 / 1.062 to 1.106 | 1.063 to 1.107 / 1.072 to 1.129 |
 
 The drv rows at ff, -20 C are `signoff sim benches/crossings.toml drv --corner ff_cold_top
---samples 20` on commits d6ac320 and 7791c4f; the pa at ff, -20 C is from `make clock-range` on
+--samples 20` on commits d6ac320 and 7791c4f (commit e7fecc5, the final circuits, reads the same
+as d6ac320 to the last digit); the pa at ff, -20 C is from `make clock-range` on
 commit d6ac320 and a scratch copy of commit 7791c4f; the rest from the runs named above.
 
 **Normal pulses cut at ff, -20 C with the top supplies.** `make clock-range` on commit d6ac320 showed
@@ -764,8 +765,8 @@ capacitor 50 x 53.33 um in place of 50 x 50 um, mirrored in both halves (layout/
 size from spice/sw.spice), the planted shunt-capacitor fault draws it 50 x 38.33 um, and the row
 model_cs compares the fitted shunt capacitance with the 5.45 pF drawn. The core's row drain_cap
 was a window of 10% either way about the 5.2 pF of the class-E design (4.7 to 5.7 pF); with the
-drawn 0.25 pF the extracted drain reads 5.02 to 5.82 pF over the corners (`signoff run
-signoff/core.toml` on commit 1d7127f), over the old window at ss, so the window is now 10% either
+drawn 0.25 pF the extracted drain reads 5.01 to 5.83 pF over the corners (signoff/core.toml in
+the CI run of commit e9c7e12), over the old window at ss, so the window is now 10% either
 way about the 5.45 pF the network works with (4.91 to 5.99 pF). `make load-pull` on commit 1d7127f
 reads 3.119 V at ff_hot and 3.206 V at ff, -20 C at 270 degrees, and no phase passes 3.3 V.
 
