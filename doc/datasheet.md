@@ -76,7 +76,7 @@ en rising starts the receivers and the sequencer's slope reference at once. The 
 9.4 to 22.3 ns before rx_ok, which rises once the receivers' self-bias has settled (42.6 ns at tt).
 The control then counts full-width clocks and enables each side in its low phase, drv_on lets the
 sequencer ramp vdrv over about 15 ns, and the output rings up. After a 30 ns gap in en, ready
-rises again 42.0 to 44.1 ns after the output is back within 1 dB, and it falls 0.23 to 0.36 ns
+rises again 42.0 to 43.4 ns after the output is back within 1 dB, and it falls 0.23 to 0.35 ns
 after en falls (fgap bench, tt and ss_cold).
 When en falls, vdrv ramps down with the clock still running, so the tank empties into the load,
 and the whole stop is asynchronous.
