@@ -65,8 +65,10 @@ with no failure and no unknown output, and the kit's OpenROAD flow routes it wit
 0.080 ns setup and 0.097 ns hold slack. The Verilog-A switch model (model/yamtep_sw.va) takes its
 parameters from block runs on the extracted core at each corner, and its shunt capacitance is held
 to the drawn 5.45 pF within 10%. The planted faults are listed in the datasheet. `signoff run
-signoff/yamtep.toml` ends SIGNOFF PASS with every row met and nothing in signoff/pending; only
-SIGNOFF PASS is signed off.
+signoff/yamtep.toml` ends SIGNOFF PASS with every row met; only SIGNOFF PASS is signed off.
+signoff/pending holds two open items of the project's own, outside the rows: the limit's trim of
+normal pulses at ff, -20 C with the top supplies, and the long low phase before a stop, which
+reaches 3.3 V at about 2.5 sigma of the limit's mismatch.
 
 ## Use
 
