@@ -37,7 +37,7 @@ xwckn ckn 0 cparasitic c=20f
 
 .tran 5p {tend} 0 10p
 .control
-save vdd ckp ckn lim_p lim_n xont.vbp xont.vbn xont.vr xont.xsp.c xont.xsn.c
+save vdd ckp lim_p lim_n
 run
 rusage trantime
 let half = 0.5*v(vdd)[0]

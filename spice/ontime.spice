@@ -12,8 +12,8 @@ xen en_b en vdd vss sg13g2_inv_1
 * BIAS
 * I = (vdd - Vsg) / 58 kohm, about 9 uA at tt, into four pmos units of 1u/2u, so each unit
 * carries about 2.25 uA. Its value cancels in the currents' ratio and sets the swing, about 0.3 V
-* at tt. The bias devices are drawn as fingers 2 um wide, as wide as the two-unit devices they
-* replace: a single wide finger has a lower threshold, and that shift would move the ratio.
+* at tt. The pmos bias devices are drawn in fingers 2 um wide, as wide as the single 2 um devices
+* they replace: a single wide finger has a lower threshold, and that shift would move the ratio.
 * The nmos diode and its feed are shared by both sides' sinks, so their mismatch moves both
 * limits at once, and a sink's mismatch enters the stuck pulse after a long low phase twice (design
 * notes, on-time limit under mismatch). The nmos mirror is therefore 4 um long: each finger of the

@@ -104,8 +104,8 @@ high, so that no normal pulse is cut.
 | clock | corner | drain stays at or under 3.3 V | no normal pulse cut |
 |---|---|---|---|
 | frequency, 50% duty | ff, -20 C, top supplies | 370 to 440 MHz (3.226 V at 370 MHz, 3.407 V at 360 MHz) | 428 MHz and above only |
-| duty, by a common-mode second harmonic | ss_cold | 50 to 55% (2.05 to 2.07 V) | 50% only; at 52.5% (-22 dBc) lim falls to 0.471 of vdd |
-| duty | ff, -20 C, top supplies | 50 to 55% (2.80 to 2.82 V) | none, not even at 50% |
+| duty, by a common-mode second harmonic | ss_cold | 50 to 55% (2.046 to 2.073 V) | 50% only; at 52.5% (-22 dBc) lim falls to 0.471 of vdd |
+| duty | ff, -20 C, top supplies | 50 to 55% (2.795 to 2.820 V) | none, not even at 50% |
 | phase step of 90 or 180 degrees while sending | ff, -20 C, top supplies / ff_hot | both (3.198 V and 3.141 V / 2.911 V and 3.016 V) | at ff_hot only |
 
 At ff, -20 C with the top supplies the limit trims the end of every pulse in the band as well: the
