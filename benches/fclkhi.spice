@@ -3,15 +3,18 @@ YAMTEP fault case: clock stopped with clk_p high while sending
 
 * The clock stops about 50 periods in, some 25 ns after the slowest wake (95 ns), and the run
 * ends 25 ns after the stop.
-.param tper={1/f0} tclk_amp=0.4 ten_on=5n tstuck={50.25*tper} tstop=150n
-.param tlow={49.75*tper} thold=0
+.param tper={1/f0} tclk_amp=0.4 ten_on=5n tstop=150n
+.param tlow={49.75*tper} thold=0 stop_phase=0.25
+.param tstuck={(50+stop_phase)*tper} vstop={sin(2*3.14159265358979*stop_phase)}
 
-* the sine stops at its crest, so the last edge is a real one; thold first holds clk_p at its
-* trough, a low phase too short for the clock monitor
-bckp ckp_s 0 v = time < tlow ? tclk_amp*sin(w0*time) : (time < tlow+{thold} ? -tclk_amp :
-+ (time < tstuck+{thold} ? tclk_amp*sin(w0*(time-{thold})) : tclk_amp))
-bckn ckn_s 0 v = time < tlow ? -tclk_amp*sin(w0*time) : (time < tlow+{thold} ? tclk_amp :
-+ (time < tstuck+{thold} ? -tclk_amp*sin(w0*(time-{thold})) : -tclk_amp))
+* thold first holds clk_p at its trough, a low phase too short for the clock monitor. The sine
+* then stops where stop_phase puts it in its last period: at its crest by default, so the last edge
+* is a real one, or at its falling zero crossing (0.5), where a disabled differential buffer
+* leaves both pins.
+bckp ckp_s 0 v = time < tlow ? {tclk_amp}*sin(w0*time) : (time < tlow+{thold} ? -{tclk_amp} :
++ (time < tstuck+{thold} ? {tclk_amp}*sin(w0*(time-{thold})) : {vstop*tclk_amp}))
+bckn ckn_s 0 v = time < tlow ? -{tclk_amp}*sin(w0*time) : (time < tlow+{thold} ? {tclk_amp} :
++ (time < tstuck+{thold} ? -{tclk_amp}*sin(w0*(time-{thold})) : {-vstop*tclk_amp}))
 ven en_s 0 pwl(0 0 {ten_on} 0 {ten_on+200p} {vdd})
 vtm1 tm1_s 0 0
 vtm0 tm0_s 0 0
