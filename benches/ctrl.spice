@@ -30,7 +30,7 @@ rtm0 tm0_s tm0 1k
 * CONTROL LOGIC
 vlostp lost_p 0 0
 vlostn lost_n 0 0
-xctl ckp en rst_n rx_ok lost_p lost_n tm1 tm0 drv_en_p drv_en_n drv_on det_en sel_det sel_rep ready vdd 0 ctrl
+xctl ckp en rst_n rx_ok lost_p lost_n 0 0 tm1 tm0 drv_en_p drv_en_n drv_on det_en sel_det sel_rep ready vdd 0 ctrl
 
 * LOADS
 xnandp nandp_y drv_en_p ckp vdd 0 sg13g2_nand2_1

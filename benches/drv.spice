@@ -38,7 +38,7 @@ xrxn clk_n ckn vdd vdd 0 clkrx
 * Woken just after the operating point, as rx_en wakes it in the macro; it is ready a few periods
 * after the clock starts.
 vonten ont_en 0 pwl(0 0 0.5n 0 0.7n {vdd})
-xont ckp ckn ont_en lim_p lim_n vdd 0 ontime
+xont ckp ckn ont_en lim_p lim_n skip_p skip_n vdd 0 ontime
 xwlimp lim_p 0 cparasitic c=15f
 xwlimn lim_n 0 cparasitic c=15f
 

@@ -22,7 +22,7 @@ xn2 ckn ckn_b vdd 0 sg13g2_inv_4
 * ON-TIME LIMIT
 * Woken just after the operating point, as in the drv bench.
 vonten ont_en 0 pwl(0 0 0.5n 0 0.7n {vdd})
-xont ckp ckn ont_en lim_p lim_n vdd 0 ontime
+xont ckp ckn ont_en lim_p lim_n skip_p skip_n vdd 0 ontime
 xwlimp lim_p 0 cparasitic c=15f
 xwlimn lim_n 0 cparasitic c=15f
 

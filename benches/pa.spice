@@ -37,7 +37,7 @@ vtm0 tm0_s 0 0
 
 .tran 5p {tstop} 0 10p
 .control
-save out vpa_p vpa_n vspa_p#branch vspa_n#branch vsdd#branch vdd_b dp dn en_s xdut.xcore.gp xdut.xcore.gn xdut.vdrv xdut.xont.vbp xdut.xont.vbn xdut.xont.vr xdut.drv_on vdd xdut.ckp xdut.ckn xdut.lim_p xdut.lim_n
+save out vpa_p vpa_n vspa_p#branch vspa_n#branch vsdd#branch vdd_b dp dn en_s xdut.xcore.gp xdut.xcore.gn xdut.vdrv xdut.xont.vbp xdut.xont.vbn xdut.xont.vr xdut.drv_on vdd xdut.ckp xdut.ckn xdut.lim_p xdut.lim_n xdut.skip_p xdut.skip_n
 if lpull > 0
 save lres
 end
@@ -67,6 +67,8 @@ let ckp = v(xdut.ckp)
 let ckn = v(xdut.ckn)
 let limp = v(xdut.lim_p)
 let limn = v(xdut.lim_n)
+let skipp = v(xdut.skip_p)
+let skipn = v(xdut.skip_n)
 * the load resistor's own voltage, behind the series part when the load is pulled
 let vload = v(out)
 if lpull > 0
@@ -76,6 +78,6 @@ let rload = rres + 0*time
 let fclk = clockf + 0*time
 let pstep = stepdeg + 0*time
 let tstep = stept + 0*time
-wrdata pa.txt vout vpap vpan ipap ipan idd vddb vdp vdn ven gp gn vdrv drvon vddc ontvbp ontvbn ontvr vload rload ckp ckn limp limn fclk pstep tstep
+wrdata pa.txt vout vpap vpan ipap ipan idd vddb vdp vdn ven gp gn vdrv drvon vddc ontvbp ontvbn ontvr vload rload ckp ckn limp limn skipp skipn fclk pstep tstep
 .endc
 .end

@@ -112,6 +112,13 @@ def normal_high(time, clock, level, step, period):
     return high & ~stepped
 
 
+def outside_step(time, step, period):
+    """Mask of the times outside the step's own periods, from one before it to STEP_PERIODS after."""
+    if step is None:
+        return np.ones_like(time, dtype=bool)
+    return (time < step - period) | (time >= step + (STEP_PERIODS + 1) * period)
+
+
 def figures(data):
     time = data["time"]
     period = clock_period(data)
@@ -187,6 +194,13 @@ def figures(data):
             raise MeasureError(f"{clock} is never high after vdrv has settled")
         held.append(data[limit][high].min() / vdd)
 
+    # the skip must stay low in normal operation, or it would take a pulse away
+    skipped = []
+    for name in ("skipp", "skipn"):
+        if name not in data:
+            raise MeasureError(f"pa.txt lacks {name}")
+        skipped.append(data[name][run & outside_step(time, step, period)].max() / vdd)
+
     return {
         "pout_dbm": waves.dbm(pout),
         "eta_drain_pct": 100 * pout / pdrain,
@@ -204,6 +218,7 @@ def figures(data):
         "gate_min_settled_ps": 1e12 * min(width.min() for width in settled_gates),
         "ontime_ready_ns": 1e9 * ready,
         "lim_high_min": float(min(held)),
+        "skip_max": float(max(skipped)),
     }
 
 

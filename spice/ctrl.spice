@@ -1,4 +1,4 @@
-.subckt ctrl clk en rst_n rx_ok lost_p lost_n tm1 tm0 drv_en_p drv_en_n drv_on det_en sel_det sel_rep ready vdd vss
+.subckt ctrl clk en rst_n rx_ok lost_p lost_n skip_p skip_n tm1 tm0 drv_en_p drv_en_n drv_on det_en sel_det sel_rep ready vdd vss
 
 * INPUT BUFFERS
 xbclk clk_b clk vdd vss sg13g2_buf_1
@@ -29,8 +29,9 @@ adac [d_drv_en_p d_drv_en_n d_drv_on d_det_en d_sel_det d_sel_rep d_ready]
 .model ctrl_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
 
 * OUTPUT BUFFERS
-xodrvp drv_en_p drv_en_p_l vdd vss sg13g2_buf_2 $ NAND input and 10 fF wire
-xodrvn drv_en_n drv_en_n_l vdd vss sg13g2_buf_2 $ NAND input and 10 fF wire
+* The on-time limit's skip takes a side's enable away for the high phase after a stretched low one.
+xodrvp drv_en_p skip_p drv_en_p_l vdd vss sg13g2_nor2b_2 $ NAND input and 10 fF wire
+xodrvn drv_en_n skip_n drv_en_n_l vdd vss sg13g2_nor2b_2 $ NAND input and 10 fF wire
 xodrvon drv_on drv_on_l vdd vss sg13g2_buf_1 $ sequencer input
 xodet det_en det_en_l vdd vss sg13g2_buf_1
 xosdet sel_det sel_det_l vdd vss sg13g2_buf_1

@@ -4,7 +4,7 @@
 * trips a little below vr. The sink's copy and the sink sit at higher drain voltages than their
 * diodes, so the currents' ratio is below the units' 1.37, and the trip below vr makes up the
 * rest of the limit.
-.subckt ontime inp inn en lim_p lim_n vdd vss
+.subckt ontime inp inn en lim_p lim_n skip_p skip_n vdd vss
 
 * ENABLE
 xen en_b en vdd vss sg13g2_inv_1
@@ -38,12 +38,12 @@ xrs rs en vss vss sg13_lv_nmos w=4u l=0.13u ng=1                $ wide, so it ba
 xcvr vr vss cap_cmim w=11.5u l=11.5u                            $ 0.2 pF against the resets' charge
 
 * SIDES
-xsp inp en en_b vbp vbn vr lim_n lim_p vdd vss ontime_side
-xsn inn en en_b vbp vbn vr lim_p lim_n vdd vss ontime_side
+xsp inp en en_b vbp vbn vr lim_n lim_p skip_p vdd vss ontime_side
+xsn inn en en_b vbp vbn vr lim_p lim_n skip_n vdd vss ontime_side
 .ends ontime
 
 * ONE SIDE
-.subckt ontime_side in en en_b vbp vbn vr other lim vdd vss
+.subckt ontime_side in en en_b vbp vbn vr other lim skip vdd vss
 
 * PHASES
 * The reset pulse lasts the five gate delays from in to inx, about 0.15 ns at tt; its nor is
@@ -98,4 +98,16 @@ xwc c vss cparasitic c=3f
 xcn cmp c vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1               $ wide: at its threshold it has only its own current to switch with
 xcp cmp c vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1
 xlim lim cmp ind vdd vss sg13g2_nand2_2
+
+* SKIP
+* A low phase that outlasts the other side's limit has been stretched, and the pulse after it would
+* follow that limit rather than a normal low phase. The latch is open while the clock is low and
+* takes the other side's lim through its three inverters; over the next high phase skip holds the
+* side's enable low in the control's buffer. lim is left alone, so a skipped pulse does not stop the
+* other side's integration. The latch has its own small inverter on in, because a few fF more on inb
+* or rst lengthen the reset pulse and the limit then trims normal pulses at ss, -20 C.
+xskin_n in_l in vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1         $ small, so the receiver barely sees it
+xskin_p in_l in vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
+xsks skip_b in_l other_b skip vdd vss sg13g2_a21oi_1
+xskr skip in_l other2 skip_b vdd vss sg13g2_a21oi_1
 .ends ontime_side

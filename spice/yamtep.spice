@@ -9,13 +9,13 @@ xrxn clk_n ckn rx_en vdd vss clkrx
 
 * SEQUENCER AND CONTROL
 xseq en rst_n drv_on vdd vss vdrv rx_en rx_ok seq
-xctl ckp en rst_n rx_ok lost_p lost_n tm1 tm0 drv_en_p drv_en_n drv_on det_en sel_det sel_rep ready vdd vss ctrl
+xctl ckp en rst_n rx_ok lost_p lost_n skip_p skip_n tm1 tm0 drv_en_p drv_en_n drv_on det_en sel_det sel_rep ready vdd vss ctrl
 
 * CLOCK MONITOR
 xmon ckp ckn rx_en lost_p lost_n vdd vss clkmon
 
 * ON-TIME LIMIT
-xont ckp ckn rx_en lim_p lim_n vdd vss ontime
+xont ckp ckn rx_en lim_p lim_n skip_p skip_n vdd vss ontime
 
 * SWITCH CORE
 xcore ckp ckn drv_en_p drv_en_n lim_p lim_n dp dn vdrv vss core
@@ -39,4 +39,6 @@ xwlostp lost_p vss cparasitic c=10f
 xwlostn lost_n vss cparasitic c=10f
 xwlimp lim_p vss cparasitic c=15f
 xwlimn lim_n vss cparasitic c=15f
+xwskipp skip_p vss cparasitic c=10f
+xwskipn skip_n vss cparasitic c=10f
 .ends yamtep

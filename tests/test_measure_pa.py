@@ -15,7 +15,7 @@ PERIOD = 1 / pa.CARRIER_HZ
 
 def burst(amplitude=1.0, rise_ns=40.0, idrain=10e-3, idd=3e-3, dp_peak=2.5, dn_peak=2.4,
           t_on=5e-9, t_off=200e-9, t_stop=230e-9, third=0.0, rail_ns=None, ref_ns=20.0, drv_on_ns=60.0,
-          cut=None, frequency=pa.CARRIER_HZ, step_deg=0.0, step_at=100e-9):
+          cut=None, frequency=pa.CARRIER_HZ, step_deg=0.0, step_at=100e-9, skip_at=None):
     time = np.arange(0, t_stop, 2e-12)
     on = (time >= t_on) & (time < t_off)
     envelope = np.where(on, amplitude * (1 - np.exp(-(time - t_on) / (rise_ns * 1e-9))), 0.0)
@@ -29,6 +29,10 @@ def burst(amplitude=1.0, rise_ns=40.0, idrain=10e-3, idd=3e-3, dp_peak=2.5, dn_p
     limit = np.full_like(time, 1.2)
     if cut is not None:
         limit = np.where((clock > 0) & (clock < np.sin(np.pi * cut)) & (np.cos(phase) < 0), 0.0, 1.2)
+    # skip_n high for one period from skip_at
+    skip = np.zeros_like(time)
+    if skip_at is not None:
+        skip = np.where((time >= skip_at) & (time < skip_at + 1 / frequency), 1.2, 0.0)
     return {
         "time": time,
         "vout": envelope * (np.sin(phase) + third * np.sin(3 * phase)),
@@ -45,6 +49,7 @@ def burst(amplitude=1.0, rise_ns=40.0, idrain=10e-3, idd=3e-3, dp_peak=2.5, dn_p
         "vddc": np.full_like(time, 1.2),
         "ckp": np.where(clock > 0, 1.2, 0.0), "ckn": np.where(clock < 0, 1.2, 0.0),
         "limp": limit, "limn": np.full_like(time, 1.2),
+        "skipp": np.zeros_like(time), "skipn": skip,
         "fclk": np.full_like(time, frequency),
         "pstep": np.full_like(time, step_deg), "tstep": np.full_like(time, step_at),
     }
@@ -205,6 +210,33 @@ def test_missing_limit_output_fails():
     data = burst(rise_ns=5)
     del data["limn"]
     with pytest.raises(MeasureError, match="limn"):
+        pa.figures(data)
+
+
+def test_skip_low_through_the_burst():
+    assert pa.figures(burst(rise_ns=5))["skip_max"] == pytest.approx(0.0)
+
+
+def test_skip_in_normal_operation_is_seen():
+    assert pa.figures(burst(rise_ns=5, skip_at=150e-9))["skip_max"] == pytest.approx(1.0)
+
+
+def test_skip_before_the_rail_settles_is_left_out():
+    assert pa.figures(burst(rise_ns=5, rail_ns=50.0, skip_at=20e-9))["skip_max"] == pytest.approx(0.0)
+
+
+def test_skip_at_a_phase_step_is_left_out():
+    # a step at 100 ns leaves out one period before it to three after it
+    data = burst(rise_ns=5, step_deg=180.0, step_at=100e-9, skip_at=100e-9 + 1 / pa.CARRIER_HZ)
+    assert pa.figures(data)["skip_max"] == pytest.approx(0.0)
+    data = burst(rise_ns=5, step_deg=180.0, step_at=100e-9, skip_at=100e-9 + 5 / pa.CARRIER_HZ)
+    assert pa.figures(data)["skip_max"] == pytest.approx(1.0)
+
+
+def test_missing_skip_output_fails():
+    data = burst(rise_ns=5)
+    del data["skipp"]
+    with pytest.raises(MeasureError, match="skipp"):
         pa.figures(data)
 
 
