@@ -5,7 +5,7 @@ JOBS    ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all layout model run test pytest signoff calibrate crossings crossings-faults crossing-faults-sim \
-        mismatch model-sweeps load-pull clock-range clean
+        mismatch model-sweeps load-pull clock-range clock-stops clean
 
 all: logic layout model
 
@@ -152,6 +152,27 @@ clock-range: all
 	cat $(addprefix $(CLOCK_RANGE_OUT)/,frequency.log duty.log step_cold.log step_hot.log) \
 	  > $(CLOCK_RANGE_OUT)/sim.log
 	$(PYTHON) -m doc.clock_range $(CLOCK_RANGE_OUT) doc/clock-range.md doc/plots/clock_range.png
+
+# The clock stopped high with en high at ff with the top supplies, at 85 C and -20 C, outside CI:
+# after a low phase from a normal one to past the clock monitor's trip, and at each tenth of the
+# sine's last period. Every row of the bench is set to the same point, so each point runs once;
+# a failed run is recorded in the table as a miss.
+CLOCK_STOPS_OUT  ?= build/clock-stops
+CLOCK_STOPS_JOBS ?= 2
+CLOCK_STOPS_HOLDS  := 0e-9,0.1e-9,0.2e-9,0.3e-9,0.4e-9,0.5e-9,0.75e-9,1e-9,1.25e-9,1.5e-9,1.75e-9,2e-9
+CLOCK_STOPS_PHASES := 0,0.1,0.2,0.25,0.3,0.4,0.5,0.6,0.7,0.75,0.8,0.9
+CLOCK_STOPS_SIM     = $(SIGNOFF) sim signoff/yamtep.toml fclkhi --corner ff_hot --samples 0 \
+                      -j $(CLOCK_STOPS_JOBS) --at temp=85,-20 --at vdd=1.32 --at vpa=0.84 --at tclk_amp=0.6
+
+clock-stops: all
+	rm -rf $(CLOCK_STOPS_OUT); mkdir -p $(CLOCK_STOPS_OUT)
+	git describe --always --dirty --exclude '*' > $(CLOCK_STOPS_OUT)/commit
+	-$(CLOCK_STOPS_SIM) --at stop_phase=0.25 --at thold=$(CLOCK_STOPS_HOLDS) \
+	  --out $(CLOCK_STOPS_OUT)/hold > $(CLOCK_STOPS_OUT)/hold.log 2>&1
+	-$(CLOCK_STOPS_SIM) --at thold=0 --at stop_phase=$(CLOCK_STOPS_PHASES) \
+	  --out $(CLOCK_STOPS_OUT)/phase > $(CLOCK_STOPS_OUT)/phase.log 2>&1
+	cat $(addprefix $(CLOCK_STOPS_OUT)/,hold.log phase.log) > $(CLOCK_STOPS_OUT)/sim.log
+	$(PYTHON) -m doc.clock_stops $(CLOCK_STOPS_OUT) doc/clock-stops.md
 
 clean:
 	rm -rf build
