@@ -382,7 +382,7 @@ schematic.
      - high
      - The nmos diode and its pmos feed shared by both sides at four times the area and current, in 2 um fingers; the bias doubled; the nmos mirror 4 um long at four times the area; the sink trimmed to 3.03 units. A block-alone bench splits the spread by device (the nmos diode 59%, the sinks 19%, the comparators 16%). A buffered output that also mended the cut pulses of Q2 missed the new row in one sample (3.416 V) and was taken back (design notes, the limit under mismatch).
      - row clock_low_gap_stuck_vd_mismatch (6 samples) beside clock_low_gap_stuck_vd; benches/ontime.spice with 40 samples and drv at ff_cold_top with 20 samples, outside CI
-     - clock_low_gap_stuck_vd 3.058 V and clock_low_gap_stuck_vd_mismatch 2.981 to 3.116 V (CI run of commit e9c7e12, extracted core); the limit alone over 40 samples at ss, -20 C with the top supplies, stuck 1.637 ns with a sigma of 0.081 ns, so about 3.35 V at three sigma and 3.3 V at 2.5 sigma (1.2 sigma before); oneshot_margin at ff, -20 C with the top supplies 1.080 and 1.092 nominal, 1.056 to 1.089 and 1.062 to 1.106 over 20 samples (`signoff sim benches/crossings.toml drv --corner ff_cold_top --samples 20` on commit e7fecc5, extracted core). Open at three sigma.
+     - clock_low_gap_stuck_vd 3.058 V and clock_low_gap_stuck_vd_mismatch 2.981 to 3.116 V (CI run of commit e9c7e12, extracted core); the limit alone over 40 samples at ss, -20 C with the top supplies, stuck 1.637 ns with a sigma of 0.081 ns, so about 3.35 V at three sigma and 3.3 V at 2.5 sigma (1.2 sigma before); oneshot_margin at ff, -20 C with the top supplies 1.080 and 1.092 nominal, 1.056 to 1.089 and 1.062 to 1.106 over 20 samples (`signoff sim benches/crossings.toml drv --corner ff_cold_top --samples 20` on commit e7fecc5, extracted core). Closed by the skip of Q6: 2.565 V, and 2.53 to 2.58 V over 6 samples (CI run of commit 7ce0475).
    * - Q2
      - Clock duty: a common-mode second harmonic that takes the duty to 53% takes lim to 0.50 of vdd at tt and 0.42 at ss_cold, and the datasheet did not say what duty the macro needs.
      - medium
@@ -407,3 +407,9 @@ schematic.
      - The test-pin and drv benches run with reltol 2e-3 and a 20 ps step ceiling, and the clock-stop benches stop their clock 10 periods sooner, each within the tolerances of the CI-time notes; the limit keeps its device count. Both whole runs were measured on clean clones with nothing else running.
      - the CI-time notes, section on the limit under mismatch and cheaper benches
      - 123.6 against 141.9 transient CPU-minutes and 20 min 54 s against 22 min 44 s of wall time, commit e9c7e12 against fe0b063, clean clones on the same idle machine one after the other (the CI-time notes)
+   * - Q6
+     - clk_p held low past the other side's limit, then stopped high: 4.27 V at ff_hot.
+     - high
+     - A skip latch keeps that pulse's switch open.
+     - make clock-stops; three fclkhi rows
+     - at most 2.91 V (commit 27d0d6b)

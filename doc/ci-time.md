@@ -113,6 +113,84 @@ An earlier pair in another session, commits 8060285 and 4eb68d4 side by side, ga
 transient CPU-minutes (21% more), before the wider replica and the stop on the other side's limit.
 
 
+## The skip and the clock-stop rows at the fast corner
+
+The on-time limit's skip adds 28 devices to the limit and 4 to the control's buffers, in every macro
+bench, and three fclkhi rows run at ff (clock_low_gap_stuck_vd_fast, its cold twin and
+clock_zero_stop_vd), plus the row ontime_no_skip, which reads the pa bench's own run. Clean clones
+of commit 7ce0475 and of commit 2908cd3, the tree before, ran `.ci/run` one after the other on the
+same machine with nothing else running, with an empty HOME and CI=true on 8 cores:
+
+| tree | transient CPU minutes | wall time | verdicts |
+|---|---|---|---|
+| 2908cd3, before | 151.8 | 25 min 27 s | core PASS; yamtep PASS, 50 of 50 rows, 4 of 4 faults |
+| 7ce0475, with the skip and the rows | 186.4 | 30 min 20 s | core PASS; yamtep PASS, 54 of 54 rows, 4 of 4 faults |
+
+User time in all was 169.1 and 206.8 CPU-minutes. The whole run grows by 23%, against the 10%
+allowed for new rows, so the budget is missed and stands in signoff/pending. The three new fclkhi
+runs cost about 7 CPU-minutes at that bench's average. The rest is the skip's devices: the pa and
+fgap benches at tt, run side by side on the idle machine with `-j 1` (`signoff sim`, extracted
+core), took 351.9 against 312.5 s and 394.1 against 352.1 s of transient time (12% more each) for
+the same number of time points (28380 against 28358, 32591 against 32569). Single benches move
+further between the two whole runs (the test pin reads 34.0 against 37.8 CPU-minutes), because the
+benches that share the cores differ from moment to moment.
+
+One cut was tried on the bench that carries the new rows: fclkhi with reltol 2e-3 and a 20 ps step
+ceiling (set E of the section below) read 11 to 16 mV lower drain peaks than the CI run at every
+row point (2.8735 against 2.8848 V at ff_hot, 2.2526 against 2.2669 V at ss_cold, 2.5496 against
+2.5651 V for the long low phase at ss, -20 C, 2.8486 against 2.8597 V for the new row at ff_hot;
+`signoff sim` of a scratch copy of the deck on commit 7ce0475), over the 10 mV allowed, so it was
+not taken.
+
+Commit 7ce0475:
+
+| bench | runs | simulated ns | transient CPU minutes |
+|---|---|---|---|
+| fclkhi | 15 | 2250 | 34.0 |
+| testpin | 24 | 3888 | 34.0 |
+| pa | 6 | not read | 25.8 |
+| drv | 48 | not read | 20.4 |
+| fclkone | 6 | 900 | 13.5 |
+| frestart | 3 | not read | 11.2 |
+| fendrop | 4 | 680 | 10.9 |
+| fgap | 2 | 620 | 9.9 |
+| model | 8 (4 runs without a CPU figure) | 1040 | 9.4 |
+| fclklo | 3 | 450 | 6.6 |
+| fstopen | 1 | 400 | 5.3 |
+| fclken | 2 | not read | 4.3 |
+| pd | 1 | 60 | 1.0 |
+| rx | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| rxloop | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| seq | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| seqref | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| all | 123 | | 186.4 |
+
+Commit 2908cd3:
+
+| bench | runs | simulated ns | transient CPU minutes |
+|---|---|---|---|
+| testpin | 24 | 3888 | 37.8 |
+| fclkhi | 12 | 1800 | 22.7 |
+| pa | 6 | not read | 20.4 |
+| drv | 48 | not read | 14.3 |
+| fclkone | 6 | 900 | 10.8 |
+| frestart | 3 | not read | 8.7 |
+| fendrop | 4 | 680 | 8.4 |
+| model | 8 (4 runs without a CPU figure) | 1040 | 8.2 |
+| fgap | 2 | 620 | 6.8 |
+| fclklo | 3 | 450 | 5.4 |
+| fstopen | 1 | 400 | 3.8 |
+| fclken | 2 | not read | 3.7 |
+| pd | 1 | 60 | 0.8 |
+| rx | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| rxloop | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| seq | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| seqref | 0 (4 runs without a CPU figure) | 0 | 0.0 |
+| all | 120 | | 151.8 |
+
+On a machine of 2 cores the 186.4 CPU-minutes of simulation alone take about 93 minutes, under the
+120-minute limit of a run.
+
 ## The limit under mismatch and cheaper benches
 
 **Before.** A clean clone of commit fe0b063 ran `.ci/run` with an empty HOME and CI=true on 8

@@ -4,7 +4,7 @@ YAMTEP is a fully differential class-E power amplifier macro for the 403 MHz imp
 (402-405 MHz) in IHP SG13G2. It delivers 10 dBm into 50 ohm differential from a 0.8 V drain supply,
 sleeps at about 1 uA and wakes in under 100 ns. A DC test pin predicts the output power.
 
-Every figure below is from the CI run of `.ci/run` on a clean clone of commit e9c7e12, with the
+Every figure below is from the CI run of `.ci/run` on a clean clone of commit 7ce0475, with the
 switch core simulated from its extracted layout and the other blocks from their schematics, on the
 board of benches/board.spice (Q = 40 inductors, lattice balun), unless a line names another run.
 The figures of the Verilog-A model say so where they appear.
@@ -38,23 +38,23 @@ Corners: tt (1.2 V, vpa 0.8 V, 27 C), ss_cold (ss, 1.08 V, 0.76 V, -20 C), ss_ho
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit | margin |
 |---|---|---|---|---|---|---|
-| output power (dBm) | 11.39 | 10.16 | 9.92 | 11.98 | at least 10 at tt, 8.5 at every corner | 1.39 dB at tt, 1.42 dB |
-| drain efficiency (%) | 69.5 | 67.5 | 64.4 | 67.8 | at least 55 | 9.4 points |
-| overall efficiency (%) | 60.4 | 58.8 | 56.1 | 57.8 | at least 40 | 16.1 points |
-| supply power (mW) | 22.83 |  |  |  | at most 36 at tt | 13.17 mW |
-| drain peak over a burst (V) |  |  |  | 2.74 | at most 3.3 at ff_hot | 0.56 V |
-| wake, en to within 1 dB (ns) | 75.1 | 94.4 | 95.4 | 63.9 | at most 150 | 54.6 ns |
-| third harmonic (dBc) | -39.7 | -35.3 | -35.9 | -41.1 | -25 or lower (stretch) | 10.3 dB |
-| test-pin error (dB) | 0.001 | 0.341 | 0.081 | 0.204 | at most 1 | 0.659 dB |
-| receiver start (ns) | 18.5 | 26.2 | 26.3 | 15.7 | at most 60 | 33.7 ns |
-| receiver loop phase margin (deg) | 100.1 | 90.3 | 92.2 | 100.6 | at least 60 | 30.3 deg |
-| model against transistors, output power (dB) | 0.237 | 0.458 | 0.427 | 0.139 | at most 0.5 | 0.042 dB |
+| output power (dBm) | 11.40 | 10.16 | 9.93 | 11.99 | at least 10 at tt, 8.5 at every corner | 1.40 dB at tt, 1.43 dB |
+| drain efficiency (%) | 69.6 | 67.5 | 64.5 | 67.8 | at least 55 | 9.5 points |
+| overall efficiency (%) | 60.4 | 58.8 | 56.1 | 57.9 | at least 40 | 16.1 points |
+| supply power (mW) | 22.84 |  |  |  | at most 36 at tt | 13.16 mW |
+| drain peak over a burst (V) |  |  |  | 2.73 | at most 3.3 at ff_hot | 0.57 V |
+| wake, en to within 1 dB (ns) | 75.0 | 94.4 | 95.4 | 63.9 | at most 150 | 54.6 ns |
+| third harmonic (dBc) | -39.8 | -35.4 | -36.0 | -41.2 | -25 or lower (stretch) | 10.4 dB |
+| test-pin error (dB) | 0.001 | 0.340 | 0.080 | 0.204 | at most 1 | 0.660 dB |
+| receiver start (ns) | 18.4 | 26.1 | 26.3 | 15.7 | at most 60 | 33.7 ns |
+| receiver loop phase margin (deg) | 100.1 | 90.4 | 92.3 | 100.7 | at least 60 | 30.4 deg |
+| model against transistors, output power (dB) | 0.237 | 0.458 | 0.426 | 0.139 | at most 0.5 | 0.042 dB |
 
-Under mismatch at tt (20 samples) the worst test-pin error is 0.225 dB, the on-time limit outlasts
+Under mismatch at tt (20 samples) the worst test-pin error is 0.241 dB, the on-time limit outlasts
 the longest normal gate pulse by at least 1.10 times, and the skew between the two receivers'
-outputs stays within -21.1 to +14.3 ps, against a budget of -100 to +60 ps (the skew at which the pa at
-tt loses 0.2 dB). At slow, cold and the top supplies the worst clock stop, a low phase held under
-the clock monitor's trip before a stop high, stays at or under 3.12 V over 6 mismatch samples.
+outputs stays within -21.0 to +13.7 ps, against a budget of -100 to +60 ps (the skew at which the pa at
+tt loses 0.2 dB). At slow, cold and the top supplies a low phase held under the clock monitor's trip
+before a stop high stays at or under 2.58 V over 6 mismatch samples.
 Five pa samples at tt from `make mismatch` on commit e057884 (doc/mismatch.md, extracted core,
 before the shunt capacitor grew) give 11.54 to 11.57 dBm, 69.5 to 69.8% drain efficiency and 2.53
 to 2.56 V of drain peak.
@@ -73,10 +73,10 @@ Every row per corner is in doc/results.md, generated from the same run.
 ## Power-down and wake
 
 en rising starts the receivers and the sequencer's slope reference at once. The reference settles
-9.4 to 22.3 ns before rx_ok, which rises once the receivers' self-bias has settled (42.6 ns at tt).
+9.5 to 22.4 ns before rx_ok, which rises once the receivers' self-bias has settled (42.6 ns at tt).
 The control then counts full-width clocks and enables each side in its low phase, drv_on lets the
 sequencer ramp vdrv over about 15 ns, and the output rings up. After a 30 ns gap in en, ready
-rises again 42.0 to 43.4 ns after the output is back within 1 dB, and it falls 0.23 to 0.35 ns
+rises again 42.1 to 43.4 ns after the output is back within 1 dB, and it falls 0.23 to 0.35 ns
 after en falls (fgap bench, tt and ss_cold).
 When en falls, vdrv ramps down with the clock still running, so the tank empties into the load,
 and the whole stop is asynchronous.
@@ -96,21 +96,21 @@ was merged (`signoff sim signoff/yamtep.toml pa --corner ss_cold --at tclk_amp=0
 63.2% and 53.3%, wake 97.2 ns).
 
 The on-time limit times each gate pulse against the clock's own previous half period, so the
-clock's frequency, duty and phase steps matter. `make clock-range` on commit 1d7127f ran the pa burst
+clock's frequency, duty and phase steps matter. `make clock-range` on commit 27d0d6b ran the pa burst
 with the board tuned for 403 MHz (Clock range of the pa burst, extracted core). A point is within when the
 drain stays at or under 3.3 V and the limit's output stays above half of vdd while its clock is
 high, so that no normal pulse is cut.
 
 | clock | corner | drain stays at or under 3.3 V | no normal pulse cut |
 |---|---|---|---|
-| frequency, 50% duty | ff, -20 C, top supplies | 370 to 440 MHz (3.226 V at 370 MHz, 3.407 V at 360 MHz) | 428 MHz and above only |
-| duty, by a common-mode second harmonic | ss_cold | 50 to 55% (2.046 to 2.073 V) | 50% only; at 52.5% (-22 dBc) lim falls to 0.471 of vdd |
-| duty | ff, -20 C, top supplies | 50 to 55% (2.795 to 2.820 V) | none, not even at 50% |
-| phase step of 90 or 180 degrees while sending | ff, -20 C, top supplies / ff_hot | both (3.198 V and 3.141 V / 2.911 V and 3.016 V) | at ff_hot only |
+| frequency, 50% duty | ff, -20 C, top supplies | 370 to 440 MHz (3.225 V at 370 MHz, 3.406 V at 360 MHz) | 440 MHz only (lim 0.498 of vdd at 428 MHz) |
+| duty, by a common-mode second harmonic | ss_cold | 50 to 55% (2.045 to 2.073 V) | 50% only; at 52.5% (-22 dBc) lim falls to 0.456 of vdd |
+| duty | ff, -20 C, top supplies | 50 to 55% (2.794 to 2.819 V) | none, not even at 50% |
+| phase step of 90 or 180 degrees while sending | ff, -20 C, top supplies / ff_hot | both (3.046 V and 2.885 V / 2.910 V and 2.880 V) | at ff_hot only |
 
 At ff, -20 C with the top supplies the limit trims the end of every pulse in the band as well: the
-shortest gate pulse is 1291 ps at 403 MHz, against about 1321 ps where nothing cuts, and the
-limit's output dips to 0.40 of vdd. The output power there is 12.21 dBm. This is a known fault of
+shortest gate pulse is 1290 ps at 403 MHz, against about 1321 ps where nothing cuts, and the
+limit's output dips to 0.39 of vdd. The output power there is 12.21 dBm. This is a known fault of
 the limit (design notes, the limit under mismatch); CI judges the no-cut row at tt, ss_cold,
 ss_hot and ff_hot, where it holds.
 
@@ -128,8 +128,8 @@ What the radio must do:
 The tester reads vrep with tm = 10 and then vdet with tm = 01 through the same pin and switch, and
 predicts Pout = 20 log10(vdet - vrep) + k. k = 26.28 dB comes from one run at tt (`make
 calibrate` on the drawn core of commit e7fecc5, calib/testpin.toml, extracted core): vdet - vrep =
-0.180 V at 11.40 dBm. Over the four corners the prediction is within 0.341 dB (ss_cold), and over
-20 mismatch samples at tt within 0.225 dB. k must be set again whenever the core or the board
+0.180 V at 11.40 dBm. Over the four corners the prediction is within 0.340 dB (ss_cold), and over
+20 mismatch samples at tt within 0.241 dB. k must be set again whenever the core or the board
 changes (design notes, design failures).
 
 ![Test-pin reading against output power](plots/testpin_corners.png)
@@ -160,10 +160,10 @@ a 160 ns burst of the transistor macro. The design notes give the equations.
 
 | corner | transistors (dBm) | model (dBm) | error (dB) | drain efficiency, transistors / model (%) | drain peak, transistors / model (V) |
 |---|---|---|---|---|---|
-| tt | 11.39 | 11.64 | 0.237 | 69.5 / 68.8 | 2.395 / 2.453 |
-| ss_cold | 10.16 | 10.62 | 0.458 | 67.5 / 67.3 | 2.074 / 2.170 |
-| ss_hot | 9.92 | 10.35 | 0.427 | 64.4 / 64.7 | 2.028 / 2.118 |
-| ff_hot | 11.98 | 12.13 | 0.139 | 67.8 / 66.7 | 2.614 / 2.643 |
+| tt | 11.40 | 11.64 | 0.237 | 69.6 / 68.8 | 2.394 / 2.452 |
+| ss_cold | 10.16 | 10.62 | 0.458 | 67.5 / 67.4 | 2.073 / 2.168 |
+| ss_hot | 9.92 | 10.35 | 0.426 | 64.4 / 64.7 | 2.027 / 2.118 |
+| ff_hot | 11.99 | 12.13 | 0.139 | 67.8 / 66.7 | 2.614 / 2.643 |
 
 The limit is 0.5 dB at every corner. The model reads high at every corner, most at the slow
 corners, where the stack saturates near the peak switch current and turns on slowly from a drain
@@ -211,63 +211,74 @@ top). Each shunt capacitor is 50 x 53.33 um of cap_cmim.
 The drain limit of 3.3 V holds for every clock fault below (CI run named at the top, extracted
 core). An on-time limit timed by the clock ends a gate pulse whose clock stays high somewhat longer
 than it stayed low just before. Measured from the driver input's rising edge to the gate's fall, a
-stuck gate is opened after 1.56 to 1.59 ns at ff, -20 C with the top supplies, 1.72 to 1.75 ns at
-ff_hot, 1.78 to 1.83 ns at tt, 1.96 to 2.13 ns at ss_cold and 2.09 to 2.24 ns at ss_hot, against
+stuck gate is opened after 1.57 to 1.58 ns at ff, -20 C with the top supplies, 1.72 to 1.75 ns at
+ff_hot, 1.78 to 1.83 ns at tt, 1.96 to 2.12 ns at ss_cold and 2.09 to 2.24 ns at ss_hot, against
 longest normal pulses of 1.44 to 1.72 ns (drv bench at 150 and 600 mV a side; ff, -20 C from
-`signoff sim benches/crossings.toml drv --corner ff_cold_top` on commit e7fecc5, the same circuits).
-There the limit outlasts the longest normal pulse by 1.080 and 1.092 times, and by 1.056 and 1.062
-at the least over 20 mismatch samples. In the macro the
-limit's output stays above 0.63 of vdd while its clock is high at tt, ss_cold, ss_hot and ff_hot
-(row ontime_no_cut), so it ends no normal pulse there; at ff, -20 C with the top supplies it trims
-each pulse by about 30 ps (Clock input).
+`signoff sim benches/crossings.toml drv --corner ff_cold_top --samples 20` on commit 27d0d6b).
+There the limit outlasts the longest normal pulse by 1.080 and 1.090 times, and by 1.058 and 1.064
+at the least over 20 mismatch samples. In the macro the limit's output stays above 0.63 of vdd
+while its clock is high at tt, ss_cold, ss_hot and ff_hot (row ontime_no_cut), so it ends no normal
+pulse there; at ff, -20 C with the top supplies it trims each pulse by about 30 ps (Clock input).
+
+A low phase that outlasts the other side's limit, as when the clock is held low before it stops,
+sets a skip latch on that side, and the side's switch stays open over the next high phase. The
+pulse after a stretched low phase is therefore skipped, unless the low phase ends within a few gate
+delays of the other side's limit. In normal operation the skip stays under 0.04 of vdd at every CI
+corner (row ontime_no_skip).
 
 | case | corner and supplies | drain peak |
 |---|---|---|
-| clock stopped with clk_p high | ss_cold / ff_hot | 2.27 V / 2.89 V |
+| clock stopped with clk_p high | ss_cold / ff_hot | 2.27 V / 2.88 V |
 | the same, vpa 0.84 V | ss_cold, vdd 1.08 V | 2.48 V |
-| clk_p low for 3.5 ns, then stopped high, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 3.06 V; 2.98 to 3.12 V over 6 mismatch samples |
-| clock stopped with clk_p low | ss_cold / ff_hot | 2.24 V / 2.87 V |
+| clk_p low for 3.5 ns, then stopped high, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 2.57 V; 2.53 to 2.58 V over 6 mismatch samples |
+| clk_p low for 2.62 ns, then stopped high, 600 mV a side | ff_hot | 2.86 V |
+| clk_p low for 2.74 ns, then stopped high, 600 mV a side | ff, -20 C, vdd 1.32 V, vpa 0.84 V | 2.69 V |
+| both pins stopped at 0 V at a falling zero crossing of clk_p, 600 mV a side | ff_hot | 2.88 V |
+| clock stopped with clk_p low | ss_cold / ff_hot | 2.24 V / 2.86 V |
 | the same, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 2.56 V |
-| the same with en falling 2.5 ns later | ss_cold, top supplies / ff_hot | 2.56 V / 2.87 V |
-| clk_p stopped, clk_n running | ss_cold / ff_hot | 2.24 V / 2.89 V |
+| the same with en falling 2.5 ns later | ss_cold, top supplies / ff_hot | 2.56 V / 2.86 V |
+| clk_p stopped, clk_n running | ss_cold / ff_hot | 2.23 V / 2.89 V |
 | the same, vpa 0.84 V | ss_cold, vdd 1.08 V | 2.43 V |
-| clk_n stopped, clk_p running | ss_cold / ff_hot | 2.22 V / 2.89 V |
+| clk_n stopped, clk_p running | ss_cold / ff_hot | 2.21 V / 2.88 V |
 | the same, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 2.58 V |
-| clock back after 8 periods at the opposite phase, en high | tt | 2.60 V |
+| clock back after 8 periods at the opposite phase, en high | tt | 2.59 V |
 | the same, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 2.62 V |
 | en dropped at four phases of a period | ff_hot | 2.74 V |
 
-The long low phase before a stop is the limit's weak case under mismatch: from 40 samples of the
-limit alone and the macro's slope, the drain there would reach about 3.35 V at three sigma and
-3.3 V at about 2.5 sigma (design notes, the limit under mismatch).
+At ff with the top supplies, at 85 C and at -20 C with 600 mV a side, the drain stays at or under
+2.91 V for a clock that stops high after any low phase from a normal one to past the clock
+monitor's trip, and for a stop at any tenth of the sine's last period (`make clock-stops` on commit
+27d0d6b, doc/clock-stops.md). The highest point is a low phase that ends just before the skip can
+act, where the pulse still follows the other side's limit but both switches were open only
+briefly. Under mismatch such a low phase reads at most 2.95 V at ff, -20 C with the top supplies
+and 2.89 V at ss, -20 C with the top supplies, over 6 samples at two holds each (design notes,
+stretched low phase before a stop).
 
-With the clock stopped, both receiver outputs are at rest within 0.39 ns and carry at most 8.3 mV of
+With the clock stopped, both receiver outputs are at rest within 0.39 ns and carry at most 8.1 mV of
 residual swing (fclkhi bench, every corner). After the clock stops and en falls, the macro reaches
 sleep with no clock (1.41 uA at ff_hot).
 
 The clock monitor flags a receiver output that has held one level for about 4 ns (3.9 ns at tt
-and 4.5 ns at slow, cold and the top supplies in the restart runs). The macro then soft-stops as
-at the end of a burst and ready falls. When the
-clock comes back, the macro waits 24 clocks for the receivers to settle and wakes again by itself:
-the first gate pulse comes 87.4 ns after the clock's return at tt, and ready rises after the
-ring-up count as after en.
+and 4.5 ns at slow, cold and the top supplies in the restart runs, about 3 ns at ff in the fclkhi
+runs). The macro
+then soft-stops as at the end of a burst and ready falls. When the clock comes back, the macro
+waits 24 clocks for the receivers to settle and wakes again by itself: the first gate pulse comes
+87.4 ns after the clock's return at tt, and ready rises after the ring-up count as after en.
 
 What the radio must do around a clock stop:
 
 - Keep the clock running while en falls and for the soft stop after it (about 20 ns). A burst
   ended that way stays at or under 2.74 V at ff_hot (pa and fendrop benches). Stopping the
   synthesiser together with en is the stuck-clock case above, and the on-time limit holds it at
-  2.89 V or under at ff_hot; a stop that leaves the clock high for longer than the limit is always ended by
-  the limit, but the tank then rings down from a hard stop instead of a soft one.
+  2.91 V or under at the fast corner, wherever the sine stops and however long its last low phase
+  lasted; the tank then rings down from a hard stop instead of a soft one.
 - Keep the clock's duty at 50% (Clock input). The limit is set by the low phase before each high
   phase, so a clock whose high phase is longer than its low phase has its pulses cut. With the
   receivers' own duty (high about 70 ps longer than low) the limit's output dips to 0.63 of vdd
   at the end of each pulse at ss_cold, and at ff, -20 C with the top supplies it trims them.
-- Do not hold the clock low for several periods and then stop it high. The limit then follows
-  the other side's limit rather than a normal low phase, and the drain reached 3.06 V at slow,
-  cold and the top supplies for a 3.5 ns low phase, 3.12 V in the worst of 6 mismatch samples.
 - After any interruption of the clock with en high, wait for ready before sending data. The
-  macro restarts by itself, about 90 ns plus the ring-up after the clock is back.
+  macro restarts by itself, about 90 ns plus the ring-up after the clock is back. A low phase
+  longer than the other side's limit also costs the pulse after it.
 
 ## Load mismatch
 
@@ -285,7 +296,7 @@ larger than the class-E design for that point (design notes, load mismatch), and
 | 270 | 40 - j30 | 3.119 V, 11.03 dBm | 3.206 V, 11.22 dBm |
 | 315 | 69.5 - j36.9 | 3.066 V, 12.60 dBm | 3.172 V, 12.88 dBm |
 
-The rows load_mismatch_vd and load_mismatch_vd_cold run the 270 degree point in CI: 3.119 V at ff_hot and 3.206 V at ff, -20 C.
+The rows load_mismatch_vd and load_mismatch_vd_cold run the 270 degree point in CI: 3.120 V at ff_hot and 3.206 V at ff, -20 C.
 
 ## Planted faults
 
@@ -294,7 +305,7 @@ The rows load_mismatch_vd and load_mismatch_vd_cold run the 270 degree point in 
 | drv_en_p_rising_edge | side p enabled on the rising clock edge, in its high phase | logic bench |
 | ontime_sink_units | the on-time limit's source and sink drawn with each other's units, so each capacitor empties faster than it fills | drv bench row oneshot_margin |
 | gate_strap_spacing | the stack's metal1 gate straps drawn 0.13 um from the stripe ends | the kit's DRC (M1.b), signoff/core.toml |
-| shunt_cap_length | the shunt capacitor drawn 50 x 35 um in place of 50 x 50 um | model bench row model_cs (22.7% against at most 10%) |
+| shunt_cap_length | the shunt capacitor drawn 50 x 35 um in place of 50 x 50 um | model bench row model_cs (21.4% against at most 10%) |
 | clkmon_timer_resistor | the clock monitor's ckp-high timer resistor entered as 8.3 um in place of 83 um | frestart row clock_restart_drive: the timer trips every clock, the wake never reruns (110 ns against at most 100) |
 
 The shunt-capacitor slip raises the output power (12.07 dBm at tt), so no output-power row would
@@ -312,7 +323,8 @@ catch it. The model follows it to 0.09 dB.
   currents of a pa run (design notes, current in the straps), not simulated.
 - The load pull runs at ff with the top supplies only, at 85 C and -20 C.
 - `make crossings`, `make mismatch` and `make model-sweeps` were last run before the shunt capacitor
-  was drawn larger and the on-time limit's mirrors enlarged.
+  was drawn larger, the on-time limit's mirrors enlarged and its skip added, and `make load-pull`
+  before the skip; the load pull's worst point runs in CI.
 - The on-time limit's no-cut row runs at the four CI corners only; at ff, -20 C with the top
   supplies it trims each normal pulse (Clock input).
 - Noise is not simulated (ngspice's devices are silent in transient).

@@ -161,7 +161,8 @@ needs an on-time limit that tracks the clock period rather than an RC.
 ### On-time limit
 
 The on-time limit (spice/ontime.spice) is a block of its own on vdd, woken by rx_en together with
-the receivers. Its outputs lim_p and lim_n are the third input of each driver's NAND3. lim falls,
+the receivers. Its outputs lim_p and lim_n are the third input of each driver's NAND3, and skip_p
+and skip_n take a side's enable away after a stretched low phase (see below). lim falls,
 ending that side's gate pulse, once the side's clock has stayed high somewhat longer than it
 stayed low just before, plus the comparator's and the gates' delay. A clock stuck high therefore
 opens its switch a fixed share of the clock's own period after its last rising edge. No RC sets
@@ -515,17 +516,25 @@ in the clock range of the pa burst (clock frequency, 403 MHz).
 
 At three sigma the landed limit's stuck length is 1.637 + 3 x 0.081 = 1.88 ns, 0.24 ns over its
 mean. A 3.9 mV offset on the nmos diode either way moved the fclkhi case by about 1.19 V/ns above
-the nominal on the limit before this work (above), so the three-sigma length implies about 3.35 V,
-0.05 V over the drain limit, and 3.3 V is reached about 2.5 sigma above the mean (1.2 sigma on
-commit fe0b063). The slope was not measured again on the landed sizes. The six samples of the row
-stay at or under 3.12 V.
+the nominal on the limit before this work (above), so without the skip the three-sigma length
+implied about 3.35 V, 0.05 V over the drain limit, and 3.3 V was reached about 2.5 sigma above the
+mean (1.2 sigma on commit fe0b063). The slope was not measured again on these sizes. The six samples of the row
+stayed at or under 3.12 V.
 
-The two ends of the limit are close: the long low phase before a stop at ss, -20 C reaches 3.3 V
-at about 2.5 sigma, and at ff, -20 C normal pulses are already trimmed at the nominal. The window
-between them is set by the receivers' duty and by the comparator's share of the spread. Closing
-both needs a limit that does not follow the receivers' duty (one that integrates over the other
-side's high phase), receivers with an even duty, or a stored phase bounded to one normal low
-phase; none of these is built.
+The skip (stretched low phase before a stop, below) now takes that stuck pulse away. With clk_p low
+for 3.5 ns the n side's limit has fired long before clk_p rises, so the row reads 2.565 V and 2.53
+to 2.58 V over its 6 samples, the n side's own stop (CI run of commit 7ce0475). Only a low phase
+that ends within the skip's window, a few gate delays after the n side's limit, still gives a pulse
+timed on the stored limit, with both switches open for a short time. At ss, -20 C with the top
+supplies holds of 0.15 to 0.3 ns read 2.70 to 2.72 V, and 0.35 ns is skipped (2.55 V); 6 samples
+each at 0.2 and 0.3 ns read 2.52 to 2.89 V (`signoff sim` of a copy of the fclkhi deck at
+ss_cold_top with 600 mV a side on commit 27d0d6b, extracted core). At the slope above, 3.3 V lies
+about six sigma of the limit's spread over the nominal there.
+
+At ff, -20 C normal pulses are already trimmed at the nominal. The margin between a normal pulse
+there and the stuck pulse at ss, -20 C is set by the receivers' duty and by the comparator's share
+of the spread. Widening it needs a limit that does not follow the receivers' duty (one that
+integrates over the other side's high phase) or receivers with an even duty; neither is built.
 
 Trials dropped on the way, each because the limit's corners moved (ontime bench, nominal):
 
@@ -545,6 +554,70 @@ Trials dropped on the way, each because the limit's corners moved (ontime bench,
 
 The limit now draws about 18 uA more than before from vdd (9 in place of 4.5 uA of bias and 18 in
 place of 4.5 uA into the nmos diode, from the sizes).
+
+### Stretched low phase before a stop
+
+A low phase of clk_p that outlasts the n side's limit but ends before the clock monitor's trip,
+followed by a stop with clk_p high, took the drain far over 3.3 V at the fast corner. clk_n is
+high for as long, so lim_n fires first, 1.47 ns after ckn rose at ff_hot, and ends the p side's
+integration. The p side then holds a low phase that is the n side's limit, about 1.2 times a normal
+one, and when clk_p rises its limit lets gp run for 1.79 ns against 1.29 ns for a normal pulse,
+so the currents' ratio enters twice. gp also turns on hard, with dp near 1 V after both switches
+have been open for up to a nanosecond, and p's RFC current reached 59 mA against 43 mA in a plain
+stop high. A stop with both pins at 0 V at a falling zero crossing of clk_p makes the same pattern
+by itself. Both receivers come to rest high, so clk_n's low phase stretches to 1.85 ns and its
+stuck pulse lasts 1.77 ns.
+
+On commit 2908cd3 (fclkhi with 600 mV a side, extracted core) the drain rose from 2.80 V for a
+1.49 ns low phase to 4.270 V for 2.62 ns at ff_hot, and to 3.851 V for 2.74 ns at ff, -20 C with
+the top supplies. It fell again once the monitor tripped before clk_p rose (3.0 ns and longer).
+The zero-crossing stop read 3.425 V at ff_hot. The row clock_low_gap_stuck_vd held only the
+3.5 ns low phase at ss, -20 C with the top supplies, which the monitor ends at ff, and every clock
+stop of the fault benches came at a crest or a trough of the sine. The rows
+clock_low_gap_stuck_vd_fast, clock_low_gap_stuck_vd_fast_cold and clock_zero_stop_vd now hold the
+worst points of that sweep and the zero-crossing stop.
+
+The monitor cannot close this window. A stretched low phase does harm from the other side's limit
+on, 1.47 ns at ff_hot, while a normal half period in the band lasts up to 1.39 ns (370 MHz with the
+receivers' duty), and no RC timer trips between the two over the corners. The limit itself knows
+when a low phase has been stretched, because the other side's limit has then fired while this
+side's clock is still low. Each side now
+has a skip latch that is open while its clock is low and follows the other side's lim through the
+three inverters that already end its integration. Over the next high phase skip holds the side's
+enable low in the control's output buffer (a sg13g2_nor2b_2 in place of the sg13g2_buf_2), so the
+pulse after a stretched low phase is skipped and the switch stays open. The next falling edge of
+the clock opens the latch again, which clears it unless the other side's limit is still low. lim is
+not touched, so a skipped pulse does not stop the other side's integration. The skip adds 28
+devices to the limit and 4 to the control's buffers.
+
+The other side's limit has to have fired a few gate delays before this side's clock rises for the
+latch to catch it: 3 inverters, the latch and the enable buffer, about 0.25 ns at ff. A low phase
+that ends inside that window still gives a pulse timed on the other side's limit, but with the
+switches open for less than the window. That window is now the highest point of the sweep, 2.892 V
+at ff_hot and 2.912 V at ff, -20 C, against 2.88 and 2.81 V for a plain stop high; every longer low
+phase reads 2.86 V at ff_hot and 2.69 V at ff, -20 C, the n side's own stop (`make clock-stops`,
+doc/clock-stops.md).
+
+Two forms were dropped on the way, both because the limit is sensitive to a few fF on its
+inner nodes at ss, -20 C, where the comparator already starts to move at the end of every pulse
+(ontime_no_cut 0.63):
+
+- **A trip output beside lim.** lim from an a21oi_2 with skip as its third input, and a separate
+  small nand for the other side. That nand answered the comparator's partial rise at the end of each
+  pulse at ss_cold, the other side's integration stopped a little earlier every period, and the
+  burst died at about 150 ns (pa at ss_cold: no power).
+- **A set-reset latch on rst and inb.** With its gate inputs on rst and inb the pulses at ss_cold
+  were cut a little more every period until the burst died in the same way. A latch open while the
+  clock is low, with its inputs on in and inb, kept the burst, but the capacitor came out of each low
+  phase 4 mV lower and the pulses at ss_cold were cut to 1324 ps with lim at 0.565 of vdd, against
+  1353 ps and 0.632; the same copy with skip not wired to the control read the same, so the load and
+  not the skip cut them. The latch now has its own 0.3 um inverter on in and no load on inb or rst:
+  1352 ps and 0.627 at ss_cold, and at ff, -20 C with the top supplies 1290.5 ps and 0.394 against
+  1290.7 ps and 0.399 before (pa, `signoff sim` on scratch copies, extracted core).
+
+A row judges the skip in normal operation: skip_p and skip_n must stay under a quarter of vdd in the
+pa bench from vdrv settled to the stop (row ontime_no_skip), half the 0.49 to 0.50 of vdd at which
+the enable buffer switches.
 
 ### Clock monitor
 
@@ -574,8 +647,10 @@ peak is now the stop's own (2.84 V at tt, 3.06 V at ss_cold and 3.10 V at ss, -2
 supplies), and the returning gate pulses are normal (1.37 to 1.57 ns). Gaps of 2, 3 and 5 periods
 at ss, -20 C with the top supplies gave the same 3.10 V (`signoff sim signoff/yamtep.toml frestart
 --corner ss_cold --at vdd=1.32 --at vpa=0.84 --at gap=2,3,5 ...`, commit 320f29b, extracted core).
-With clk_n stopped while clk_p runs, the p side runs through the soft stop and the drain reaches
-3.18 V at ff_hot (fclkone with side = -1). The wake is unchanged (95.4 ns at ss_hot), and the
+With clk_n stopped high while clk_p runs, lim_n stays low once the n side's limit has fired, so
+the p side's skip (stretched low phase before a stop, above) holds its switch open from its next
+high phase on, and the drain reaches 2.88 V at ff_hot (fclkone with side = -1, CI run of commit
+7ce0475). The wake is unchanged (95.4 ns at ss_hot), and the
 monitor's static current while sending lowers the overall efficiency by about 0.4 points.
 
 ## Receivers and sequencer
@@ -1031,6 +1106,15 @@ Each failure met while building the first cut, with its cause and fix.
   current reached 72 mA and the drain rang to 4.6 V (fclkhi at tt). The one-shot's resistor was
   46 um long and its inverter too weak to move the NAND3 quickly. Fix: 34 um and a 2 um/2 um
   inverter, 0.54 T at ff_hot to 1.0 T at ss_cold.
+- **A stretched low phase before a stop overstressed the stack at the fast corner.** clk_p held
+  low past the n side's on-time limit and then stopped high, before the clock monitor tripped, took
+  the drain to 4.27 V at ff_hot and 3.85 V at ff, -20 C with the top supplies, and both pins stopped
+  at a zero crossing to 3.43 V (fclkhi on commit 2908cd3). The stuck pulse followed a stored low
+  phase that was itself the other side's limit. Fix: a skip latch a side that keeps the switch open
+  over the high phase after such a low phase (see "Stretched low phase before a stop").
+- **The skip's first latches cut every pulse at ss_cold.** Gate inputs on the limit's reset chain
+  (rst, inb) shortened the integration, and the limit ended each pulse a little earlier every
+  period until the burst died. Fix: the latch has its own small inverter on the clock.
 - **Receivers ran on after a lost clock.** With the clock stopped, the self-biased receivers rested
   at full gain and the PA's own ground bounce kept them switching near 400 MHz, so the PA went on
   sending (fclkhi at tt 3.57 V, 8.7 mA of vpa current at the end). Fix: a Schmitt squarer with
