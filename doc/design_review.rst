@@ -413,3 +413,9 @@ schematic.
      - A skip latch keeps that pulse's switch open.
      - make clock-stops; three fclkhi rows
      - at most 2.91 V (commit 27d0d6b)
+   * - Q7
+     - Datasheet: pa rows held at 85 mV, every 90 or 180 degree step under 3.2 V.
+     - medium
+     - Clock input narrowed to the runs made.
+     - pa at 85 mV; rising-crossing step
+     - 8.24 dBm; 3.17 V (commit 7ce0475, 27d0d6b)

@@ -90,14 +90,17 @@ fast corner (1.32 V, -40 C) and 0.130 uA at its slow corner (1.08 V, 125 C). Nei
 
 ## Clock input
 
-The receivers start and the pa rows hold at ss_cold down to 85 mV peak a side from the 50 ohm
-source, and do not start at 80 mV. Those runs were made on the schematic core, before the layout
-was merged (`signoff sim signoff/yamtep.toml pa --corner ss_cold --at tclk_amp=0.085`, 9.00 dBm,
-63.2% and 53.3%, wake 97.2 ns).
+The receivers start at ss_cold down to 85 mV peak a side from the 50 ohm source and do not start
+at 80 mV. Below the stated 150 mV the pa rows do not hold: at 85 mV the output power is under
+8.5 dBm on the drawn core (8.24 dBm, `signoff sim signoff/yamtep.toml pa --corner ss_cold
+--samples 0 --at tclk_amp=0.085 --at lpull=0 --at lphase=0` on commit 7ce0475).
 
 The on-time limit times each gate pulse against the clock's own previous half period, so the
 clock's frequency, duty and phase steps matter. `make clock-range` on commit 27d0d6b ran the pa burst
-with the board tuned for 403 MHz (Clock range of the pa burst, extracted core). A point is within when the
+with the board tuned for 403 MHz (Clock range of the pa burst, extracted core), and the step at a
+rising crossing is `signoff sim benches/crossings.toml pa --samples 0 --at lpull=0 --at lphase=0
+--at pstep=180 --at tstep=9.9256e-8` with `--corner ff_cold_top --at temp=-20` and with `--corner
+ff_hot --at temp=85` on the same commit. A point is within when the
 drain stays at or under 3.3 V and the limit's output stays above half of vdd while its clock is
 high, so that no normal pulse is cut.
 
@@ -106,7 +109,8 @@ high, so that no normal pulse is cut.
 | frequency, 50% duty | ff, -20 C, top supplies | 370 to 440 MHz (3.225 V at 370 MHz, 3.406 V at 360 MHz) | 440 MHz only (lim 0.498 of vdd at 428 MHz) |
 | duty, by a common-mode second harmonic | ss_cold | 50 to 55% (2.045 to 2.073 V) | 50% only; at 52.5% (-22 dBc) lim falls to 0.456 of vdd |
 | duty | ff, -20 C, top supplies | 50 to 55% (2.794 to 2.819 V) | none, not even at 50% |
-| phase step of 90 or 180 degrees while sending | ff, -20 C, top supplies / ff_hot | both (3.046 V and 2.885 V / 2.910 V and 2.880 V) | at ff_hot only |
+| phase step of 90 or 180 degrees at a falling crossing of clk_p while sending (lengthens clk_p's high phase, or shortens a phase) | ff, -20 C, top supplies / ff_hot | both (3.046 V and 2.885 V / 2.910 V and 2.880 V) | at ff_hot only |
+| phase step of 180 degrees at a rising crossing of clk_p while sending (lengthens clk_p's low phase) | ff, -20 C, top supplies / ff_hot | 3.167 V / 3.122 V | at ff_hot only |
 
 At ff, -20 C with the top supplies the limit trims the end of every pulse in the band as well: the
 shortest gate pulse is 1290 ps at 403 MHz, against about 1321 ps where nothing cuts, and the
@@ -120,8 +124,9 @@ What the radio must do:
   the fast corner cold with the top supplies.
 - Keep the clock's duty at 50%: hold the common-mode second harmonic at the clock pins well below
   -22 dBc. A longer high phase than low phase has its pulses cut; the drain is not at risk.
-- Change the clock's phase only with en low. A step of 90 or 180 degrees while sending stays at or
-  under 3.2 V on the drain but may cut the pulses around it.
+- Change the clock's phase only with en low. A step while sending may cut the pulses around it.
+  The steps run above stay at or under 3.17 V on the drain at the fast corner, the highest after a
+  180 degree step that lengthens clk_p's low phase; other steps were not run.
 
 ## Test pin
 
