@@ -70,9 +70,9 @@ output, and the kit's OpenROAD flow routes it with no violation and 0.080 ns set
 hold slack. The Verilog-A switch model (model/yamtep_sw.va) takes its parameters from block runs on
 the extracted core at each corner, and its shunt capacitance is held to the drawn 5.45 pF within
 10%. The planted faults are listed in the datasheet. `signoff run signoff/yamtep.toml` ends SIGNOFF
-PASS with every row met; only SIGNOFF PASS is signed off. signoff/pending holds one open item of the
-project's own, outside the rows: the limit's trim of normal pulses at ff, -20 C with the top
-supplies.
+PASS with every row met; only SIGNOFF PASS is signed off. signoff/pending holds two open items of
+the project's own, outside the rows: the limit's trim of normal pulses at ff, -20 C with the top
+supplies, and the CI run's growth with the skip, 23% against the 10% allowed for new rows.
 
 ## Use
 
