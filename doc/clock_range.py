@@ -6,6 +6,7 @@ import sys
 import textwrap
 from pathlib import Path
 
+from doc import runlog
 from measure.mismatch import netlists
 from measure.waves import MeasureError
 
@@ -31,7 +32,6 @@ COMMANDS = [
 FIXED = {"lpull": 0.0, "lphase": 0.0}    # the plain load; temp is each corner's own
 
 RUN = re.compile(r"^pa (\w+)((?: \w+=\S+?)*): (.*)$")
-PAIR = re.compile(r"^(\w+)=(\S+)$")
 
 
 def parse(text):
@@ -49,18 +49,7 @@ def parse(text):
         if len(swept) != 1:
             continue
         (name, value), = swept.items()
-        figures = {}
-        for part in run.group(3).split(", "):
-            pair = PAIR.match(part)
-            try:
-                figures[pair.group(1)] = float(pair.group(2))
-            except (AttributeError, ValueError):
-                figures = None
-                break
-        if figures and all(figure in figures for figure in FIGURES):
-            points[(run.group(1), name, value)] = figures
-        else:
-            points[(run.group(1), name, value)] = run.group(3).strip()
+        points[(run.group(1), name, value)] = runlog.figures(run.group(3), FIGURES)
     if not points:
         raise MeasureError("no clock-range runs in the log")
     return points
@@ -295,18 +284,12 @@ def main(argv):
     if len(argv) != 4:
         print("usage: python3 -m doc.clock_range RUN_FOLDER DOC PLOT", file=sys.stderr)
         return 2
-    run = Path(argv[1])
     try:
-        log = run / "sim.log"
-        if not log.is_file():
-            raise MeasureError(f"no {log}")
-        points = parse(log.read_text(errors="replace"))
+        text, commit = runlog.run_folder(argv[1])
+        points = parse(text)
     except MeasureError as error:
         print(f"doc.clock_range: {error}", file=sys.stderr)
         return 1
-    commit = (run / "commit").read_text().strip() if (run / "commit").is_file() else "unknown"
-    if commit.endswith("-dirty"):
-        commit = commit.removesuffix("-dirty") + " with uncommitted changes"
     root = Path(__file__).resolve().parents[1]
     Path(argv[2]).write_text(document(points, commit, netlists(root / "signoff" / "yamtep.toml")))
     plot(points, argv[3])

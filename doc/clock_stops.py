@@ -6,6 +6,7 @@ import sys
 import textwrap
 from pathlib import Path
 
+from doc import runlog
 from measure.mismatch import netlists
 from measure.waves import MeasureError
 
@@ -24,7 +25,6 @@ COMMANDS = [
 ]
 
 RUN = re.compile(r"^fclkhi (\w+)((?: \w+=\S+?)*): (.*)$")
-PAIR = re.compile(r"^(\w+)=(\S+)$")
 
 
 def parse(text):
@@ -44,18 +44,7 @@ def parse(text):
         if not {"temp", "thold", "stop_phase"} <= set(swept):
             continue
         key = (swept["temp"], round(swept["thold"] * 1e9, 6), swept["stop_phase"])
-        figures = {}
-        for part in run.group(3).split(", "):
-            pair = PAIR.match(part)
-            try:
-                figures[pair.group(1)] = float(pair.group(2))
-            except (AttributeError, ValueError):
-                figures = None
-                break
-        if figures and all(figure in figures for figure in FIGURES):
-            points[key] = figures
-        else:
-            points[key] = run.group(3).strip()
+        points[key] = runlog.figures(run.group(3), FIGURES)
     if not points:
         raise MeasureError("no clock-stop runs in the log")
     return points
@@ -194,18 +183,12 @@ def main(argv):
     if len(argv) != 3:
         print("usage: python3 -m doc.clock_stops RUN_FOLDER DOC", file=sys.stderr)
         return 2
-    run = Path(argv[1])
     try:
-        log = run / "sim.log"
-        if not log.is_file():
-            raise MeasureError(f"no {log}")
-        points = parse(log.read_text(errors="replace"))
+        text, commit = runlog.run_folder(argv[1])
+        points = parse(text)
     except MeasureError as error:
         print(f"doc.clock_stops: {error}", file=sys.stderr)
         return 1
-    commit = (run / "commit").read_text().strip() if (run / "commit").is_file() else "unknown"
-    if commit.endswith("-dirty"):
-        commit = commit.removesuffix("-dirty") + " with uncommitted changes"
     root = Path(__file__).resolve().parents[1]
     Path(argv[2]).write_text(document(points, commit, netlists(root / "signoff" / "yamtep.toml")))
     return 0

@@ -5,6 +5,7 @@ import sys
 import textwrap
 from pathlib import Path
 
+from doc import runlog
 from measure import load_pull
 from measure.mismatch import netlists
 from measure.waves import MeasureError
@@ -18,7 +19,6 @@ FIGURES = ("vd_peak_v", "vdp_steady_peak_v", "vdn_steady_peak_v", "pout_dbm", "e
            "eta_total_pct", "h3_dbc")
 
 RUN = re.compile(r"^pa ff_hot((?: \w+=\S+?)*): (.*)$")
-PAIR = re.compile(r"^(\w+)=(\S+)$")
 
 
 def parse(text):
@@ -32,18 +32,7 @@ def parse(text):
         if "lphase" not in point or float(point.get("lpull", 0)) != 1:
             continue
         key = (float(point.get("temp", 85)), float(point["lphase"]))
-        figures = {}
-        for part in run.group(2).split(", "):
-            pair = PAIR.match(part)
-            try:
-                figures[pair.group(1)] = float(pair.group(2))
-            except (AttributeError, ValueError):
-                figures = None
-                break
-        if figures and all(name in figures for name in FIGURES):
-            points[key] = figures
-        else:
-            points[key] = run.group(2).strip()
+        points[key] = runlog.figures(run.group(2), FIGURES)
     if not points:
         raise MeasureError("no load-pull runs in the log")
     return points
@@ -159,18 +148,12 @@ def main(argv):
     if len(argv) != 4:
         print("usage: python3 -m doc.load_pull RUN_FOLDER DOC PLOT", file=sys.stderr)
         return 2
-    run = Path(argv[1])
     try:
-        log = run / "sim.log"
-        if not log.is_file():
-            raise MeasureError(f"no {log}")
-        points = parse(log.read_text(errors="replace"))
+        text, commit = runlog.run_folder(argv[1])
+        points = parse(text)
     except MeasureError as error:
         print(f"doc.load_pull: {error}", file=sys.stderr)
         return 1
-    commit = (run / "commit").read_text().strip() if (run / "commit").is_file() else "unknown"
-    if commit.endswith("-dirty"):
-        commit = commit.removesuffix("-dirty") + " with uncommitted changes"
     root = Path(__file__).resolve().parents[1]
     Path(argv[2]).write_text(document(points, commit, netlists(root / "signoff" / "yamtep.toml")))
     plot(points, argv[3])
