@@ -115,9 +115,10 @@ make clock-stops # the clock stopped high after each low phase up to past the cl
 - An on-time limit timed by the clock itself opens a switch whose clock stays high a little
   longer than it was low just before (1.03 to 1.11 times the high phase of a square clock over
   the corners), and a side whose low phase outlasts the other side's limit skips its next pulse.
-  A clock that stops at any phase of the sine, after any last low phase, therefore cannot hold
-  the stack on (at most 2.91 V on the drain at the fast corner), and Schmitt-squared receivers
-  stop with the clock instead of running on the macro's own ground bounce.
+  A clock that stops at any tenth of the sine's period, or high after a low phase of any length
+  run up to past the clock monitor's trip, therefore cannot hold the stack on (at most 2.91 V on
+  the drain at the fast corner, `make clock-stops`), and Schmitt-squared receivers stop with the
+  clock instead of running on the macro's own ground bounce.
 - A clock monitor takes a clock lost for about 4 ns as a stop: vdrv soft-stops, ready falls, the
   lost side stays disabled, and the wake reruns once the returning clock has let the receivers
   settle, so a synthesiser that drops out and comes back cannot overstress the stack.
