@@ -563,8 +563,8 @@ high for as long, so lim_n fires first, 1.47 ns after ckn rose at ff_hot, and en
 integration. The p side then holds a low phase that is the n side's limit, about 1.2 times a normal
 one, and when clk_p rises its limit lets gp run for 1.79 ns against 1.29 ns for a normal pulse,
 so the currents' ratio enters twice. gp also turns on hard, with dp near 1 V after both switches
-have been open for up to a nanosecond, and p's RFC current reached 59 mA against 43 mA in a plain
-stop high. A stop with both pins at 0 V at a falling zero crossing of clk_p makes the same pattern
+have been open for up to a nanosecond, and p's RFC current reached 55 mA for a 2.5 ns low phase
+against 46 mA in a plain stop high. A stop with both pins at 0 V at a falling zero crossing of clk_p makes the same pattern
 by itself. Both receivers come to rest high, so clk_n's low phase stretches to 1.85 ns and its
 stuck pulse lasts 1.77 ns.
 
@@ -590,13 +590,16 @@ the clock opens the latch again, which clears it unless the other side's limit i
 not touched, so a skipped pulse does not stop the other side's integration. The skip adds 28
 devices to the limit and 4 to the control's buffers.
 
-The other side's limit has to have fired a few gate delays before this side's clock rises for the
-latch to catch it: 3 inverters, the latch and the enable buffer, about 0.25 ns at ff. A low phase
-that ends inside that window still gives a pulse timed on the other side's limit, but with the
-switches open for less than the window. That window is now the highest point of the sweep, 2.892 V
-at ff_hot and 2.912 V at ff, -20 C, against 2.88 and 2.81 V for a plain stop high; every longer low
-phase reads 2.86 V at ff_hot and 2.69 V at ff, -20 C, the n side's own stop (`make clock-stops`,
-doc/clock-stops.md).
+The other side's limit has to have fired some time before this side's clock rises for the latch to
+catch it, through 3 inverters, the latch and the enable buffer: between 0.17 and 0.27 ns at ff_hot
+and between 0.13 and 0.23 ns at ff, -20 C with the top supplies, from the holds of the sweep below.
+A low phase that ends inside that window still gives a pulse timed on the other side's limit, with
+both switches open for less than the window. The sweep (`make clock-stops`, doc/clock-stops.md)
+puts its highest points at low phases 0.1 ns longer than a normal one: 2.892 V at ff_hot, where
+neither limit fires before the clock's edge, and 2.912 V at ff, -20 C, where the n side's limit
+fires about 30 ps before clk_p rises and the skip does not act yet, against 2.88 and 2.81 V for a
+plain stop high. Every low phase longer than the window reads 2.86 V at ff_hot and 2.69 V at ff,
+-20 C, the n side's own stop.
 
 Two forms were dropped on the way, both because the limit is sensitive to a few fF on its
 inner nodes at ss, -20 C, where the comparator already starts to move at the end of every pulse
