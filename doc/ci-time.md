@@ -126,7 +126,9 @@ same machine with nothing else running, with an empty HOME and CI=true on 8 core
 | 2908cd3, before | 151.8 | 25 min 27 s | core PASS; yamtep PASS, 50 of 50 rows, 4 of 4 faults |
 | 7ce0475, with the skip and the rows | 186.4 | 30 min 20 s | core PASS; yamtep PASS, 54 of 54 rows, 4 of 4 faults |
 
-User time in all was 169.1 and 206.8 CPU-minutes. The whole run grows by 23%, against the 10%
+User time in all was 169.1 and 206.8 CPU-minutes. A clean clone of commit 61ed64a, with the same
+circuits, benches and rows and later documents, ran the same way afterwards: green in 28 min 39 s,
+182.4 transient CPU-minutes, with every figure of doc/results.md unchanged. The whole run grows by 23%, against the 10%
 allowed for new rows, so the budget is missed and stands in signoff/pending. The three new fclkhi
 runs cost about 7 CPU-minutes at that bench's average. The rest is the skip's devices: the pa and
 fgap benches at tt, run side by side on the idle machine with `-j 1` (`signoff sim`, extracted
