@@ -196,10 +196,11 @@ def figures(data):
 
     # the skip must stay low in normal operation, or it would take a pulse away
     skipped = []
+    quiet_run = run & outside_step(time, step, period)
     for name in ("skipp", "skipn"):
         if name not in data:
             raise MeasureError(f"pa.txt lacks {name}")
-        skipped.append(data[name][run & outside_step(time, step, period)].max() / vdd)
+        skipped.append(data[name][quiet_run].max() / vdd)
 
     return {
         "pout_dbm": waves.dbm(pout),
