@@ -161,6 +161,7 @@ CLOCK_STOPS_OUT  ?= build/clock-stops
 CLOCK_STOPS_JOBS ?= 2
 CLOCK_STOPS_HOLDS  := 0e-9,0.1e-9,0.2e-9,0.3e-9,0.4e-9,0.5e-9,0.75e-9,1e-9,1.25e-9,1.5e-9,1.75e-9,2e-9
 CLOCK_STOPS_PHASES := 0,0.1,0.2,0.25,0.3,0.4,0.5,0.6,0.7,0.75,0.8,0.9
+CLOCK_STOPS_DROPOUTS := $(shell $(PYTHON) -c "from doc.clock_stops import DROPOUT_HOLDS_NS as h; print(','.join(f'{x:g}e-9' for x in h))")
 CLOCK_STOPS_SIM     = $(SIGNOFF) sim signoff/yamtep.toml fclkhi --corner ff_hot --samples 0 \
                       -j $(CLOCK_STOPS_JOBS) --at temp=85,-20 --at vdd=1.32 --at vpa=0.84 --at tclk_amp=0.6
 
@@ -171,7 +172,9 @@ clock-stops: all
 	  --out $(CLOCK_STOPS_OUT)/hold > $(CLOCK_STOPS_OUT)/hold.log 2>&1
 	-$(CLOCK_STOPS_SIM) --at thold=0 --at stop_phase=$(CLOCK_STOPS_PHASES) \
 	  --out $(CLOCK_STOPS_OUT)/phase > $(CLOCK_STOPS_OUT)/phase.log 2>&1
-	cat $(addprefix $(CLOCK_STOPS_OUT)/,hold.log phase.log) > $(CLOCK_STOPS_OUT)/sim.log
+	-$(subst fclkhi,fdropout,$(CLOCK_STOPS_SIM)) --at thold=$(CLOCK_STOPS_DROPOUTS) \
+	  --out $(CLOCK_STOPS_OUT)/dropout > $(CLOCK_STOPS_OUT)/dropout.log 2>&1
+	cat $(addprefix $(CLOCK_STOPS_OUT)/,hold.log phase.log dropout.log) > $(CLOCK_STOPS_OUT)/sim.log
 	$(PYTHON) -m doc.clock_stops $(CLOCK_STOPS_OUT) doc/clock-stops.md
 
 clean:

@@ -51,7 +51,7 @@ rdn vpa dn 71
 * CLOCK LOADS AS IN THE MACRO
 * ckp also clocks the control, whose input buffer is a sg13g2_buf_1, and both feed the clock monitor.
 xbclk clk_b ckp vdd 0 sg13g2_buf_1
-xmon ckp ckn vdd lost_p lost_n vdd 0 clkmon
+xmon ckp ckn vdd vdd skip_p skip_n lost_p lost_n vdd 0 clkmon
 xwlostp lost_p 0 cparasitic c=10f
 xwlostn lost_n 0 cparasitic c=10f
 xwckp ckp 0 cparasitic c=20f

@@ -40,7 +40,7 @@ vsont vdd vdd_ont 0
 xrxp clk_p ckp rx_en vdd_rx vss clkrx
 xrxn clk_n ckn rx_en vdd_rx vss clkrx
 xseq en rst_n drv_on vdd_seq vss vdrv rx_en rx_ok seq
-xmon ckp ckn rx_en lost_p lost_n vdd_mon vss clkmon
+xmon ckp ckn rx_en drv_on skip_p skip_n lost_p lost_n vdd_mon vss clkmon
 xctl ckp en rst_n rx_ok lost_p lost_n skip_p skip_n tm1 tm0 drv_en_p drv_en_n drv_on det_en sel_det sel_rep ready vdd_ctl vss ctrl
 xont ckp ckn rx_en lim_p lim_n skip_p skip_n vdd_ont vss ontime
 xcore ckp ckn drv_en_p drv_en_n lim_p lim_n dp dn vdrv vss core

@@ -13,38 +13,53 @@ from measure.waves import MeasureError
 DRAIN_LIMIT_V = 3.3
 F0 = 403e6
 HOLDS_NS = [0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0]
+# 0.1 ns steps to 1.3 ns, then 0.03 ns steps over the 0.3 ns before the monitor's trip and past it
+DROPOUT_HOLDS_NS = ([round(0.1 * step, 2) for step in range(14)]
+                    + [round(1.33 + 0.03 * step, 2) for step in range(20)] + [2.0])
+WHOLE_PULSE_PS = 500
 PHASES = [0, 0.1, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.75, 0.8, 0.9]
 TEMPERATURES = [85.0, -20.0]
 FIGURES = ("vd_peak_v", "ivpa_peak_ma")
+DROPOUT_FIGURES = ("vd_peak_v", "gate_min_ps")
 FIXED = {"vdd": 1.32, "vpa": 0.84, "tclk_amp": 0.6}
 PLAIN = ("signoff sim signoff/yamtep.toml fclkhi --corner ff_hot --samples 0 -j 2 --at temp=85,-20 "
          "--at vdd=1.32 --at vpa=0.84 --at tclk_amp=0.6")
 COMMANDS = [
     f"{PLAIN} --at stop_phase=0.25 --at thold=" + ",".join(f"{hold:g}e-9" for hold in HOLDS_NS),
     f"{PLAIN} --at thold=0 --at stop_phase=" + ",".join(f"{phase:g}" for phase in PHASES),
+    PLAIN.replace(" fclkhi ", " fdropout ") + " --at thold="
+    + ",".join(f"{hold:g}e-9" for hold in DROPOUT_HOLDS_NS),
 ]
+DROPOUT = "dropout"
 
-RUN = re.compile(r"^fclkhi (\w+)((?: \w+=\S+?)*): (.*)$")
+RUN = re.compile(r"^(fclkhi|fdropout) (\w+)((?: \w+=\S+?)*): (.*)$")
 
 
 def parse(text):
-    """{(temp, thold in ns, stop_phase): figures, or the failure as a string} from signoff's lines."""
+    """{(temp, thold in ns, stop_phase): figures, or the failure as a string} from signoff's lines.
+    A dropout run's key has DROPOUT in place of the stop phase."""
     points = {}
     for line in text.splitlines():
         run = RUN.match(line)
-        if not run or run.group(1) != "ff_hot":
+        if not run or run.group(2) != "ff_hot":
             continue
         try:
             swept = {name: float(value) for name, value in
-                     (word.split("=", 1) for word in run.group(2).split())}
+                     (word.split("=", 1) for word in run.group(3).split())}
         except ValueError:
             raise MeasureError(f"unreadable point in the log: {line[:160]}") from None
         if any(swept.get(name) != value for name, value in FIXED.items()):
             continue
+        if run.group(1) == "fdropout":
+            if not {"temp", "thold"} <= set(swept):
+                continue
+            key = (swept["temp"], round(swept["thold"] * 1e9, 6), DROPOUT)
+            points[key] = runlog.figures(run.group(4), DROPOUT_FIGURES)
+            continue
         if not {"temp", "thold", "stop_phase"} <= set(swept):
             continue
         key = (swept["temp"], round(swept["thold"] * 1e9, 6), swept["stop_phase"])
-        points[key] = runlog.figures(run.group(3), FIGURES)
+        points[key] = runlog.figures(run.group(4), FIGURES)
     if not points:
         raise MeasureError("no clock-stop runs in the log")
     return points
@@ -70,19 +85,26 @@ def stop_level(phase):
 def cells(entry):
     if isinstance(entry, str):
         return "- | -"
+    if "gate_min_ps" in entry:
+        return f"{entry['vd_peak_v']:.3f} | {entry['gate_min_ps']:.0f}"
     return f"{entry['vd_peak_v']:.3f} | {entry['ivpa_peak_ma']:.1f}"
 
 
 def result(entries):
     if any(isinstance(entry, str) for entry in entries):
         return "miss: run failed"
+    misses = []
     if any(entry["vd_peak_v"] > DRAIN_LIMIT_V for entry in entries):
-        return f"miss: drain over {DRAIN_LIMIT_V:g} V"
-    return "within"
+        misses.append(f"drain over {DRAIN_LIMIT_V:g} V")
+    if any(entry.get("gate_min_ps", WHOLE_PULSE_PS) < WHOLE_PULSE_PS for entry in entries):
+        misses.append("a gate pulse cut")
+    return "miss: " + ", ".join(misses) if misses else "within"
 
 
 HEAD = ("85 C: drain peak (V) | 85 C: vpa current peak (mA) | -20 C: drain peak (V) | "
         "-20 C: vpa current peak (mA) | result |")
+DROPOUT_HEAD = ("85 C: drain peak (V) | 85 C: shortest gate pulse (ps) | -20 C: drain peak (V) | "
+                "-20 C: shortest gate pulse (ps) | result |")
 RULE = "---|---|---|---|---|"
 
 
@@ -112,9 +134,15 @@ def summary(points, keys, describe):
         return "No run of this table gave figures."
     temp, key, entry = top
     text = f"The highest drain peak is {entry['vd_peak_v']:.3f} V, at {temp:g} C {describe(*key)}."
+    ran = [points[(temp,) + key] for temp in TEMPERATURES for key in keys
+           if isinstance(points.get((temp,) + key), dict)]
+    pulses = [entry["gate_min_ps"] for entry in ran if "gate_min_ps" in entry]
+    if pulses:
+        text += f" The shortest gate pulse after a dropout is {min(pulses):.0f} ps."
     misses = sum(1 for temp in TEMPERATURES for key in keys
                  if not isinstance(points.get((temp,) + key), dict)
-                 or points[(temp,) + key]["vd_peak_v"] > DRAIN_LIMIT_V)
+                 or points[(temp,) + key]["vd_peak_v"] > DRAIN_LIMIT_V
+                 or points[(temp,) + key].get("gate_min_ps", WHOLE_PULSE_PS) < WHOLE_PULSE_PS)
     if misses:
         text += f" {misses} of {len(keys) * len(TEMPERATURES)} points are misses."
     else:
@@ -132,9 +160,9 @@ def document(points, commit, netlist):
     parts = [
         "# Clock stops at the fast corner",
         paragraph("This file is generated by `make clock-stops` (doc/clock_stops.py); do not edit it by hand."),
-        paragraph(f"The figures come from the fclkhi bench at commit {commit}, run {netlist}. The "
+        paragraph(f"The figures come from the fclkhi and fdropout benches at commit {commit}, run {netlist}. The "
                   "clock runs at 403 MHz with 600 mV peak a side from 50 ohm, en stays high, and the "
-                  "clock stops about 50 periods into the burst. Both runs are at ff with vdd 1.32 V and "
+                  "clock stops or drops out about 50 periods into the burst. All runs are at ff with vdd 1.32 V and "
                   "vpa 0.84 V, at 85 C and at -20 C. The drain peak is the highest voltage on either "
                   "drain over the run, and the vpa current peak the highest current from the drain "
                   f"supply into both RFCs. A point is within when both temperatures stay at or under "
@@ -173,6 +201,24 @@ def document(points, commit, netlist):
               "\n".join(["| stop phase (period) | clk_p at the stop (share of the amplitude) | " + HEAD,
                          "|---|---|" + RULE] + lines),
               paragraph(summary(points, phase_keys, lambda hold, phase: f"for a stop at {phase:g} of a period"))]
+
+    dropout_keys = [(hold, DROPOUT) for hold in DROPOUT_HOLDS_NS]
+    lines, failures = table(points, [(f"{hold:g} | {low_phase_ns(hold):.2f}", key)
+                                     for hold, key in zip(DROPOUT_HOLDS_NS, dropout_keys)],
+                            lambda hold, phase: f"dropout with a hold of {hold:g} ns")
+    failed += failures
+    parts += ["## Long low phase, then the clock goes on",
+              paragraph("The fdropout bench holds clk_p's sine at its trough for the hold given, about "
+                        "50 periods into the burst, and both sines then go on from there, so the clock "
+                        "comes back after a dropout that may be shorter than the monitor's trip. The "
+                        "shortest gate pulse is the narrowest pulse on either switch's gate, at half its "
+                        "own peak, from the period before the dropout to the end of the run. A pulse "
+                        f"under {WHOLE_PULSE_PS} ps is one that an enable cut after it had begun, and a "
+                        "miss."),
+              "\n".join(["| hold (ns) | low phase of clk_p (ns) | " + DROPOUT_HEAD, "|---|---|" + RULE]
+                        + lines),
+              paragraph(summary(points, dropout_keys,
+                                lambda hold, phase: f"after a dropout with a hold of {hold:g} ns"))]
 
     if failed:
         parts += ["## Failed runs", "\n".join(failed)]

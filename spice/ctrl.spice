@@ -30,8 +30,12 @@ adac [d_drv_en_p d_drv_en_n d_drv_on d_det_en d_sel_det d_sel_rep d_ready]
 
 * OUTPUT BUFFERS
 * The on-time limit's skip takes a side's enable away for the high phase after a stretched low one.
+* The skip's leg has an nmos of 4 um beside the buffer's own: drv_en carries the driver's input and
+* wiring, about 28 fF, and a skip must take it down before the driver's gate moves.
 xodrvp drv_en_p skip_p drv_en_p_l vdd vss sg13g2_nor2b_2 $ NAND input and 10 fF wire
 xodrvn drv_en_n skip_n drv_en_n_l vdd vss sg13g2_nor2b_2 $ NAND input and 10 fF wire
+xokp drv_en_p skip_p vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ the skip's leg: the nor's pmos stack is off while skip is high
+xokn drv_en_n skip_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xodrvon drv_on drv_on_l vdd vss sg13g2_buf_1 $ sequencer input
 xodet det_en det_en_l vdd vss sg13g2_buf_1
 xosdet sel_det sel_det_l vdd vss sg13g2_buf_1

@@ -101,13 +101,26 @@ xlim lim cmp ind vdd vss sg13g2_nand2_2
 
 * SKIP
 * A low phase that outlasts the other side's limit has been stretched, and the pulse after it would
-* follow that limit rather than a normal low phase. The latch is open while the clock is low and
-* takes the other side's lim through its three inverters; over the next high phase skip holds the
+* follow that limit rather than a normal low phase. The skip latch is open while the clock is low
+* and takes the other side's lim through five inverters; over the next high phase skip holds the
 * side's enable low in the control's buffer. lim is left alone, so a skipped pulse does not stop the
-* other side's integration. The latch has its own small inverter on in, because a few fF more on inb
-* or rst lengthen the reset pulse and the limit then trims normal pulses at ss, -20 C.
-xskin_n in_l in vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1         $ small, so the receiver barely sees it
-xskin_p in_l in vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
-xsks skip_b in_l other_b skip vdd vss sg13g2_a21oi_1
-xskr skip in_l other2 skip_b vdd vss sg13g2_a21oi_1
+* other side's integration. The five inverters keep a lim that trims a normal pulse at ff, -20 C
+* (it falls about 30 ps before this side's clock rises) out of the latch.
+* The latch is a pair of inverters with strong nmos and weak pmos, set and cleared by nmos stacks
+* that in_l opens while the clock is low. Its set node skx falls through the strong stack and feeds
+* the output inverter straight, and skip leaves the block through an inverter of its own, so a set
+* reaches the control's buffer in two gate delays and cannot start once the clock has risen: the
+* enable falls before the driver's gate moves or not at all (design notes, clock dropout).
+xskin in_l in vdd vss sg13g2_inv_1                              $ closes the latch one gate after in rises
+xoth4 other3 other_b vdd vss sg13g2_inv_1
+xoth5 other4 other3 vdd vss sg13g2_inv_1                        $ the fifth inverter: high once the other side's limit has fired
+xss1 skx in_l skn1 vss sg13_lv_nmos w=1u l=0.13u ng=1           $ set: in low and the other side's limit fired
+xss2 skn1 other4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1         $ the stack beats the 0.5 um pmos three to one
+xsr1 skxb in_l skn2 vss sg13_lv_nmos w=1u l=0.13u ng=1          $ clear: in low and the other side's limit high
+xsr2 skn2 other3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsan skxb skx vss vss sg13_lv_nmos w=1u l=0.13u ng=1            $ strong nmos: the pair decides in a few ps
+xsap skxb skx vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1          $ weak pmos, so the stacks can flip it
+xsbn skx skxb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsbp skx skxb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xsko skip skx vdd vss sg13g2_inv_2                              $ drives the wire and the buffer's skip leg
 .ends ontime_side

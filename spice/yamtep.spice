@@ -12,7 +12,7 @@ xseq en rst_n drv_on vdd vss vdrv rx_en rx_ok seq
 xctl ckp en rst_n rx_ok lost_p lost_n skip_p skip_n tm1 tm0 drv_en_p drv_en_n drv_on det_en sel_det sel_rep ready vdd vss ctrl
 
 * CLOCK MONITOR
-xmon ckp ckn rx_en lost_p lost_n vdd vss clkmon
+xmon ckp ckn rx_en drv_on skip_p skip_n lost_p lost_n vdd vss clkmon
 
 * ON-TIME LIMIT
 xont ckp ckn rx_en lim_p lim_n skip_p skip_n vdd vss ontime
