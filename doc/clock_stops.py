@@ -13,8 +13,9 @@ from measure.waves import MeasureError
 DRAIN_LIMIT_V = 3.3
 F0 = 403e6
 HOLDS_NS = [0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0]
-# 0.1 ns steps to 1.3 ns, then 0.03 ns steps over the 0.3 ns before the monitor's trip and past it
-DROPOUT_HOLDS_NS = ([round(0.1 * step, 2) for step in range(14)]
+# 0.1 ns steps to 1.3 ns, then 0.03 ns steps over the 0.3 ns before the monitor's trip and past it;
+# a hold of 0 is no dropout, and the hold table's first line is that burst
+DROPOUT_HOLDS_NS = ([round(0.1 * step, 2) for step in range(1, 14)]
                     + [round(1.33 + 0.03 * step, 2) for step in range(20)] + [2.0])
 WHOLE_PULSE_PS = 500
 PHASES = [0, 0.1, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.75, 0.8, 0.9]

@@ -6,6 +6,8 @@ import numpy as np
 from measure import pa, waves
 from measure.waves import MeasureError
 
+STRETCH = 20e-12     # a dropout's low phase is longer than the median low phase by at least this
+
 
 def dropout_start(time, clock):
     """Start of the longest low phase of the clock source: the rising crossing before it."""
@@ -19,7 +21,7 @@ def dropout_start(time, clock):
         raise MeasureError("clock source never rises after a fall")
     longest, fall = max(lows)
     period = float(np.median(np.diff(rises)))
-    if longest < 0.55 * period:
+    if longest < float(np.median([low for low, _ in lows])) + STRETCH:
         raise MeasureError("no low phase longer than a normal one")
     return fall - 0.5 * period
 

@@ -52,7 +52,7 @@ def test_dropout_table_marks_the_drain_and_cut_pulses():
     assert found[(-20.0, 1.6, "dropout")]["gate_min_ps"] == pytest.approx(178)
     text = document.document(found, "abc1234", "on the schematic")
     assert "| 1.6 | 2.84 | 3.200 | 1180 | 3.950 | 178 | miss: drain over 3.3 V, a gate pulse cut |" in text
-    assert "| 0 | 1.24 | 2.700 | 1250 | 2.600 | 1260 | within |" in text
+    assert "| 0.1 | 1.34 | 2.700 | 1250 | 2.600 | 1260 | within |" in text
     assert "| 0.6 | 1.84 | - | - | 3.000 | 240 | miss: run failed |" in text
     assert "- 85 C, dropout with a hold of 0.6 ns: no line for this point in the log" in text
     words = " ".join(text.split())

@@ -47,6 +47,10 @@ def test_runt_before_the_dropout_is_not_counted():
     assert dropout.figures(data)["gate_min_ps"] == pytest.approx(1250, abs=5)
 
 
+def test_short_dropout_is_found():
+    assert dropout.figures(case(runt_ps=240, hold=0.1e-9))["gate_min_ps"] == pytest.approx(240, abs=5)
+
+
 def test_clock_without_a_dropout_fails():
     data = case(hold=0.0)
     with pytest.raises(MeasureError):
