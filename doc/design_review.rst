@@ -419,3 +419,9 @@ schematic.
      - Clock input narrowed to the runs made.
      - pa at 85 mV; rising-crossing step
      - 8.24 dBm; 3.17 V (commit 7ce0475, 27d0d6b)
+   * - Q8
+     - A clock dropout under the monitor's trip, then going on: 3.95 V at ff, -20 C.
+     - high
+     - The skip decides before the driver moves; a skip while sending stops the burst.
+     - make clock-stops; three fdropout rows
+     - at most 3.19 V (commit 01a3dab)

@@ -109,16 +109,17 @@ xlim lim cmp ind vdd vss sg13g2_nand2_2
 * The latch is a pair of inverters with strong nmos and weak pmos, set and cleared by nmos stacks
 * that in_l opens while the clock is low. Its set node skx falls through the strong stack and feeds
 * the output inverter straight, and skip leaves the block through an inverter of its own, so a set
-* reaches the control's buffer in two gate delays and cannot start once the clock has risen: the
-* enable falls before the driver's gate moves or not at all (design notes, clock dropout).
+* reaches the control's buffer in two gate delays and cannot start once in_l has fallen, one gate
+* after the clock's edge: the enable falls before the driver's gate moves or not at all (design
+* notes, clock dropout).
 xskin in_l in vdd vss sg13g2_inv_1                              $ closes the latch one gate after in rises
 xoth4 other3 other_b vdd vss sg13g2_inv_1
 xoth5 other4 other3 vdd vss sg13g2_inv_1                        $ the fifth inverter: high once the other side's limit has fired
 xss1 skx in_l skn1 vss sg13_lv_nmos w=1u l=0.13u ng=1           $ set: in low and the other side's limit fired
-xss2 skn1 other4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1         $ the stack beats the 0.5 um pmos three to one
+xss2 skn1 other4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1         $ two 1 um nmos in series outdrive the 0.5 um pmos
 xsr1 skxb in_l skn2 vss sg13_lv_nmos w=1u l=0.13u ng=1          $ clear: in low and the other side's limit high
 xsr2 skn2 other3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xsan skxb skx vss vss sg13_lv_nmos w=1u l=0.13u ng=1            $ strong nmos: the pair decides in a few ps
+xsan skxb skx vss vss sg13_lv_nmos w=1u l=0.13u ng=1            $ strong nmos, so the pair resolves quickly
 xsap skxb skx vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1          $ weak pmos, so the stacks can flip it
 xsbn skx skxb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xsbp skx skxb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1

@@ -23,7 +23,7 @@ and the thick-oxide cascode blocks the stack in sleep.
 
 ## Results
 
-Every figure below is from the CI run of commit 7ce0475 on a clean clone (`.ci/run`, which runs
+Every figure below is from the CI run of commit 01a3dab on a clean clone (`.ci/run`, which runs
 `signoff run` on signoff/core.toml and signoff/yamtep.toml), over the corners tt, ss_cold, ss_hot
 and ff_hot. The switch core is simulated from its extracted layout in every bench that contains
 it; the other blocks are schematics. doc/results.md has every row per corner, and
@@ -33,15 +33,15 @@ doc/datasheet.md the datasheet.
 |---|---|---|
 | output power at tt | at least 10 dBm | 11.40 dBm |
 | output power | at least 8.5 dBm | 9.93 dBm (ss_hot) |
-| drain efficiency | at least 55% | 64.5% (ss_hot) |
+| drain efficiency | at least 55% | 64.4% (ss_hot) |
 | overall efficiency | at least 40% | 56.1% (ss_hot) |
-| drain peak over a burst, ff_hot | at most 3.3 V | 2.73 V |
+| drain peak over a burst, ff_hot | at most 3.3 V | 2.74 V |
 | wake to within 1 dB | at most 150 ns | 95.4 ns (ss_hot) |
-| powered-down current, ff_hot | at most 10 uA | 1.39 uA |
-| supply power at tt | at most 36 mW | 22.84 mW |
-| test-pin error | at most 1 dB | 0.340 dB (ss_cold) |
-| test-pin error under mismatch, 20 samples | at most 1 dB | 0.241 dB |
-| third harmonic (stretch) | -25 dBc or lower | -35.4 dBc (ss_cold) |
+| powered-down current, ff_hot | at most 10 uA | 1.43 uA |
+| supply power at tt | at most 36 mW | 22.85 mW |
+| test-pin error | at most 1 dB | 0.341 dB (ss_cold) |
+| test-pin error under mismatch, 20 samples | at most 1 dB | 0.182 dB |
+| third harmonic (stretch) | -25 dBc or lower | -35.3 dBc (ss_cold) |
 | receiver start | at most 60 ns | 26.3 ns (ss_hot) |
 | receiver loop phase margin | at least 60 deg | 90.4 deg (ss_cold) |
 | Verilog-A model against transistors, output power | at most 0.5 dB | 0.458 dB (ss_cold) |
@@ -51,13 +51,16 @@ bounds every clock stop, and a side whose low phase outlasts the other side's li
 pulse. The drain stays at or under 2.89 V in every clock-stop row, at ss_cold and ff_hot and at
 the top supplies, among them a clock held low past the other side's limit before a stop high (2.86 V
 at ff_hot, 2.69 V at ff, -20 C) and both pins stopped at a zero crossing (2.88 V), and at or under
-2.58 V over six mismatch samples of a long low phase at ss, -20 C with the top supplies. Outside
-CI, at ff with the top supplies, every low phase up to past the clock monitor's trip and every
-tenth of the sine's period at which the clock stops keep the drain at or under 2.91 V (`make
-clock-stops`). The drain stays at or under 2.62 V when the clock comes back after a gap with en
+2.64 V over six mismatch samples of a long low phase at ss, -20 C with the top supplies. A clock
+that drops out under the clock monitor's trip and then goes on reads 2.86 V at ff_hot and 2.69 V
+at ff, -20 C, and no gate pulse after it is cut (1294 ps at the shortest). Outside CI, at ff with
+the top supplies, every low phase up to past the clock monitor's trip and every tenth of the sine's
+period at which the clock stops keep the drain at or under 2.91 V, and a dropout of any such length
+with the clock going on at or under 3.19 V (`make clock-stops`). The drain stays at or under 2.61 V
+when the clock comes back after a gap with en
 high, and the rerun wake's first gate pulse comes 87.4 ns after the clock's return. The limit
-outlasts the longest normal gate pulse by at least 1.139 times in the drv bench (1.105 under
-mismatch at tt), in the macro its output stays above 0.63 of vdd while its clock is high and the skip under
+outlasts the longest normal gate pulse by at least 1.139 times in the drv bench (1.102 under
+mismatch at tt), in the macro its output stays above 0.62 of vdd while its clock is high and the skip under
 0.04 of vdd at the four CI corners. At ff, -20 C with the top supplies, outside CI, the limit trims
 each normal pulse by about 30 ps (`make clock-range`, design notes). With the load on the VSWR 2:1
 circle the drain reaches 3.12 V at ff_hot and 3.21 V at ff, -20 C with the top supplies, with the
@@ -70,9 +73,9 @@ output, and the kit's OpenROAD flow routes it with no violation and 0.080 ns set
 hold slack. The Verilog-A switch model (model/yamtep_sw.va) takes its parameters from block runs on
 the extracted core at each corner, and its shunt capacitance is held to the drawn 5.45 pF within
 10%. The planted faults are listed in the datasheet. `signoff run signoff/yamtep.toml` ends SIGNOFF
-PASS with every row met; only SIGNOFF PASS is signed off. signoff/pending holds two open items of
+PASS with every row met; only SIGNOFF PASS is signed off. signoff/pending holds one open item of
 the project's own, outside the rows: the limit's trim of normal pulses at ff, -20 C with the top
-supplies, and the CI run's growth with the skip, 23% against the 10% allowed for new rows.
+supplies.
 
 ## Use
 
@@ -114,14 +117,17 @@ make clock-stops # the clock stopped high after each low phase up to past the cl
   stays under 3.3 V through wake, stop, and a lost clock, and the cascode blocks the stack in sleep.
 - An on-time limit timed by the clock itself opens a switch whose clock stays high a little
   longer than it was low just before (1.03 to 1.11 times the high phase of a square clock over
-  the corners), and a side whose low phase outlasts the other side's limit skips its next pulse.
-  A clock that stops at any tenth of the sine's period, or high after a low phase of any length
-  run up to past the clock monitor's trip, therefore cannot hold the stack on (at most 2.91 V on
-  the drain at the fast corner, `make clock-stops`), and Schmitt-squared receivers stop with the
-  clock instead of running on the macro's own ground bounce.
-- A clock monitor takes a clock lost for about 4 ns as a stop: vdrv soft-stops, ready falls, the
-  lost side stays disabled, and the wake reruns once the returning clock has let the receivers
-  settle, so a synthesiser that drops out and comes back cannot overstress the stack.
+  the corners), and a side whose low phase outlasts the other side's limit skips its next pulse,
+  deciding before the driver's gate moves. A clock that stops at any tenth of the sine's period,
+  or high after a low phase of any length run up to past the clock monitor's trip, therefore
+  cannot hold the stack on (at most 2.91 V on the drain at the fast corner, `make clock-stops`),
+  and Schmitt-squared receivers stop with the clock instead of running on the macro's own ground
+  bounce.
+- A clock monitor takes a clock lost for about 4 ns, or a skipped pulse while sending, as a stop:
+  vdrv soft-stops, ready falls, the lost side stays disabled, and the wake reruns once the
+  returning clock has let the receivers settle, so a synthesiser that drops out for any time and
+  comes back cannot overstress the stack (at most 3.19 V on the drain at the fast corner,
+  `make clock-stops`).
 - The class-E network is the parallel-circuit (finite DC feed) form, solved numerically with the
   Q = 40 passives and the stack's on-resistance.
 - The test pin reads a full-wave peak detector against an identical unpowered replica biased at the

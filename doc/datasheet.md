@@ -4,7 +4,7 @@ YAMTEP is a fully differential class-E power amplifier macro for the 403 MHz imp
 (402-405 MHz) in IHP SG13G2. It delivers 10 dBm into 50 ohm differential from a 0.8 V drain supply,
 sleeps at about 1 uA and wakes in under 100 ns. A DC test pin predicts the output power.
 
-Every figure below is from the CI run of `.ci/run` on a clean clone of commit 7ce0475, with the
+Every figure below is from the CI run of `.ci/run` on a clean clone of commit 01a3dab, with the
 switch core simulated from its extracted layout and the other blocks from their schematics, on the
 board of benches/board.spice (Q = 40 inductors, lattice balun), unless a line names another run.
 The figures of the Verilog-A model say so where they appear.
@@ -39,22 +39,22 @@ Corners: tt (1.2 V, vpa 0.8 V, 27 C), ss_cold (ss, 1.08 V, 0.76 V, -20 C), ss_ho
 | figure | tt | ss_cold | ss_hot | ff_hot | limit | margin |
 |---|---|---|---|---|---|---|
 | output power (dBm) | 11.40 | 10.16 | 9.93 | 11.99 | at least 10 at tt, 8.5 at every corner | 1.40 dB at tt, 1.43 dB |
-| drain efficiency (%) | 69.6 | 67.5 | 64.5 | 67.8 | at least 55 | 9.5 points |
+| drain efficiency (%) | 69.5 | 67.5 | 64.4 | 67.8 | at least 55 | 9.4 points |
 | overall efficiency (%) | 60.4 | 58.8 | 56.1 | 57.9 | at least 40 | 16.1 points |
-| supply power (mW) | 22.84 |  |  |  | at most 36 at tt | 13.16 mW |
-| drain peak over a burst (V) |  |  |  | 2.73 | at most 3.3 at ff_hot | 0.57 V |
+| supply power (mW) | 22.85 |  |  |  | at most 36 at tt | 13.15 mW |
+| drain peak over a burst (V) |  |  |  | 2.74 | at most 3.3 at ff_hot | 0.56 V |
 | wake, en to within 1 dB (ns) | 75.0 | 94.4 | 95.4 | 63.9 | at most 150 | 54.6 ns |
-| third harmonic (dBc) | -39.8 | -35.4 | -36.0 | -41.2 | -25 or lower (stretch) | 10.4 dB |
-| test-pin error (dB) | 0.001 | 0.340 | 0.080 | 0.204 | at most 1 | 0.660 dB |
+| third harmonic (dBc) | -39.8 | -35.3 | -36.0 | -41.2 | -25 or lower (stretch) | 10.3 dB |
+| test-pin error (dB) | 0.001 | 0.341 | 0.079 | 0.205 | at most 1 | 0.659 dB |
 | receiver start (ns) | 18.4 | 26.1 | 26.3 | 15.7 | at most 60 | 33.7 ns |
 | receiver loop phase margin (deg) | 100.1 | 90.4 | 92.3 | 100.7 | at least 60 | 30.4 deg |
 | model against transistors, output power (dB) | 0.237 | 0.458 | 0.426 | 0.139 | at most 0.5 | 0.042 dB |
 
-Under mismatch at tt (20 samples) the worst test-pin error is 0.241 dB, the on-time limit outlasts
+Under mismatch at tt (20 samples) the worst test-pin error is 0.182 dB, the on-time limit outlasts
 the longest normal gate pulse by at least 1.10 times, and the skew between the two receivers'
-outputs stays within -21.0 to +13.7 ps, against a budget of -100 to +60 ps (the skew at which the pa at
+outputs stays within -21.6 to +14.1 ps, against a budget of -100 to +60 ps (the skew at which the pa at
 tt loses 0.2 dB). At slow, cold and the top supplies a low phase held under the clock monitor's trip
-before a stop high stays at or under 2.58 V over 6 mismatch samples.
+before a stop high stays at or under 2.64 V over 6 mismatch samples.
 Five pa samples at tt from `make mismatch` on commit e057884 (doc/mismatch.md, extracted core,
 before the shunt capacitor grew) give 11.54 to 11.57 dBm, 69.5 to 69.8% drain efficiency and 2.53
 to 2.56 V of drain peak.
@@ -81,12 +81,12 @@ after en falls (fgap bench, tt and ss_cold).
 When en falls, vdrv ramps down with the clock still running, so the tank empties into the load,
 and the whole stop is asynchronous.
 
-Powered down at ff_hot the macro draws 1.39 uA from both supplies (pd bench, CI run named at the
+Powered down at ff_hot the macro draws 1.43 uA from both supplies (pd bench, CI run named at the
 top). The split by block, from the pd bench of the CI run of commit 4eb68d4 (1.32 uA then), is detector 0.54 uA, sequencer 0.32 uA, on-time limit 0.15 uA, receivers 0.10 uA,
 control's buffers 0.10 uA, clock monitor 0.06 uA, vpa 0.03 uA. The control logic is co-simulated,
 so its own leakage is not in that figure. The flow's Liberty power report gives 0.063 uA at its
 fast corner (1.32 V, -40 C) and 0.130 uA at its slow corner (1.08 V, 125 C). Neither is ff at
-85 C, so we take the larger as an estimate, about 1.52 uA in total.
+85 C, so we take the larger as an estimate, about 1.56 uA in total.
 
 ## Clock input
 
@@ -221,51 +221,59 @@ ff_hot, 1.78 to 1.83 ns at tt, 1.96 to 2.12 ns at ss_cold and 2.09 to 2.24 ns at
 longest normal pulses of 1.44 to 1.72 ns (drv bench at 150 and 600 mV a side; ff, -20 C from
 `signoff sim benches/crossings.toml drv --corner ff_cold_top --samples 20` on commit 27d0d6b).
 There the limit outlasts the longest normal pulse by 1.080 and 1.090 times, and by 1.058 and 1.064
-at the least over 20 mismatch samples. In the macro the limit's output stays above 0.63 of vdd
+at the least over 20 mismatch samples. In the macro the limit's output stays above 0.62 of vdd
 while its clock is high at tt, ss_cold, ss_hot and ff_hot (row ontime_no_cut), so it ends no normal
 pulse there; at ff, -20 C with the top supplies it trims each pulse by about 30 ps (Clock input).
 
-A low phase that outlasts the other side's limit, as when the clock is held low before it stops,
-sets a skip latch on that side, and the side's switch stays open over the next high phase. The
-pulse after a stretched low phase is therefore skipped, unless the low phase ends within a few gate
-delays of the other side's limit. In normal operation the skip stays under 0.04 of vdd at every CI
-corner (row ontime_no_skip).
+A low phase that outlasts the other side's limit, as when the clock is held low before it stops or
+drops out for a moment, sets a skip latch on that side, and the side's switch stays open over the
+next high phase. The pulse after a stretched low phase is therefore skipped, unless the low phase
+ends soon after the other side's limit fires (in the sweep below, low phases up to 0.2 ns longer
+than a normal one at ff, -20 C and up to 0.4 ns longer at ff_hot). The latch decides before the
+driver's gate moves, so an enable falls before a gate pulse begins or not at all. A skipped pulse
+while sending counts as a lost clock on both sides: both enables fall while both switches are open,
+the macro soft-stops and ready falls, and the wake reruns once the clock is back (below). In normal
+operation the skip stays under 0.04 of vdd at every CI corner (row ontime_no_skip).
 
 | case | corner and supplies | drain peak |
 |---|---|---|
-| clock stopped with clk_p high | ss_cold / ff_hot | 2.27 V / 2.88 V |
-| the same, vpa 0.84 V | ss_cold, vdd 1.08 V | 2.48 V |
-| clk_p low for 3.5 ns, then stopped high, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 2.57 V; 2.53 to 2.58 V over 6 mismatch samples |
+| clock stopped with clk_p high | ss_cold / ff_hot | 2.27 V / 2.89 V |
+| the same, vpa 0.84 V | ss_cold, vdd 1.08 V | 2.49 V |
+| clk_p low for 3.5 ns, then stopped high, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 2.56 V; 2.53 to 2.63 V over 6 mismatch samples |
 | clk_p low for 2.62 ns, then stopped high, 600 mV a side | ff_hot | 2.86 V |
 | clk_p low for 2.74 ns, then stopped high, 600 mV a side | ff, -20 C, vdd 1.32 V, vpa 0.84 V | 2.69 V |
 | both pins stopped at 0 V at a falling zero crossing of clk_p, 600 mV a side | ff_hot | 2.88 V |
+| clk_p low for 1.84 ns, then the clock goes on, 600 mV a side | ff_hot | 2.86 V |
+| clk_p low for 2.84 ns, then the clock goes on, 600 mV a side | ff, -20 C, vdd 1.32 V, vpa 0.84 V | 2.69 V |
 | clock stopped with clk_p low | ss_cold / ff_hot | 2.24 V / 2.86 V |
-| the same, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 2.56 V |
-| the same with en falling 2.5 ns later | ss_cold, top supplies / ff_hot | 2.56 V / 2.86 V |
+| the same, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 2.55 V |
+| the same with en falling 2.5 ns later | ss_cold, top supplies / ff_hot | 2.55 V / 2.86 V |
 | clk_p stopped, clk_n running | ss_cold / ff_hot | 2.23 V / 2.89 V |
 | the same, vpa 0.84 V | ss_cold, vdd 1.08 V | 2.43 V |
 | clk_n stopped, clk_p running | ss_cold / ff_hot | 2.21 V / 2.88 V |
-| the same, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 2.58 V |
+| the same, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 2.57 V |
 | clock back after 8 periods at the opposite phase, en high | tt | 2.59 V |
-| the same, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 2.62 V |
+| the same, top supplies | ss_cold, vdd 1.32 V, vpa 0.84 V | 2.61 V |
 | en dropped at four phases of a period | ff_hot | 2.74 V |
 
 At ff with the top supplies, at 85 C and at -20 C with 600 mV a side, the drain stays at or under
 2.91 V for a clock that stops high after any low phase from a normal one to past the clock
-monitor's trip, and for a stop at any tenth of the sine's last period (`make clock-stops` on commit
-27d0d6b, doc/clock-stops.md). The highest point is a low phase that ends just before the skip can
-act, where the pulse still follows the other side's limit but both switches were open only
-briefly. Under mismatch such a low phase reads at most 2.95 V at ff, -20 C with the top supplies
-and 2.89 V at ss, -20 C with the top supplies, over 6 samples at two holds each (design notes,
-stretched low phase before a stop).
+monitor's trip, and for a stop at any tenth of the sine's last period, and at or under
+3.19 V for a clock that drops out for any such low phase and then goes on (`make clock-stops`
+on commit 01a3dab, doc/clock-stops.md). The highest stop is a low phase that ends just before the
+skip can act, where the pulse still follows the other side's limit but both switches were open only
+briefly. Under mismatch such a low phase read at most 2.95 V at ff, -20 C with the top supplies
+and 2.89 V at ss, -20 C with the top supplies, over 6 samples at two holds each, on the skip latch
+of commit 27d0d6b (design notes, stretched low phase before a stop); the present latch was not run
+under mismatch at those holds.
 
-With the clock stopped, both receiver outputs are at rest within 0.39 ns and carry at most 8.1 mV of
+With the clock stopped, both receiver outputs are at rest within 0.39 ns and carry at most 7.3 mV of
 residual swing (fclkhi bench, every corner). After the clock stops and en falls, the macro reaches
-sleep with no clock (1.41 uA at ff_hot).
+sleep with no clock (1.45 uA at ff_hot).
 
 The clock monitor flags a receiver output that has held one level for about 4 ns (3.9 ns at tt
 and 4.5 ns at slow, cold and the top supplies in the restart runs, about 3 ns at ff in the fclkhi
-runs). The macro
+runs), and a skipped pulse while sending. The macro
 then soft-stops as at the end of a burst and ready falls. When the clock comes back, the macro
 waits 24 clocks for the receivers to settle and wakes again by itself: the first gate pulse comes
 87.4 ns after the clock's return at tt, and ready rises after the ring-up count as after en.
@@ -283,7 +291,8 @@ What the radio must do around a clock stop:
   at the end of each pulse at ss_cold, and at ff, -20 C with the top supplies it trims them.
 - After any interruption of the clock with en high, wait for ready before sending data. The
   macro restarts by itself, about 90 ns plus the ring-up after the clock is back. A low phase
-  longer than the other side's limit also costs the pulse after it.
+  longer than the other side's limit is such an interruption even when it is far shorter than the
+  monitor's trip: the pulse after it is skipped, the macro soft-stops and ready falls.
 
 ## Load mismatch
 

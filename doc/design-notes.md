@@ -522,8 +522,8 @@ mean (1.2 sigma on commit fe0b063). The slope was not measured again on these si
 stayed at or under 3.12 V.
 
 The skip (stretched low phase before a stop, below) now takes that stuck pulse away. With clk_p low
-for 3.5 ns the n side's limit has fired long before clk_p rises, so the row reads 2.565 V and 2.53
-to 2.58 V over its 6 samples, the n side's own stop (CI run of commit 7ce0475). Only a low phase
+for 3.5 ns the n side's limit has fired long before clk_p rises, so the row reads 2.562 V and 2.53
+to 2.63 V over its 6 samples, the n side's own stop (CI run of commit 01a3dab). Only a low phase
 that ends within the skip's window, a few gate delays after the n side's limit, still gives a pulse
 timed on the stored limit, with both switches open for a short time. At ss, -20 C with the top
 supplies holds of 0.15 to 0.3 ns read 2.70 to 2.72 V, and 0.35 ns is skipped (2.55 V); 6 samples
@@ -581,25 +581,27 @@ The monitor cannot close this window. A stretched low phase does harm from the o
 on, 1.47 ns at ff_hot, while a normal half period in the band lasts up to 1.39 ns (370 MHz with the
 receivers' duty), and no RC timer trips between the two over the corners. The limit itself knows
 when a low phase has been stretched, because the other side's limit has then fired while this
-side's clock is still low. Each side now
-has a skip latch that is open while its clock is low and follows the other side's lim through the
-three inverters that already end its integration. Over the next high phase skip holds the side's
-enable low in the control's output buffer (a sg13g2_nor2b_2 in place of the sg13g2_buf_2), so the
-pulse after a stretched low phase is skipped and the switch stays open. The next falling edge of
-the clock opens the latch again, which clears it unless the other side's limit is still low. lim is
-not touched, so a skipped pulse does not stop the other side's integration. The skip adds 28
-devices to the limit and 4 to the control's buffers.
+side's clock is still low. Each side has a skip latch that is open while its clock is low and takes
+the other side's lim through five inverters, the three that end its integration and two more. Over
+the next high phase skip holds the side's enable low in the control's output buffer (a
+sg13g2_nor2b_2 with a 4 um nmos beside its skip leg), so the pulse after a stretched low phase is
+skipped and the switch stays open, and the clock monitor takes the skip as a lost clock (clock
+dropout, below). The next falling edge of the clock opens the latch again, which clears it unless
+the other side's limit is still low. lim is not touched, so a skipped pulse does not stop the other
+side's integration. The latch with its inverters is 16 devices a side, the buffers' legs 2 and the
+monitor's part 12.
 
 The other side's limit has to have fired some time before this side's clock rises for the latch to
-catch it, through 3 inverters, the latch and the enable buffer: between 0.17 and 0.27 ns at ff_hot
-and between 0.13 and 0.23 ns at ff, -20 C with the top supplies, from the holds of the sweep below.
-A low phase that ends inside that window still gives a pulse timed on the other side's limit, with
-both switches open for less than the window. The sweep (`make clock-stops`, doc/clock-stops.md)
-puts its highest points at low phases 0.1 ns longer than a normal one: 2.892 V at ff_hot, where
-neither limit fires before the clock's edge, and 2.912 V at ff, -20 C, where the n side's limit
-fires about 30 ps before clk_p rises and the skip does not act yet, against 2.88 and 2.81 V for a
-plain stop high. Every low phase longer than the window reads 2.86 V at ff_hot and 2.69 V at ff,
--20 C, the n side's own stop.
+catch it. The five inverters keep out a limit that trims a normal pulse at ff, -20 C with the top
+supplies, which falls about 30 ps before the other side's clock, so no normal pulse is skipped
+there (row ontime_no_skip). In the sweep below, holds of 0.3 ns and longer are skipped at ff, -20 C
+and holds of 0.5 ns and longer at ff_hot. A low phase that ends inside that window still gives a
+pulse timed on the other side's limit, with both switches open for less than the window. The sweep
+(`make clock-stops`, doc/clock-stops.md) puts its highest points at low phases 0.1 ns longer than a
+normal one: 2.892 V at ff_hot, where neither limit fires before the clock's edge, and 2.912 V at ff,
+-20 C, where the n side's limit fires about 30 ps before clk_p rises and the skip does not act yet,
+against 2.88 and 2.81 V for a plain stop high. Every low phase longer than the window reads 2.86 V
+at ff_hot and 2.69 V at ff, -20 C, the n side's own stop.
 
 Two forms were dropped on the way, both because the limit is sensitive to a few fF on its
 inner nodes at ss, -20 C, where the comparator already starts to move at the end of every pulse
@@ -614,13 +616,62 @@ inner nodes at ss, -20 C, where the comparator already starts to move at the end
   clock is low, with its inputs on in and inb, kept the burst, but the capacitor came out of each low
   phase 4 mV lower and the pulses at ss_cold were cut to 1324 ps with lim at 0.565 of vdd, against
   1353 ps and 0.632; the same copy with skip not wired to the control read the same, so the load and
-  not the skip cut them. The latch now has its own 0.3 um inverter on in and no load on inb or rst:
-  1352 ps and 0.627 at ss_cold, and at ff, -20 C with the top supplies 1290.5 ps and 0.394 against
-  1290.7 ps and 0.399 before (pa, `signoff sim` on scratch copies, extracted core).
+  not the skip cut them. The latch has an inverter of its own on in and no load on inb or rst. With
+  the latch of clock dropout (below), pa at ff, -20 C with the top supplies reads 1290.1 ps and
+  0.411 of vdd, against 1290.5 ps and 0.394 on commit b5569fd (`signoff sim signoff/yamtep.toml pa
+  --corner ff_hot --samples 0 --at temp=-20 --at lpull=0` on commit 712f44e, extracted core).
 
 A row judges the skip in normal operation: skip_p and skip_n must stay under a quarter of vdd in the
 pa bench from vdrv settled to the stop (row ontime_no_skip), half the 0.49 to 0.50 of vdd at which
 the enable buffer switches.
+
+### Clock dropout
+
+A dropout of clk_p under the clock monitor's trip, with the clock then going on, differs from a stop
+in two ways. The hold moves the receivers' self-bias, so for many periods afterwards ckp runs high
+for 1.34 to 1.39 ns and low for 1.09 to 1.14 ns at ff, -20 C with the top supplies; p's limit,
+timed on the short low phase, then falls near the end of ckp's long high phase, which is the n
+side's low phase, and n's skip latch decides within a few tens of ps of its own clock's edge. And
+after a skipped pulse the clock goes on, so the next pulse starts the tank from a state that no
+normal period leaves.
+
+The skip therefore has to decide before the driver's gate moves. The gate rises about 0.13 ns after
+the driver's input. An enable that falls within 60 ps of that input's edge leaves the gate still,
+one at 80 ps lifts it by 0.14 V and one at 100 ps lets a runt of full height through (a scratch deck
+of the core alone at ff, -20 C with drv_en falling after inp's edge). drv_en carries the driver's
+gates, about 18 fF of wiring and coupling in the extraction and the 10 fF wire estimate. The skip latch is a
+pair of inverters with 1 um nmos and 0.5 um pmos, set and cleared by nmos stacks two high that in_l
+opens while the clock is low. Its set node skx falls through the stack and feeds the output
+inverter (sg13g2_inv_2) directly, and a 4 um nmos beside the control buffer's skip leg takes drv_en
+down. On a scratch race deck at ff, -20 C with ideal clocks, whose ckp high phase was stepped from
+1.36 to 1.46 ns by 5 ps so that p's limit fell at every offset from ckn's edge, no gate pulse was
+shorter than 1.05 ns. Without the 4 um leg one runt of 40 ps remained, and the a21oi latch of
+commit b5569fd and seven other forms (o21ai-type pairs closed by in or by a delayed copy of it,
+with output inverters of one, two or four units, and the a21oi pair with an inv_2 output) all left
+runts of 35 to 245 ps: their outputs moved through series devices or a slowly resolving pair, and
+the enable fell 0.1 to 0.19 ns after the clock's edge.
+
+A skipped pulse with drv_on high is taken by the clock monitor as a lost clock on both sides. Both
+switches are open when a skip rises, the skipped side's through its skip and the other side's
+through the limit that set it, so the control clears both enables without cutting a gate pulse,
+clears drv_on and ready, and reruns the wake as after any gap. With the latch alone, holds of 0.4
+to 0.6 ns still read up to 3.38 V at ff_hot and 3.34 V at ff, -20 C, after the first p pulse that followed the skipped one
+had run p's RFC current up to 58 mA. Raising lost on the skipped side only let the n side run on
+alone while vdrv fell, 3.46 V at ff, -20 C after a 1.6 ns hold. With drv_on low, in a wake or in
+the wait after a gap, the monitor ignores a skip: the frestart clock, back at the opposite phase
+after 8 periods, sets a skip in the wait, and taken as a loss it pushed the first gate pulse of the
+rerun wake from 87.4 to 110 ns at tt (`signoff sim` of the pa, fdropout and frestart benches on
+scratch copies, extracted core).
+
+The sweep of `make clock-stops` (doc/clock-stops.md, third table) holds clk_p low for 0.1 to 2 ns
+more than a normal low phase at ff with the top supplies and 600 mV a side, with the clock going on
+afterwards. Every hold that the skip catches ends in the soft stop, 2.86 V at ff_hot and 2.69 V at
+ff, -20 C, as for a clock lost for good. The highest point, 3.192 V at ff_hot after a hold of 0.4 ns,
+is a low phase that ends 0.19 ns after the n side's limit, inside the skip's window: the p pulse
+follows the n side's limit and the burst goes on. No gate pulse after a dropout is shorter than
+1249 ps. On commit b5569fd the same sweep read 3.950 V at ff, -20 C (2.84 ns) and 3.378 V at ff_hot
+(1.84 ns); those two points are the rows clock_dropout_vd_fast_cold and clock_dropout_vd_fast, and
+clock_dropout_whole_pulses reads the shortest gate pulse of the first.
 
 ### Clock monitor
 
@@ -632,6 +683,8 @@ by either of ckp's timers and lost_n by ckn's. Both are held low in sleep, where
 legs are switched off (the pd bench reads 0.05 uA for the monitor at ff_hot). During each wake the
 timers trip while the receivers start and let go once they switch, before rx_ok releases the
 control, so the first wake is not delayed.
+
+Both outputs also rise while either side's skip is high with drv_on high (clock dropout, above).
 
 pa_ctrl takes lost_p and lost_n as asynchronous inputs:
 
@@ -1118,6 +1171,20 @@ Each failure met while building the first cut, with its cause and fix.
 - **The skip's first latches cut every pulse at ss_cold.** Gate inputs on the limit's reset chain
   (rst, inb) shortened the integration, and the limit ended each pulse a little earlier every
   period until the burst died. Fix: the latch has its own small inverter on the clock.
+- **A clock dropout that went on overstressed the stack at the fast corner.** clk_p held low for
+  a while under the monitor's trip, with the clock then going on, took the drain to 3.95 V at ff,
+  -20 C with the top supplies (low phases of 2.81 to 2.90 ns) and to 3.38 V at ff_hot (1.74 to
+  1.84 ns); fdropout on commit b5569fd, hold swept from a normal low phase to past the trip. Our
+  benches had missed it: the clock-stop rows stop the clock after the hold, the restart rows use
+  gaps longer than the trip, and ontime_no_skip judges normal operation only. Two causes. The
+  receivers' duty after the hold put p's limit a few tens of ps before ckn's edge, the a21oi skip
+  latch set after that edge, and drv_en fell inside n's gate pulse, two runts of about 0.2 ns in a
+  row; and the first pulse after a skipped one ran p's RFC current to 58 mA. Attempts, each judged on
+  a race deck and the fdropout runs: o21ai latches on in, with and without an output inverter, and
+  the a21oi pair with an inv_2 output still cut pulses; a jamb latch without the 4 um leg left one
+  40 ps runt; the skip as a loss of its own side only read 3.46 V; as a loss of both sides at any
+  time it restarted the wait after a gap (110 ns to the first gate pulse). Fix: the jamb latch with
+  the 4 um leg, and a skip with drv_on high taken as a loss of both sides (see "Clock dropout").
 - **Receivers ran on after a lost clock.** With the clock stopped, the self-biased receivers rested
   at full gain and the PA's own ground bounce kept them switching near 400 MHz, so the PA went on
   sending (fclkhi at tt 3.57 V, 8.7 mA of vpa current at the end). Fix: a Schmitt squarer with
