@@ -121,6 +121,11 @@ def table(points, keys, label):
     return lines, failures
 
 
+def hold_table(points, keys, label):
+    """table() for a sweep of holds: each line starts with the hold and clk_p's low phase."""
+    return table(points, [(f"{key[0]:g} | {low_phase_ns(key[0]):.2f}", key) for key in keys], label)
+
+
 def highest(points, keys):
     ran = [(temp, key, points.get((temp,) + key)) for temp in TEMPERATURES for key in keys]
     ran = [(temp, key, entry) for temp, key, entry in ran if isinstance(entry, dict)]
@@ -174,9 +179,7 @@ def document(points, commit, netlist):
     ]
     failed = []
 
-    lines, failures = table(points, [(f"{hold:g} | {low_phase_ns(hold):.2f}", key)
-                                     for hold, key in zip(HOLDS_NS, hold_keys)],
-                            lambda hold, phase: f"hold of {hold:g} ns")
+    lines, failures = hold_table(points, hold_keys, lambda hold, phase: f"hold of {hold:g} ns")
     failed += failures
     parts += ["## Long low phase, then a stop high",
               paragraph("clk_p's sine stops at its trough for the hold given, so clk_p stays under zero "
@@ -204,9 +207,8 @@ def document(points, commit, netlist):
               paragraph(summary(points, phase_keys, lambda hold, phase: f"for a stop at {phase:g} of a period"))]
 
     dropout_keys = [(hold, DROPOUT) for hold in DROPOUT_HOLDS_NS]
-    lines, failures = table(points, [(f"{hold:g} | {low_phase_ns(hold):.2f}", key)
-                                     for hold, key in zip(DROPOUT_HOLDS_NS, dropout_keys)],
-                            lambda hold, phase: f"dropout with a hold of {hold:g} ns")
+    lines, failures = hold_table(points, dropout_keys,
+                                 lambda hold, phase: f"dropout with a hold of {hold:g} ns")
     failed += failures
     parts += ["## Long low phase, then the clock goes on",
               paragraph("The fdropout bench holds clk_p's sine at its trough for the hold given, about "
